@@ -1,0 +1,39 @@
+# abbmatchcells
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+SIGNOFF ?= signoff
+CONFIG := signoff/abbmatchcells.toml
+
+.PHONY: all views cells test signoff clean
+
+all: views
+
+# klayout comes from the system site packages, so the venv only adds pytest
+$(PY):
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+
+$(VENV)/.test-deps: requirements-test.txt | $(PY)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements-test.txt
+	touch $@
+
+views: | $(PY)
+	$(PY) -m abbmatchcells.views --gds build/gds --spice build/spice
+
+cells: | $(PY)
+	$(PY) -m abbmatchcells.views --spice cells
+
+# pytest exits 5 when it collects nothing, which must not pass
+test: $(VENV)/.test-deps
+	$(PY) -m pytest -v; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "make test: pytest collected no tests" >&2; exit 1; fi; \
+	exit $$status
+
+signoff: views
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan of abbmatchcells was reviewed before any design work, by reading and hand calculation with short ngspice runs on the PDK's models. Every case below changed the plan, and no limit was eased. The table gives each failing case, its severity, the fix that the plan took, and the test or run that covers it in this repository. A severity of *blocks* means that a binding row or an acceptance item fails. A severity of *margin* means that a row's margin or a stretch row suffers.
+
+Most covering tests belong to parts that are not built yet. Those rows say so, and the part stays open in ``signoff/pending`` until it is built.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ngspice's default gmin puts 1e-12 S across every junction, which swamps the timing leakage. A 0.42/0.5 um nfet read 1.92 pA at 1.8 V with the default and 0.12 pA with gmin 1e-15, and the ring period and its mismatch spread both came out wrong.
+     - blocks
+     - gmin of 1e-15 or lower in every simulation.
+     - ``[spice] options`` in ``signoff/abbmatchcells.toml`` sets gmin=1e-15, held by ``tests/test_settings.py``. The gmin test (ten times lower gmin moves the tt period by under 2 %) is not built yet.
+   * - 2
+     - The default abstol and chgtol are as large as the timing current and charge, so consecutive periods scattered from 0.80 to 2.34 ms and the period followed tmax.
+     - blocks
+     - abstol near 1e-17, chgtol near 1e-20, tmax at most 0.3 % of the period.
+     - ``[spice] options`` sets abstol=1e-17 and chgtol=1e-20, held by ``tests/test_settings.py``. The timestep, tolerance and repeatability tests are not built yet.
+   * - 3
+     - The period equation with a threshold voltage as the swing overestimates the stage delay by about 2 times, because the pair regenerates once its loop gain reaches one with N2 near 0.1 V.
+     - blocks
+     - The hand model integrates both coupled nodes to the loop-gain point, adds the pfet's GIDL, and is fitted at each corner.
+     - Not built yet. The model test against the ring's period at tt, within a factor of 1.5, will cover it.
+   * - 4
+     - The node that wins the race changes with the corner, so tuning one node gives about 12 %/V where 15 %/V is needed.
+     - blocks
+     - Tune both nodes, or size the tuned race to win by a stated margin at every corner. The stage bench prints the first node to trip and the delay's sensitivity to each capacitor.
+     - Not built yet. The stage bench at five corners, 85 C and 0.9 V, and the tuning_gain row will cover it.
+   * - 5
+     - A MOS capacitor with its well on N1 and its source and drain on VCON is forward-biased and draws 0.2 nA or more from VCON, which the VDD current never shows.
+     - blocks
+     - The gate is the timing node's only plate. Source, drain and well go to VCON in an n-well of the array's own. The supply current counts the VCON current.
+     - Not built yet. The MOS-capacitor array and the supply_current row will cover it.
+   * - 6
+     - With a junction-tuned capacitor, opening its gate barely moves the capacitance (4.38 to 6.07 fF tied, 4.23 to 5.91 fF open), so the fault cap_gate_open can't fail the gain row.
+     - blocks
+     - The connection of case 5, where an open gate leaves no tuned capacitance. The patch opens the array's gate strap.
+     - Not built yet. The fault cap_gate_open must fail the tuning_gain row.
+   * - 7
+     - The mirror's systematic error stays near 5 % however long the channel, because the output sits at 0.9 V and the reference drain near 0.42 V.
+     - blocks
+     - Equal drain voltages on every branch, with a headroom check at 0.9 V. After the second review (case 2 below) this means cascodes biased independently of the outputs.
+     - Not built yet. The mirror rows and the stretch row of the systematic error at every corner will cover it.
+   * - 8
+     - A pfet 1.0 um wide and 7.9 um or longer stops the ss models with a fatal Pclm error unless ng_nomodcheck is set.
+     - margin
+     - The project's own ngspice runs use signoff's start-up settings, a test runs every device size at all five corners, and the sizing loop scores an aborted corner as failed.
+     - Not built yet. No project ngspice run exists yet. The test of the models will cover it.
+   * - 9
+     - The reset pfet recharging N1 is not current-limited, so a ring peaked at 94 nA while its limiters carried 1.2 nA.
+     - margin
+     - The reset devices go through current limits too.
+     - Not built yet. The phases bench and the peak_supply_current stretch row will cover it.
+   * - 10
+     - One 0.42/0.5 um nfet's off-current spreads about 40 % in mismatch, which puts the period's spread near the 25 % limit.
+     - margin
+     - The timing devices are sized for mismatch, and the sizing loop scores a 10-seed mismatch run.
+     - Not built yet. The frequency_spread row and ``make mc`` with 500 samples will cover it.
+   * - 11
+     - A planted fault that patches a generator changes nothing unless the views of the copy are drawn again.
+     - blocks
+     - Every such fault has ``build = "make views"``.
+     - The fault well_spacing_cut has ``build = "make views"``, and signoff's faults check reports it caught (DRC fails on the redrawn pfet units).
+   * - 12
+     - About 165 transients of ten periods each take about 45 minutes on 2 cores, close to the 60 minute limit.
+     - margin
+     - Each deck runs all its points in one process, with one settling and three measured periods, and the budget is stated for 2 cores.
+     - Each whole ``make signoff`` is timed on 8 and on 2 cores. Today it holds the library cells only, with no bench.
+   * - 13
+     - The slowest corner is fs at -20 C, not always ss, so a stop time fitted at tt would cut runs short.
+     - blocks
+     - Stop times come from the model's period bound at each corner, a missing edge fails the measure, and the crossings include fs at -20 C.
+     - Not built yet. The startup row and the crossings study will cover it.
+   * - 14
+     - The ring can rest in a stable latched state with all outputs at 1.44 V and 21 nA, which a bench started from the operating point or from a kick would hide.
+     - blocks
+     - The design must have no stable rest state. The startup bench starts from a plain VDD ramp with no kick, and a test perturbs the operating point at every corner.
+     - Not built yet. The startup row and the rest-state test will cover it, extended by case 3 below.
+   * - 15
+     - Trapezoidal integration makes false edges at these currents, giving a period 8 % short that the timestep test still passes.
+     - blocks
+     - method=gear, and the timestep test runs with the product's method.
+     - ``[spice] options`` sets method=gear, held by ``tests/test_settings.py``. The timestep and tolerance tests are not built yet.
+   * - 16
+     - A leakage-referenced bias spreads about 100 times over the corners, nearly using the whole 5 nA at ff and stalling the ring at fs.
+     - blocks
+     - A current budget for each corner, and each starving device sized against the off-current that it must overcome at that corner.
+     - Not built yet. The stage bench currents at five corners and the supply_current and startup rows will cover it.
+   * - 17
+     - With IREF at 10 nA the 4x output gives the LED 40 nA, under the 60 nA that it needs to be visible.
+     - margin
+     - IREF is 15 nA in the benches, so OUT4 carries 60 nA.
+     - Not built yet. The mirror bench conditions will cover it.
+   * - 18
+     - A fault that halves a mirror unit's width below 0.42 um makes the generator refuse the size, which signoff reports as a failed build and no catch.
+     - blocks
+     - The mirror units are wide enough that half their width is still legal, and the patch changes the drawing, not the checked parameter.
+     - Not built yet. The faults mirror_half_width_ratio and mirror_half_width_lvs will cover it. The generator's refusal of w under 0.42 um is tested in ``tests/test_parameters.py``.
+   * - 19
+     - The supply and phases benches feed no row, so signoff never runs them.
+     - margin
+     - The project's configuration adds stretch rows for the supply sensitivity and the phase currents.
+     - Not built yet. Those stretch rows will cover it.
+   * - 20
+     - The sizing loop scored corners on the schematic only while its area term pushed the timing devices smaller, so the spread and the rest state could fail unseen.
+     - margin
+     - The loop also scores the start-up check, the 10-seed spread and an estimate of the extracted wiring capacitance.
+     - Not built yet. The sizing loop report will cover it.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found three more cases. All three hold for the plan as written. None could be simulated yet, because the VCO and the mirror bank are not built, so each rule is written into the description of its open row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The die works under light. Silicon collects about 0.3 A/W, so sunlight gives about 30 pA on a 0.1 um2 timing-node drain against a race current of 0.1 to 0.4 pA. The frequency would follow the light instead of VCON, or the ring would stall, while every dark simulation passes.
+     - blocks
+     - A grounded opaque metal shield overhangs the VCO's devices and is extracted with the block. The layout check asserts that it covers every timing-node diffusion.
+     - Not built yet. Rows unbuilt:block:vco and unbuilt:check:layout.
+   * - 2
+     - A reference drain regulated to the output voltage loses control whenever the LED switch opens OUT4. OUT4 falls to VSS, the shared gate rises towards VDD, OUT1 sinks microamps, and OUT4 sends a burst through the LED when the switch closes. A static mirror bench never shows it.
+     - blocks
+     - No option senses an output. The drains are equalised by cascodes biased independently of the outputs. A transient bench opens and closes OUT4 through the switch and checks OUT1 and the turn-on current.
+     - Not built yet. Rows unbuilt:block:mirror_bank and unbuilt:bench:mirror.
+   * - 3
+     - A thyristor stage has fired and unfired branches at the same input, so the closed ring can have several DC solutions. Perturbing the one that ngspice returns can miss a stable one, and a fast VDD ramp can miss what a ramp over seconds reaches.
+     - blocks
+     - Sweep one stage's DC input up and down at every corner, and test the closed ring from every point where output equals input. Run startup with a fast ramp and with one much longer than the period.
+     - Not built yet. Rows unbuilt:block:vco and unbuilt:bench:startup.
