@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of abbmatchcells was reviewed before any design work, by reading and hand calculation with short ngspice runs on the PDK's models. Every case below changed the plan, and no limit was eased. The table gives each failing case, its severity, the fix that the plan took, and the test or run that covers it in this repository. A severity of *blocks* means that a binding row or an acceptance item fails. A severity of *margin* means that a row's margin or a stretch row suffers.
+The cases below were found in the plan of abbmatchcells before any design work, by reading and hand calculation with short ngspice runs on the PDK's models. Those runs have not been repeated in this repository. Every case changed the plan, and no limit was eased. The table gives each failing case, its severity, the fix that the plan took, and the test or run that covers it in this repository. A severity of *blocks* means that a binding row or an acceptance item fails. A severity of *margin* means that a row's margin or a stretch row suffers.
 
 Most covering tests belong to parts that are not built yet. Those rows say so, and the part stays open in ``signoff/pending`` until it is built.
 
