@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/abbmatchcells.toml
 
-.PHONY: all views cells test signoff clean
+.PHONY: all views cells test check-layout plots signoff clean
 
 all: views
 
@@ -29,6 +29,12 @@ test: $(VENV)/.test-deps
 	$(PY) -m pytest -v; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make test: pytest collected no tests" >&2; exit 1; fi; \
 	exit $$status
+
+check-layout: views
+	$(PY) -m abbmatchcells.checks.layout_check --gds build/gds
+
+plots: | $(PY)
+	PYTHONPATH=. $(PY) doc/plot_cells.py --out doc
 
 signoff: views
 	$(SIGNOFF) run $(CONFIG); status=$$?; \

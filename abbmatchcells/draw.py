@@ -62,6 +62,14 @@ class Drawing:
     def region(self, name, region):
         self.cell.shapes(self.index(name)).insert(region)
 
+    def polygon(self, name, polygon):
+        """Insert one polygon as one shape; every point must lie on the grid."""
+        for point in polygon.each_point_hull():
+            if point.x % GRID_DBU or point.y % GRID_DBU:
+                raise ValueError(f"{name} point {point.x},{point.y} dbu is off the grid")
+        self.cell.shapes(self.index(name)).insert(polygon)
+        return polygon
+
     def cuts(self, name, x0, y0, x1, y1, size, space):
         """Fill a box with square cuts, centred on the grid; at least one cut."""
         left, right = sorted((x0, x1))

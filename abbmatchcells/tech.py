@@ -21,6 +21,9 @@ LAYERS = {
     "met2": (69, 20),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -68,6 +71,16 @@ RULES = {
     "m1.4": 0.03,          # met1 enclosure of mcon
     "m1.5": 0.06,          # met1 enclosure of mcon, one of two adjacent sides
     "m1.6": 0.083,         # met1 area, um2
+    "via.1a": 0.15,        # via size
+    "via.2": 0.17,         # via spacing
+    "via.4a": 0.055,       # met1 enclosure of via
+    "via.5a": 0.085,       # met1 enclosure of via, one of two adjacent sides
+    "m2.1": 0.14,          # met2 width
+    "m2.2": 0.14,          # met2 spacing
+    "m2.4": 0.055,         # met2 enclosure of via
+    "m2.5": 0.085,         # met2 enclosure of via, one of two adjacent sides
+    "m2.6": 0.0676,        # met2 area, um2
+    "LU.3": 15.0,          # p+ diff to the nearest n-tap contact, largest
 }
 
 # derived: poly licon to p+ diff is licon.9 plus the psdm enclosure of diff

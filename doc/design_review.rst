@@ -41,12 +41,12 @@ Plan review
      - A MOS capacitor with its well on N1 and its source and drain on VCON is forward-biased and draws 0.2 nA or more from VCON, which the VDD current never shows.
      - blocks
      - The gate is the timing node's only plate. Source, drain and well go to VCON in an n-well of the array's own. The supply current counts the VCON current.
-     - Not built yet. The MOS-capacitor array and the supply_current row will cover it.
+     - The MOS-capacitor array (``moscap_array``, library cell ``pfet_cap_4x2``) draws this connection, held by ``tests/test_moscap.py``. The supply_current row is not built yet.
    * - 6
      - With a junction-tuned capacitor, opening its gate barely moves the capacitance (4.38 to 6.07 fF tied, 4.23 to 5.91 fF open), so the fault cap_gate_open can't fail the gain row.
      - blocks
      - The connection of case 5, where an open gate leaves no tuned capacitance. The patch opens the array's gate strap.
-     - Not built yet. The fault cap_gate_open must fail the tuning_gain row.
+     - The array's gate strap is one met1 polygon, and ``tests/test_moscap.py`` shows that every gate floats on met1 without it. The fault cap_gate_open and the tuning_gain row are not built yet.
    * - 7
      - The mirror's systematic error stays near 5 % however long the channel, because the output sits at 0.9 V and the reference drain near 0.42 V.
      - blocks
@@ -71,7 +71,7 @@ Plan review
      - A planted fault that patches a generator changes nothing unless the views of the copy are drawn again.
      - blocks
      - Every such fault has ``build = "make views"``.
-     - The fault well_spacing_cut has ``build = "make views"``, and signoff's faults check reports it caught (DRC fails on the redrawn pfet units).
+     - The faults well_spacing_cut and dummy_removed both patch a generator and have ``build = "make views"``. Signoff's faults check reports well_spacing_cut caught by DRC of the redrawn pfet cells and dummy_removed caught by the layout check of the redrawn matched rows.
    * - 12
      - About 165 transients of ten periods each take about 45 minutes on 2 cores, close to the 60 minute limit.
      - margin
@@ -106,7 +106,7 @@ Plan review
      - A fault that halves a mirror unit's width below 0.42 um makes the generator refuse the size, which signoff reports as a failed build and no catch.
      - blocks
      - The mirror units are wide enough that half their width is still legal, and the patch changes the drawing, not the checked parameter.
-     - Not built yet. The faults mirror_half_width_ratio and mirror_half_width_lvs will cover it. The generator's refusal of w under 0.42 um is tested in ``tests/test_parameters.py``.
+     - The mirror row draws half units whenever a ratio entry is odd and refuses a w whose half is under 0.42 um or off the grid, tested in ``tests/test_mirror_row.py``. The generator's refusal of w under 0.42 um is tested in ``tests/test_parameters.py``. The mirror bank and the faults mirror_half_width_ratio and mirror_half_width_lvs are not built yet.
    * - 19
      - The supply and phases benches feed no row, so signoff never runs them.
      - margin

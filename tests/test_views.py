@@ -10,9 +10,12 @@ def labels(path):
     layout = kdb.Layout()
     layout.read(str(path))
     top = layout.top_cell()
-    number, datatype = tech.layer("met1_label")
-    index = layout.find_layer(number, datatype)
-    return top.name, {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
+    texts = set()
+    for metal in ("met1", "met2"):
+        index = layout.find_layer(*tech.layer(metal + "_label"))
+        if index is not None:
+            texts |= {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
+    return top.name, texts
 
 
 @pytest.mark.parametrize("name", list(library.CELLS))

@@ -19,6 +19,11 @@ class Primitive:
     subcircuit: netlist.Subcircuit
     ports: dict = field(default_factory=dict)
     children: list = field(default_factory=list)
+    metals: dict = field(default_factory=dict)
+
+    def metal(self, port):
+        """The metal that a port is labelled on."""
+        return self.metals.get(port, "met1")
 
     @property
     def name(self):

@@ -2,7 +2,7 @@
 
 abbmatchcells is a Python library that draws matched SKY130 layout primitives with klayout.db and writes a SPICE subcircuit beside each layout. The subcircuit is written from the primitive's parameters, never read back from the drawn shapes, so LVS compares two independent descriptions. Two blocks of a light-powered chemical sensor die will be built from the primitives: a three-stage thyristor ring VCO timed by subthreshold leakage, and a 1:1:4 nanoamp mirror bank. Only sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 are used, and every device is drawn by the library's own code.
 
-Today the library holds the MOS unit and the guard rings, and six library cells drawn from them. The matched primitives, the two blocks and their benches are not built yet. `signoff/pending` lists every part that is still open.
+Today the library holds the MOS unit, the guard rings, the interdigitated and common-centroid pairs, the mirror row and the MOS-capacitor array, with ten library cells drawn from them, and the layout check of rings, centroids and dummies. The two blocks and their benches are not built yet. `signoff/pending` lists every part that is still open.
 
 ## Setting up
 
@@ -63,18 +63,103 @@ ring = guard_ring(layout, "nwell", kdb.Box(0, 0, 4000, 3000))    # inner box in 
 
 A closed tap ring of 0.41 um is drawn just outside the given box, contacted along every side, with a met1 ring over it. The `substrate` ring is p+ tap (port VSUB). The `nwell` ring is n+ tap in an n-well that also fills the inside (port VWELL). The box must be on the grid and at least 0.84 um on each side.
 
+### Matched rows
+
+The pairs and the mirror row share one drawing of equal single-finger units (`tap=False` MOS units) placed in one or two rows, with dummies at both ends of every row. A second row is turned half round, so its gates face the first row's across a channel of met2 tracks that both rows share. Every net runs on a horizontal met2 track: the gates in the channel, the drains outside each row, and the source over each row's source pads. Tracks of one net in different rows are joined on met1 columns at the left end. The dummies' gate, source and drain are tied to B. With `ring=True` the rows sit in a guard ring of their own (a substrate ring for nfets, an n-well ring for pfets), and the ring is B. A pfet row always sits in one n-well that covers every unit.
+
+The ports are labelled on met2 with pin shapes, except B, which is labelled on met1 (the ring, or the join column when there is no ring). The subcircuit has one instance of the unit's subcircuit for each drawn unit, dummies included, in drawing order.
+
+| Parameter | Allowed |
+|---|---|
+| `device` | `nfet_01v8`, `pfet_01v8` |
+| `w` | 0.42 to 100 um |
+| `l` | 0.15 to 100 um |
+| `dummies` | 1 to 4 at each end of every row |
+| `ring` | `True`, `False` |
+
+### Interdigitated and common-centroid pairs
+
+```python
+from abbmatchcells.primitives.pairs import common_centroid_pair, interdigitated_pair
+
+pair = common_centroid_pair(layout, "nfet_01v8", w=1, l=1, units=4, rows=2, gates="separate")
+diff = interdigitated_pair(layout, "pfet_01v8", w=1, l=1, units=4, gates="shared", ring=True)
+```
+
+`units` is the number of units on each side and must be even, from 2 to 32, so that the two centroids coincide. `rows` is 1 or 2.
+
+| Pair | One row | Two rows |
+|---|---|---|
+| Common centroid | ABBA repeated (ABBAABBA for 4 units) | ABBA over BAAB (AB over BA for 2 units) |
+| Interdigitated | ABAB then BABA (ABABBABA for 4 units) | ABAB over BABA |
+
+With `gates="shared"` the ports are DA, DB, G, S and B. With `gates="separate"` they are DA, DB, GA, GB, S and B.
+
+![nfet_cc_pair](doc/nfet_cc_pair.png)
+
+The library cell `nfet_cc_pair` above is a common-centroid pair of 4 units a side in two rows with separate gates. The second row is turned half round, so its gate stubs come down to the channel beside the first row's and never share a column with them.
+
+### Mirror row
+
+```python
+from abbmatchcells.primitives.mirror_row import mirror_row
+
+mirror = mirror_row(layout, "nfet_01v8", w=2, l=2, ratio="1:1:4", ring=True)
+```
+
+`ratio` is a text such as `1:1:4` or a list of whole numbers, at least two entries of 1 or more, and its first entry is the reference. The units are placed in two rows, the second the first reversed, so every branch's centroid lies at the array's centre in x and y. That needs an even number of units in every branch, so when any entry is odd every unit is split into two half units of `w/2` (1:1:4 becomes 2, 2 and 8 units of w 1 for `w=2`). `w/2` must then be on the grid and at least 0.42 um. There are at most 64 units. The ports are D1 (the reference), D2 and so on for each branch, then G, S and B, with one gate net and a common source. The diode connection is left to the block that uses the row.
+
+![nfet_mirror_114](doc/nfet_mirror_114.png)
+
+The picture shows the library cell `nfet_mirror_114` (1:1:4, w 2, l 2) as `make plots` draws it. Each row's drain tracks D1, D2 and D3 run outside it, the gate track G and a bulk track run in the channel between the rows, and every bulk track lands on the substrate ring at both ends.
+
+### MOS-capacitor array
+
+```python
+from abbmatchcells.primitives.moscap import moscap_array
+
+cap = moscap_array(layout, w=2, l=4, rows=4, columns=2)
+```
+
+The array is rows by columns of one-finger pfet_01v8 units, each a MOS unit without its tap row. The gate is the capacitor's only plate. Source, drain and n-well are tied together, so no junction of the array lies between the two ports. The units sit in an n-well of the array's own, which an n-well guard ring fills, and the ring's n+ tap is the well contact. In each row the source pads drop to the drain bus, and the bus runs on into the ring's met1 on the right.
+
+Every gate reaches GATE through the gate strap alone. It is one met1 polygon, drawn by one line of the generator: a spine left of the units with a tooth along each row's gate pads. The GATE pad is a separate box at the foot of the spine, so with the strap removed every gate floats.
+
+| Port | Joins |
+|---|---|
+| `GATE` | every unit's gate, through the gate strap |
+| `SD` | every source and drain, and the n-well through the ring's tap |
+
+| Parameter | Allowed |
+|---|---|
+| `w` | 0.42 to 25 um |
+| `l` | 0.15 to 100 um |
+| `rows`, `columns` | 1 to 32 |
+| `name` | a SPICE identifier, by default `pfet_cap_w2_l4_4x2` for the call above |
+| `labels` | `True`, `False` |
+
+Every p+ diffusion must also lie within 14.9 um of the ring's contacts, because Magic's LU.3 check reaches 14.915 um from them. A larger array raises a `ValueError` that gives the rows and columns that fit. One row of the widest units fits at any length and column count.
+
+The subcircuit has ports GATE and SD and one device line for each unit (`X... SD GATE SD SD sky130_fd_pr__pfet_01v8`). Both strips of a unit are end strips, so ad and as are equal and follow the MOS unit's convention.
+
 ## Library cells
 
 `make views` draws the library cells into `build/gds/` and writes their schematics into `build/spice/`. `make cells` writes the schematics into `cells/`, where they are committed, and signoff's rebuilt check holds the two equal.
 
-| Cell | Contents | Ports |
-|---|---|---|
-| `nfet_min` | nfet unit, w 0.42, l 0.15, 1 finger | D, G, S, B |
-| `pfet_min` | pfet unit, w 0.42, l 0.15, 1 finger | D, G, S, B |
-| `nfet_long` | nfet unit, w 2, l 4, 4 fingers | D, G, S, B |
-| `pfet_long` | pfet unit, w 2, l 4, 4 fingers, gate strap at the bottom | D, G, S, B |
-| `pfet_ring` | pfet unit, w 1, l 1, 2 fingers, in an n-well guard ring | D, G, S, VWELL |
-| `nfet_group_ring` | two nfet units, w 1, l 1, 2 fingers, in a substrate guard ring | DA, GA, SA, DB, GB, SB, VSUB |
+| Cell | Contents | Size (um) | Ports |
+|---|---|---|---|
+| `nfet_min` | nfet unit, w 0.42, l 0.15, 1 finger, its tap row strapped to a substrate ring | 3.06 by 4.33 | D, G, S, VSUB |
+| `pfet_min` | pfet unit, w 0.42, l 0.15, 1 finger, its tap row strapped to an n-well ring, in a substrate ring | 4.95 by 6.17 | D, G, S, VWELL, VSUB |
+| `nfet_long` | nfet unit, w 2, l 4, 4 fingers, as `nfet_min` | 19.75 by 5.97 | D, G, S, VSUB |
+| `pfet_long` | pfet unit, w 2, l 4, 4 fingers, gate strap at the bottom, as `pfet_min` | 21.64 by 7.80 | D, G, S, VWELL, VSUB |
+| `pfet_ring` | pfet unit, w 1, l 1, 2 fingers, no tap row, in an n-well ring in a substrate ring | 6.66 by 5.73 | D, G, S, VWELL, VSUB |
+| `nfet_group_ring` | two nfet units, w 1, l 1, 2 fingers, in a substrate ring | 8.27 by 3.95 | DA, GA, SA, DB, GB, SB, VSUB |
+| `nfet_cc_pair` | common-centroid nfet pair, w 1, l 1, 4 units a side, ABBA over BAAB, separate gates, in its own substrate ring | 16.20 by 10.69 | DA, DB, GA, GB, S, B |
+| `pfet_id_pair` | interdigitated pfet pair, w 1, l 1, 4 units a side, ABABBABA, shared gate, in its own n-well ring, in a substrate ring | 26.35 by 8.11 | DA, DB, G, S, B, VSUB |
+| `nfet_mirror_114` | 1:1:4 nfet mirror row, w 2, l 2, drawn as 12 half units of w 1 in two rows, in its own substrate ring | 29.10 by 11.15 | D1, D2, D3, G, S, B |
+| `pfet_cap_4x2` | MOS-capacitor array, 4 rows by 2 columns of w 2, l 4, in its n-well ring, in a substrate ring | 13.83 by 17.03 | GATE, SD, VSUB |
+
+Every cell holds its devices inside a closed substrate ring, and every pfet's n-well inside a closed n-well ring, which the layout check asserts. The substrate ring round an n-well ring carries no device of its own, so its port VSUB is joined to nothing inside the cell.
 
 To draw one cell, or all of them, use the module directly:
 
@@ -89,17 +174,40 @@ To draw one cell, or all of them, use the module directly:
 | `make views` | draws every library cell into `build/gds/` and writes its schematic into `build/spice/` |
 | `make cells` | rewrites the committed schematics in `cells/` |
 | `make test` | creates `.venv` and runs pytest |
+| `make check-layout` | `make views`, then the layout check on every library cell |
+| `make plots` | redraws the layout pictures in `doc/` with the PDK's KLayout layer colours |
 | `make signoff` | `make views`, then `signoff run signoff/abbmatchcells.toml`, then prints `signoff/pending` |
 | `make clean` | removes `build/` |
+
+## Layout check
+
+The layout check reads a cell's GDS and its labels, and nothing else. It extracts the nfets and pfets and their nets with KLayout's LayoutToNetlist, then asserts the rules below. Run it on the drawn library cells with `make check-layout`, or on some of them with
+
+```
+.venv/bin/python -m abbmatchcells.checks.layout_check --gds build/gds nfet_group_ring
+```
+
+| Rule | Passes when |
+|---|---|
+| Devices | the cell holds at least one nfet or pfet |
+| Substrate ring | every gate lies in the hole of a merged p+ tap polygon outside the n-well |
+| N-well ring | every n-well that holds pfets contains an n+ tap polygon whose hole holds all of them |
+| Centroids | each branch of a matched group has its gate-area-weighted centroid within 5 nm of the reference's, in x and in y |
+| Dummies | each row that holds a device of a matched group has a dummy at both ends |
+
+A dummy is a device whose drain, gate and source are one net. The other devices are grouped by kind, W, L and source net, where the source is the diffusion net that more devices of the same kind and size touch. A group with two or more drain nets is matched, and each drain net is a branch. The reference branch is the one with a diode-connected device, or else the one whose net name sorts first. A row is every device of the group, and every dummy of its kind and size, at one gate-centre y.
+
+The check prints the devices, rings, branches and row ends of each cell, then `PASS` or `FAIL` with the reasons. The last line is `layout check: PASS (N cells)` or `layout check: FAIL (k of N cells)`, and the exit status is 0 only on a pass. A missing, empty or unreadable file, a missing top cell or a name that is not a library cell fails.
 
 ## Sign-off configuration
 
 `signoff/abbmatchcells.toml` lists the library cells, includes the locked limits in `signoff/abbmatchcells.limits.toml`, and sets the ngspice options that every bench inherits (`gmin=1e-15 abstol=1e-17 chgtol=1e-20 reltol=1e-4 method=gear`). The timing currents are 0.1 to 0.4 pA, so the default gmin and tolerances would swamp them. The limits file is a copy of the locked specification and is never edited.
 
-The planted faults live in `tests/faults/` as patches that signoff applies to a copy of the project. Each must turn a passing check into a failing one.
+The planted faults live in `tests/faults/` as patches that signoff applies to a copy of the project, which it then draws again with `make views`. Each must turn a passing check into a failing one.
 
 | Fault | What the patch does | Must fail |
 |---|---|---|
-| `well_spacing_cut` | cuts the pfet unit's n-well enclosure of p+ diffusion to 0.13 um, under the 0.18 um of rule difftap.8 | drc |
+| `well_spacing_cut` | puts the substrate ring round every n-well ring 0.1 um from the n-well, under the 0.13 um of rule difftap.11 | drc |
+| `dummy_removed` | leaves the right-hand dummy out of the first row of every matched row, the mirror row `nfet_mirror_114` among them | `make check-layout`, which must print `missing dummy` |
 
 `signoff/pending` holds the rows of the locked open-items list that are still open, narrowed to this project. A row is removed as soon as nothing fails under it.
