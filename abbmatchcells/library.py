@@ -4,17 +4,11 @@ import klayout.db as kdb
 
 from . import draw, netlist
 from .primitives import Primitive
-from .primitives.guard_ring import guard_ring
+from .primitives.guard_ring import RING_MARGIN, guard_ring
 from .primitives.mirror_row import mirror_row
-from .primitives.mos import mos_unit
+from .primitives.mos import UNIT_GAP, mos_unit
 from .primitives.moscap import moscap_array
 from .primitives.pairs import common_centroid_pair, interdigitated_pair
-
-# Clearance from a ring's content to the ring's inner edge, in dbu. It keeps the
-# tap 0.27 um from any diffusion, the ring's implant off the content's and a
-# substrate ring's tap 0.13 um from an n-well.
-RING_MARGIN = 300
-UNIT_GAP = 400
 
 # A unit's own tap row and the ring beside it carry the same implant, whose shapes
 # must stay 0.38 um apart, so a ring round tapped units keeps this larger margin.

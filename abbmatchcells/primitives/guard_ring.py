@@ -7,6 +7,11 @@ from ..draw import um
 from ..tech import rule
 from . import Primitive
 
+# Clearance from a ring's content to the ring's inner edge, in dbu. It keeps the
+# tap 0.27 um from any diffusion, the ring's implant off the content's and a
+# substrate ring's tap 0.13 um from an n-well.
+RING_MARGIN = 300
+
 KINDS = {
     "substrate": {"implant": "psdm", "port": "VSUB", "well": False},
     "nwell": {"implant": "nsdm", "port": "VWELL", "well": True},

@@ -8,6 +8,10 @@ from ..tech import rule
 from . import Primitive
 
 MAX_FINGERS = 64
+
+# Gap between the boxes of neighbouring units, in dbu. It keeps 0.27 um between
+# diffusions and 0.38 um between the units' implants.
+UNIT_GAP = 400
 GATE_SIDES = ("top", "bottom")
 
 
@@ -94,23 +98,30 @@ def subcircuit_of(name, device, w, l, fingers):
     A shared strip's area and perimeter are split evenly between the two fingers
     beside it, and the perimeter counts the gate edge, as Magic's extraction does.
     """
-    geometry = Geometry(w, l, fingers)
     model = tech.DEVICES[device]["model"]
     subcircuit = netlist.Subcircuit(name, ["D", "G", "S", "B"])
+    for finger, shares in enumerate(diffusion_shares(w, l, fingers)):
+        subcircuit.mos(f"M{finger + 1}", "D", "G", "S", "B", model, w, l, **shares)
+    return subcircuit
+
+
+def diffusion_shares(w, l, fingers):
+    """ad, as, pd and ps of each finger, in um and um2."""
+    geometry = Geometry(w, l, fingers)
 
     def share(strip):
         length, owners = geometry.strip_share(strip)
         length *= tech.DBU
         return length * w / owners, 2 * (length + w) / owners
 
+    shares = []
     for finger in range(fingers):
         left, right = finger, finger + 1
         drain, source = (right, left) if geometry.is_source(left) else (left, right)
         ad, pd = share(drain)
         as_, ps = share(source)
-        subcircuit.mos(f"M{finger + 1}", "D", "G", "S", "B", model, w, l,
-                       ad=ad, as_=as_, pd=pd, ps=ps)
-    return subcircuit
+        shares.append({"ad": ad, "as_": as_, "pd": pd, "ps": ps})
+    return shares
 
 
 def _draw(drawing, g, spec, tap):

@@ -6,17 +6,14 @@ from .. import draw, netlist, params, tech
 from ..draw import um
 from ..tech import rule
 from . import Primitive
-from .guard_ring import guard_ring, ring_width
-from .mos import Geometry, mos_unit
+from .guard_ring import RING_MARGIN, guard_ring, ring_width
+from .mos import diffusion_shares, mos_unit
 
 DEVICE = "pfet_01v8"
 PORTS = ("GATE", "SD")
 MAX_W = 25.0
 MAX_ROWS = 32
 MAX_COLUMNS = 32
-
-# Clearance from the units to the ring's inner edge, as in the library's ringed cells
-RING_MARGIN = 300
 
 # Magic's LU.3 check grows the ring's contacts by 14.915 um, not 15 um, so the
 # diffusion is kept within 14.9 um of them.
@@ -194,18 +191,9 @@ def subcircuit_of(name, w, l, rows, columns):
     A unit has one finger, so both of its strips are end strips, with the same
     area and perimeter convention as the MOS unit.
     """
-    geometry = Geometry(w, l, 1)
     model = tech.DEVICES[DEVICE]["model"]
     subcircuit = netlist.Subcircuit(name, list(PORTS))
-
-    def share(strip):
-        length, owners = geometry.strip_share(strip)
-        length *= tech.DBU
-        return length * w / owners, 2 * (length + w) / owners
-
-    as_, ps = share(0)
-    ad, pd = share(1)
+    shares = diffusion_shares(w, l, 1)[0]
     for index in range(rows * columns):
-        subcircuit.mos(f"M{index + 1}", "SD", "GATE", "SD", "SD", model, w, l,
-                       ad=ad, as_=as_, pd=pd, ps=ps)
+        subcircuit.mos(f"M{index + 1}", "SD", "GATE", "SD", "SD", model, w, l, **shares)
     return subcircuit

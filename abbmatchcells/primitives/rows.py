@@ -6,23 +6,20 @@ from .. import draw, netlist, params, tech
 from ..draw import um
 from ..tech import rule
 from . import Primitive
-from .guard_ring import guard_ring, ring_width
+from .guard_ring import RING_MARGIN, guard_ring, ring_width
+from .mos import UNIT_GAP, mos_unit
 from .mos import check as check_unit
-from .mos import mos_unit
 
 DUMMY = None
 MAX_DUMMIES = 4
 MAX_UNITS = 64
 
-# Spacing of the units and of the met2 tracks, in dbu. UNIT_GAP keeps 0.27 um
-# between diffusions and 0.38 um between the units' implants.
-UNIT_GAP = 400
+# Spacing of the met2 tracks and the join columns, in dbu
 TRACK = 300
 TRACK_PITCH = 460
 TRACK_GAP = 200
 JOIN_GAP = 400
 JOIN_PITCH = 460
-RING_MARGIN = 300
 
 
 class _Via:
