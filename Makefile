@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/abbmatchcells.toml
 
-.PHONY: all views cells test check-layout plots signoff clean
+.PHONY: all views cells test check-layout plots signoff clean stage stage-mismatch capacitor budget ring
 
 all: views
 
@@ -33,8 +33,29 @@ test: $(VENV)/.test-deps
 check-layout: views
 	$(PY) -m abbmatchcells.checks.layout_check --gds build/gds
 
-plots: | $(PY)
+# delay element characterisation, outside CI; runs go to build/runs
+stage: | $(PY)
+	$(PY) -m abbmatchcells.bench.stage --csv doc/delay_element.csv
+
+stage-mismatch: | $(PY)
+	$(PY) -m abbmatchcells.bench.stage --mismatch 10
+
+capacitor: | $(PY)
+	$(PY) -m abbmatchcells.bench.capacitor
+
+budget: | $(PY)
+	$(PY) -m abbmatchcells.bench.budget
+
+ring: | $(PY)
+	$(PY) -m abbmatchcells.bench.ring
+
+$(VENV)/.plot-deps: requirements-plot.txt | $(PY)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
+	touch $@
+
+plots: $(VENV)/.plot-deps
 	PYTHONPATH=. $(PY) doc/plot_cells.py --out doc
+	$(PY) doc/plot_delay_element.py --csv doc/delay_element.csv --out doc/delay_element.png
 
 signoff: views
 	$(SIGNOFF) run $(CONFIG); status=$$?; \

@@ -21,27 +21,27 @@ Plan review
      - ngspice's default gmin puts 1e-12 S across every junction, which swamps the timing leakage. A 0.42/0.5 um nfet read 1.92 pA at 1.8 V with the default and 0.12 pA with gmin 1e-15, and the ring period and its mismatch spread both came out wrong.
      - blocks
      - gmin of 1e-15 or lower in every simulation.
-     - ``[spice] options`` in ``signoff/abbmatchcells.toml`` sets gmin=1e-15, held by ``tests/test_settings.py``. The gmin test (ten times lower gmin moves the tt period by under 2 %) is not built yet.
+     - ``tests/test_sim_settings.py::test_gmin`` runs one delay stage at tt, VCON 0.5 VDD: gmin cut from 1e-15 to 1e-16 moves Td from 51.489 to 52.131 ms, 1.247 % against the 2 % limit. Every project run takes gmin from ``[spice] options`` through ``abbmatchcells/spice.py``. The test on the ring's period is not built yet.
    * - 2
      - The default abstol and chgtol are as large as the timing current and charge, so consecutive periods scattered from 0.80 to 2.34 ms and the period followed tmax.
      - blocks
      - abstol near 1e-17, chgtol near 1e-20, tmax at most 0.3 % of the period.
-     - ``[spice] options`` sets abstol=1e-17 and chgtol=1e-20, held by ``tests/test_settings.py``. The timestep, tolerance and repeatability tests are not built yet.
+     - ``tests/test_sim_settings.py`` at stage level: halving tmax moves Td by 0.592 % (limit 2 %) and halving abstol by 0.010 % (limit 1 %). The stage bench sets tmax to 0.3 % of the ring's period. The repeatability test on the ring is not built yet.
    * - 3
      - The period equation with a threshold voltage as the swing overestimates the stage delay by about 2 times, because the pair regenerates once its loop gain reaches one with N2 near 0.1 V.
      - blocks
      - The hand model integrates both coupled nodes to the loop-gain point, adds the pfet's GIDL, and is fitted at each corner.
-     - Not built yet. The model test against the ring's period at tt, within a factor of 1.5, will cover it.
+     - Not built yet. The delay element has since changed (``doc/delay_element.md``): N1 is discharged by a leakage-referenced sink down to a trip level near 0.45 V set by trip_n against the limited thyristor pfet, so the model must follow that trip rather than the pair's loop-gain point. The model test against the ring's period at tt will cover it.
    * - 4
      - The node that wins the race changes with the corner, so tuning one node gives about 12 %/V where 15 %/V is needed.
      - blocks
-     - Tune both nodes, or size the tuned race to win by a stated margin at every corner. The stage bench prints the first node to trip and the delay's sensitivity to each capacitor.
-     - Not built yet. The stage bench at five corners, 85 C and 0.9 V, and the tuning_gain row will cover it.
+     - The plan allowed tuning both nodes or sizing the tuned race to win everywhere. The stage was changed instead, so that N2 has no race and only N1 is tuned, and the stage bench prints the first node to move and the delay's sensitivity to each capacitor.
+     - The stage bench (``python -m abbmatchcells.bench.stage``, reported in ``doc/delay_element.md``) finds N1 first at every point of the five corners, 85 C and VDD 0.9 V, with Td moving 5.5 % to 7.5 % for 10 % more C1 and 0.6 % to 2.5 % for a tenth of C1 added on N2. The implied ring gain is 49.4 to 57.5 %/V at the five corners. The tuning_gain row on the ring is not built yet.
    * - 5
      - A MOS capacitor with its well on N1 and its source and drain on VCON is forward-biased and draws 0.2 nA or more from VCON, which the VDD current never shows.
      - blocks
      - The gate is the timing node's only plate. Source, drain and well go to VCON in an n-well of the array's own. The supply current counts the VCON current.
-     - The MOS-capacitor array (``moscap_array``, library cell ``pfet_cap_4x2``) draws this connection, held by ``tests/test_moscap.py``. The supply_current row is not built yet.
+     - The stage's C1 has its gate on N1 and source, drain and well on VCON, held by ``tests/test_delay_stage.py``. The stage bench reads at most 0.000011 nA from VCON at the five corners. The supply_current row, whose figure adds the VCON current, is not built yet.
    * - 6
      - With a junction-tuned capacitor, opening its gate barely moves the capacitance (4.38 to 6.07 fF tied, 4.23 to 5.91 fF open), so the fault cap_gate_open can't fail the gain row.
      - blocks
@@ -56,17 +56,17 @@ Plan review
      - A pfet 1.0 um wide and 7.9 um or longer stops the ss models with a fatal Pclm error unless ng_nomodcheck is set.
      - margin
      - The project's own ngspice runs use signoff's start-up settings, a test runs every device size at all five corners, and the sizing loop scores an aborted corner as failed.
-     - Not built yet. No project ngspice run exists yet. The test of the models will cover it.
+     - Every project run writes signoff's start-up lines through ``abbmatchcells/spice.py``. ``tests/test_models.py`` runs an operating point of every device size in ``cells/``, the delay stage's included, at the five corners, and passes with no model error. The sizing loop is not built yet.
    * - 9
      - The reset pfet recharging N1 is not current-limited, so a ring peaked at 94 nA while its limiters carried 1.2 nA.
      - margin
      - The reset devices go through current limits too.
-     - Not built yet. The phases bench and the peak_supply_current stretch row will cover it.
+     - The reset pfet of the delay stage goes through eight limit units on VBP. The stage bench reads a peak VDD current of 0.39 to 1.78 nA per stage at the five corners. The phases bench and the peak_supply_current row are not built yet.
    * - 10
      - One 0.42/0.5 um nfet's off-current spreads about 40 % in mismatch, which puts the period's spread near the 25 % limit.
      - margin
      - The timing devices are sized for mismatch, and the sizing loop scores a 10-seed mismatch run.
-     - Not built yet. The frequency_spread row and ``make mc`` with 500 samples will cover it.
+     - The sink that times N1 is a mirror of the bias, not a single device's off-current. A 10-seed run of one stage with its own bias at tt (``python -m abbmatchcells.bench.stage --mismatch 10``) gives sigma/mean of Td of 0.117. The frequency_spread row and ``make mc`` are not built yet.
    * - 11
      - A planted fault that patches a generator changes nothing unless the views of the copy are drawn again.
      - blocks
@@ -81,22 +81,22 @@ Plan review
      - The slowest corner is fs at -20 C, not always ss, so a stop time fitted at tt would cut runs short.
      - blocks
      - Stop times come from the model's period bound at each corner, a missing edge fails the measure, and the crossings include fs at -20 C.
-     - Not built yet. The startup row and the crossings study will cover it.
+     - In the stage bench at 27 C the slowest corner is fs (Td 55 to 100 ms against 40 to 71 ms at tt), and its transients end on events, not on a stop time. The ring test's window follows each corner's Td. fs at -20 C has not been run. The startup row and the crossings study are not built yet.
    * - 14
      - The ring can rest in a stable latched state with all outputs at 1.44 V and 21 nA, which a bench started from the operating point or from a kick would hide.
      - blocks
      - The design must have no stable rest state. The startup bench starts from a plain VDD ramp with no kick, and a test perturbs the operating point at every corner.
-     - Not built yet. The startup row and the rest-state test will cover it, extended by case 3 below.
+     - ``tests/test_rest_state.py`` starts a ring of three stages at its operating point with a 0.5 mV perturbation at each of the five corners, and it leaves rest and oscillates at all five (7 edges, periods 84 to 223 ms). Only the symmetric rest point is tried. The startup row and the search over every DC solution are not built yet.
    * - 15
      - Trapezoidal integration makes false edges at these currents, giving a period 8 % short that the timestep test still passes.
      - blocks
      - method=gear, and the timestep test runs with the product's method.
-     - ``[spice] options`` sets method=gear, held by ``tests/test_settings.py``. The timestep and tolerance tests are not built yet.
+     - Every project run uses method=gear from ``[spice] options``, and the stage-level timestep and tolerance tests run with it.
    * - 16
      - A leakage-referenced bias spreads about 100 times over the corners, nearly using the whole 5 nA at ff and stalling the ring at fs.
      - blocks
      - A current budget for each corner, and each starving device sized against the off-current that it must overcome at that corner.
-     - Not built yet. The stage bench currents at five corners and the supply_current and startup rows will cover it.
+     - The bias is referenced to the sum of four off pfets and four off nfets and draws 1.7 to 4.7 pA at the five corners. ``python -m abbmatchcells.bench.budget`` compares each limited device with the off-current that it faces at the five corners, 85 C and VDD 0.9 V, and every row holds a margin of 3 or more (``tests/test_budget.py`` checks tt). The ring test starts at fs. The supply_current and startup rows are not built yet.
    * - 17
      - With IREF at 10 nA the 4x output gives the LED 40 nA, under the 60 nA that it needs to be visible.
      - margin

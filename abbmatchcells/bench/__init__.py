@@ -1,0 +1,1 @@
+# Benches run by the project's own scripts

@@ -1,0 +1,283 @@
+# Delay element bench at every corner and stretch condition
+
+import argparse
+import csv
+import pathlib
+import re
+import statistics
+import sys
+import tomllib
+
+from .. import spice
+from ..blocks import delay_stage
+from . import fit
+
+DECK = spice.ROOT / "benches" / "stage.sp"
+POINTS = 7
+FRACTIONS = tuple(round(0.1 + 0.1 * k, 1) for k in range(1, POINTS + 1))
+
+# name: process, temperature, supply
+CONDITIONS = {
+    "tt": ("tt", 27, 1.8),
+    "ff": ("ff", 27, 1.8),
+    "ss": ("ss", 27, 1.8),
+    "fs": ("fs", 27, 1.8),
+    "sf": ("sf", 27, 1.8),
+    "tt_85c": ("tt", 85, 1.8),
+    "tt_0v9": ("tt", 27, 0.9),
+}
+VARIANTS = ("nominal", "c1", "c2")
+PLATE_NODES = {"VCON": "vcond", "VDD": "vddd", "VSS": "0"}
+FIGURES = ("td_ms", "tmax_us", "td1_ms", "n1_trip_ms", "n2_trip_ms", "n1_trip_v", "cycle_ms",
+           "ivdd_na", "ivcon_na", "ibias_na", "ipeak_na")
+
+
+def tenth(entry):
+    """Size of one device with a tenth of a capacitor's gate area, and its exact share."""
+    area = entry["w"] * entry["l"] * entry["units"]
+
+    def snap(value):
+        return round(round(value / 0.005) * 0.005, 3)
+
+    for w, l in ((snap(area / 10 / entry["l"]), entry["l"]),
+                 (entry["w"], snap(area / 10 / entry["w"])),
+                 (0.42, snap(area / 10 / 0.42))):
+        if w >= 0.42 and l >= 0.15:
+            return w, l, w * l / area
+    raise ValueError(f"a tenth of {area:g} um2 is under the smallest device")
+
+
+def _replace(text, pattern, replacement):
+    text, count = re.subn(pattern, replacement, text, count=1, flags=re.MULTILINE)
+    if count != 1:
+        raise ValueError(f"{DECK}: no line matches {pattern}")
+    return text
+
+
+def deck(sizes, condition, variant, points=None, tshare=None, **override):
+    process, temp, vdd = CONDITIONS[condition]
+    caps = sizes["capacitor"]
+    lines = [f"delay element, {condition}, {variant}",
+             spice.header(process, temp, vdd, **override).rstrip()]
+    lines.append("\n".join(s.text() for s in delay_stage.subcircuits(sizes)))
+    if variant != "nominal":
+        # with no capacitor of its own, N2 gets a tenth of C1
+        entry = caps[variant] if caps[variant]["units"] else caps["c1"]
+        w, l, _ = tenth(entry)
+        plate = PLATE_NODES[entry["plate"]]
+        node = {"c1": "xdut.n1", "c2": "xdut.n2"}[variant]
+        lines.append("* a tenth more gate area, wired as the stage's own capacitor")
+        lines.append(f"XEXTRA {plate} {node} {plate} {plate if plate != '0' else 'vddd'} "
+                     f"sky130_fd_pr__pfet_01v8 w={w:g} l={l:g}")
+    body = DECK.read_text().split("\n", 1)[1]
+    if points is not None:
+        body = _replace(body, r"^(\s*foreach k) [\d ]+$", r"\1 " + " ".join(str(int(k)) for k in points))
+    if tshare is not None:
+        body = _replace(body, r"^\.param tshare=\S+", f".param tshare={tshare:g}")
+    lines.append(body)
+    return "\n".join(lines)
+
+
+def collect(found, condition, variant, points=None):
+    """Figures of one run as {figure: [value at each point]}; a missing one fails."""
+    table = {}
+    for figure in FIGURES:
+        values = []
+        for k in points or range(1, POINTS + 1):
+            key = f"{figure}_p{k}"
+            if key not in found:
+                raise spice.SimulationError(f"stage {condition} {variant}: no {key} in the log")
+            values.append(found[key])
+        table[figure] = values
+    return table
+
+
+def run(sizes=None, conditions=None, folder=None, workers=None, **override):
+    sizes = sizes or delay_stage.load()
+    conditions = conditions or list(CONDITIONS)
+    folder = pathlib.Path(folder or spice.RUNS / "stage")
+    jobs, keys = [], []
+    for condition in conditions:
+        for variant in VARIANTS:
+            jobs.append((deck(sizes, condition, variant, **override), folder / condition / variant))
+            keys.append((condition, variant))
+    found = spice.run_many(jobs, workers=workers, label="stage")
+    results = {}
+    for (condition, variant), figures in zip(keys, found):
+        if isinstance(figures, Exception):
+            results.setdefault(condition, {})[variant] = figures
+            continue
+        try:
+            results.setdefault(condition, {})[variant] = collect(figures, condition, variant)
+        except spice.SimulationError as error:
+            results[condition][variant] = error
+    return results
+
+
+def td(condition="tt", point=4, sizes=None, folder=None, tshare=None, **override):
+    """Td in ms of one stage at one condition and VCON point, with optional settings."""
+    sizes = sizes or delay_stage.load()
+    folder = pathlib.Path(folder or spice.RUNS / "td" / condition)
+    found = spice.run(deck(sizes, condition, "nominal", points=[point], tshare=tshare, **override), folder)
+    return collect(found, condition, "nominal", points=[point])["td_ms"][0]
+
+
+def sensitivity(nominal, larger):
+    """Change of Td in percent for the larger capacitor."""
+    if not nominal > 0 or not larger > 0:
+        raise ValueError(f"Td must be positive; got {nominal} and {larger}")
+    return (larger / nominal - 1) * 100
+
+
+def first_node(n1_ms, n2_ms):
+    """The node that moved 100 mV from its reset level first."""
+    if not n1_ms > 0 or not n2_ms > 0:
+        raise ValueError(f"trip times must be positive; got {n1_ms} and {n2_ms}")
+    if n1_ms == n2_ms:
+        raise ValueError(f"N1 and N2 moved at the same time, {n1_ms} ms")
+    return "N1" if n1_ms < n2_ms else "N2"
+
+
+def limits():
+    """The binding limits that a stage's implied ring figures are held to."""
+    path = spice.ROOT / "signoff" / "abbmatchcells.limits.toml"
+    rows = {row["name"]: row for row in tomllib.loads(path.read_text())["spec"]}
+    try:
+        return {"r2": rows["frequency_linearity"]["min"], "gain": rows["tuning_gain"]["min"],
+                "current": rows["supply_current"]["max"]}
+    except KeyError as error:
+        raise ValueError(f"{path}: no limit for {error}") from error
+
+
+def summary(condition, variants):
+    """One condition's decision figures: first node, margins and the implied ring."""
+    nominal = variants["nominal"]
+    vdd = CONDITIONS[condition][2]
+    vcon = [fraction * vdd for fraction in FRACTIONS]
+    first = {first_node(a, b) for a, b in zip(nominal["n1_trip_ms"], nominal["n2_trip_ms"])}
+    ratio = min(b / a for a, b in zip(nominal["n1_trip_ms"], nominal["n2_trip_ms"]))
+    c1 = [sensitivity(a, b) for a, b in zip(nominal["td_ms"], variants["c1"]["td_ms"])]
+    c2 = [sensitivity(a, b) for a, b in zip(nominal["td_ms"], variants["c2"]["td_ms"])]
+    ring = fit.ring(nominal["td_ms"], vcon, 0.5 * vdd)
+    current = [bias + 3 * (vdd_current + abs(vcon_current)) for bias, vdd_current, vcon_current
+               in zip(nominal["ibias_na"], nominal["ivdd_na"], nominal["ivcon_na"])]
+    return {"first": "/".join(sorted(first)), "time_ratio": ratio,
+            "c1": (min(c1), max(c1)), "c2": (min(c2), max(c2)),
+            "period_ms": 3 * nominal["td_ms"][FRACTIONS.index(0.5)],
+            "r2": ring["r2"], "gain": ring["gain_pct_per_v"], "fcentre": ring["fcentre"],
+            "current": max(current), "peak": max(nominal["ipeak_na"])}
+
+
+def report(results):
+    points = ["| Condition | VCON/VDD | Td (ms) | First | N1 at N2's move (V) | dTd, C1 +10 % (%) "
+              "| dTd, N2 +10 % (%) | I VDD (nA) | I VCON (nA) | I bias (nA) | Peak (nA) |",
+              "|" + "---|" * 11]
+    rings = ["| Condition | First | Time ratio | dTd, C1 (%) | dTd, N2 (%) | Period at 0.5 VDD (ms) "
+             "| R2 | Gain (%/V) | Ring current (nA) | Peak (nA) | Misses |",
+             "|" + "---|" * 11]
+    bound = limits()
+    for condition, variants in results.items():
+        failed = [f"{v}: {r}" for v, r in variants.items() if isinstance(r, Exception)]
+        if failed:
+            points.append(f"| {condition} | failed: {'; '.join(failed)} |")
+            rings.append(f"| {condition} | failed |")
+            continue
+        nominal = variants["nominal"]
+        for k, fraction in enumerate(FRACTIONS):
+            cells = [condition, f"{fraction:.1f}", f"{nominal['td_ms'][k]:.2f}",
+                     first_node(nominal["n1_trip_ms"][k], nominal["n2_trip_ms"][k]),
+                     f"{nominal['n1_trip_v'][k]:.3f}"]
+            cells += [f"{sensitivity(nominal['td_ms'][k], variants[v]['td_ms'][k]):+.2f}" for v in ("c1", "c2")]
+            cells += [f"{nominal[name][k]:.4f}" for name in ("ivdd_na", "ivcon_na", "ibias_na")]
+            cells.append(f"{nominal['ipeak_na'][k]:.2f}")
+            points.append("| " + " | ".join(cells) + " |")
+        figures = summary(condition, variants)
+        misses = [name for name, missed in (("linearity", figures["r2"] < bound["r2"]),
+                                            ("gain", figures["gain"] < bound["gain"]),
+                                            ("current", figures["current"] > bound["current"])) if missed]
+        rings.append("| " + " | ".join([
+            condition, figures["first"], f"{figures['time_ratio']:.1f}",
+            f"{figures['c1'][0]:.1f} to {figures['c1'][1]:.1f}",
+            f"{figures['c2'][0]:.1f} to {figures['c2'][1]:.1f}", f"{figures['period_ms']:.1f}",
+            f"{figures['r2']:.4f}", f"{figures['gain']:.1f}", f"{figures['current']:.4f}",
+            f"{figures['peak']:.2f}", ", ".join(misses) or "none"]) + " |")
+    return "\n".join(points) + "\n\n" + "\n".join(rings)
+
+
+def mismatch(samples=10, condition="tt", point=4, sizes=None, folder=None, workers=None):
+    """Td in ms of one stage at the fixed seeds 1 to samples."""
+    sizes = sizes or delay_stage.load()
+    folder = pathlib.Path(folder or spice.RUNS / "mismatch")
+    jobs = [(deck(sizes, condition, "nominal", points=[point], seed=seed), folder / f"seed{seed}")
+            for seed in range(1, samples + 1)]
+    values = []
+    for seed, found in enumerate(spice.run_many(jobs, workers=workers, label="mismatch"), start=1):
+        if isinstance(found, Exception):
+            raise found
+        values.append(collect(found, f"{condition} seed {seed}", "nominal", points=[point])["td_ms"][0])
+    return values
+
+
+def spread(values):
+    """Sample sigma over mean."""
+    if len(values) < 2 or not all(value > 0 for value in values):
+        raise ValueError(f"a spread needs two or more positive values, got {values}")
+    return statistics.stdev(values) / statistics.mean(values)
+
+
+def write_csv(results, path):
+    """Each point's figures and the implied ring frequency, one row per point."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["# Generated by python -m abbmatchcells.bench.stage --csv; do not edit."])
+        writer.writerow(["condition", "vcon_v", "td_ms", "ring_hz", "n1_trip_v",
+                         "td_c1_ms", "td_n2_ms", "ivdd_na", "ivcon_na", "ibias_na", "ipeak_na"])
+        for condition, variants in results.items():
+            if any(isinstance(r, Exception) for r in variants.values()):
+                continue
+            nominal = variants["nominal"]
+            vdd = CONDITIONS[condition][2]
+            for k, fraction in enumerate(FRACTIONS):
+                writer.writerow([condition, f"{fraction * vdd:.3f}", f"{nominal['td_ms'][k]:.4f}",
+                                 f"{1e3 / (3 * nominal['td_ms'][k]):.5f}", f"{nominal['n1_trip_v'][k]:.4f}",
+                                 f"{variants['c1']['td_ms'][k]:.4f}", f"{variants['c2']['td_ms'][k]:.4f}"]
+                                + [f"{nominal[name][k]:.6f}" for name in ("ivdd_na", "ivcon_na", "ibias_na", "ipeak_na")])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m abbmatchcells.bench.stage")
+    parser.add_argument("conditions", nargs="*", help=f"conditions to run: {', '.join(CONDITIONS)} (default: all)")
+    parser.add_argument("--sizes", default=str(delay_stage.SIZES), help="sizes file")
+    parser.add_argument("--folder", default=str(spice.RUNS / "stage"), help="run folder")
+    parser.add_argument("--workers", type=int, help="ngspice processes at once")
+    parser.add_argument("--csv", help="also write each point's figures to this file")
+    parser.add_argument("--mismatch", type=int, metavar="SAMPLES",
+                        help="run Td at tt, VCON 0.5 VDD, over seeds 1 to SAMPLES instead")
+    options = parser.parse_args(argv)
+    unknown = [name for name in options.conditions if name not in CONDITIONS]
+    if unknown:
+        parser.error(f"unknown condition {', '.join(unknown)}; allowed: {', '.join(CONDITIONS)}")
+    try:
+        sizes = delay_stage.load(options.sizes)
+        if options.mismatch:
+            values = mismatch(options.mismatch, sizes=sizes, folder=options.folder, workers=options.workers)
+            for seed, value in enumerate(values, start=1):
+                print(f"| {seed} | {value:.3f} |")
+            print(f"Td mean {statistics.mean(values):.3f} ms, sigma/mean {spread(values):.4f} "
+                  f"over {len(values)} seeds")
+            return 0
+        results = run(sizes, options.conditions or None, options.folder, options.workers)
+        print(report(results))
+        if options.csv:
+            write_csv(results, options.csv)
+    except (ValueError, spice.SimulationError) as error:
+        print(f"stage: {error}", file=sys.stderr)
+        return 2
+    failed = [(c, v, r) for c, vs in results.items() for v, r in vs.items() if isinstance(r, Exception)]
+    for condition, variant, error in failed:
+        print(f"stage: {condition} {variant} failed: {error}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

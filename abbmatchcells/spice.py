@@ -1,0 +1,148 @@
+# Simulation settings and ngspice runs
+
+import concurrent.futures
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "abbmatchcells.toml"
+RUNS = ROOT / "build" / "runs"
+
+CORNERS = ("tt", "ff", "ss", "fs", "sf")
+
+# the same start-up lines as signoff's own runs
+SPICEINIT = (
+    "set num_threads=1",
+    "set ng_nomodcheck",
+    "set norefvalue",
+    "set numdgt=10",
+    "set ngbehavior=hsa",
+)
+
+MODELS = "libs.tech/combined"
+CONTINUOUS = (
+    "continuous/parameters_fet_{process}.spice",
+    "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice",
+    "continuous/models_global.spice",
+    "continuous/models_fet.spice",
+    "continuous/models_bjt.spice",
+    "continuous/models_diodes.spice",
+    "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice",
+    "corners/{process}.spice",
+    "corners/{process}/specialized_cells.spice",
+    "rescap/res_typical__cap_typical.spice",
+    "rescap/res_typical__cap_typical__lin.spice",
+)
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+ERROR = re.compile(r"^\s*(?:error|fatal)\b|\berror:|\bfatal error\b|\bignored!", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def options(**override):
+    """The [spice] options of the project's signoff configuration, as a dict."""
+    try:
+        text = tomllib.loads(CONFIG.read_text())["spice"]["options"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise SimulationError(f"no [spice] options in {CONFIG}: {error}") from error
+    values = dict(item.split("=", 1) for item in text.split())
+    for name, value in override.items():
+        values[name] = str(value)
+    return values
+
+
+def pdk():
+    root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    path = root / os.environ.get("PDK", "sky130A")
+    if not (path / MODELS).is_dir():
+        raise SimulationError(f"no sky130 models under {path / MODELS}")
+    return path
+
+
+def header(process="tt", temp=27, vdd=1.8, seed=None, **override):
+    """Model, option and parameter lines for one corner, as signoff writes them."""
+    if process not in CORNERS:
+        raise ValueError(f"process must be one of {', '.join(CORNERS)}, not {process!r}")
+    models = pdk() / MODELS
+    mismatch = 0 if seed is None else 1
+    values = options(**override)
+    line = " ".join(f"{name}={value}" for name, value in values.items())
+    lines = [f"* {process}, {vdd:g} V, {temp:g} C" + ("" if seed is None else f", seed {seed}"),
+             f".param MC_MM_SWITCH={mismatch}",
+             ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1",
+             ".param process_mc_factor=1",
+             ".param mismatch_factor=1"]
+    lines += [f".include {models / name.format(process=process)}" for name in CONTINUOUS]
+    lines += [f".option seed={1 if seed is None else seed} {line}",
+              f".temp {temp:g}",
+              f".param vdd={vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def figures(text):
+    """Every 'name = number' line of an ngspice log; the last value of a name wins."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def run(deck, folder, name="run"):
+    """Run one deck, title line first, in a folder of its own and return its figures.
+
+    A line that ngspice drops as invalid counts as an error, because the run
+    would otherwise go on without that device.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, HOME=str(folder), OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not on PATH") from error
+    log = result.stdout + result.stderr
+    (folder / f"{name}.out").write_text(log)
+    errors = [line for line in log.splitlines() if ERROR.search(line)]
+    if result.returncode != 0 or errors:
+        detail = errors[0].strip() if errors else f"exit {result.returncode}"
+        raise SimulationError(f"{folder / name}.sp: {detail}")
+    return figures(log)
+
+
+def run_many(jobs, workers=None, label="runs"):
+    """Run (deck, folder) pairs on separate one-thread ngspice processes.
+
+    Returns the figures in the order of the jobs, or a SimulationError in the
+    place of a run that failed.
+    """
+    jobs = list(jobs)
+    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+    results = [None] * len(jobs)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(run, deck, folder): index for index, (deck, folder) in enumerate(jobs)}
+        done = 0
+        for future in concurrent.futures.as_completed(futures):
+            index = futures[future]
+            try:
+                results[index] = future.result()
+            except SimulationError as error:
+                results[index] = error
+            done += 1
+            print(f"{label}: {done} of {len(jobs)} done ({jobs[index][1]})", file=sys.stderr, flush=True)
+    return results

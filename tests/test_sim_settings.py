@@ -1,0 +1,69 @@
+# Simulation settings against the Td of one stage
+
+import re
+
+import pytest
+
+from abbmatchcells import spice
+from abbmatchcells.bench import compare, stage
+
+CONDITION = "tt"
+POINT = 4  # VCON at half VDD
+
+
+def deck_tshare():
+    """The tmax share of Td that the stage bench uses by default."""
+    match = re.search(r"^\.param tshare=(\S+)", stage.DECK.read_text(), re.MULTILINE)
+    assert match, f"no '.param tshare=' line in {stage.DECK}"
+    return float(match.group(1))
+
+
+def deck_options(folder):
+    """Options on the .option line of the deck that ran in a folder."""
+    lines = [line for line in (folder / "run.sp").read_text().splitlines() if line.startswith(".option")]
+    assert len(lines) == 1, f"{folder / 'run.sp'}: {len(lines)} .option lines"
+    return dict(word.split("=", 1) for word in lines[0].split()[1:])
+
+
+def measure(folder, label, tshare=None, **override):
+    td = stage.td(CONDITION, POINT, folder=folder, tshare=tshare, **override)
+    found = spice.figures((folder / "run.out").read_text())
+    tmax = found[f"tmax_us_p{POINT}"]
+    print(f"{label}: Td {td:.4f} ms, tmax {tmax:.2f} us")
+    return td, tmax
+
+
+def settle(name, reference, other, limit):
+    change = compare.change(reference, other)
+    print(f"{name}: Td {reference:.4f} ms -> {other:.4f} ms, change {change * 100:.3f} % "
+          f"(limit {limit * 100:g} %)")
+    assert compare.within(reference, other, limit), \
+        f"{name} moves Td by {change * 100:.3f} %, not under {limit * 100:g} %"
+
+
+def test_timestep(tmp_path):
+    share = deck_tshare()
+    reference, tmax = measure(tmp_path / "reference", f"tshare {share:g}")
+    halved, tmax_halved = measure(tmp_path / "halved", f"tshare {share / 2:g}", tshare=share / 2)
+
+    # check the step was halved, because a share the deck ignores would compare a run with itself
+    assert compare.within(tmax / 2, tmax_halved, 0.01), f"tmax {tmax} us, then {tmax_halved} us"
+    settle("halved tmax", reference, halved, 0.02)
+
+
+def test_gmin(tmp_path):
+    configured = float(spice.options()["gmin"])
+    lower = f"{configured / 10:g}"
+    reference, _ = measure(tmp_path / "reference", f"gmin {configured:g}")
+    other, _ = measure(tmp_path / "lower", f"gmin {lower}", gmin=lower)
+    assert float(deck_options(tmp_path / "lower")["gmin"]) == pytest.approx(configured / 10)
+    settle("gmin / 10", reference, other, 0.02)
+
+
+def test_tolerance(tmp_path):
+    configured = float(spice.options()["abstol"])
+    halved = f"{configured / 2:g}"
+    reference, _ = measure(tmp_path / "reference", f"abstol {configured:g}")
+    other, _ = measure(tmp_path / "halved", f"abstol {halved}", abstol=halved)
+    assert float(deck_options(tmp_path / "halved")["abstol"]) == pytest.approx(configured / 2)
+    settle("abstol / 2", reference, other, 0.01)

@@ -1,0 +1,90 @@
+# Settings and runs of ngspice
+
+import pytest
+
+from abbmatchcells import spice
+
+RESISTOR = """resistor
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+let current = -i(v1)
+echo current = $&current
+{extra}
+.endc
+.end
+"""
+
+
+def test_figures():
+    log = "\n".join([
+        "Circuit: resistor",
+        "td_ms_p4 = 115.044",
+        "ivcon_na_p4 = 2.47089E-06",
+        "  offset = -3e-3  ",
+        "gain = +12",
+        "share = .5",
+        "TD_MS_P4 = 116.5",
+        "td_ms_p4 = 117.25",
+        "note = 1.5 ms",
+        "count = nan",
+        "x == 4",
+        "= 3",
+        "Warning: value = 2 is ignored",
+    ])
+    found = spice.figures(log)
+    print(f"figures: {found}")
+    assert found == {"td_ms_p4": 117.25, "ivcon_na_p4": 2.47089e-06, "offset": -3e-3,
+                     "gain": 12.0, "share": 0.5}
+
+
+def test_figures_of_nothing():
+    assert spice.figures("") == {}
+
+
+def test_unknown_process():
+    with pytest.raises(ValueError, match="nokit"):
+        spice.header("nokit")
+
+
+def test_option_override():
+    configured = spice.options()
+    changed = spice.options(abstol="5e-18")
+    print(f"configured {configured}, changed {changed}")
+    assert changed["abstol"] == "5e-18"
+    assert changed["abstol"] != configured["abstol"]
+    assert {name: value for name, value in changed.items() if name != "abstol"} == \
+        {name: value for name, value in configured.items() if name != "abstol"}
+
+
+def test_header_carries_override():
+    text = spice.header("tt", abstol="5e-18")
+    option = [line for line in text.splitlines() if line.startswith(".option")]
+    assert len(option) == 1
+    assert "abstol=5e-18" in option[0].split()
+
+
+def test_run(tmp_path):
+    found = spice.run(RESISTOR.format(extra=""), tmp_path)
+    print(f"resistor: {found}")
+    assert found["current"] == pytest.approx(1e-3)
+    assert (tmp_path / "run.out").is_file()
+
+
+def test_run_error(tmp_path):
+    deck = RESISTOR.format(extra="").replace("R1 a 0 1k", "X1 a 0 no_such_cell")
+    with pytest.raises(spice.SimulationError, match="unknown subckt"):
+        spice.run(deck, tmp_path)
+
+
+def test_run_quit(tmp_path):
+    deck = RESISTOR.format(extra="quit 1")
+    with pytest.raises(spice.SimulationError, match="exit 1"):
+        spice.run(deck, tmp_path)
+
+
+def test_run_dropped_line(tmp_path):
+    deck = RESISTOR.format(extra="").replace("R1 a 0 1k", "R1 a 0 1k\nR2 a 0")
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path)

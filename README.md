@@ -2,7 +2,7 @@
 
 abbmatchcells is a Python library that draws matched SKY130 layout primitives with klayout.db and writes a SPICE subcircuit beside each layout. The subcircuit is written from the primitive's parameters, never read back from the drawn shapes, so LVS compares two independent descriptions. Two blocks of a light-powered chemical sensor die will be built from the primitives: a three-stage thyristor ring VCO timed by subthreshold leakage, and a 1:1:4 nanoamp mirror bank. Only sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 are used, and every device is drawn by the library's own code.
 
-Today the library holds the MOS unit, the guard rings, the interdigitated and common-centroid pairs, the mirror row and the MOS-capacitor array, with ten library cells drawn from them, and the layout check of rings, centroids and dummies. The two blocks and their benches are not built yet. `signoff/pending` lists every part that is still open.
+Today the library holds the MOS unit, the guard rings, the interdigitated and common-centroid pairs, the mirror row and the MOS-capacitor array, with ten library cells drawn from them, and the layout check of rings, centroids and dummies. The VCO's delay element exists as a schematic with its bias, its benches and the decision on its tuning (`doc/delay_element.md`). The ring, the mirror bank and their layouts are not built yet. `signoff/pending` lists every part that is still open.
 
 ## Setting up
 
@@ -24,7 +24,7 @@ make test       # run the pytest tests
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. A run that ends `SIGNOFF OPEN` has items left in `signoff/pending`, which `make signoff` prints after the run.
 
-The Makefile creates `.venv` with the system site packages, because klayout comes from there, and installs pytest into it from `requirements-test.txt`. No other Python package is used yet. `.ci/run` installs make and patch from Debian when they are missing, then runs `make test` and `make signoff`, and fails when either fails.
+The Makefile creates `.venv` with the system site packages, because klayout comes from there, and installs pytest into it from `requirements-test.txt`. `make plots` also installs matplotlib from `requirements-plot.txt`. `.ci/run` installs make and patch from Debian when they are missing, then runs `make test` and `make signoff`, and fails when either fails.
 
 ## Primitives
 
@@ -167,15 +167,40 @@ To draw one cell, or all of them, use the module directly:
 .venv/bin/python -m abbmatchcells.views --gds build/gds --spice build/spice pfet_ring
 ```
 
+## Delay element
+
+`cells/delay_stage.spice` holds two subcircuits, `delay_bias` (VDD VSS VBN VBP) and `delay_stage` (IN OUT VDD VSS VCON VBN VBP), written by `make views` and `make cells` from the sizes in `abbmatchcells/sizes/vco.toml`. Every entry of that file is a single-finger device repeated `units` times, and a `stack` puts devices in series under one gate. `doc/delay_element.md` describes how the stage works, why only N1 is tuned, and every figure of its benches at the five corners, tt 85 C and tt VDD 0.9 V.
+
+Every ngspice run of the project goes through `abbmatchcells/spice.py`, which takes its options from `[spice] options` in `signoff/abbmatchcells.toml`, writes the same start-up file as signoff's runs (ngbehavior hsa, ng_nomodcheck, one thread) and includes the same model files for each corner. Each run has a folder of its own under `build/runs/`. To run a deck of your own the same way:
+
+```python
+from abbmatchcells import spice
+
+deck = "\n".join(["my bench", spice.header("ss", temp=27, vdd=1.8),
+                   ".include cells/delay_stage.spice", "...", ".end"])
+figures = spice.run(deck, "build/runs/mine")   # every 'name = number' line it printed
+```
+
+A run fails with `SimulationError` when ngspice exits with an error or drops a line as invalid.
+
+| Bench | Deck | Run with | Prints |
+|---|---|---|---|
+| stage | `benches/stage.sp` | `make stage` | Td, the first node to move, Td's change for more C1 and more capacitance on N2, VDD, VCON and bias currents, the peak VDD current, and the implied ring's R2 and gain |
+| mismatch of Td | `benches/stage.sp` | `make stage-mismatch` | Td at tt over the seeds 1 to 10, and sigma/mean |
+| capacitor study | `benches/capacitor.sp` | `make capacitor` | gate-to-VCON capacitance of C1's unit over gate voltage and VCON at the five corners |
+| current budget | `benches/budget.sp` | `make budget` | each limited device's current over the off-current that it faces |
+| ring from rest | `benches/ring.sp`, `benches/rest.sp` | `make ring` | a ring of three from its operating point with a 0.5 mV kick, at the five corners |
+
 ## Make targets
 
 | Target | What it does |
 |---|---|
-| `make views` | draws every library cell into `build/gds/` and writes its schematic into `build/spice/` |
+| `make views` | draws every library cell into `build/gds/` and writes its schematic, and the delay element's, into `build/spice/` |
 | `make cells` | rewrites the committed schematics in `cells/` |
-| `make test` | creates `.venv` and runs pytest |
+| `make test` | creates `.venv` and runs pytest, the ngspice tests of the delay element among them |
 | `make check-layout` | `make views`, then the layout check on every library cell |
-| `make plots` | redraws the layout pictures in `doc/` with the PDK's KLayout layer colours |
+| `make plots` | redraws the layout pictures in `doc/` with the PDK's KLayout layer colours, and the delay element's plot from `doc/delay_element.csv` |
+| `make stage`, `make stage-mismatch`, `make capacitor`, `make budget`, `make ring` | the delay element's benches, outside CI (table above) |
 | `make signoff` | `make views`, then `signoff run signoff/abbmatchcells.toml`, then prints `signoff/pending` |
 | `make clean` | removes `build/` |
 

@@ -1,0 +1,195 @@
+# Delay element
+
+The VCO's ring is built from three copies of `delay_stage`, fed by one `delay_bias`. Both subcircuits are in `cells/delay_stage.spice`, which `make views` writes from `abbmatchcells/sizes/vco.toml`. Every device is a sky130_fd_pr__nfet_01v8 or sky130_fd_pr__pfet_01v8, and no ideal element is left in the stage or its bias.
+
+| Pin | Function |
+|---|---|
+| IN | input; its rising edge is delayed by Td, its falling edge is passed |
+| OUT | output |
+| VDD, VSS | supply |
+| VCON | control voltage, the plate of the timing capacitor |
+| VBN, VBP | bias from `delay_bias`, shared by the three stages |
+
+## How it works
+
+While IN is low, the pfet reset_p holds N1 at VDD through its limit (eight limit units on VBP). N1 drives trip_n, which holds N2 low, and OUT, a starved inverter of N2, is high.
+
+When IN rises, reset_p turns off and the sink, one unit on VBN, discharges N1 and the timing capacitor C1 at a nearly constant current. As N1 falls, the thyristor pfet begins to conduct into N2. Its current is held to four limit units on VBP, and trip_n carries it through the diode trip_shift, so N2 follows the diode's small voltage (0.1 to 0.2 V) and the thyristor nfet, whose limit returns to the same diode, sees no gate drive. Near N1 = 0.4 to 0.5 V at 1.8 V (the rest point of the ring, under Rest state, marks the level), trip_n can no longer carry the limited current. N2 then rises and OUT falls. The sink carries N1 on down, and the thyristor nfet joins in once trip_n has turned off and the diode's voltage has fallen. Td is therefore the time the sink takes to move C1 through about 1.35 V.
+
+When IN falls, reset_p recharges N1 against the sink and the fired thyristor nfet. N2 falls as soon as N1 passes the trip level, which the eight reset units reach long before N1 is fully recharged, so the falling edge is passed at once. In a ring of three, each stage spends one Td racing, one Td fired and one Td in reset, and the period is 3 Td.
+
+The bias is leakage-referenced. Four off pfets and four off nfets of 0.42/0.5 um feed the diode nfet (VBN), and a mirror nfet feeds the diode pfet (VBP). The reference is the sum of the pfets' gate-induced drain leakage and the nfets' channel leakage, so it is never smaller than the off-current of either kind of device that the stage must overcome. The gate-induced part hardly moves with the process, so the whole bias (both branches) draws only 1.7 to 4.7 pA over the five corners at 27 C. Every limit and the sink are copies of the diodes' 0.42/2 um size, so their currents are set by unit counts.
+
+## Tuning decision
+
+Only N1 is tuned. C1 is one pfet_01v8 capacitor of W/L 2/4 um with its gate on N1 and its source, drain and n-well on VCON. N2 carries no capacitor of its own.
+
+The capacitor study below shows that the capacitance depends only on the gate-to-VCON voltage, with a valley of about 16 fF between -0.5 V and 0 V and close to 66 fF on either side. `python -m abbmatchcells.bench.capacitor` also works out, from the tt curve alone, the straight-line fit of frequency against VCON that a node discharged at constant current from VDD would give, for a range of swings:
+
+| Swing from VDD (V) | R2 | Gain (%/V) |
+|---|---|---|
+| 0.01 | 0.8974 | 18.5 |
+| 0.10 | 0.8167 | 23.8 |
+| 0.30 | 0.7178 | 38.9 |
+| 0.60 | 0.7608 | 66.7 |
+| 0.90 | 0.8545 | 84.8 |
+| 1.20 | 0.9376 | 85.8 |
+| 1.35 | 0.9732 | 78.0 |
+| 1.50 | 0.9900 | 65.9 |
+
+A node held near VDD, as in the reference paper's delay element, samples one slope of the curve, and no swing under 1 V reaches R2 = 0.98. N1 in this stage swings from VDD down to the trip level, so Td follows the mean of C over about 1.35 V of the curve, which changes smoothly with VCON. In the circuit, the untuned parasitic capacitance on N1 straightens the curve further, and the implied ring has R2 between 0.986 and 0.993 at the five corners.
+
+N2 is untuned because, near VSS, its capacitance falls and then rises with VCON (16.0, 15.7 and then 19.7 fF at VCON 0.36, 0.54 and 0.72 V), which gives a tuning curve of the wrong shape and the opposite sense to N1's. In the topology of the plan, where both nodes race on leakage, that opposite sense made Td fall and then rise with VCON (113 to 128 ms over the seven points at tt, with the first node changing from N2 to N1 between 0.5 and 0.6 VDD). That run used the review's equal 0.42/0.5 um devices with a tuned capacitor on each node, and its sizes file is not kept.
+
+The topology therefore changed from the plan's race between two leakage currents. N1 is discharged by a leakage-referenced sink rather than by the off-current of the thyristor nfet, and N2 has no race at all, because trip_n holds it until N1 reaches the trip level. The stage's input inverter and the N2 reset nfet (M6 of the plan) are gone, and trip_n, trip_shift and the sink are new.
+
+| Cost of one stage | Figure |
+|---|---|
+| Devices | 36 transistors and one capacitor |
+| Gate area of the transistors | 27.1 um2, of which 25.2 um2 are 30 devices of 0.42/2 um (the limits, the sink, trip_n and trip_shift) |
+| Gate area of C1 | 8 um2 |
+| Bias, shared by the three stages | 11 transistors |
+| Ring current at tt (estimate below) | 0.015 nA |
+
+None of it has been drawn yet, so the layout area is not known. The current is about 300 times under the supply_current limit, which leaves room to trade current for area when the ring is sized.
+
+### Margins
+
+The stage bench (`benches/stage.sp`, run by `python -m abbmatchcells.bench.stage`) reports at every point which node first moves 100 mV from its reset level, and how Td moves for 10 % more gate area on C1 and for a tenth of C1's gate area added on N2. The table below gives, for each condition, the range over the seven VCON points. The time ratio is the smallest, over the points, of the time N2 takes to move 100 mV over the time N1 takes. N2's move comes from the diode voltage as the limited pfet current rises, not from a race, and it happens while N1 is still near 1.4 V (at 1.8 V).
+
+| Condition | First node | Time ratio | dTd, C1 +10 % (%) | dTd, N2 +C1/10 (%) | N1 at N2's move (V) |
+|---|---|---|---|---|---|
+| tt | N1 at every point | 3.2 | 6.2 to 6.9 | 0.9 to 2.3 | 1.401 to 1.412 |
+| ff | N1 | 3.1 | 5.7 to 6.6 | 0.6 to 2.2 | 1.406 to 1.421 |
+| ss | N1 | 3.3 | 5.5 to 7.0 | 0.8 to 2.3 | 1.392 to 1.403 |
+| fs | N1 | 2.6 | 5.9 to 6.7 | 1.0 to 2.4 | 1.490 to 1.504 |
+| sf | N1 | 3.8 | 6.4 to 6.9 | 0.9 to 2.2 | 1.303 to 1.315 |
+| tt, 85 C | N1 | 2.7 | 6.3 to 7.0 | 1.5 to 2.5 | 1.490 to 1.509 |
+| tt, VDD 0.9 V | N1 | 3.7 | 6.9 to 7.5 | 1.9 to 2.3 | 0.479 to 0.498 |
+
+C1 sets between 55 % and 75 % of Td's sensitivity to capacitance. The rest comes from the parasitic capacitance on N1 (the gates of trip_n and the thyristor pfet, and the drains on N1), which is untuned.
+
+### Implied ring figures
+
+A ring of three equal stages has a period of 3 Td. The figures below fit a straight line to 1 / (3 Td) at the seven VCON points, and the ring current is the bias current plus three times the stage's VDD and VCON currents, averaged over the stage's whole cycle. They are the stage bench's figures. The ring of the rest-state test, a second simulation, runs 1.9 % to 2.8 % slower than 3 Td at the five corners.
+
+| Condition | Period at 0.5 VDD (ms) | R2 | Gain (%/V) | Ring current (nA) | Peak VDD current of one stage (nA) |
+|---|---|---|---|---|---|
+| tt | 154.5 | 0.9915 | 53.5 | 0.0154 | 1.48 |
+| ff | 147.5 | 0.9863 | 49.4 | 0.0165 | 0.70 |
+| ss | 143.6 | 0.9925 | 57.5 | 0.0160 | 1.10 |
+| fs | 218.2 | 0.9930 | 55.8 | 0.0110 | 0.39 |
+| sf | 82.3 | 0.9912 | 52.8 | 0.0281 | 1.78 |
+| tt, 85 C | 18.6 | 0.9709 | 44.7 | 0.1294 | 3.36 |
+| tt, VDD 0.9 V | 266.2 | 0.9825 | 121.7 | 0.0026 | 0.12 |
+| Limit | | at least 0.98 | at least 15 | at most 5 | at most 50 (stretch) |
+
+At the five corners and at VDD 0.9 V every implied figure meets its limit. The one figure under a limit is R2 = 0.9709 at 85 C, where no linearity row applies (85 C enters only the temperature_drift stretch row). The curve flattens above 0.7 VDD at 85 C and at ff, as the plot shows.
+
+![Implied ring frequency against VCON](delay_element.png)
+
+The plot is drawn by `make plots` from `doc/delay_element.csv`, which `make stage` writes.
+
+## Capacitor study
+
+`python -m abbmatchcells.bench.capacitor` (deck `benches/capacitor.sp`) runs an AC analysis at 1 kHz of one 2/4 um capacitor, gate on the node and source, drain and well on VCON, at every gate voltage from 0 to VDD in 0.1 VDD steps and at the seven VCON points, at the five corners. Every pair of points with the same gate-to-VCON voltage gave the same capacitance to better than 0.001 fF at every corner, so the table gives the capacitance against that difference. N1 passes gate-to-VCON voltages from +1.44 V down to -1.0 V before the trip, and N2 from about -0.2 V to -1.4 V during the race.
+
+| Gate - VCON (V) | tt | ff | ss | fs | sf |
+|---|---|---|---|---|---|
+| -1.44 | 58.41 | 58.54 | 58.28 | 58.84 | 57.89 |
+| -1.26 | 55.07 | 55.37 | 54.76 | 56.14 | 53.76 |
+| -1.08 | 46.70 | 47.39 | 45.99 | 49.25 | 43.75 |
+| -0.90 | 31.87 | 32.76 | 30.99 | 35.47 | 28.43 |
+| -0.72 | 19.72 | 20.18 | 19.28 | 21.73 | 18.16 |
+| -0.54 | 15.67 | 15.76 | 15.59 | 16.09 | 15.45 |
+| -0.36 | 16.04 | 15.98 | 16.11 | 15.79 | 16.38 |
+| -0.18 | 18.65 | 18.48 | 18.82 | 17.96 | 19.44 |
+| 0.00 | 24.31 | 23.90 | 24.74 | 22.74 | 26.25 |
+| +0.18 | 38.93 | 37.68 | 40.24 | 34.36 | 44.57 |
+| +0.36 | 54.76 | 54.29 | 55.17 | 52.48 | 56.14 |
+| +0.54 | 58.65 | 58.49 | 58.81 | 57.96 | 59.31 |
+| +0.72 | 61.31 | 61.18 | 61.43 | 60.76 | 61.82 |
+| +0.90 | 63.36 | 63.27 | 63.45 | 62.94 | 63.75 |
+| +1.08 | 64.90 | 64.83 | 64.97 | 64.59 | 65.19 |
+| +1.26 | 66.02 | 65.97 | 66.06 | 65.80 | 66.22 |
+| +1.44 | 66.79 | 66.76 | 66.82 | 66.64 | 66.93 |
+
+Capacitance in fF. The full tables against gate voltage and VCON are printed by the same command.
+
+## Current budget
+
+`python -m abbmatchcells.bench.budget` (deck `benches/budget.sp`) finds the operating point of one bias and one stage with the contested node held by a source, and compares each limited device's current with the current of the device that it must overcome in that state. A row passes when the ratio is at least 3. Currents are channel currents, summed over a role's units.
+
+| Limited device | State | Faces | tt | ff | ss | fs | sf | tt, 85 C | tt, 0.9 V |
+|---|---|---|---|---|---|---|---|---|---|
+| sink | IN high, N1 held at VDD, 2/3 and 1/3 VDD | reset_p's off-current into N1 | 7360 | 5590 | 9790 | 477 | 150000 | 250 | 1820 |
+| reset_p_limit | IN low, N1 held at 0.3 V, fired | sink and thyristor_n | 12.6 | 11.7 | 13.6 | 13.0 | 12.2 | 10.8 | 8.64 |
+| trip_n | IN high, N1 at VDD, N2 held at VDD/2 | thyristor_p | 5.8e9 | 5.2e9 | 5.8e9 | 4.0e8 | 8.1e10 | 2.6e7 | 7.2e6 |
+| thyristor_p_limit | N1 held at 0, N2 held at VDD/2 | trip_n's off-current | 210 | 119 | 404 | 453 | 125 | 56.1 | 43.1 |
+| output_n_limit | N2 at VDD, OUT held at 0.1 VDD | output_p's off-current | 22100 | 17300 | 28500 | 1440 | 449000 | 766 | 5950 |
+| output_p_limit | N2 at its race level, OUT held at 0.9 VDD | output_n | 5.34 | 5.22 | 5.43 | 5.72 | 4.99 | 4.85 | 4.51 |
+| Bias | | | | | | | | | |
+| leak reference (pA) | | diode_n | 0.903 | 1.02 | 0.895 | 0.622 | 1.72 | 6.95 | 0.217 |
+| VBP branch (pA) | | diode_p | 1.58 | 1.68 | 1.66 | 1.09 | 2.98 | 12.0 | 0.294 |
+
+Every row holds its margin at every condition. The closest is output_p_limit, because N2 sits at the diode's voltage (0.12 to 0.22 V) during the race, above VBN, so output_n is not fully off. It was 2.3 to 2.9 with four pull-up units, and eight units were drawn for it. The trip_n row only shows that an unlimited device holds N2, and the reset row is set almost wholly by the sink: with N1 held at 0.3 V, trip_n still passes the thyristor pfet's current into S2, whose voltage then sits above VBN, so the fired thyristor nfet carries only 10 to 54 fA at 27 C. The thyristor nfet conducts once N1 has fallen far enough to turn trip_n off.
+
+The stage's own currents, averaged over its whole cycle at each point, are in `doc/delay_element.csv` (columns ivdd_na, ivcon_na, ibias_na). At the five corners one stage draws 2.9 to 7.8 pA from VDD and at most 0.000011 nA from VCON, and the bias 1.7 to 4.7 pA, so the ring estimate of 0.011 to 0.028 nA in the table above is mostly the stages' static current. The budget counts channel currents only. Drain junction leakage was read once at 85 C, outside the product: about 0.27 pA per device, which would bring the sink row at 85 C from 250 to about 30 and leave every row above 3.
+
+## Mismatch
+
+`python -m abbmatchcells.bench.stage --mismatch 10` runs one stage with its own bias at tt, VCON 0.5 VDD, with the fixed seeds 1 to 10.
+
+| Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Td (ms) | 53.82 | 60.12 | 53.74 | 53.70 | 52.97 | 55.65 | 46.09 | 58.21 | 45.38 | 40.70 |
+
+The mean is 52.04 ms and sigma/mean is 0.1171. In a ring the three stages share one bias, so the part of the spread that comes from the bias does not average out, while the part from each stage does. The ring's spread therefore lies between 0.068 (all from the stages) and 0.117 (all from the bias), under the frequency_spread limit of 0.25. The ring's own 40-sample run is not built yet.
+
+## Rest state
+
+A ring of three stages must have no stable rest state. `tests/test_rest_state.py` builds the ring of `benches/ring.sp` (one bias, three stages, VCON at 0.5 VDD) at each of the five corners, starts it at its operating point, puts a charge of thermal-noise size on one stage's N1 (4 pA for 3 us, about 0.5 mV on the 24 fF that N1 holds at rest), and requires at least three whole periods of out1 in a window of six period bounds, with every output swinging to within 10 % of each rail. The period bound is 1.25 times three Td from the stage bench at the same corner.
+
+ngspice's Newton solve does not converge on the ring itself, because near rest one stage's gain is about 10,000 and the loop's is near the limit of double precision, and ngspice then falls back to a short transient from power-up, which is not a rest state. The operating point is therefore found for one stage with its output tied to its input (`benches/rest.sp`), which is the ring's symmetric point because the stages are equal, and every stage node is held there by `.ic` for the transient's own operating point. A run that shows ngspice's fallback fails.
+
+| Corner | OUT at rest (V) | N1 (V) | N2 (V) | Kick (mV) | Falling edges of out1 | Period (ms) | 3 Td from the stage bench (ms) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.4935 | 0.4473 | 1.4143 | 0.508 | 7 | 158.41 | 154.5 |
+| ff | 1.5036 | 0.3969 | 1.4239 | 0.511 | 7 | 150.23 | 147.5 |
+| ss | 1.4821 | 0.5051 | 1.4035 | 0.499 | 7 | 147.62 | 143.6 |
+| fs | 1.5860 | 0.5164 | 1.5074 | 0.502 | 7 | 223.09 | 218.2 |
+| sf | 1.3906 | 0.4014 | 1.3113 | 0.513 | 7 | 84.04 | 82.3 |
+
+The ring leaves its rest point and oscillates at every corner, and its period is 1.9 % to 2.8 % longer than three times the stage bench's Td, which checks the implied ring figures against a second simulation. Three limits of the check are known. The ring also leaves rest without the kick, from the simulator's own noise, in 16 to 25 ms, so the kick is not what the test depends on. Only the symmetric rest point is tried, although one stage has two DC solutions for IN between about 1.490 V and 1.496 V at tt, so uneven rest states may exist. The search over every DC solution of the chain of three stages is not built yet. Every output dips 43 to 50 mV below VSS after its rising neighbour fires, and the cause has not been traced.
+
+## Simulation settings
+
+Every ngspice run of the project goes through `abbmatchcells/spice.py`. It takes the options from `[spice] options` in `signoff/abbmatchcells.toml` (gmin 1e-15, abstol 1e-17, chgtol 1e-20, reltol 1e-4, method gear), writes the same start-up file as signoff's runs (ngbehavior hsa, ng_nomodcheck, one thread), includes the same model files for the corner, and runs each deck in a folder of its own under `build/runs`. A line that ngspice drops as invalid fails the run.
+
+The stage bench ends its transients on events, never on a stop time: the output's fall, and hold and reset windows measured in Td, with a count of 400,000 time points as a guard. A first race with 1 ms steps sizes tmax, which is then 0.9 % of that Td, or 0.3 % of the ring's period.
+
+| Test | Change | Limit | Td at tt, 0.5 VDD |
+|---|---|---|---|
+| timestep | tmax halved (480 to 240 us) | under 2 % | 51.489 to 51.794 ms, 0.592 % |
+| gmin | gmin ten times lower | under 2 % | 51.489 to 52.131 ms, 1.247 % |
+| tolerance | abstol halved | under 1 % | 51.489 to 51.494 ms, 0.010 % |
+| models | an operating point of every device size in `cells/` at the five corners | no model error | no error at any corner |
+
+These are `tests/test_sim_settings.py` and `tests/test_models.py`, run by `make test` in CI.
+
+## Running the benches
+
+| Command | What it does | Time on 8 cores |
+|---|---|---|
+| `make stage` | the stage bench at the five corners, tt 85 C and tt VDD 0.9 V, with both capacitor variants, and `doc/delay_element.csv` | about 30 s |
+| `make stage-mismatch` | Td over ten seeds at tt | about 4 s |
+| `make capacitor` | the capacitor study | about 1 s |
+| `make budget` | the current budget at the seven conditions | about 2 s |
+| `make ring` | the ring of three from rest at the five corners | about 30 s |
+| `make plots` | the plot above, among others | |
+
+The figures in this document come from those commands run on the sizes committed with it, on 2026-12-25.
+
+## Not done yet
+
+The ring itself (the `vco` cell, its sweep, mc and startup benches) is not built, so every ring figure above is implied from one stage. Nothing is drawn, so no figure includes extracted wiring. The hand model of the period is not built.
