@@ -132,7 +132,8 @@ def run_many(jobs, workers=None, label="runs"):
     place of a run that failed.
     """
     jobs = list(jobs)
-    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+    # the cores this process may use, which taskset can make fewer than the machine's
+    workers = workers or max(1, min(len(jobs), len(os.sched_getaffinity(0))))
     results = [None] * len(jobs)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(run, deck, folder): index for index, (deck, folder) in enumerate(jobs)}

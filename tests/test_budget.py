@@ -119,17 +119,10 @@ def test_deck_prints_every_unit():
     assert len(vectors) == len(set(vectors))
 
 
-def test_deck_with_a_lost_state(tmp_path, monkeypatch):
-    body = budget.DECK.read_text().replace("* figures trip\n", "")
-    path = tmp_path / "budget.sp"
-    path.write_text(body)
-    monkeypatch.setattr(budget, "DECK", path)
-    with pytest.raises(ValueError, match="do not match the states"):
-        budget.deck(SIZES, "tt")
-
-
-def test_deck_with_a_repeated_state(tmp_path, monkeypatch):
-    body = budget.DECK.read_text().replace("* figures trip\n", "* figures trip\n* figures trip\n")
+@pytest.mark.parametrize("replacement", ["", "* figures trip\n* figures trip\n"],
+                         ids=["lost", "repeated"])
+def test_deck_with_a_lost_or_repeated_state(tmp_path, monkeypatch, replacement):
+    body = budget.DECK.read_text().replace("* figures trip\n", replacement)
     path = tmp_path / "budget.sp"
     path.write_text(body)
     monkeypatch.setattr(budget, "DECK", path)

@@ -51,19 +51,19 @@ def test_timestep(tmp_path):
     settle("halved tmax", reference, halved, 0.02)
 
 
+def option_step(tmp_path, name, factor, limit):
+    """Td with a configured option and with it scaled, which must agree within the limit."""
+    configured = float(spice.options()[name])
+    scaled = f"{configured * factor:g}"
+    reference, _ = measure(tmp_path / "reference", f"{name} {configured:g}")
+    other, _ = measure(tmp_path / "scaled", f"{name} {scaled}", **{name: scaled})
+    assert float(deck_options(tmp_path / "scaled")[name]) == pytest.approx(configured * factor)
+    settle(f"{name} x {factor:g}", reference, other, limit)
+
+
 def test_gmin(tmp_path):
-    configured = float(spice.options()["gmin"])
-    lower = f"{configured / 10:g}"
-    reference, _ = measure(tmp_path / "reference", f"gmin {configured:g}")
-    other, _ = measure(tmp_path / "lower", f"gmin {lower}", gmin=lower)
-    assert float(deck_options(tmp_path / "lower")["gmin"]) == pytest.approx(configured / 10)
-    settle("gmin / 10", reference, other, 0.02)
+    option_step(tmp_path, "gmin", 0.1, 0.02)
 
 
 def test_tolerance(tmp_path):
-    configured = float(spice.options()["abstol"])
-    halved = f"{configured / 2:g}"
-    reference, _ = measure(tmp_path / "reference", f"abstol {configured:g}")
-    other, _ = measure(tmp_path / "halved", f"abstol {halved}", abstol=halved)
-    assert float(deck_options(tmp_path / "halved")["abstol"]) == pytest.approx(configured / 2)
-    settle("abstol / 2", reference, other, 0.01)
+    option_step(tmp_path, "abstol", 0.5, 0.01)

@@ -2,8 +2,6 @@
 
 import argparse
 import itertools
-import math
-import numbers
 import pathlib
 import re
 import sys
@@ -11,6 +9,7 @@ from dataclasses import dataclass
 
 from .. import spice
 from ..blocks import delay_stage
+from . import compare
 from .stage import CONDITIONS
 
 DECK = spice.ROOT / "benches" / "budget.sp"
@@ -52,11 +51,7 @@ BIAS = {"leak reference": ("diode_n", "sink_high"), "VBP branch": ("diode_p", "s
 
 
 def _current(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ValueError(f"{name} must be a finite positive current, not {value!r}")
-    if not math.isfinite(value) or value <= 0:
-        raise ValueError(f"{name} must be a finite positive current, not {value!r}")
-    return float(value)
+    return compare.positive(name, value, "current")
 
 
 def ratio(starving, faced):
