@@ -1,18 +1,10 @@
 # Simulation settings
 
-import pathlib
-import tomllib
-
-CONFIG = pathlib.Path(__file__).parent.parent / "signoff" / "abbmatchcells.toml"
-
-
-def spice_options():
-    text = tomllib.loads(CONFIG.read_text())["spice"]["options"]
-    return dict(item.split("=", 1) for item in text.split())
+from abbmatchcells import spice
 
 
 def test_tolerances_sit_under_the_timing_current():
-    options = spice_options()
+    options = spice.options()
     print(f"spice options: {options}")
     assert float(options["gmin"]) <= 1e-15
     assert float(options["abstol"]) <= 1e-16
@@ -20,4 +12,4 @@ def test_tolerances_sit_under_the_timing_current():
 
 
 def test_gear_integration():
-    assert spice_options()["method"] == "gear"
+    assert spice.options()["method"] == "gear"

@@ -8,7 +8,7 @@ import sys
 
 from .. import spice
 from ..blocks import delay_stage
-from . import stage
+from . import compare, stage
 
 DECK = spice.ROOT / "benches" / "ring.sp"
 REST = spice.ROOT / "benches" / "rest.sp"
@@ -30,10 +30,7 @@ FALLBACK = "Transient op started"
 
 def bound(td_ms):
     """Period bound in s: Td of one stage in ms, times the stages, times the headroom."""
-    if isinstance(td_ms, bool) or not isinstance(td_ms, (int, float)) or not math.isfinite(td_ms) \
-            or td_ms <= 0:
-        raise ValueError(f"Td must be a finite positive number of ms, not {td_ms!r}")
-    return td_ms * 1e-3 * STAGES * HEADROOM
+    return compare.positive("Td", td_ms, "number of ms") * 1e-3 * STAGES * HEADROOM
 
 
 def _body(path):
