@@ -50,7 +50,7 @@ Plan review
    * - 7
      - The mirror's systematic error stays near 5 % however long the channel, because the output sits at 0.9 V and the reference drain near 0.42 V.
      - blocks
-     - Equal drain voltages on every branch, with a headroom check at 0.9 V. After the second review (case 2 below) this means cascodes biased independently of the outputs.
+     - Equal drain voltages on every branch, with a headroom check at 0.9 V. After the second review (cases 22 and 27 below) this means a self-cascode on every branch, whose bias does not depend on the outputs.
      - Not built yet. The mirror rows and the stretch row of the systematic error at every corner will cover it.
    * - 8
      - A pfet 1.0 um wide and 7.9 um or longer stops the ss models with a fatal Pclm error unless ng_nomodcheck is set.
@@ -118,10 +118,12 @@ Plan review
      - The loop also scores the start-up check, the 10-seed spread and an estimate of the extracted wiring capacitance.
      - Not built yet. The sizing loop report will cover it.
 
-Second review
--------------
+Second review and the review of its changes
+-------------------------------------------
 
-A second reading of the plan and the specification found three more cases. All three hold for the plan as written. None could be simulated yet, because the VCO and the mirror bank are not built, so each rule is written into the description of its open row in ``signoff/pending``.
+A second reading of the plan and the specification found cases 21 to 23, and case 24 came up while the fix for case 21 was written into the plan. The plan's changes for those four were then reviewed once more, by hand calculation and short ngspice runs with the project's settings, which found cases 25 to 29. As with the first review, those runs have not been repeated in this repository. Every case changed the plan, and no limit was eased.
+
+Nothing that covers these cases is built yet: no block is drawn, no block layout check exists, and neither the mirror bank, the startup bench, the DC-solution test nor the light-margin study exists. Each rule stands in the reason of its open row in ``signoff/pending``, and the last column names the test or run that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -132,18 +134,48 @@ A second reading of the plan and the specification found three more cases. All t
      - Severity
      - Fix
      - Covered by
-   * - 1
-     - The die works under light. Silicon collects about 0.3 A/W, so sunlight gives about 30 pA on a 0.1 um2 timing-node drain against a race current of 0.1 to 0.4 pA. The frequency would follow the light instead of VCON, or the ring would stall, while every dark simulation passes.
+   * - 21
+     - The die works under light. Silicon collects about 0.3 A/W, so full sun gives about 300 pA for each um2 of junction, about 30 pA on a 0.1 um2 timing-node drain against race currents of 0.1 to 0.4 pA. The frequency would follow the light instead of VCON, or the ring would stall, while every dark simulation passes.
+     - blocks under light
+     - An opaque met4 shield tied to VSS over each block, drawn as part of its layout and extracted with it, and a layout check of its coverage.
+     - Not built yet. The block part of the layout check (row unbuilt:check:layout) and the light-margin study (row unbuilt:study:light_margin) will cover it.
+   * - 22
+     - A reference drain regulated to an output voltage loses control whenever the switch opens OUT4. OUT4 falls to VSS, the shared gate rises, and OUT1 sinks microamps. A static mirror bench never shows it.
+     - blocks in use
+     - No output is sensed. The drains are equalised by cascodes whose bias does not depend on the outputs (the self-cascode of case 27), and a transient bench opens and closes OUT4 through the switch.
+     - Not built yet. The mirror switching bench (row unbuilt:bench:mirror_switch) will cover it.
+   * - 23
+     - A supply rising slowly can lead the ring into a stable DC solution that one perturbed operating point and a fast ramp never visit.
      - blocks
-     - A grounded opaque metal shield overhangs the VCO's devices and is extracted with the block. The layout check asserts that it covers every timing-node diffusion.
-     - Not built yet. Rows unbuilt:block:vco and unbuilt:check:layout.
-   * - 2
-     - A reference drain regulated to the output voltage loses control whenever the LED switch opens OUT4. OUT4 falls to VSS, the shared gate rises towards VDD, OUT1 sinks microamps, and OUT4 sends a burst through the LED when the switch closes. A static mirror bench never shows it.
+     - Find every DC solution and start the closed ring from each, and add a slow start-up case (cases 28 and 29 say how).
+     - Not built yet. The DC-solution test and the startup row (row unbuilt:bench:startup) will cover it.
+   * - 24
+     - The same light reaches the n-wells of the timing capacitors, several hundred um2 on VCON, and pushes tens of nanoamps into the divider of several megohms that sets VCON. In the mirror bank it reaches the units' drains and shifts the ratios by several percent.
+     - blocks under light
+     - The shield covers each block whole, the mirror bank as well as the VCO.
+     - Not built yet. The layout check of the shield on both blocks (rows unbuilt:check:layout, unbuilt:block:vco and unbuilt:block:mirror_bank) will cover it.
+   * - 25
+     - A shield that overhangs by 2 um stops little. Electrons made in the lit substrate beside the block diffuse 20 um or more under it, about 90 % of them getting 2 um in, and rays more than 44 degrees off normal land 3.5 um inside its edge, since met4 lies 3.7 um above the diffusion. A timing drain near the edge still collects 10 to 30 pA.
+     - blocks under light
+     - A continuous n-well collector ring tied to VDD outside each block's substrate ring, with the shield reaching to the middle of that ring.
+     - Not built yet. The layout check of the closed collector ring and of the shield's coverage inside it (row unbuilt:check:layout), and the light-margin study with the collected current against distance (row unbuilt:study:light_margin), will cover it.
+   * - 26
+     - A 2 um overhang past the outer ring takes 420 to 517 um2 of the 650 um2 set aside for rings and routing, so a block four times as long as it is wide came to 3111 um2 and failed vco_area before any routing.
      - blocks
-     - No option senses an output. The drains are equalised by cascodes biased independently of the outputs. A transient bench opens and closes OUT4 through the switch and checks OUT1 and the turn-on current.
-     - Not built yet. Rows unbuilt:block:mirror_bank and unbuilt:bench:mirror.
-   * - 3
-     - A thyristor stage has fired and unfired branches at the same input, so the closed ring can have several DC solutions. Perturbing the one that ngspice returns can miss a stable one, and a fast VDD ramp can miss what a ramp over seconds reaches.
+     - The shield ends over the collector ring, the ring's cost is budgeted by perimeter, and the block is kept near square.
+     - Not built yet. The vco_area row on the drawn VCO will cover it.
+   * - 27
+     - Cascodes biased from a stacked diode branch under IREF put the IREF pin at 0.91 to 1.03 V over the corners, above the 0.9 V stretch supply. When the switch opened, OUT4's cascodes drew their gate charge from a bias line that 15 nA recharges, so OUT1 fell 78 % for 350 us and spiked to 63 times its current on closing (a review run at tt with 10/16 um units).
+     - margin (stretch supply and switching)
+     - A self-cascode on every branch: a 20/0.5 um cascode above each 10/16 um unit, sharing its gate. In the same review it held IREF at 0.41 to 0.46 V and the ratio error at 0.41 to 0.50 % at the five corners. If the switching bench still shows OUT1 moving by more than the ratio limit, OUT4 is steered between the LED and a dump node near 0.9 V instead of being opened.
+     - Not built yet. The mirror switching bench (row unbuilt:bench:mirror_switch) and the low-supply stretch rows of the mirror bank (row unbuilt:block:mirror_bank) will cover it.
+   * - 28
+     - A search for one stage whose output equals its input finds only the two symmetric rest states. With each of the three stages on either branch there are eight DC solutions, and the six mixed ones were never started. A 1 mV start may also need about seven growth time constants to escape, longer than a window sized from the period.
      - blocks
-     - Sweep one stage's DC input up and down at every corner, and test the closed ring from every point where output equals input. Run startup with a fast ramp and with one much longer than the period.
-     - Not built yet. Rows unbuilt:block:vco and unbuilt:bench:startup.
+     - The ring is broken and the chain of three stages is swept up and down with each stage preset into each branch by ``.nodeset`` on N1 and N2, eight presets in all. The closed ring starts from each candidate with a perturbation of the size of the node's thermal noise, in a window of at least ten growth time constants plus the counted periods.
+     - Not built yet. The DC-solution test at every corner (row unbuilt:bench:startup) will cover it. Today ``tests/test_rest_state.py`` tries only the symmetric rest point.
+   * - 29
+     - A ramp a few periods long spends a fraction of one period near VDD 0.9 V, so it cannot show the latch that a supply rising over seconds reaches, and a ramp long enough would take about 18 minutes of CPU over the five corners, over the 2-core budget.
+     - blocks (CI budget)
+     - A DC sweep of VDD from 0 to 1.8 V on the closed ring, the slowest possible ramp, followed by a short transient from its end point with the thermal-noise perturbation. The fast ramp is kept as the second case.
+     - Not built yet. The startup row, the smaller count of the two cases at every corner (row unbuilt:bench:startup), will cover it.

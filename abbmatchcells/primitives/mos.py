@@ -216,13 +216,22 @@ def _draw(drawing, g, spec, tap):
     if tap:
         ports["B"] = _tap_row(drawing, spec, 0, g.width, drain_bottom - m1_space)
 
-    # n-well around the p+ diffusion and its tap
+    # n-well around the p+ diffusion and its tap, at least nwell.1 wide each way
     if spec["well"]:
-        enclosure = um(rule("difftap.8"))
-        active = drawing.bbox("diff", "tap")
-        drawing.box("nwell", active.left - enclosure, active.bottom - enclosure,
-                    active.right + enclosure, active.top + enclosure)
+        well = well_box(drawing.bbox("diff", "tap"))
+        drawing.box("nwell", well.left, well.bottom, well.right, well.top)
     return ports
+
+
+def well_box(active):
+    """The n-well over a unit's diffusion and tap: difftap.8 round them, grown
+    evenly on the grid to the nwell.1 width where a narrow unit leaves it short."""
+    enclosure = um(rule("difftap.8"))
+    minimum = um(rule("nwell.1"))
+    well = active.enlarged(enclosure, enclosure)
+    grow_x = draw.snap_up((max(0, minimum - well.width()) + 1) // 2)
+    grow_y = draw.snap_up((max(0, minimum - well.height()) + 1) // 2)
+    return well.enlarged(grow_x, grow_y)
 
 
 def _tap_row(drawing, spec, left, right, metal_top):

@@ -40,7 +40,7 @@ layout = draw.new_layout()
 unit = mos_unit(layout, "nfet_01v8", w=2, l=4, fingers=4, gate="top")
 ```
 
-The unit is a row of fingers with shared source and drain strips, every strip contacted. The gate strap runs along the top (or the bottom with `gate="bottom"`), the sources join on a li1 bus and the drains on a met1 bus, and a body tap row lies along the bottom unless `tap=False`. A pfet unit sits in its own n-well.
+The unit is a row of fingers with shared source and drain strips, every strip contacted. The gate strap runs along the top (or the bottom with `gate="bottom"`), the sources join on a li1 bus and the drains on a met1 bus, and a body tap row lies along the bottom unless `tap=False`. A pfet unit sits in its own n-well, which encloses the diffusion and tap by 0.18 um (difftap.8) and is grown evenly to the 0.84 um of nwell.1 where a narrow unit without its tap row would leave it short (under w 0.48 um), so the unit's well is legal on its own. `tests/test_nwell.py` measures every n-well of pfet units over a spread of sizes, with and without the tap row, and of the other primitives.
 
 | Parameter | Allowed |
 |---|---|
