@@ -121,7 +121,7 @@ Plan review
 Second review and the review of its changes
 -------------------------------------------
 
-A second reading of the plan and the specification found cases 21 to 23, and case 24 came up while the fix for case 21 was written into the plan. The plan's changes for those four were then reviewed once more, by hand calculation and short ngspice runs with the project's settings, which found cases 25 to 29. As with the first review, those runs have not been repeated in this repository. Every case changed the plan, and no limit was eased.
+The plan's own record (Design review of the plan, section "Second review and the review of its changes") says that a second reading of the plan and the specification found cases 21 to 23, that case 24 came up while the fix for case 21 was written into the plan, and that a further review of those changes, by hand calculation and short ngspice runs, found cases 25 to 29. Its figures are quoted from that record; none of those runs has been repeated in this repository. Every case changed the plan, and no limit was eased.
 
 Nothing that covers these cases is built yet: no block is drawn, no block layout check exists, and neither the mirror bank, the startup bench, the DC-solution test nor the light-margin study exists. Each rule stands in the reason of its open row in ``signoff/pending``, and the last column names the test or run that will cover it.
 
