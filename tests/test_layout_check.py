@@ -47,17 +47,21 @@ def test_two_rows_have_dummies_in_each_row(tmp_path):
 
 
 # A shifted unit moves its branch's centroid by 50 nm, or 25 nm over two rows
+def assert_one_offset(result, branch, reference, offset):
+    """The check fails with one reason: branch's centroid off the reference's by offset nm in x."""
+    assert not result.passed
+    assert len(result.reasons) == 1
+    assert f"branch {branch}" in result.reasons[0] and f"reference {reference}" in result.reasons[0]
+    assert f"({offset}, +0.0) nm" in result.reasons[0]
+
+
 @pytest.mark.parametrize("case, offset", [
     ("shift_a", "+50.0"),
     ("shift_b", "-50.0"),
     ("shift_a_two_rows", "+25.0"),
 ])
 def test_shifted_unit(case, offset, tmp_path):
-    result = check(case, tmp_path)
-    assert not result.passed
-    assert len(result.reasons) == 1
-    assert "branch DB" in result.reasons[0] and "reference DA" in result.reasons[0]
-    assert f"({offset}, +0.0) nm" in result.reasons[0]
+    assert_one_offset(check(case, tmp_path), "DB", "DA", offset)
 
 
 def test_shift_just_past_limit(tmp_path):
@@ -107,11 +111,8 @@ def test_pfets_with_well_ring(tmp_path):
 ])
 def test_diode_reference(case, offset, tmp_path):
     result = check(case, tmp_path)
-    assert not result.passed
     assert any("reference REF (diode-connected)" in line for line in result.lines)
-    assert len(result.reasons) == 1
-    assert "branch OUT" in result.reasons[0] and "reference REF" in result.reasons[0]
-    assert f"({offset}, +0.0) nm" in result.reasons[0]
+    assert_one_offset(result, "OUT", "REF", offset)
 
 
 def test_no_devices(tmp_path):

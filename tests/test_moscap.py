@@ -8,7 +8,7 @@ from abbmatchcells.draw import um
 from abbmatchcells.primitives import moscap
 from abbmatchcells.primitives.moscap import Floorplan, farthest, moscap_array, subcircuit_of
 
-from conftest import spice_lines
+from conftest import Flat, spice_lines
 
 
 def array(**changes):
@@ -17,41 +17,8 @@ def array(**changes):
     return moscap_array(draw.new_layout(), **settings)
 
 
-class Flat:
-    """A primitive written to GDS and read back, with its layers flattened."""
-
-    def __init__(self, primitive, path):
-        draw.write_gds(primitive.layout, primitive.cell, path)
-        self.layout = kdb.Layout()
-        self.layout.read(str(path))
-        self.top = self.layout.top_cell()
-
-    def index(self, name):
-        return self.layout.find_layer(*tech.layer(name))
-
-    def region(self, name):
-        index = self.index(name)
-        if index is None:
-            return kdb.Region()
-        return kdb.Region(self.top.begin_shapes_rec(index))
-
-    def shapes(self, name):
-        """Every shape of a layer in the hierarchy: (polygon in top coordinates, cell index)."""
-        found = []
-        iterator = self.top.begin_shapes_rec(self.index(name))
-        while not iterator.at_end():
-            polygon = iterator.shape().polygon.transformed(iterator.trans())
-            found.append((polygon, iterator.cell_index()))
-            iterator.next()
-        return found
-
-    def label(self, text):
-        index = self.index("met1_label")
-        for shape in self.top.shapes(index).each():
-            if shape.is_text() and shape.text.string == text:
-                point = shape.text.trans.disp
-                return kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        raise AssertionError(f"no met1 label {text}")
+class ArrayFlat(Flat):
+    """A capacitor array read back, with its gate contacts and units."""
 
     def gate_contacts(self):
         """The mcon of each unit's gate: on the li that holds the licons on poly."""
@@ -203,7 +170,7 @@ def test_one_line_a_unit():
 @pytest.mark.parametrize("name, settings", ONE_SHAPE_CASES)
 def test_one_shape_touches_every_gate(name, settings, tmp_path):
     primitive, count = drawn(name, settings)
-    flat = Flat(primitive, tmp_path / "array.gds")
+    flat = ArrayFlat(primitive, tmp_path / "array.gds")
     contacts = flat.gate_contacts()
     print(f"{name}: {contacts.count()} gate contacts for {count} units")
     assert contacts.count() == count
@@ -215,7 +182,7 @@ def test_one_shape_touches_every_gate(name, settings, tmp_path):
 @pytest.mark.parametrize("name, settings", ARRAYS)
 def test_gates_float_without_the_strap(name, settings, tmp_path):
     primitive, count = drawn(name, settings)
-    flat = Flat(primitive, tmp_path / "array.gds")
+    flat = ArrayFlat(primitive, tmp_path / "array.gds")
     contacts = flat.gate_contacts()
     assert contacts.count() == count
 
@@ -240,7 +207,7 @@ def test_gates_float_without_the_strap(name, settings, tmp_path):
 @pytest.mark.parametrize("name, settings", ARRAYS)
 def test_well_holds_units_and_ring(name, settings, tmp_path):
     primitive, count = drawn(name, settings)
-    flat = Flat(primitive, tmp_path / "array.gds")
+    flat = ArrayFlat(primitive, tmp_path / "array.gds")
     well = flat.region("nwell").merged()
     units = flat.units()
     print(f"{name}: {well.count()} n-well, {len(units)} units")
@@ -261,7 +228,7 @@ def test_well_holds_units_and_ring(name, settings, tmp_path):
 @pytest.mark.parametrize("name, settings", ARRAYS)
 def test_no_other_p_junction(name, settings, tmp_path):
     primitive, _ = drawn(name, settings)
-    flat = Flat(primitive, tmp_path / "array.gds")
+    flat = ArrayFlat(primitive, tmp_path / "array.gds")
     tap = flat.region("tap")
     assert (tap - flat.region("nsdm")).is_empty()
     assert (tap & flat.region("psdm")).is_empty()
@@ -269,7 +236,7 @@ def test_no_other_p_junction(name, settings, tmp_path):
 
 
 def test_no_labels(tmp_path):
-    flat = Flat(array(labels=False), tmp_path / "array.gds")
+    flat = ArrayFlat(array(labels=False), tmp_path / "array.gds")
     index = flat.index("met1_label")
     assert index is None or flat.top.shapes(index).is_empty()
 

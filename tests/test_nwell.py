@@ -10,6 +10,8 @@ from abbmatchcells.primitives.mos import mos_unit
 from abbmatchcells.primitives.moscap import moscap_array
 from abbmatchcells.primitives.pairs import common_centroid_pair, interdigitated_pair
 
+from conftest import Flat
+
 NWELL_1 = tech.to_dbu(tech.rule("nwell.1"))
 ENCLOSURE = tech.to_dbu(tech.rule("difftap.8"))
 
@@ -17,19 +19,11 @@ ENCLOSURE = tech.to_dbu(tech.rule("difftap.8"))
 THRESHOLD_W = tech.rule("nwell.1") - 2 * tech.rule("difftap.8")
 
 
-def layer_region(cell, name):
-    layout = cell.layout()
-    index = layout.find_layer(*tech.LAYERS[name])
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def wells(cell):
-    """Merged n-well shapes of a cell, its children's included; none is an error."""
-    region = layer_region(cell, "nwell")
+def wells(flat):
+    """Merged n-well shapes of a cell read back, its children's included; none is an error."""
+    region = flat.region("nwell").merged()
     if region.is_empty():
-        raise ValueError(f"{cell.name} draws no n-well")
+        raise ValueError(f"{flat.top.name} draws no n-well")
     return region
 
 
@@ -59,10 +53,10 @@ def test_measure_box(height, narrow):
     assert narrowest_side(region) == pytest.approx(height * tech.DBU)
 
 
-def test_measure_needs_a_well():
-    layout = draw.new_layout()
+def test_measure_needs_a_well(tmp_path):
+    nfet = mos_unit(draw.new_layout(), "nfet_01v8", 1, 0.5, 1)
     with pytest.raises(ValueError, match="no n-well"):
-        wells(layout.create_cell("empty"))
+        wells(Flat(nfet, tmp_path / "nfet.gds"))
 
 
 def test_measure_needs_a_box():
@@ -91,9 +85,10 @@ UNIT_SIZES = [
 @pytest.mark.parametrize("tap", [True, False], ids=["tap", "no_tap"])
 @pytest.mark.parametrize("gate", ["top", "bottom"])
 @pytest.mark.parametrize("w, l, fingers", UNIT_SIZES)
-def test_unit_well(w, l, fingers, gate, tap):
+def test_unit_well(w, l, fingers, gate, tap, tmp_path):
     unit = mos_unit(draw.new_layout(), "pfet_01v8", round(w, 3), l, fingers, gate, tap)
-    region = wells(unit.cell)
+    flat = Flat(unit, tmp_path / "unit.gds")
+    region = wells(flat)
     side = narrowest_side(region)
     print(f"pfet w {w:g} l {l:g} f{fingers} gate {gate} tap {tap}: "
           f"{region.count()} n-well, narrowest side {side:.3f} um")
@@ -102,34 +97,35 @@ def test_unit_well(w, l, fingers, gate, tap):
 
     # the well still encloses the diffusion and tap by difftap.8, evenly where grown
     well = region.bbox()
-    active = (layer_region(unit.cell, "diff") + layer_region(unit.cell, "tap")).bbox()
+    active = (flat.region("diff") + flat.region("tap")).bbox()
     margins = [active.left - well.left, well.right - active.right,
                active.bottom - well.bottom, well.top - active.top]
     assert min(margins) >= ENCLOSURE
     assert margins[2] == margins[3]
 
 
-def test_narrow_unit_well_is_grown():
+def test_narrow_unit_well_is_grown(tmp_path):
     # w 0.42 without a tap: 0.78 um of difftap.8 enclosure, grown to 0.84 um
     unit = mos_unit(draw.new_layout(), "pfet_01v8", 0.42, 0.5, 1, tap=False)
-    box = wells(unit.cell).bbox()
+    box = wells(Flat(unit, tmp_path / "unit.gds")).bbox()
     print(f"well {box.width() * tech.DBU:.3f} by {box.height() * tech.DBU:.3f} um")
     assert box.height() == NWELL_1
 
 
-def test_off_grid_growth_snaps_up():
+def test_off_grid_growth_snaps_up(tmp_path):
     # w 0.425 leaves 0.055 um to grow, 0.0275 a side, which snaps up to 0.030
     unit = mos_unit(draw.new_layout(), "pfet_01v8", 0.425, 0.5, 1, tap=False)
-    box = wells(unit.cell).bbox()
+    box = wells(Flat(unit, tmp_path / "unit.gds")).bbox()
     print(f"well height {box.height() * tech.DBU:.3f} um")
     assert box.height() == 845
     assert box.bottom % 5 == 0 and box.top % 5 == 0
 
 
-def test_wide_unit_well_is_not_grown():
+def test_wide_unit_well_is_not_grown(tmp_path):
     unit = mos_unit(draw.new_layout(), "pfet_01v8", 1, 0.5, 1, tap=False)
-    well = wells(unit.cell).bbox()
-    diff = layer_region(unit.cell, "diff").bbox()
+    flat = Flat(unit, tmp_path / "unit.gds")
+    well = wells(flat).bbox()
+    diff = flat.region("diff").bbox()
     assert well == diff.enlarged(ENCLOSURE, ENCLOSURE)
 
 
@@ -168,17 +164,16 @@ PRIMITIVES = {
 
 
 @pytest.mark.parametrize("name", list(PRIMITIVES))
-def test_primitive_wells(name):
+def test_primitive_wells(name, tmp_path):
     primitive = PRIMITIVES[name](draw.new_layout())
-    region = wells(primitive.cell)
+    region = wells(Flat(primitive, tmp_path / f"{name}.gds"))
     narrow = narrow_parts(region)
     print(f"{name}: {region.count()} n-well shapes, {len(narrow)} narrower than nwell.1")
     assert not narrow
 
 
 @pytest.mark.parametrize("name", [name for name in library.CELLS if name.startswith("pfet")])
-def test_library_wells(name):
-    cell = library.build(name)
-    region = wells(cell.cell)
+def test_library_wells(name, tmp_path):
+    region = wells(Flat(library.build(name), tmp_path / f"{name}.gds"))
     print(f"{name}: {region.count()} n-well shapes")
     assert not narrow_parts(region)
