@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/abbmatchcells.toml
 
-.PHONY: all views cells test check-layout plots signoff clean stage stage-mismatch capacitor budget ring
+.PHONY: all views cells test check-layout plots signoff clean stage stage-mismatch capacitor budget ring ring-sweep
 
 all: views
 
@@ -49,13 +49,16 @@ budget: | $(PY)
 ring: | $(PY)
 	$(PY) -m abbmatchcells.bench.ring
 
+ring-sweep: | $(PY)
+	$(PY) -m abbmatchcells.bench.ring --sweep --csv doc/ring_sweep.csv
+
 $(VENV)/.plot-deps: requirements-plot.txt | $(PY)
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
 	touch $@
 
 plots: $(VENV)/.plot-deps
 	PYTHONPATH=. $(PY) doc/plot_cells.py --out doc
-	$(PY) doc/plot_delay_element.py --csv doc/delay_element.csv --out doc/delay_element.png
+	$(PY) doc/plot_delay_element.py --csv doc/delay_element.csv --ring doc/ring_sweep.csv --out doc/delay_element.png
 
 signoff: views
 	$(SIGNOFF) run $(CONFIG); status=$$?; \

@@ -23,6 +23,22 @@ SPICEINIT = (
     "set ngbehavior=hsa",
 )
 
+# Without ngbehavior=hsa ngspice reads the sky130 models differently and goes on
+# without a word, so a deck copied away from its start-up file stops here instead.
+GUARD = (
+    ".control",
+    "if $?ngbehavior = 0",
+    "  echo error: ngbehavior is not set, and the sky130 models need hsa",
+    "  quit 1",
+    "end",
+    "strcmp different $ngbehavior hsa",
+    "if $different <> 0",
+    "  echo error: ngbehavior is $ngbehavior and the sky130 models need hsa",
+    "  quit 1",
+    "end",
+    ".endc",
+)
+
 MODELS = "libs.tech/combined"
 CONTINUOUS = (
     "continuous/parameters_fet_{process}.spice",
@@ -86,6 +102,7 @@ def header(process="tt", temp=27, vdd=1.8, seed=None, **override):
     lines += [f".option seed={1 if seed is None else seed} {line}",
               f".temp {temp:g}",
               f".param vdd={vdd:g}"]
+    lines += GUARD
     return "\n".join(lines) + "\n"
 
 

@@ -3,8 +3,10 @@
 * With every stage alike, this is the operating point of the ring of three.
 * The runner supplies the header and the cells (python -m abbmatchcells.bench.ring).
 
+.param vcon_share=0.5
+
 VDD vdd 0 {vdd}
-VCON vcon 0 {vdd/2}
+VCON vcon 0 {vcon_share*vdd}
 
 XBIAS vdd 0 vbn vbp delay_bias
 XS out out vdd 0 vcon vbn vbp delay_stage

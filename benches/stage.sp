@@ -2,8 +2,10 @@
 *
 * Each point runs a reset, a race, a hold of one Td, a reset of one Td and a
 * second race, as the stage sees them in a ring of three, and reports the second
-* race. The transient is ended by events (the output's fall, the hold and reset
-* windows measured in Td) and by a count of time points, never by a stop time.
+* race (Td) and the delay of the output's rise after the reset began (Tf). A
+* ring of three such stages has a period of 3 (Td + Tf). The transient is ended
+* by events (the output's fall, the hold and reset windows measured in Td) and
+* by a count of time points, never by a stop time.
 * A first race with a coarse step sizes tmax, which is then 0.3 % of the
 * period of a ring of three such stages (0.9 % of this Td).
 *
@@ -117,6 +119,7 @@ foreach k 1 2 3 4 5 6 7
   end
 
   meas tran t_out when v(out) = $&vhalf fall = 2
+  meas tran t_back when v(out) = $&vhalf rise = 1 td = $&t_fall
   meas tran t_n1 when v(xdut.n1) = $&vn1trip fall = last
   meas tran n2_base find v(xdut.n2) at = $&t_rise2
   let n2trip = n2_base + 0.1
@@ -129,6 +132,7 @@ foreach k 1 2 3 4 5 6 7
 
   let cycle = t_rise2 - t_rise1
   let td_ms = (t_out - t_rise2) * 1e3
+  let tf_ms = (t_back - t_fall) * 1e3
   let td1_ms = td1 * 1e3
   let n1_first_ms = (t_n1 - t_rise2) * 1e3
   let n2_first_ms = (t_n2 - t_rise2) * 1e3
@@ -139,6 +143,7 @@ foreach k 1 2 3 4 5 6 7
   let cycle_ms = cycle * 1e3
   let tmax_us = $tmax * 1e6
   echo td_ms_p$k = $&td_ms
+  echo tf_ms_p$k = $&tf_ms
   echo tmax_us_p$k = $&tmax_us
   echo td1_ms_p$k = $&td1_ms
   echo n1_trip_ms_p$k = $&n1_first_ms

@@ -26,7 +26,7 @@ Plan review
      - The default abstol and chgtol are as large as the timing current and charge, so consecutive periods scattered from 0.80 to 2.34 ms and the period followed tmax.
      - blocks
      - abstol near 1e-17, chgtol near 1e-20, tmax at most 0.3 % of the period.
-     - ``tests/test_sim_settings.py`` at stage level: halving tmax moves Td by 0.592 % (limit 2 %) and halving abstol by 0.010 % (limit 1 %). The stage bench sets tmax to 0.3 % of the ring's period. The repeatability test on the ring is not built yet.
+     - ``tests/test_sim_settings.py`` at stage level: halving tmax moves Td by 0.592 % (limit 2 %) and halving abstol by 0.010 % (limit 1 %). The stage bench sets tmax to 0.3 % of the ring's period. ``tests/test_rest_state.py`` requires the ring's last periods to agree pair by pair within 0.5 % at the five corners. The repeatability test of the VCO cell is not built yet.
    * - 3
      - The period equation with a threshold voltage as the swing overestimates the stage delay by about 2 times, because the pair regenerates once its loop gain reaches one with N2 near 0.1 V.
      - blocks
@@ -36,7 +36,7 @@ Plan review
      - The node that wins the race changes with the corner, so tuning one node gives about 12 %/V where 15 %/V is needed.
      - blocks
      - The plan allowed tuning both nodes or sizing the tuned race to win everywhere. The stage was changed instead, so that N2 has no race and only N1 is tuned, and the stage bench prints the first node to move and the delay's sensitivity to each capacitor.
-     - The stage bench (``python -m abbmatchcells.bench.stage``, reported in ``doc/delay_element.md``) finds N1 first at every point of the five corners, 85 C and VDD 0.9 V, with Td moving 5.5 % to 7.5 % for 10 % more C1 and 0.6 % to 2.5 % for a tenth of C1 added on N2. The implied ring gain is 49.4 to 57.5 %/V at the five corners. The tuning_gain row on the ring is not built yet.
+     - The stage bench (``python -m abbmatchcells.bench.stage``, reported in ``doc/delay_element.md``) finds N1 first at every point of the five corners, 85 C and VDD 0.9 V, with Td moving 5.5 % to 7.5 % for 10 % more C1 and 0.6 % to 2.5 % for a tenth of C1 added on N2. The settled ring of three stages (``make ring-sweep``) gives 46.4 to 54.0 %/V at the five corners. The tuning_gain row on the VCO is not built yet.
    * - 5
      - A MOS capacitor with its well on N1 and its source and drain on VCON is forward-biased and draws 0.2 nA or more from VCON, which the VDD current never shows.
      - blocks
@@ -81,12 +81,12 @@ Plan review
      - The slowest corner is fs at -20 C, not always ss, so a stop time fitted at tt would cut runs short.
      - blocks
      - Stop times come from the model's period bound at each corner, a missing edge fails the measure, and the crossings include fs at -20 C.
-     - In the stage bench at 27 C the slowest corner is fs (Td 55 to 100 ms against 40 to 71 ms at tt), and its transients end on events, not on a stop time. The ring test's window follows each corner's Td. fs at -20 C has not been run. The startup row and the crossings study are not built yet.
+     - In the stage bench at 27 C the slowest corner is fs (Td 55 to 100 ms against 40 to 71 ms at tt), and its transients end on events, not on a stop time. The ring test's window follows each corner's Td + Tf. fs at -20 C has not been run. The startup row and the crossings study are not built yet.
    * - 14
      - The ring can rest in a stable latched state with all outputs at 1.44 V and 21 nA, which a bench started from the operating point or from a kick would hide.
      - blocks
      - The design must have no stable rest state. The startup bench starts from a plain VDD ramp with no kick, and a test perturbs the operating point at every corner.
-     - ``tests/test_rest_state.py`` starts a ring of three stages at its operating point with a 0.5 mV perturbation at each of the five corners, and it leaves rest and oscillates at all five (7 edges, periods 84 to 223 ms). Only the symmetric rest point is tried. The startup row and the search over every DC solution are not built yet.
+     - ``tests/test_rest_state.py`` starts a ring of three stages at its operating point with a 0.5 mV perturbation at each of the five corners, and it leaves rest, oscillates and settles at all five (settled periods 84.04 to 223.09 ms, none before settling). Only the symmetric rest point is tried. The startup row and the search over every DC solution are not built yet.
    * - 15
      - Trapezoidal integration makes false edges at these currents, giving a period 8 % short that the timestep test still passes.
      - blocks
@@ -179,3 +179,43 @@ Nothing that covers these cases is built yet: no block is drawn, no block layout
      - blocks (CI budget)
      - A DC sweep of VDD from 0 to 1.8 V on the closed ring, the slowest possible ramp, followed by a short transient from its end point with the thermal-noise perturbation. The fast ramp is kept as the second case.
      - Not built yet. The startup row, the smaller count of the two cases at every corner (row unbuilt:bench:startup), will cover it.
+
+Review of the built delay element
+---------------------------------
+
+The delay element was built with another topology than the plan's, one timed node discharged by a leakage-referenced sink down to a trip level, and the plan was rewritten to it. The plan's own record (Design review of the plan, section "Review of the built delay element") says that one further reviewer checked that change with ngspice runs of the committed stage and bias, giving cases 31 to 34, and that case 30 was found while the landed work was checked with the project's own ring deck. The figures of cases 31 to 34 are quoted from that record, and none of those runs has been repeated in this repository. Case 30 was run again here, and its row gives what was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The ring deck reported the period over the last three of the first seven falling edges from rest. The same decks run for twelve period bounds gave 137.58 ms at ff (reported 150.23 ms) and 170.28 ms at ss (reported 147.62 ms), as if the ring were still growing out of rest, so the ring would run 6.7 % faster and 18.6 % slower than 3 Td of the stage bench.
+     - blocks every ring figure, as filed
+     - Every ring figure is taken only from a settled ring. Run again with the project's settings, the ring had settled from its first period at every corner, and the filed periods came back exactly only from the same decks run without ``set ngbehavior=hsa``, which changes how ngspice reads the ff and ss models. Every deck written through ``abbmatchcells/spice.py`` now stops unless ngbehavior is hsa. The ring's period is 1.84 % to 2.82 % over 3 Td, almost all of it the falling-edge delay Tf, which the stage bench now reports. 3 (Td + Tf) lies within 1.25 % of the settled period, and its implied R2 at ff, 0.9782, shows the miss of case 31 that 3 Td alone had hidden.
+     - ``tests/test_settle.py`` (the settling check). ``tests/test_rest_state.py`` runs the ring at the five corners and asserts settled periods, a tt run with VCON ramped that must fail as not settled, and the stage bench's Td within 5 % of a third of the settled period. ``tests/test_spice.py`` runs the start-up guard. ``make ring`` and ``make ring-sweep`` give the figures in ``doc/delay_element.md``.
+   * - 31
+     - frequency_linearity has almost no margin on the schematic at ff. A settled ring sweep at ff gave R2 within 0.001 of the limit of 0.98, where the stage bench implied 0.9863, because the reset of N1 runs through C1 too. 5 fF more on every N1 lowered R2 by about 0.0005 and the gain by 8 %.
+     - margin
+     - Every ring figure comes from the settled ring. The reset is made fast enough to take VCON out of it (reset_p_limit at 24 units raised R2 at ff by about 0.005 in the record's sweep), and the sizing loop holds R2 of at least 0.985 at every corner on the schematic, with N1's extracted capacitance in its score.
+     - Not met yet. ``make ring-sweep`` at the committed sizes gives R2 of 0.9786 at ff, under the limit, with the reset limit still at 8 units. The sweep bench at the five corners, the sizing loop and the extracted stage bench are not built yet.
+   * - 32
+     - A DC sweep of VDD on the closed ring returns points that are no DC solution, with exit status 0. At tt, 125 of 181 points logged failed gmin and source stepping as warnings, and the end point (OUT 1.281 V) is not a solution, since one stage with IN held there gives OUT 1.7995 V. A transient from such a point moves at once, so the slow-ramp case could never fail.
+     - blocks start-up
+     - The closed-ring DC sweep is dropped. Each stage's two-branch transfer curve is swept alone, up and down, with vntol 1e-12, the ring's fixed points come from composing the curves, every point is validated by solving each stage alone at its input (its output within 1 mV), a run that logs failed stepping fails, and the closed ring is started from every validated point.
+     - Not built yet. The fixed-point search and the startup bench will cover it.
+   * - 33
+     - The sink is not a constant current. It carries 1.81 pA with N1 at 1.8 V, 1.34 pA at 0.9 V and 1.10 pA at 0.45 V for a reference of 0.904 pA at tt, so a model that divides the charge by the reference gives 82.8 ms per stage against ngspice's 51.3 ms, a ratio of 1.61, outside the 1.5 allowed. The VBP mirror likewise carries 1.58 pA for 0.903 pA.
+     - blocks the hand model and the stop times
+     - The model takes every copied unit's current at its own drain voltage, with the drain term of the subthreshold equation fitted at each corner, and integrates C(V) dV / I(V) over the discharge.
+     - Not built yet. The hand-model test at tt and a unit test of the sink current at two drain voltages will cover it.
+   * - 34
+     - cap_gate_open on one stage can't fail tuning_gain. A ring with one stage whose C1 gate floats still gave 44.6 %/V and R2 0.9893 at tt, and with two open about 34 %/V.
+     - blocks the fault
+     - The patch opens the gate strap in the stage cell that all three instances share, and says so in its first lines. The design is not changed to make the fault easier to catch.
+     - Not built yet. The fault cap_gate_open in signoff's faults check will cover it.

@@ -1,5 +1,8 @@
 # Settings and runs of ngspice
 
+import os
+import subprocess
+
 import pytest
 
 from abbmatchcells import spice
@@ -88,3 +91,43 @@ def test_run_dropped_line(tmp_path):
     deck = RESISTOR.format(extra="").replace("R1 a 0 1k", "R1 a 0 1k\nR2 a 0")
     with pytest.raises(spice.SimulationError):
         spice.run(deck, tmp_path)
+
+
+def guarded(folder, init):
+    """The resistor deck behind the start-up guard, run by ngspice with the given .spiceinit lines."""
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    deck = RESISTOR.format(extra="").replace("R1 a 0 1k\n", "R1 a 0 1k\n" + "\n".join(spice.GUARD) + "\n")
+    (folder / "run.sp").write_text(deck)
+    environment = dict(os.environ, HOME=str(folder))
+    return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                          capture_output=True, text=True)
+
+
+def test_guard_passes_the_start_up_settings(tmp_path):
+    result = guarded(tmp_path / "hsa", spice.SPICEINIT)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert spice.figures(result.stdout)["current"] == pytest.approx(1e-3)
+
+
+@pytest.mark.parametrize("behaviour, message", [
+    (None, "ngbehavior is not set"),
+    ("ps", "ngbehavior is ps and the sky130 models need hsa"),
+    ("hs", "ngbehavior is hs and the sky130 models need hsa"),
+])
+def test_guard_stops_a_run_without_hsa(tmp_path, behaviour, message):
+    init = [line for line in spice.SPICEINIT if "ngbehavior" not in line]
+    if behaviour:
+        init.append(f"set ngbehavior={behaviour}")
+    result = guarded(tmp_path / "run", init)
+    log = result.stdout + result.stderr
+    print(log.strip().splitlines()[-3:])
+    assert result.returncode != 0
+    assert message in log
+    assert "current =" not in log
+
+
+def test_header_carries_the_guard():
+    lines = spice.header("tt").splitlines()
+    start = lines.index(".control")
+    assert tuple(lines[start:start + len(spice.GUARD)]) == spice.GUARD

@@ -47,12 +47,15 @@ def linear(vcon, frequency, centre):
             "gain_pct_per_v": abs(slope) / fcentre * 100}
 
 
-def ring(td_ms, vcon, centre, stages=3):
-    """Implied figures of a ring of equal stages from each point's Td in ms."""
-    td = _numbers("td_ms", td_ms)
-    if any(value <= 0 for value in td):
-        raise ValueError("Td must be positive")
-    frequency = [1e3 / (stages * value) for value in td]
+def ring(delay_ms, vcon, centre, stages=3):
+    """Implied figures of a ring of equal stages from each point's stage delay in ms.
+
+    The delay is the sum over both edges that one stage passes in a period (Td + Tf).
+    """
+    delay = _numbers("delay_ms", delay_ms)
+    if any(value <= 0 for value in delay):
+        raise ValueError("the stage delay must be positive")
+    frequency = [1e3 / (stages * value) for value in delay]
     figures = linear(vcon, frequency, centre)
     figures["frequency"] = frequency
     return figures

@@ -181,15 +181,18 @@ deck = "\n".join(["my bench", spice.header("ss", temp=27, vdd=1.8),
 figures = spice.run(deck, "build/runs/mine")   # every 'name = number' line it printed
 ```
 
-A run fails with `SimulationError` when ngspice exits with an error or drops a line as invalid.
+A run fails with `SimulationError` when ngspice exits with an error or drops a line as invalid. The header also carries a control block that stops the run unless ngbehavior is hsa, because without it ngspice reads the ff and ss models differently and gives no warning, so a deck copied out of its run folder can't be run without the start-up file.
+
+A ring figure is taken only from a settled ring: `abbmatchcells.bench.settle` finds the last run of periods in which each agrees with the one before within 0.5 %, and a run that has not settled within its count of periods fails with the periods it saw. The ring deck states its counts (at most three periods to settle, three measured) and why.
 
 | Bench | Deck | Run with | Prints |
 |---|---|---|---|
-| stage | `benches/stage.sp` | `make stage` | Td, the first node to move, Td's change for more C1 and more capacitance on N2, VDD, VCON and bias currents, the peak VDD current, and the implied ring's R2 and gain |
+| stage | `benches/stage.sp` | `make stage` | Td, the falling-edge delay Tf, the first node to move, Td's change for more C1 and more capacitance on N2, VDD, VCON and bias currents, the peak VDD current, and the R2 and gain of a ring estimated as 3 (Td + Tf) |
 | mismatch of Td | `benches/stage.sp` | `make stage-mismatch` | Td at tt over the seeds 1 to 10, and sigma/mean |
 | capacitor study | `benches/capacitor.sp` | `make capacitor` | gate-to-VCON capacitance of C1's unit over gate voltage and VCON at the five corners |
 | current budget | `benches/budget.sp` | `make budget` | each limited device's current over the off-current that it faces |
-| ring from rest | `benches/ring.sp`, `benches/rest.sp` | `make ring` | a ring of three from its operating point with a 0.5 mV kick, at the five corners |
+| ring from rest | `benches/ring.sp`, `benches/rest.sp` | `make ring` | a ring of three from its operating point with a 0.5 mV kick, at the five corners: every period, the periods before settling, the settled period, and its Td and Tf beside the stage bench's |
+| ring sweep | `benches/ring.sp`, `benches/rest.sp` | `make ring-sweep` | the settled ring at the seven VCON points at the five corners, its R2, gain and frequency at 0.5 VDD beside the stage bench's estimate |
 
 ## Make targets
 
@@ -199,8 +202,8 @@ A run fails with `SimulationError` when ngspice exits with an error or drops a l
 | `make cells` | rewrites the committed schematics in `cells/` |
 | `make test` | creates `.venv` and runs pytest, the ngspice tests of the delay element among them |
 | `make check-layout` | `make views`, then the layout check on every library cell |
-| `make plots` | redraws the layout pictures in `doc/` with the PDK's KLayout layer colours, and the delay element's plot from `doc/delay_element.csv` |
-| `make stage`, `make stage-mismatch`, `make capacitor`, `make budget`, `make ring` | the delay element's benches, outside CI (table above) |
+| `make plots` | redraws the layout pictures in `doc/` with the PDK's KLayout layer colours, and the delay element's plot from `doc/delay_element.csv` and `doc/ring_sweep.csv` |
+| `make stage`, `make stage-mismatch`, `make capacitor`, `make budget`, `make ring`, `make ring-sweep` | the delay element's benches, outside CI (table above) |
 | `make signoff` | `make views`, then `signoff run signoff/abbmatchcells.toml`, then prints `signoff/pending` |
 | `make clean` | removes `build/` |
 

@@ -16,7 +16,7 @@ While IN is low, the pfet reset_p holds N1 at VDD through its limit (eight limit
 
 When IN rises, reset_p turns off and the sink, one unit on VBN, discharges N1 and the timing capacitor C1 at a nearly constant current. As N1 falls, the thyristor pfet begins to conduct into N2. Its current is held to four limit units on VBP, and trip_n carries it through the diode trip_shift, so N2 follows the diode's small voltage (0.1 to 0.2 V) and the thyristor nfet, whose limit returns to the same diode, sees no gate drive. Near N1 = 0.4 to 0.5 V at 1.8 V (the rest point of the ring, under Rest state, marks the level), trip_n can no longer carry the limited current. N2 then rises and OUT falls. The sink carries N1 on down, and the thyristor nfet joins in once trip_n has turned off and the diode's voltage has fallen. Td is therefore the time the sink takes to move C1 through about 1.35 V.
 
-When IN falls, reset_p recharges N1 against the sink and the fired thyristor nfet. N2 falls as soon as N1 passes the trip level, which the eight reset units reach long before N1 is fully recharged, so the falling edge is passed at once. In a ring of three, each stage spends one Td racing, one Td fired and one Td in reset, and the period is 3 Td.
+When IN falls, reset_p recharges N1 against the sink and the fired thyristor nfet. N2 falls as soon as N1 passes the trip level, which the eight reset units reach long before N1 is fully recharged, and the starved output then lifts OUT. This falling-edge delay, Tf, is short but not zero: 0.79 to 2.56 ms at 0.5 VDD at the five corners, 2.9 % to 3.5 % of Td. It grows with VCON, to 6.6 % to 8.1 % of Td at 0.8 VDD, because the reset recharges C1 as well. In a ring of three, every stage passes one rising and one falling edge in each period, so the period is 3 (Td + Tf).
 
 The bias is leakage-referenced. Four off pfets and four off nfets of 0.42/0.5 um feed the diode nfet (VBN), and a mirror nfet feeds the diode pfet (VBP). The reference is the sum of the pfets' gate-induced drain leakage and the nfets' channel leakage, so it is never smaller than the off-current of either kind of device that the stage must overcome. The gate-induced part hardly moves with the process, so the whole bias (both branches) draws only 1.7 to 4.7 pA over the five corners at 27 C. Every limit and the sink are copies of the diodes' 0.42/2 um size, so their currents are set by unit counts.
 
@@ -37,7 +37,7 @@ The capacitor study below shows that the capacitance depends only on the gate-to
 | 1.35 | 0.9732 | 78.0 |
 | 1.50 | 0.9900 | 65.9 |
 
-A node held near VDD, as in the reference paper's delay element, samples one slope of the curve, and no swing under 1 V reaches R2 = 0.98. N1 in this stage swings from VDD down to the trip level, so Td follows the mean of C over about 1.35 V of the curve, which changes smoothly with VCON. In the circuit, the untuned parasitic capacitance on N1 straightens the curve further, and the implied ring has R2 between 0.986 and 0.993 at the five corners.
+A node held near VDD, as in the reference paper's delay element, samples one slope of the curve, and no swing under 1 V reaches R2 = 0.98. N1 in this stage swings from VDD down to the trip level, so Td follows the mean of C over about 1.35 V of the curve, which changes smoothly with VCON. In the circuit, the untuned parasitic capacitance on N1 straightens the curve further. The settled ring has R2 between 0.9786 and 0.9934 at the five corners, under the limit at ff (Ring sweep, below).
 
 N2 is untuned because, near VSS, its capacitance falls and then rises with VCON (16.0, 15.7 and then 19.7 fF at VCON 0.36, 0.54 and 0.72 V), which gives a tuning curve of the wrong shape and the opposite sense to N1's. In the topology of the plan, where both nodes race on leakage, that opposite sense made Td fall and then rise with VCON (113 to 128 ms over the seven points at tt, with the first node changing from N2 to N1 between 0.5 and 0.6 VDD). That run used the review's equal 0.42/0.5 um devices with a tuned capacitor on each node, and its sizes file is not kept.
 
@@ -71,24 +71,24 @@ C1 sets between 55 % and 75 % of Td's sensitivity to capacitance. The rest comes
 
 ### Implied ring figures
 
-A ring of three equal stages has a period of 3 Td. The figures below fit a straight line to 1 / (3 Td) at the seven VCON points, and the ring current is the bias current plus three times the stage's VDD and VCON currents, averaged over the stage's whole cycle. They are the stage bench's figures. The ring of the rest-state test, a second simulation, runs 1.9 % to 2.8 % slower than 3 Td at the five corners.
+A ring of three equal stages has a period of 3 (Td + Tf). The figures below fit a straight line to 1 / (3 (Td + Tf)) at the seven VCON points, and the ring current is the bias current plus three times the stage's VDD and VCON currents, averaged over the stage's whole cycle. They are estimates from one stage, made by `make stage`, and the settled ring itself is compared with them under Ring sweep below.
 
 | Condition | Period at 0.5 VDD (ms) | R2 | Gain (%/V) | Ring current (nA) | Peak VDD current of one stage (nA) |
 |---|---|---|---|---|---|
-| tt | 154.5 | 0.9915 | 53.5 | 0.0154 | 1.48 |
-| ff | 147.5 | 0.9863 | 49.4 | 0.0165 | 0.70 |
-| ss | 143.6 | 0.9925 | 57.5 | 0.0160 | 1.10 |
-| fs | 218.2 | 0.9930 | 55.8 | 0.0110 | 0.39 |
-| sf | 82.3 | 0.9912 | 52.8 | 0.0281 | 1.78 |
-| tt, 85 C | 18.6 | 0.9709 | 44.7 | 0.1294 | 3.36 |
-| tt, VDD 0.9 V | 266.2 | 0.9825 | 121.7 | 0.0026 | 0.12 |
+| tt | 159.3 | 0.9876 | 49.4 | 0.0154 | 1.48 |
+| ff | 151.9 | 0.9782 | 45.5 | 0.0165 | 0.70 |
+| ss | 148.3 | 0.9939 | 53.2 | 0.0160 | 1.10 |
+| fs | 225.9 | 0.9923 | 51.1 | 0.0110 | 0.39 |
+| sf | 84.7 | 0.9875 | 49.1 | 0.0281 | 1.78 |
+| tt, 85 C | 19.3 | 0.9557 | 40.3 | 0.1294 | 3.36 |
+| tt, VDD 0.9 V | 283.2 | 0.9866 | 117.1 | 0.0026 | 0.12 |
 | Limit | | at least 0.98 | at least 15 | at most 5 | at most 50 (stretch) |
 
-At the five corners and at VDD 0.9 V every implied figure meets its limit. The one figure under a limit is R2 = 0.9709 at 85 C, where no linearity row applies (85 C enters only the temperature_drift stretch row). The curve flattens above 0.7 VDD at 85 C and at ff, as the plot shows.
+R2 at ff, 0.9782, is under the frequency_linearity limit, and the settled ring agrees (0.9786). Tf grows with VCON while Td flattens above 0.7 VDD, so both ends of the stage's delay bend the curve the same way. An estimate from 3 Td alone, which ignores Tf, gave R2 of 0.9863 at ff and hid the miss. The other figure under a limit is R2 = 0.9557 at 85 C, where no linearity row applies (85 C enters only the temperature_drift stretch row). Every gain and current meets its limit with a wide margin.
 
-![Implied ring frequency against VCON](delay_element.png)
+![Ring frequency against VCON](delay_element.png)
 
-The plot is drawn by `make plots` from `doc/delay_element.csv`, which `make stage` writes.
+The plot is drawn by `make plots` from `doc/delay_element.csv`, which `make stage` writes, and `doc/ring_sweep.csv`, which `make ring-sweep` writes. The lines are the estimate 1 / (3 (Td + Tf)) and the crosses the settled ring at the five corners.
 
 ## Capacitor study
 
@@ -148,23 +148,61 @@ The mean is 52.04 ms and sigma/mean is 0.1171. In a ring the three stages share 
 
 ## Rest state
 
-A ring of three stages must have no stable rest state. `tests/test_rest_state.py` builds the ring of `benches/ring.sp` (one bias, three stages, VCON at 0.5 VDD) at each of the five corners, starts it at its operating point, puts a charge of thermal-noise size on one stage's N1 (4 pA for 3 us, about 0.5 mV on the 24 fF that N1 holds at rest), and requires at least three whole periods of out1 in a window of six period bounds, with every output swinging to within 10 % of each rail. The period bound is 1.25 times three Td from the stage bench at the same corner.
+A ring of three stages must have no stable rest state. `tests/test_rest_state.py` builds the ring of `benches/ring.sp` (one bias, three stages, VCON at 0.5 VDD) at each of the five corners, starts it at its operating point, and puts a charge of thermal-noise size on one stage's N1 (4 pA for 3 us, about 0.5 mV on the 24 fF that N1 holds at rest). The ring must then settle and swing every output to within 10 % of each rail.
 
 ngspice's Newton solve does not converge on the ring itself, because near rest one stage's gain is about 10,000 and the loop's is near the limit of double precision, and ngspice then falls back to a short transient from power-up, which is not a rest state. The operating point is therefore found for one stage with its output tied to its input (`benches/rest.sp`), which is the ring's symmetric point because the stages are equal, and every stage node is held there by `.ic` for the transient's own operating point. A run that shows ngspice's fallback fails.
 
-| Corner | OUT at rest (V) | N1 (V) | N2 (V) | Kick (mV) | Falling edges of out1 | Period (ms) | 3 Td from the stage bench (ms) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.4935 | 0.4473 | 1.4143 | 0.508 | 7 | 158.41 | 154.5 |
-| ff | 1.5036 | 0.3969 | 1.4239 | 0.511 | 7 | 150.23 | 147.5 |
-| ss | 1.4821 | 0.5051 | 1.4035 | 0.499 | 7 | 147.62 | 143.6 |
-| fs | 1.5860 | 0.5164 | 1.5074 | 0.502 | 7 | 223.09 | 218.2 |
-| sf | 1.3906 | 0.4014 | 1.3113 | 0.513 | 7 | 84.04 | 82.3 |
+### Settled periods
 
-The ring leaves its rest point and oscillates at every corner, and its period is 1.9 % to 2.8 % longer than three times the stage bench's Td, which checks the implied ring figures against a second simulation. Three limits of the check are known. The ring also leaves rest without the kick, from the simulator's own noise, in 16 to 25 ms, so the kick is not what the test depends on. Only the symmetric rest point is tried, although one stage has two DC solutions for IN between about 1.490 V and 1.496 V at tt, so uneven rest states may exist. The search over every DC solution of the chain of three stages is not built yet. Every output dips 43 to 50 mV below VSS after its rising neighbour fires, and the cause has not been traced.
+A ring figure is taken only from a settled ring. The deck prints every period of out1 between falling edges, and `abbmatchcells/bench/settle.py` finds the last run of periods in which each agrees with the one before within 0.5 %. The ring has settled when that run holds at least the three measured periods and no more than three periods come before it. The period is the mean of the last three, and a run that does not settle fails with every period it saw. The deck states both counts (settle and measured) with the reason, and its window is one period bound longer than the two together, for the escape from rest. The bound is 1.25 times 3 (Td + Tf) from the stage bench, and tmax is 0.3 % of 3 (Td + Tf).
+
+`make ring` gives the table below. Every corner's eight periods agreed to 0.01 ms, so no period came before the settled run.
+
+| Corner | OUT at rest (V) | N1 (V) | N2 (V) | Kick (mV) | Falling edges of out1 | Periods before settling | Settled period (ms) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.4935 | 0.4473 | 1.4143 | 0.508 | 9 | 0 | 158.41 |
+| ff | 1.5036 | 0.3969 | 1.4239 | 0.511 | 9 | 0 | 150.23 |
+| ss | 1.4821 | 0.5051 | 1.4035 | 0.499 | 9 | 0 | 147.62 |
+| fs | 1.5860 | 0.5164 | 1.5074 | 0.502 | 9 | 0 | 223.09 |
+| sf | 1.3906 | 0.4014 | 1.3113 | 0.513 | 9 | 0 | 84.04 |
+
+The test also runs the tt ring with VCON ramped from 0.5 to 0.8 VDD over the window, so that consecutive periods differ by 0.4 % to 3.4 %. That run must fail as not settled, and it does, printing its nine periods from 152.81 ms down to 129.45 ms.
+
+### Ring against the stage bench
+
+The settled ring is the second simulation that checks the stage bench's estimate. The deck also measures, over the three measured periods, xs1's delay of each edge between the VDD/2 crossings of its input and output: Td for the rising input and Tf for the falling one. `make ring` prints them beside the stage bench's.
+
+| Corner | Settled period (ms) | 3 Td (ms) | Ring against 3 Td | 3 (Td + Tf) (ms) | Ring against 3 (Td + Tf) | Td in the ring (ms) | Td, stage bench (ms) | Tf in the ring (ms) | Tf, stage bench (ms) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 158.41 | 154.47 | +2.55 % | 159.25 | -0.53 % | 51.29 | 51.49 | 1.511 | 1.595 |
+| ff | 150.23 | 147.52 | +1.84 % | 151.93 | -1.12 % | 48.72 | 49.17 | 1.355 | 1.469 |
+| ss | 147.62 | 143.57 | +2.82 % | 148.26 | -0.43 % | 47.69 | 47.86 | 1.520 | 1.562 |
+| fs | 223.09 | 218.24 | +2.22 % | 225.92 | -1.25 % | 72.08 | 72.75 | 2.280 | 2.559 |
+| sf | 84.04 | 82.33 | +2.07 % | 84.69 | -0.77 % | 27.22 | 27.44 | 0.790 | 0.787 |
+
+The phase that 3 Td leaves out is the falling edge. The ring's period is 1.84 % to 2.82 % longer than 3 Td, over 2 % at every corner but ff, and Tf in the ring is 2.8 % to 3.2 % of Td at every corner. The rising-edge delays agree within 0.9 %: Td in the ring is 0.4 % to 0.9 % shorter than the bench's. The stage bench now reports Tf, and 3 (Td + Tf) lies within 1.25 % of the settled period at every corner. The rest of the difference comes from the input edge, which the bench steps through 1 Gohm and which in the ring is the starved output of the stage before. Its Td is within 5 % of a third of the settled period at every corner (1.8 % to 2.7 % short), which the test asserts, so the bench's drive was not changed.
+
+### Ring sweep
+
+`make ring-sweep` runs the settled ring at each of the seven VCON points at the five corners, each from its own rest point, and fits a straight line to the ring's frequency beside the stage bench's estimate. Every point settled with no period before the settled run.
+
+| Corner | R2, ring | R2, estimate | Gain, ring (%/V) | Gain, estimate (%/V) | Gain, estimate against ring | f at 0.5 VDD, ring (Hz) | f at 0.5 VDD, estimate (Hz) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.9887 | 0.9876 | 50.2 | 49.4 | -1.66 % | 6.3032 | 6.2397 |
+| ff | 0.9786 | 0.9782 | 46.4 | 45.5 | -2.03 % | 6.5816 | 6.5075 |
+| ss | 0.9934 | 0.9939 | 54.0 | 53.2 | -1.51 % | 6.8378 | 6.7758 |
+| fs | 0.9915 | 0.9923 | 52.5 | 51.1 | -2.71 % | 4.4993 | 4.4374 |
+| sf | 0.9874 | 0.9875 | 49.5 | 49.1 | -0.95 % | 11.8666 | 11.7685 |
+
+R2 of the estimate is within 0.0011 of the ring's at every corner, and its frequency at 0.5 VDD is 0.83 % to 1.37 % low. Its gain is 0.95 % to 2.71 % under the ring's, more than 2 % under at ff and fs, because 3 (Td + Tf) runs 0.35 % to 2.04 % over the ring's period, more at the high VCON points where Tf is largest. Over the 35 points the difference exceeds 2 % only at fs, 0.7 and 0.8 VDD (+2.00 % and +2.04 %). The ring on the schematic misses frequency_linearity at ff, with R2 of 0.9786 against at least 0.98.
+
+Three limits of the rest-state check are known. The ring also leaves rest without the kick, from the simulator's own noise, in 16 to 25 ms, so the kick is not what the test depends on. Only the symmetric rest point is tried, although one stage has two DC solutions for IN between about 1.490 V and 1.496 V at tt, so uneven rest states may exist. The search over every DC solution of the chain of three stages is not built yet. Every output dips 43 to 50 mV below VSS after its rising neighbour fires, and the cause has not been traced.
 
 ## Simulation settings
 
 Every ngspice run of the project goes through `abbmatchcells/spice.py`. It takes the options from `[spice] options` in `signoff/abbmatchcells.toml` (gmin 1e-15, abstol 1e-17, chgtol 1e-20, reltol 1e-4, method gear), writes the same start-up file as signoff's runs (ngbehavior hsa, ng_nomodcheck, one thread), includes the same model files for the corner, and runs each deck in a folder of its own under `build/runs`. A line that ngspice drops as invalid fails the run.
+
+The sky130 models must be read with `set ngbehavior=hsa`, which the PDK's own ngspice start-up file sets and so does signoff's. Without it ngspice reads the ff and ss models differently and says nothing. The ring decks that `python -m abbmatchcells.bench.ring` wrote at commit ffbf73e, run for twelve period bounds by `ngspice -b` in a folder whose start-up file lacked that line, gave settled periods of 137.58 ms at ff and 170.28 ms at ss, against 150.23 ms and 147.62 ms with it. tt, fs and sf gave the same periods either way, and in both settings the periods agreed from the second one on. Every deck that `spice.header` writes therefore begins with a control block that ends the run with an error unless ngbehavior is hsa, and `tests/test_spice.py` checks that it stops a run with the line missing or set to ps or hs.
 
 The stage bench ends its transients on events, never on a stop time: the output's fall, and hold and reset windows measured in Td, with a count of 400,000 time points as a guard. A first race with 1 ms steps sizes tmax, which is then 0.9 % of that Td, or 0.3 % of the ring's period.
 
@@ -185,11 +223,12 @@ These are `tests/test_sim_settings.py` and `tests/test_models.py`, run by `make 
 | `make stage-mismatch` | Td over ten seeds at tt | about 4 s |
 | `make capacitor` | the capacitor study | about 1 s |
 | `make budget` | the current budget at the seven conditions | about 2 s |
-| `make ring` | the ring of three from rest at the five corners | about 30 s |
+| `make ring` | the ring of three from rest at the five corners, its settled periods, and its Td and Tf beside the stage bench's | about 14 s |
+| `make ring-sweep` | the settled ring at the seven VCON points at the five corners, fitted beside the stage bench's estimate, and `doc/ring_sweep.csv` | about 65 s |
 | `make plots` | the plot above, among others | |
 
 The figures in this document come from those commands run on the sizes committed with it, on 2026-12-25.
 
 ## Not done yet
 
-The ring itself (the `vco` cell, its sweep, mc and startup benches) is not built, so every ring figure above is implied from one stage. Nothing is drawn, so no figure includes extracted wiring. The hand model of the period is not built.
+The `vco` cell and its sweep, mc and startup benches are not built, so no specification row has been run. The ring figures above come from the project's own ring of three stages and one bias, on the schematic, with no output buffer or switch. That ring misses frequency_linearity at ff (R2 0.9786). Nothing is drawn, so no figure includes extracted wiring. The hand model of the period is not built.
