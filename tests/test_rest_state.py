@@ -164,7 +164,7 @@ def test_collect_skipped_period_number():
 def test_against_the_stage_bench_worked_by_hand():
     # ring 158.41 ms against 3 x 51.49 = 154.47 ms is +2.55 %, and against
     # 3 x (51.49 + 1.595) = 159.255 ms is -0.53 %
-    error = ring.against_stage({"period_ms": 158.41, "td_ms": 51.49, "tf_ms": 1.595})
+    error = ring.against_stage({"period_ms": 158.41, "td_ms": 51.49, "delay_ms": 53.085})
     assert error["td"] == pytest.approx(0.02551, abs=1e-5)
     assert error["td_tf"] == pytest.approx(-0.00531, abs=1e-5)
 
@@ -271,7 +271,7 @@ def test_stage_bench_estimates_the_ring(corners, corner):
         pytest.fail(f"{corner}: {figures}")
     error = ring.against_stage(figures)
     print(f"{corner}: ring {figures['period_ms']:.2f} ms, 3 Td {3 * figures['td_ms']:.2f} ms "
-          f"({error['td'] * 100:+.2f} %), 3 (Td + Tf) {3 * (figures['td_ms'] + figures['tf_ms']):.2f} ms "
+          f"({error['td'] * 100:+.2f} %), 3 (Td + Tf) {3 * figures['delay_ms']:.2f} ms "
           f"({error['td_tf'] * 100:+.2f} %)")
     print(f"{corner}: Td {figures['td_ring_ms']:.2f} ms in the ring, {figures['td_ms']:.2f} ms on the bench; "
           f"Tf {figures['tf_ring_ms']:.3f} ms in the ring, {figures['tf_ms']:.3f} ms on the bench")

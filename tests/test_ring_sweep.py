@@ -11,7 +11,7 @@ POINTS = range(1, len(stage.FRACTIONS) + 1)
 
 def settled(period_ms, td_ms, tf_ms):
     figures = {"edges": 9, "measured": 3, "vdd_v": VDD, "period_ms": period_ms, "settled_after": 0,
-               "td_ms": td_ms, "tf_ms": tf_ms}
+               "td_ms": td_ms, "tf_ms": tf_ms, "delay_ms": td_ms + tf_ms}
     for name in ring.OUTPUTS:
         figures[f"{name}_min"] = -0.05
         figures[f"{name}_max"] = 1.8

@@ -206,8 +206,8 @@ def run_points(pairs, sizes=None, folder=None, workers=None, **override):
                     raise item
             refuse_fallback((place / "rest" / "run.out").read_text(), f"{label} rest point")
             table = stage.collect(td_found, condition, "nominal", points=[point])
-            delays = {"td_ms": table["td_ms"][0], "tf_ms": table["tf_ms"][0]}
-            starts[pair] = (delays, bound(delays["td_ms"] + delays["tf_ms"]), rest_point(rest_found, label))
+            delays = {"td_ms": table["td_ms"][0], "tf_ms": table["tf_ms"][0], "delay_ms": stage.delays(table)[0]}
+            starts[pair] = (delays, bound(delays["delay_ms"]), rest_point(rest_found, label))
         except (spice.SimulationError, ValueError, OSError) as error:
             results[pair] = error
 
@@ -260,8 +260,7 @@ def sweep(conditions=None, sizes=None, folder=None, workers=None, **override):
             continue
         vcon = [fraction * vdd for fraction in stage.FRACTIONS]
         ring = fit.linear(vcon, [1e3 / figures[point]["period_ms"] for point in points], 0.5 * vdd)
-        estimate = fit.ring([figures[point]["td_ms"] + figures[point]["tf_ms"] for point in points],
-                            vcon, 0.5 * vdd, STAGES)
+        estimate = fit.ring([figures[point]["delay_ms"] for point in points], vcon, 0.5 * vdd, STAGES)
         results[condition] = {"ring": ring, "stage": estimate, "points": figures}
     return results
 
@@ -271,8 +270,8 @@ def against_stage(figures):
     three times its Td + Tf, each less one (positive where the ring is slower)."""
     period = compare.positive("period_ms", figures.get("period_ms"))
     td = compare.positive("td_ms", figures.get("td_ms"))
-    tf = compare.positive("tf_ms", figures.get("tf_ms"))
-    return {"td": period / (STAGES * td) - 1, "td_tf": period / (STAGES * (td + tf)) - 1}
+    delay = compare.positive("delay_ms", figures.get("delay_ms"))
+    return {"td": period / (STAGES * td) - 1, "td_tf": period / (STAGES * delay) - 1}
 
 
 def run(corner="tt", sizes=None, folder=None, **override):
@@ -316,11 +315,11 @@ def report(results):
             f"| {figures['settled_after']} | {figures['period_ms']:.2f} | {low:.3f} to {high:.3f} "
             f"| {'yes' if oscillates(figures) else 'no'} |")
         error = against_stage(figures)
-        td, tf = figures["td_ms"], figures["tf_ms"]
         stages.append(
-            f"| {condition} | {figures['period_ms']:.2f} | {STAGES * td:.2f} | {error['td'] * 100:+.2f} "
-            f"| {STAGES * (td + tf):.2f} | {error['td_tf'] * 100:+.2f} | {figures['td_ring_ms']:.2f} "
-            f"| {td:.2f} | {figures['tf_ring_ms']:.3f} | {tf:.3f} |")
+            f"| {condition} | {figures['period_ms']:.2f} | {STAGES * figures['td_ms']:.2f} "
+            f"| {error['td'] * 100:+.2f} | {STAGES * figures['delay_ms']:.2f} | {error['td_tf'] * 100:+.2f} "
+            f"| {figures['td_ring_ms']:.2f} | {figures['td_ms']:.2f} | {figures['tf_ring_ms']:.3f} "
+            f"| {figures['tf_ms']:.3f} |")
     return "\n".join(rows) + "\n\n" + "\n".join(stages) + "\n\n" + "\n".join(lines)
 
 
@@ -345,7 +344,7 @@ def sweep_report(results):
             f"| {ring['fcentre']:.4f} | {estimate['fcentre']:.4f} "
             f"| {(estimate['fcentre'] / ring['fcentre'] - 1) * 100:+.2f} | {', '.join(misses) or 'none'} |")
         for point, figures in result["points"].items():
-            period, delay = figures["period_ms"], STAGES * (figures["td_ms"] + figures["tf_ms"])
+            period, delay = figures["period_ms"], STAGES * figures["delay_ms"]
             points.append(f"| {condition} | {stage.FRACTIONS[point - 1]:.1f} | {figures['settled_after']} "
                           f"| {period:.2f} | {delay:.2f} | {(delay / period - 1) * 100:+.2f} |")
     return "\n".join(rows) + "\n\n" + "\n".join(points)
@@ -363,11 +362,10 @@ def write_csv(results, path):
                 continue
             vdd = stage.CONDITIONS[condition][2]
             for point, figures in result["points"].items():
-                delay = figures["td_ms"] + figures["tf_ms"]
                 writer.writerow([condition, f"{stage.FRACTIONS[point - 1] * vdd:.3f}",
                                  f"{figures['period_ms']:.4f}", f"{1e3 / figures['period_ms']:.5f}",
                                  f"{figures['td_ms']:.4f}", f"{figures['tf_ms']:.4f}",
-                                 f"{1e3 / (STAGES * delay):.5f}", figures["settled_after"]])
+                                 f"{1e3 / (STAGES * figures['delay_ms']):.5f}", figures["settled_after"]])
 
 
 def main(argv=None):

@@ -16,7 +16,7 @@ While IN is low, the pfet reset_p holds N1 at VDD through its limit (eight limit
 
 When IN rises, reset_p turns off and the sink, one unit on VBN, discharges N1 and the timing capacitor C1 at a nearly constant current. As N1 falls, the thyristor pfet begins to conduct into N2. Its current is held to four limit units on VBP, and trip_n carries it through the diode trip_shift, so N2 follows the diode's small voltage (0.1 to 0.2 V) and the thyristor nfet, whose limit returns to the same diode, sees no gate drive. Near N1 = 0.4 to 0.5 V at 1.8 V (the rest point of the ring, under Rest state, marks the level), trip_n can no longer carry the limited current. N2 then rises and OUT falls. The sink carries N1 on down, and the thyristor nfet joins in once trip_n has turned off and the diode's voltage has fallen. Td is therefore the time the sink takes to move C1 through about 1.35 V.
 
-When IN falls, reset_p recharges N1 against the sink and the fired thyristor nfet. N2 falls as soon as N1 passes the trip level, which the eight reset units reach long before N1 is fully recharged, and the starved output then lifts OUT. This falling-edge delay, Tf, is short but not zero: 0.79 to 2.56 ms at 0.5 VDD at the five corners, 2.9 % to 3.5 % of Td. It grows with VCON, to 6.6 % to 8.1 % of Td at 0.8 VDD, because the reset recharges C1 as well. In a ring of three, every stage passes one rising and one falling edge in each period, so the period is 3 (Td + Tf).
+When IN falls, reset_p recharges N1 against the sink and the fired thyristor nfet. N2 falls as soon as N1 passes the trip level, which the eight reset units reach long before N1 is fully recharged, and the starved output then lifts OUT. This falling-edge delay, Tf, is short but not zero: in `make stage` it is 0.79 to 2.56 ms at 0.5 VDD at the five corners, 2.9 % to 3.5 % of Td. It grows with VCON, to 6.6 % to 8.1 % of Td at 0.8 VDD, because the reset recharges C1 as well. In a ring of three, every stage passes one rising and one falling edge in each period, so the period is 3 (Td + Tf).
 
 The bias is leakage-referenced. Four off pfets and four off nfets of 0.42/0.5 um feed the diode nfet (VBN), and a mirror nfet feeds the diode pfet (VBP). The reference is the sum of the pfets' gate-induced drain leakage and the nfets' channel leakage, so it is never smaller than the off-current of either kind of device that the stage must overcome. The gate-induced part hardly moves with the process, so the whole bias (both branches) draws only 1.7 to 4.7 pA over the five corners at 27 C. Every limit and the sink are copies of the diodes' 0.42/2 um size, so their currents are set by unit counts.
 
