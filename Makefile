@@ -6,7 +6,8 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/abbmatchcells.toml
 
-.PHONY: all views cells test check-layout plots signoff clean stage stage-mismatch capacitor budget ring ring-sweep
+.PHONY: all views cells test check-layout plots signoff clean stage stage-mismatch capacitor budget ring ring-sweep \
+	fits model-check
 
 all: views
 
@@ -14,7 +15,7 @@ all: views
 $(PY):
 	$(PYTHON) -m venv --system-site-packages $(VENV)
 
-$(VENV)/.test-deps: requirements-test.txt | $(PY)
+$(VENV)/.test-deps: requirements.txt requirements-test.txt | $(PY)
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements-test.txt
 	touch $@
 
@@ -52,6 +53,13 @@ ring: | $(PY)
 ring-sweep: | $(PY)
 	$(PY) -m abbmatchcells.bench.ring --sweep --csv doc/ring_sweep.csv
 
+# hand model: device fits and capacitance tables, and the model against the settled ring
+fits: $(VENV)/.test-deps
+	$(PY) -m abbmatchcells.model.fit
+
+model-check: $(VENV)/.test-deps
+	$(PY) -m abbmatchcells.model.check --csv doc/hand_model.csv
+
 $(VENV)/.plot-deps: requirements-plot.txt | $(PY)
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
 	touch $@
@@ -59,6 +67,7 @@ $(VENV)/.plot-deps: requirements-plot.txt | $(PY)
 plots: $(VENV)/.plot-deps
 	PYTHONPATH=. $(PY) doc/plot_cells.py --out doc
 	$(PY) doc/plot_delay_element.py --csv doc/delay_element.csv --ring doc/ring_sweep.csv --out doc/delay_element.png
+	$(PY) doc/plot_hand_model.py --csv doc/hand_model.csv --out doc/hand_model.png
 
 signoff: views
 	$(SIGNOFF) run $(CONFIG); status=$$?; \

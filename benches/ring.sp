@@ -146,6 +146,11 @@ if edges >= measured + 1
   let tf_ring_ms = tf_sum / measured * 1e3
   echo td_ring_ms = $&td_ring_ms
   echo tf_ring_ms = $&tf_ring_ms
+  * supply current over the measured periods: VDD's, and the magnitude of VCON's
+  meas tran q_vdd integ i(vdd) from=$&t_from to=$&t_to
+  meas tran q_vcon integ i(vcon) from=$&t_from to=$&t_to
+  let iavg_na = (abs(q_vdd) + abs(q_vcon)) / (t_to - t_from) * 1e9
+  echo iavg_na = $&iavg_na
 end
 foreach k 1 2 3
   meas tran swing_min min v(out$k) from=$&t_from to=$&t_to

@@ -125,6 +125,7 @@ foreach k 1 2 3 4 5 6 7
   let n2trip = n2_base + 0.1
   meas tran t_n2 when v(xdut.n2) = $&n2trip rise = last
   meas tran n1_trip_v find v(xdut.n1) at = t_n2
+  meas tran n1_fire_v find v(xdut.n1) at = t_out
   meas tran q_vdd integ i(vddd) from = $&t_rise1 to = $&t_rise2
   meas tran q_vcon integ i(vcond) from = $&t_rise1 to = $&t_rise2
   meas tran q_bias integ i(vddb) from = $&t_rise1 to = $&t_rise2
@@ -150,6 +151,7 @@ foreach k 1 2 3 4 5 6 7
   echo n2_trip_ms_p$k = $&n2_first_ms
   echo cycle_ms_p$k = $&cycle_ms
   echo n1_trip_v_p$k = $&n1_trip_v
+  echo n1_fire_v_p$k = $&n1_fire_v
   echo ivdd_na_p$k = $&ivdd_na
   echo ivcon_na_p$k = $&ivcon_na
   echo ibias_na_p$k = $&ibias_na

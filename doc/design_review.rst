@@ -31,7 +31,7 @@ Plan review
      - The period equation with a threshold voltage as the swing overestimates the stage delay by about 2 times, because the pair regenerates once its loop gain reaches one with N2 near 0.1 V.
      - blocks
      - The hand model integrates both coupled nodes to the loop-gain point, adds the pfet's GIDL, and is fitted at each corner.
-     - Not built yet. The delay element has since changed (``doc/delay_element.md``): N1 is discharged by a leakage-referenced sink down to a trip level near 0.45 V set by trip_n against the limited thyristor pfet, so the model must follow that trip rather than the pair's loop-gain point. The model test against the ring's period at tt will cover it.
+     - The delay element has since changed (``doc/delay_element.md``): N1 is discharged by a leakage-referenced sink down to a trip level near 0.45 V set by trip_n against the limited thyristor pfet, and the hand model (``doc/hand_model.md``) follows that trip rather than the pair's loop-gain point. ``tests/test_hand_model.py::test_model_within_factor_of_settled_ring_at_tt`` runs the settled ring at tt, 0.5 VDD: the model gives 155.21 ms against 158.41 ms, a ratio of 0.980. ``make model-check`` gives 0.932 to 1.024 at the five corners, tt 85 C, tt -20 C and tt VDD 0.9 V over the seven VCON points.
    * - 4
      - The node that wins the race changes with the corner, so tuning one node gives about 12 %/V where 15 %/V is needed.
      - blocks
@@ -213,9 +213,39 @@ The delay element was built with another topology than the plan's, one timed nod
      - The sink is not a constant current. It carries 1.81 pA with N1 at 1.8 V, 1.34 pA at 0.9 V and 1.10 pA at 0.45 V for a reference of 0.904 pA at tt, so a model that divides the charge by the reference gives 82.8 ms per stage against ngspice's 51.3 ms, a ratio of 1.61, outside the 1.5 allowed. The VBP mirror likewise carries 1.58 pA for 0.903 pA.
      - blocks the hand model and the stop times
      - The model takes every copied unit's current at its own drain voltage, with the drain term of the subthreshold equation fitted at each corner, and integrates C(V) dV / I(V) over the discharge.
-     - Not built yet. The hand-model test at tt and a unit test of the sink current at two drain voltages will cover it.
+     - ``tests/test_hand_model.py``: the model's sink carries 1.812 pA at 1.8 V and 1.100 pA at 0.45 V against 1.820 pA and 1.108 pA from two ngspice DC points (``test_sink_against_dc_points``), its VBN lies within 2 mV of the bias's operating point at all eight conditions (``test_bias_against_operating_point``), and its period at tt lies at 0.980 of the settled ring's (``test_model_within_factor_of_settled_ring_at_tt``).
    * - 34
      - cap_gate_open on one stage can't fail tuning_gain. A ring with one stage whose C1 gate floats still gave 44.6 %/V and R2 0.9893 at tt, and with two open about 34 %/V.
      - blocks the fault
      - The patch opens the gate strap in the stage cell that all three instances share, and says so in its first lines. The design is not changed to make the fault easier to catch.
      - Not built yet. The fault cap_gate_open in signoff's faults check will cover it.
+
+Review of the hand model
+------------------------
+
+Cases 35 to 37 were found while the hand model was built and checked against ngspice. Their figures come from the runs named in each row. Figures marked as a one-off run were read from short decks or earlier versions of the model outside the repository, which the repository does not keep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - At ff and ss, ngspice gives another off-current for a device whose size is written as a parameter (``w={w}``) than for the same size written as a number. In a one-off run at ff, a 0.42/0.5 um pfet with gate and source on VDD and its drain at 0.1 V carried 0.1935 pA with the parameters and 0.1651 pA with the numbers, and a one-off version of the model fitted to sweeps written with parameters put its reference 10 % to 12 % over the bias's at ff. tt, fs and sf gave the same currents either way.
+     - blocks the fits at ff and ss
+     - Every deck that the project writes carries sizes as plain numbers: the cells always did, and the device sweep (``benches/devices.sp``) and the capacitor study (``benches/capacitor.sp``) now take their sizes into the device line from the runner. The capacitor study moved by at most 0.01 fF at ff and ss, and ``doc/delay_element.md`` gives the new table.
+     - ``tests/test_model_fit.py::test_sweep_deck_writes_plain_sizes``. ``tests/test_hand_model.py::test_bias_against_operating_point`` holds VBN within 2 mV and the diode's current within 0.6 % of ngspice's at the five corners.
+   * - 36
+     - The off nfets of the bias give VBN their source current, not their drain current. The drain junction leaks to the body, and the source junction, which sits at VBN, leaks part of the channel's current back to VSS. In a one-off run at tt, an off nfet with its source 0.1 V above the body carried 0.059 pA into its drain and gave 0.038 pA at its source, and at -20 C the source current of the sweep turns round with the source 0.1 V above the body. A one-off version of the model that took the drain current put the reference 1.6 % high at tt and 5.3 % high at VDD 0.9 V.
+     - margin (the model's error)
+     - The device sweeps write the drain and the source current, each fit carries a junction term for each side, and the off nfets enter the reference by their source current.
+     - ``tests/test_hand_model.py::test_bias_against_operating_point`` at the eight conditions: the diode's current within 0.6 % of ngspice's at the five corners, 2.0 % at VDD 0.9 V and 3.9 % at -20 C. ``doc/hand_model.md`` gives the fits' residuals.
+   * - 37
+     - The hand model's line fit is more linear than the ring's. Its period runs 4 % to 5 % short at 0.8 VDD and 1 % to 3 % short at 0.2 to 0.5 VDD, so its R2 lies 0.0100 over the ring's at ff (0.9886 against 0.9786, under the limit) and 0.0197 over it at 85 C. The model would pass a corner that the ring fails on frequency_linearity.
+     - margin (sizing)
+     - None in the model, whose period lies within a factor of 1.5 as asked. The sizing loop takes the model only for the period and the stop times and scores R2 on the settled ring, as its plan says, and ``doc/hand_model.md`` says so.
+     - ``make model-check`` prints the model's and the ring's R2 and gain at the eight conditions. The sizing loop is not built yet.

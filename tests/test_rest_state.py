@@ -96,7 +96,7 @@ def test_fallback_operating_point_fails():
 def logged(periods, **change):
     """Figures as spice.figures reads them from a ring log with the given periods."""
     found = {name: 1.0 for name in ring.FIGURES}
-    found.update(settle_count=3, measured=MEASURED, td_ring_ms=49.0, tf_ring_ms=1.4)
+    found.update(settle_count=3, measured=MEASURED, td_ring_ms=49.0, tf_ring_ms=1.4, iavg_na=0.015)
     found.update({f"period_{k}_ms": value for k, value in enumerate(periods, start=1)})
     found.update(change)
     return found

@@ -2,6 +2,7 @@
 
 import argparse
 import pathlib
+import re
 import sys
 
 from .. import spice
@@ -17,9 +18,11 @@ GATE_FRACTIONS = tuple(round(0.1 * g, 1) for g in range(GATES))
 
 def deck(w, l, process, temp=27, vdd=1.8):
     body = DECK.read_text().split("\n", 1)[1]
+    body, count = re.subn(r"^(XCAP .*) w=\S+ l=\S+$", rf"\g<1> w={w:g} l={l:g}", body, count=1, flags=re.MULTILINE)
+    if count != 1:
+        raise ValueError(f"{DECK}: no XCAP line with w= and l= at its end")
     return "\n".join([f"timing capacitor, {process}, {temp:g} C, {vdd:g} V",
-                      spice.header(process, temp, vdd).rstrip(),
-                      f".param capw={w:g} capl={l:g}", body])
+                      spice.header(process, temp, vdd).rstrip(), body])
 
 
 def collect(found, label):

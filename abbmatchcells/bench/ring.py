@@ -9,6 +9,8 @@ import sys
 
 from .. import spice
 from ..blocks import delay_stage
+from ..conditions import lookup
+from ..model.period import MODEL_ERROR
 from . import compare, fit, settle, stage
 
 DECK = spice.ROOT / "benches" / "ring.sp"
@@ -17,6 +19,8 @@ REST = spice.ROOT / "benches" / "rest.sp"
 POINT = stage.FRACTIONS.index(0.5) + 1
 STAGES = 3
 HEADROOM = 1.25
+# tmax over the expected period
+TSHARE = 0.003
 SWING = 0.1
 ESTIMATE = 0.05
 OUTPUTS = ("out1", "out2", "out3")
@@ -25,7 +29,7 @@ OPERATING_POINT = tuple(f"op_{name}" for name in OUTPUTS) + tuple(
 FIGURES = OPERATING_POINT + ("kick_mv", "vdd_v", "window_ms", "tmax_us", "points",
                               "settle_count", "measured") + tuple(
     f"{name}_{end}" for name in OUTPUTS for end in ("min", "max"))
-DELAYS = ("td_ring_ms", "tf_ring_ms")
+DELAYS = ("td_ring_ms", "tf_ring_ms", "iavg_na")
 
 EDGES = re.compile(r"^\s*edges\s*=(.*)$", re.MULTILINE | re.IGNORECASE)
 PERIOD = re.compile(r"^period_(\d+)_ms$")
@@ -55,7 +59,7 @@ def _set(body, path, name, value):
 
 
 def rest_deck(sizes, condition, share=0.5, **override):
-    process, temp, vdd = stage.CONDITIONS[condition]
+    process, temp, vdd = lookup(condition)
     return "\n".join([f"delay element rest point, {condition}, VCON {share:g} VDD",
                       spice.header(process, temp, vdd, **override).rstrip(),
                       _cells(sizes), _set(_body(REST), REST, "vcon_share", share)])
@@ -81,9 +85,11 @@ def initial_conditions(rest):
     return "\n".join(lines)
 
 
-def deck(sizes, condition, tbound, rest, share=0.5, **override):
-    process, temp, vdd = stage.CONDITIONS[condition]
+def deck(sizes, condition, tbound, rest, share=0.5, tshare=None, **override):
+    process, temp, vdd = lookup(condition)
     body = _set(_set(_body(DECK), DECK, "tbound", tbound), DECK, "vcon_share", share)
+    if tshare is not None:
+        body = _set(body, DECK, "tshare", tshare)
     return "\n".join([f"ring of three delay stages, {condition}, VCON {share:g} VDD",
                       spice.header(process, temp, vdd, **override).rstrip(),
                       _cells(sizes), initial_conditions(rest), body])
@@ -176,12 +182,15 @@ def oscillates(figures, swing=SWING):
     return all(low <= swing * vdd and high >= (1 - swing) * vdd for low, high in extremes)
 
 
-def run_points(pairs, sizes=None, folder=None, workers=None, **override):
+def run_points(pairs, sizes=None, folder=None, workers=None, expected=None, **override):
     """Figures of the ring at each (condition, point), or the error in place of a failed one.
 
-    A point is the stage bench's VCON point, 1 to 7. The stage bench's Td and
-    Tf and the rest point run first, then the rings, at most `workers` ngspice
-    processes at a time.
+    A point is the stage bench's VCON point, 1 to 7. By default the stage
+    bench's Td and Tf set each ring's period bound, and run first with the rest
+    point. With expected, a map of each pair to the hand model's period in s,
+    the bound is the model's (model.period.MODEL_ERROR times it) and tmax is
+    0.3 % of the shortest period that the model allows, and the stage bench is
+    not run. At most `workers` ngspice processes run at a time.
     """
     sizes = sizes or delay_stage.load()
     pairs = list(pairs)
@@ -190,31 +199,40 @@ def run_points(pairs, sizes=None, folder=None, workers=None, **override):
     jobs = []
     for (condition, point), place in places.items():
         share = stage.FRACTIONS[point - 1]
-        jobs.append((stage.deck(sizes, condition, "nominal", points=[point], **override), place / "td"))
+        if expected is None:
+            jobs.append((stage.deck(sizes, condition, "nominal", points=[point], **override), place / "td"))
         jobs.append((rest_deck(sizes, condition, share, **override), place / "rest"))
     found = spice.run_many(jobs, workers=workers, label="ring setup")
+    step = 1 if expected is not None else 2
 
-    # take the stage delays and the rest point of each pair
+    # take the stage delays, or the model's period, and the rest point of each pair
     results, starts = {}, {}
     for index, (pair, place) in enumerate(places.items()):
         condition, point = pair
         label = f"{condition} point {point}"
-        td_found, rest_found = found[2 * index], found[2 * index + 1]
+        items = found[step * index:step * (index + 1)]
         try:
-            for item in (td_found, rest_found):
+            for item in items:
                 if isinstance(item, Exception):
                     raise item
             refuse_fallback((place / "rest" / "run.out").read_text(), f"{label} rest point")
-            table = stage.collect(td_found, condition, "nominal", points=[point])
-            delays = {"td_ms": table["td_ms"][0], "tf_ms": table["tf_ms"][0], "delay_ms": stage.delays(table)[0]}
-            starts[pair] = (delays, bound(delays["delay_ms"]), rest_point(rest_found, label))
+            rest = rest_point(items[-1], label)
+            if expected is None:
+                table = stage.collect(items[0], condition, "nominal", points=[point])
+                delays = {"td_ms": table["td_ms"][0], "tf_ms": table["tf_ms"][0],
+                          "delay_ms": stage.delays(table)[0]}
+                starts[pair] = (delays, bound(delays["delay_ms"]), rest, None)
+            else:
+                model = compare.positive(f"{label}: the model's period", expected[pair], "number of s")
+                starts[pair] = ({"model_ms": model * 1e3}, model * MODEL_ERROR, rest,
+                                TSHARE / MODEL_ERROR ** 2)
         except (spice.SimulationError, ValueError, OSError) as error:
             results[pair] = error
 
     # run the rings
     ready = [pair for pair in pairs if pair in starts]
-    jobs = [(deck(sizes, pair[0], starts[pair][1], starts[pair][2], stage.FRACTIONS[pair[1] - 1], **override),
-             places[pair] / "ring") for pair in ready]
+    jobs = [(deck(sizes, pair[0], starts[pair][1], starts[pair][2], stage.FRACTIONS[pair[1] - 1],
+                  starts[pair][3], **override), places[pair] / "ring") for pair in ready]
     for pair, item in zip(ready, spice.run_many(jobs, workers=workers, label="ring") if jobs else []):
         if isinstance(item, Exception):
             results[pair] = item
@@ -225,7 +243,7 @@ def run_points(pairs, sizes=None, folder=None, workers=None, **override):
         except (spice.SimulationError, OSError) as error:
             results[pair] = error
             continue
-        delays, tbound, _ = starts[pair]
+        delays, tbound, _, _ = starts[pair]
         figures.update(delays, bound_ms=tbound * 1e3)
         results[pair] = figures
     return {pair: results[pair] for pair in pairs}
@@ -250,7 +268,7 @@ def sweep(conditions=None, sizes=None, folder=None, workers=None, **override):
                        sizes, folder, workers, **override)
     results = {}
     for condition in conditions:
-        vdd = stage.CONDITIONS[condition][2]
+        vdd = lookup(condition)[2]
         figures = {point: found[(condition, point)] for point in points}
         failed = [figures[point] for point in points if isinstance(figures[point], Exception)]
         silent = [point for point in points if not failed and not oscillates(figures[point])]
@@ -360,7 +378,7 @@ def write_csv(results, path):
         for condition, result in results.items():
             if isinstance(result, Exception):
                 continue
-            vdd = stage.CONDITIONS[condition][2]
+            vdd = lookup(condition)[2]
             for point, figures in result["points"].items():
                 writer.writerow([condition, f"{stage.FRACTIONS[point - 1] * vdd:.3f}",
                                  f"{figures['period_ms']:.4f}", f"{1e3 / figures['period_ms']:.5f}",

@@ -9,6 +9,7 @@ import sys
 import tomllib
 
 from .. import spice
+from ..conditions import BENCHED
 from ..blocks import delay_stage
 from . import fit
 
@@ -16,19 +17,10 @@ DECK = spice.ROOT / "benches" / "stage.sp"
 POINTS = 7
 FRACTIONS = tuple(round(0.1 + 0.1 * k, 1) for k in range(1, POINTS + 1))
 
-# name: process, temperature, supply
-CONDITIONS = {
-    "tt": ("tt", 27, 1.8),
-    "ff": ("ff", 27, 1.8),
-    "ss": ("ss", 27, 1.8),
-    "fs": ("fs", 27, 1.8),
-    "sf": ("sf", 27, 1.8),
-    "tt_85c": ("tt", 85, 1.8),
-    "tt_0v9": ("tt", 27, 0.9),
-}
+CONDITIONS = BENCHED
 VARIANTS = ("nominal", "c1", "c2")
 PLATE_NODES = {"VCON": "vcond", "VDD": "vddd", "VSS": "0"}
-FIGURES = ("td_ms", "tf_ms", "tmax_us", "td1_ms", "n1_trip_ms", "n2_trip_ms", "n1_trip_v", "cycle_ms",
+FIGURES = ("td_ms", "tf_ms", "tmax_us", "td1_ms", "n1_trip_ms", "n2_trip_ms", "n1_trip_v", "n1_fire_v", "cycle_ms",
            "ivdd_na", "ivcon_na", "ibias_na", "ipeak_na")
 
 

@@ -1,0 +1,1 @@
+# Hand model of the ring's period

@@ -2,7 +2,7 @@
 
 abbmatchcells is a Python library that draws matched SKY130 layout primitives with klayout.db and writes a SPICE subcircuit beside each layout. The subcircuit is written from the primitive's parameters, never read back from the drawn shapes, so LVS compares two independent descriptions. Two blocks of a light-powered chemical sensor die will be built from the primitives: a three-stage thyristor ring VCO timed by subthreshold leakage, and a 1:1:4 nanoamp mirror bank. Only sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 are used, and every device is drawn by the library's own code.
 
-Today the library holds the MOS unit, the guard rings, the interdigitated and common-centroid pairs, the mirror row and the MOS-capacitor array, with ten library cells drawn from them, and the layout check of rings, centroids and dummies. The VCO's delay element exists as a schematic with its bias, its benches and the decision on its tuning (`doc/delay_element.md`). The ring, the mirror bank and their layouts are not built yet. `signoff/pending` lists every part that is still open.
+Today the library holds the MOS unit, the guard rings, the interdigitated and common-centroid pairs, the mirror row and the MOS-capacitor array, with ten library cells drawn from them, and the layout check of rings, centroids and dummies. The VCO's delay element exists as a schematic with its bias, its benches and the decision on its tuning (`doc/delay_element.md`), and a hand model gives the ring's period from device fits (`doc/hand_model.md`). The ring, the mirror bank and their layouts are not built yet. `signoff/pending` lists every part that is still open.
 
 ## Setting up
 
@@ -13,6 +13,7 @@ You need the tools below on `PATH` and the sky130A PDK under `$PDK_ROOT` (`/opt/
 | `signoff` | the project's sign-off: KLayout and Magic DRC, netgen LVS, Magic extraction with wire resistance, ngspice benches |
 | Magic, netgen, KLayout, ngspice | run by `signoff` |
 | Python 3.11 with the klayout module | the generators |
+| NumPy and SciPy | the hand model's fits, installed from `requirements.txt` |
 | GNU make, patch | the build and the planted faults |
 
 Two commands do the work:
@@ -24,7 +25,7 @@ make test       # run the pytest tests
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. A run that ends `SIGNOFF OPEN` has items left in `signoff/pending`, which `make signoff` prints after the run.
 
-The Makefile creates `.venv` with the system site packages, because klayout comes from there, and installs pytest into it from `requirements-test.txt`. `make plots` also installs matplotlib from `requirements-plot.txt`. `.ci/run` installs make and patch from Debian when they are missing, then runs `make test` and `make signoff`, and fails when either fails.
+The Makefile creates `.venv` with the system site packages, because klayout and NumPy come from there, and installs SciPy from `requirements.txt` and pytest from `requirements-test.txt` into it. `make plots` also installs matplotlib from `requirements-plot.txt`. `.ci/run` installs make and patch from Debian when they are missing, then runs `make test` and `make signoff`, and fails when either fails.
 
 ## Primitives
 
@@ -194,6 +195,17 @@ A ring figure is taken only from a settled ring: `abbmatchcells.bench.settle` fi
 | ring from rest | `benches/ring.sp`, `benches/rest.sp` | `make ring` | a ring of three from its operating point with a 0.5 mV kick, at the five corners: every period, the periods before settling, the settled period, and its Td and Tf beside the stage bench's |
 | ring sweep | `benches/ring.sp`, `benches/rest.sp` | `make ring-sweep` | the settled ring at the seven VCON points at the five corners, its R2, gain and frequency at 0.5 VDD beside the stage bench's estimate |
 
+## Hand model
+
+`abbmatchcells/model/` computes the ring's period from the subthreshold equation of the reference paper, fitted to ngspice sweeps of each device at its drawn size, and from the capacitance of the timing node. `make fits` runs the sweeps and the capacitance benches at the five corners, tt 85 C, tt -20 C and tt VDD 0.9 V and writes the committed tables `abbmatchcells/model/fits.toml` and `abbmatchcells/model/capacitance.toml`. `doc/hand_model.md` gives the equations, the tables and the comparison with the settled ring.
+
+```
+.venv/bin/python -m abbmatchcells.model tt ss     # period, Td, Tf, trip level and currents at the seven VCON points
+make model-check                                 # the model against the settled ring at 56 points, and doc/hand_model.csv
+```
+
+A bench takes its stop time from `period.bound(condition)`, the model's longest period times 1.5, with `mismatch=True` for a mismatch run and `low_supply=True` for a run down to VDD 0.9 V.
+
 ## Make targets
 
 | Target | What it does |
@@ -202,8 +214,9 @@ A ring figure is taken only from a settled ring: `abbmatchcells.bench.settle` fi
 | `make cells` | rewrites the committed schematics in `cells/` |
 | `make test` | creates `.venv` and runs pytest, the ngspice tests of the delay element among them |
 | `make check-layout` | `make views`, then the layout check on every library cell |
-| `make plots` | redraws the layout pictures in `doc/` with the PDK's KLayout layer colours, and the delay element's plot from `doc/delay_element.csv` and `doc/ring_sweep.csv` |
+| `make plots` | redraws the layout pictures in `doc/` with the PDK's KLayout layer colours, the delay element's plot from `doc/delay_element.csv` and `doc/ring_sweep.csv`, and the hand model's from `doc/hand_model.csv` |
 | `make stage`, `make stage-mismatch`, `make capacitor`, `make budget`, `make ring`, `make ring-sweep` | the delay element's benches, outside CI (table above) |
+| `make fits`, `make model-check` | the hand model's device fits and capacitance tables, and its comparison with the settled ring, outside CI |
 | `make signoff` | `make views`, then `signoff run signoff/abbmatchcells.toml`, then prints `signoff/pending` |
 | `make clean` | removes `build/` |
 

@@ -92,7 +92,7 @@ The plot is drawn by `make plots` from `doc/delay_element.csv`, which `make stag
 
 ## Capacitor study
 
-`python -m abbmatchcells.bench.capacitor` (deck `benches/capacitor.sp`) runs an AC analysis at 1 kHz of one 2/4 um capacitor, gate on the node and source, drain and well on VCON, at every gate voltage from 0 to VDD in 0.1 VDD steps and at the seven VCON points, at the five corners. Every pair of points with the same gate-to-VCON voltage gave the same capacitance to better than 0.001 fF at every corner, so the table gives the capacitance against that difference. N1 passes gate-to-VCON voltages from +1.44 V down to -1.0 V before the trip, and N2 from about -0.2 V to -1.4 V during the race.
+`python -m abbmatchcells.bench.capacitor` (deck `benches/capacitor.sp`) runs an AC analysis at 1 kHz of one 2/4 um capacitor, gate on the node and source, drain and well on VCON, at every gate voltage from 0 to VDD in 0.1 VDD steps and at the seven VCON points, at the five corners. Every pair of points with the same gate-to-VCON voltage gave the same capacitance to better than 0.001 fF at every corner, so the table gives the capacitance against that difference. The runner writes the unit's size into the deck as plain numbers, because at ff and ss ngspice gives another device for a size written as a parameter (design review case 35), and the ff and ss columns below moved by 0.01 fF at two points when the deck changed. N1 passes gate-to-VCON voltages from +1.44 V down to -1.0 V before the trip, and N2 from about -0.2 V to -1.4 V during the race.
 
 | Gate - VCON (V) | tt | ff | ss | fs | sf |
 |---|---|---|---|---|---|
@@ -100,12 +100,12 @@ The plot is drawn by `make plots` from `doc/delay_element.csv`, which `make stag
 | -1.26 | 55.07 | 55.37 | 54.76 | 56.14 | 53.76 |
 | -1.08 | 46.70 | 47.39 | 45.99 | 49.25 | 43.75 |
 | -0.90 | 31.87 | 32.76 | 30.99 | 35.47 | 28.43 |
-| -0.72 | 19.72 | 20.18 | 19.28 | 21.73 | 18.16 |
+| -0.72 | 19.72 | 20.18 | 19.29 | 21.73 | 18.16 |
 | -0.54 | 15.67 | 15.76 | 15.59 | 16.09 | 15.45 |
 | -0.36 | 16.04 | 15.98 | 16.11 | 15.79 | 16.38 |
 | -0.18 | 18.65 | 18.48 | 18.82 | 17.96 | 19.44 |
 | 0.00 | 24.31 | 23.90 | 24.74 | 22.74 | 26.25 |
-| +0.18 | 38.93 | 37.68 | 40.24 | 34.36 | 44.57 |
+| +0.18 | 38.93 | 37.69 | 40.24 | 34.36 | 44.57 |
 | +0.36 | 54.76 | 54.29 | 55.17 | 52.48 | 56.14 |
 | +0.54 | 58.65 | 58.49 | 58.81 | 57.96 | 59.31 |
 | +0.72 | 61.31 | 61.18 | 61.43 | 60.76 | 61.82 |
@@ -231,4 +231,4 @@ The figures in this document come from those commands run on the sizes committed
 
 ## Not done yet
 
-The `vco` cell and its sweep, mc and startup benches are not built, so no specification row has been run. The ring figures above come from the project's own ring of three stages and one bias, on the schematic, with no output buffer or switch. That ring misses frequency_linearity at ff (R2 0.9786). Nothing is drawn, so no figure includes extracted wiring. The hand model of the period is not built.
+The `vco` cell and its sweep, mc and startup benches are not built, so no specification row has been run. The ring figures above come from the project's own ring of three stages and one bias, on the schematic, with no output buffer or switch. That ring misses frequency_linearity at ff (R2 0.9786). Nothing is drawn, so no figure includes extracted wiring. The hand model of the period is in `doc/hand_model.md`.
