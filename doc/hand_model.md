@@ -18,7 +18,7 @@ figures = stage.delays(0.5)          # Td, Tf and the period in s at VCON 0.5 VD
 stop = 4 * period.bound("ss")        # a bench's stop time for 4 periods at ss
 ```
 
-`period.bound(condition)` is the model's longest period over the seven VCON points (or at one share of VDD with `share=`) times 1.5, the factor that the model is held to. With `mismatch=True` it is multiplied by 2.3, the slowest mismatch sample over the tt period in the plan's review ring, and with `low_supply=True` by the model's own slowing from 1.8 V to 0.9 V at tt (1.83 times), which stands for every corner because the fits hold VDD 0.9 V at tt only. The model raises a `ValueError` for an unknown condition, a VCON outside the supply, a condition without fits, or a sizes file whose roles no longer have the fitted sizes (run `make fits` after a size changes).
+`period.bound(condition)` is the model's longest period over the seven VCON points (or at one share of VDD with `share=`) times 1.5, the factor that the model is held to. With `mismatch=True` it is multiplied by 2.3, the slowest mismatch sample over the tt period in the plan's review ring, and with `low_supply=True` by the model's own slowing from 1.8 V to 0.9 V at tt (1.83 times, the longest periods that `python -m abbmatchcells.model tt tt_0v9` prints), which stands for every corner because the fits hold VDD 0.9 V at tt only. The model raises a `ValueError` for an unknown condition, a VCON outside the supply, a condition without fits, or a sizes file whose roles no longer have the fitted sizes (run `make fits` after a size changes).
 
 ## How the period is built
 
@@ -26,7 +26,7 @@ The equations are those of the reference paper, "A Highly Linear Ultra-Low-Area-
 
 I = I_S 10^((VGS - VTH0 + lambda VDS + gamma VBS) / S) (1 + VDS / VA) (1 - exp(-VDS / UT)), with S = n UT ln 10 and UT = kT/q.
 
-I_S is the current at VGS = VTH0, where VTH0 is the kit's own threshold of the device with 50 mV on its drain, read from the same run. lambda is the paper's drain term (DIBL) and gamma its body effect. The paper's exponential drain term does not follow these long devices: their current rises in proportion to the drain voltage from 0.2 V to VDD (0.669 pA at 0.2 V and 1.253 pA at 1.8 V for the 0.42/2 um nfet at VGS 0.1 V in the tt sweep of `make fits`). The fit therefore carries a linear factor 1 + VDS/VA as well, and it sets lambda to zero at every condition. Every fitted device also carries a reverse current for each junction, I_J (1 - exp(-V/UT)) (1 + k V), and each pfet a gate-induced drain leakage term, A VDG exp(-B/VDG), because an off pfet with its drain near VSS leaks mostly by GIDL. GIDL and the junctions flow to the body, so a device's drain and source currents differ by them.
+I_S is the current at VGS = VTH0, where VTH0 is the kit's own threshold of the device with 50 mV on its drain, read from the same run. lambda is the paper's drain term (DIBL) and gamma its body effect. The paper's exponential drain term does not follow these long devices: their current rises in proportion to the drain voltage from 0.2 V to VDD (0.669 pA at 0.2 V and 1.253 pA at 1.8 V for the 0.42/2 um nfet at VGS 0.1 V in the tt sweep of `make fits`). The fit therefore carries a linear factor 1 + VDS/VA as well, and it puts lambda at or near zero at every condition (at most 0.0062, for the off pfet at -20 C). Every fitted device also carries a reverse current for each junction, I_J (1 - exp(-V/UT)) (1 + k V), and each pfet a gate-induced drain leakage term, A VDG exp(-B/VDG), because an off pfet with its drain near VSS leaks mostly by GIDL. GIDL and the junctions flow to the body, so a device's drain and source currents differ by them.
 
 From the fits, the model follows the stage's own order:
 
