@@ -11,7 +11,7 @@ from ..blocks import delay_stage
 from . import period
 
 FACTOR = 1.5
-POINT = period.FRACTIONS.index(0.5) + 1
+POINT = ring.POINT
 
 
 def ratio(model, ngspice):

@@ -1,17 +1,15 @@
 # Hand model of the delay element's period
 
-import math
-
 import numpy
 from scipy import interpolate, optimize
 
 from .. import conditions
+from ..bench import compare
 from ..bench import fit as linefit
+from ..bench.stage import FRACTIONS, POINTS
 from ..blocks import delay_stage
 from . import capacitance, fit
 
-POINTS = 7
-FRACTIONS = tuple(round(0.1 + 0.1 * k, 1) for k in range(1, POINTS + 1))
 STEPS = 400
 STAGES = 3
 # the reset is counted as done within this of VDD, where the limits' current runs out
@@ -293,9 +291,10 @@ def figures(condition, fits=None, curves=None, sizes=None, shares=FRACTIONS):
 def headroom(period, mismatch=False):
     """A period bound from a model period in s: the model's error, and for a mismatch run
     the slowest sample's share."""
-    if isinstance(period, bool) or not isinstance(period, (int, float)) or not math.isfinite(period) \
-            or period <= 0:
-        raise ModelError(f"a period must be a finite positive number of s, not {period!r}")
+    try:
+        period = compare.positive("a period", period, "number of s")
+    except ValueError as error:
+        raise ModelError(str(error)) from error
     return period * MODEL_ERROR * (MISMATCH if mismatch else 1)
 
 

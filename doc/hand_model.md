@@ -78,7 +78,7 @@ The largest residuals sit where the junction current outweighs the channel: a st
 
 ## Capacitance
 
-C1's curve against its gate-to-VCON voltage is the capacitor study of `doc/delay_element.md` (`benches/capacitor.sp`), grouped by that difference, at each condition. N1's parasitic capacitance comes from `benches/n1_capacitance.sp`: one stage in its timing phase with C1 removed, loaded by a second stage, and N1 held by a source at every voltage from 0 to VDD while a 10 Hz signal measures the charge that N1 takes. At tt it is 7.4 to 20.7 fF between the trip level and VDD:
+C1's curve against its gate-to-VCON voltage is the capacitor study of `doc/delay_element.md` (`benches/capacitor.sp`), grouped by that difference, at each condition. N1's parasitic capacitance comes from `benches/n1_capacitance.sp`: one stage in its timing phase with C1 removed, loaded by a second stage, and N1 held by a source at every voltage from 0 to VDD while a 10 Hz signal measures the charge that N1 takes. In the tt run of `make fits` it is 7.4 to 20.7 fF between the trip level and VDD:
 
 | N1 (V) | 0 | 0.18 | 0.36 | 0.54 | 0.72 | 0.90 | 1.08 | 1.26 | 1.44 | 1.62 | 1.80 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
