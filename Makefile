@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/abbmatchcells.toml
 
 .PHONY: all views cells test check-layout plots signoff clean stage stage-mismatch capacitor budget ring ring-sweep \
-	fits model-check
+	fits model-check sweep mc
 
 all: views
 
@@ -60,6 +60,11 @@ fits: $(VENV)/.test-deps
 model-check: $(VENV)/.test-deps
 	$(PY) -m abbmatchcells.model.check --csv doc/hand_model.csv
 
+# VCO benches on the schematic through signoff, outside CI; CORNER=ff picks one corner
+CORNER ?=
+sweep mc: views $(VENV)/.test-deps
+	$(SIGNOFF) sim $(CONFIG) $@ --schematic $(if $(CORNER),--corner $(CORNER))
+
 $(VENV)/.plot-deps: requirements-plot.txt | $(PY)
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
 	touch $@
@@ -68,8 +73,9 @@ plots: $(VENV)/.plot-deps
 	PYTHONPATH=. $(PY) doc/plot_cells.py --out doc
 	$(PY) doc/plot_delay_element.py --csv doc/delay_element.csv --ring doc/ring_sweep.csv --out doc/delay_element.png
 	$(PY) doc/plot_hand_model.py --csv doc/hand_model.csv --out doc/hand_model.png
+	$(PY) doc/plot_vco.py --values build/signoff/abbmatchcells/spec/values.csv --out doc/vco.png
 
-signoff: views
+signoff: views $(VENV)/.test-deps
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status

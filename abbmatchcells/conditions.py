@@ -13,8 +13,9 @@ BENCHED = {
     "tt_0v9": ("tt", 27, 0.9),
 }
 
-# the hand model and its comparison also run cold
-MODELLED = dict(BENCHED, tt_m20c=("tt", -20, 1.8))
+# the hand model and its comparison also run cold, and at VDD 0.9 V at every corner
+MODELLED = dict(BENCHED, tt_m20c=("tt", -20, 1.8), ff_0v9=("ff", 27, 0.9), ss_0v9=("ss", 27, 0.9),
+                fs_0v9=("fs", 27, 0.9), sf_0v9=("sf", 27, 0.9))
 
 
 def lookup(name):

@@ -26,7 +26,7 @@ Plan review
      - The default abstol and chgtol are as large as the timing current and charge, so consecutive periods scattered from 0.80 to 2.34 ms and the period followed tmax.
      - blocks
      - abstol near 1e-17, chgtol near 1e-20, tmax at most 0.3 % of the period.
-     - ``tests/test_sim_settings.py`` at stage level: halving tmax moves Td by 0.592 % (limit 2 %) and halving abstol by 0.010 % (limit 1 %). The stage bench sets tmax to 0.3 % of the ring's period. ``tests/test_rest_state.py`` requires the ring's last periods to agree pair by pair within 0.5 % at the five corners. The repeatability test of the VCO cell is not built yet.
+     - ``tests/test_sim_settings.py`` at stage level: halving tmax moves Td by 0.592 % (limit 2 %) and halving abstol by 0.010 % (limit 1 %). ``tests/test_vco_bench.py`` on the VCO at tt, 0.5 VDD: halving tmax from 310.42 to 155.21 us moves the period from 159.515 to 159.524 ms (0.006 %, limit 2 %), and the three measured periods agree to 159.515 ms (limit 0.5 %). The sweep and mc benches set tmax to 0.3 % of the shortest period that the hand model allows, and fail a point whose measured period is shorter than tmax allows. The tolerance test on the ring is not built yet.
    * - 3
      - The period equation with a threshold voltage as the swing overestimates the stage delay by about 2 times, because the pair regenerates once its loop gain reaches one with N2 near 0.1 V.
      - blocks
@@ -76,22 +76,22 @@ Plan review
      - About 165 transients of ten periods each take about 45 minutes on 2 cores, close to the 60 minute limit.
      - margin
      - Each deck runs all its points in one process, with one settling and three measured periods, and the budget is stated for 2 cores.
-     - Each whole ``make signoff`` is timed on 8 and on 2 cores. Today it holds the library cells only, with no bench.
+     - Each whole ``make signoff`` is timed on 8 and on 2 cores. With the sweep at the five corners at 1.8 V and 0.9 V and the 40 mismatch samples on the schematic, it took 2 min 58 s on 8 cores (18.8 min of CPU). Each VCON point stops at its fifth falling edge of OUT, so a point costs about 4.7 periods. The startup, supply, temperature and phase benches are not built yet.
    * - 13
      - The slowest corner is fs at -20 C, not always ss, so a stop time fitted at tt would cut runs short.
      - blocks
      - Stop times come from the model's period bound at each corner, a missing edge fails the measure, and the crossings include fs at -20 C.
-     - In the stage bench at 27 C the slowest corner is fs (Td 55 to 100 ms against 40 to 71 ms at tt), and its transients end on events, not on a stop time. The ring test's window follows each corner's Td + Tf. fs at -20 C has not been run. The startup row and the crossings study are not built yet.
+     - The sweep and mc benches take each point's stop time from the hand model's period bound at the corner and supply being run, and a point with fewer edges than its count fails. The bound at VDD 0.9 V first used tt's slowing at every corner and ran out at fs and ss (case 38). fs at -20 C has not been run. The startup row and the crossings study are not built yet.
    * - 14
      - The ring can rest in a stable latched state with all outputs at 1.44 V and 21 nA, which a bench started from the operating point or from a kick would hide.
      - blocks
      - The design must have no stable rest state. The startup bench starts from a plain VDD ramp with no kick, and a test perturbs the operating point at every corner.
-     - ``tests/test_rest_state.py`` starts a ring of three stages at its operating point with a 0.5 mV perturbation at each of the five corners, and it leaves rest, oscillates and settles at all five (settled periods 84.04 to 223.09 ms, none before settling). Only the symmetric rest point is tried. The startup row and the search over every DC solution are not built yet.
+     - ``tests/test_rest_state.py`` starts a ring of three stages at its operating point with a 0.5 mV perturbation at each of the five corners, and it leaves rest, oscillates and settles at all five (settled periods 84.04 to 223.09 ms, none before settling). Only the symmetric rest point is tried. The sweep and mc benches start the ring in step from ``.ic`` without uic and fail a point whose outputs do not fall once each in the order ring2, ring1, ring3 after OUT falls (``tests/test_vco_bench.py::test_collect_outputs_out_of_order``). The startup row and the search over every DC solution are not built yet.
    * - 15
      - Trapezoidal integration makes false edges at these currents, giving a period 8 % short that the timestep test still passes.
      - blocks
      - method=gear, and the timestep test runs with the product's method.
-     - Every project run uses method=gear from ``[spice] options``, and the stage-level timestep and tolerance tests run with it.
+     - Every project run uses method=gear from ``[spice] options``, and the stage-level timestep and tolerance tests and the VCO's timestep test (``tests/test_vco_bench.py::test_timestep``) run with it.
    * - 16
      - A leakage-referenced bias spreads about 100 times over the corners, nearly using the whole 5 nA at ff and stalling the ring at fs.
      - blocks
@@ -198,12 +198,12 @@ The delay element was built with another topology than the plan's, one timed nod
      - The ring deck reported the period over the last three of the first seven falling edges from rest. The same decks run for twelve period bounds gave 137.58 ms at ff (reported 150.23 ms) and 170.28 ms at ss (reported 147.62 ms), as if the ring were still growing out of rest, so the ring would run 6.7 % faster and 18.6 % slower than 3 Td of the stage bench.
      - blocks every ring figure, as filed
      - Every ring figure is taken only from a settled ring. Run again with the project's settings, the ring had settled from its first period at every corner, and the filed periods came back exactly only from the same decks run without ``set ngbehavior=hsa``, which changes how ngspice reads the ff and ss models. Every deck written through ``abbmatchcells/spice.py`` now stops unless ngbehavior is hsa. The ring's period is 1.84 % to 2.82 % over 3 Td, almost all of it the falling-edge delay Tf, which the stage bench now reports. 3 (Td + Tf) lies within 1.25 % of the settled period, and its implied R2 at ff, 0.9782, shows the miss of case 31 that 3 Td alone had hidden.
-     - ``tests/test_settle.py`` (the settling check). ``tests/test_rest_state.py`` runs the ring at the five corners and asserts settled periods, a tt run with VCON ramped that must fail as not settled, and the stage bench's Td within 5 % of a third of the settled period. ``tests/test_spice.py`` runs the start-up guard. ``make ring`` and ``make ring-sweep`` give the figures in ``doc/delay_element.md``.
+     - ``tests/test_settle.py`` (the settling check), which the sweep and mc benches apply to every point. ``tests/test_rest_state.py`` runs the ring at the five corners and asserts settled periods, a tt run with VCON ramped that must fail as not settled, and the stage bench's Td within 5 % of a third of the settled period. ``tests/test_spice.py`` runs the start-up guard. ``make ring`` and ``make ring-sweep`` give the figures in ``doc/delay_element.md``.
    * - 31
      - frequency_linearity has almost no margin on the schematic at ff. A settled ring sweep at ff gave R2 within 0.001 of the limit of 0.98, where the stage bench implied 0.9863, because the reset of N1 runs through C1 too. 5 fF more on every N1 lowered R2 by about 0.0005 and the gain by 8 %.
      - margin
      - Every ring figure comes from the settled ring. The reset is made fast enough to take VCON out of it (reset_p_limit at 24 units raised R2 at ff by about 0.005 in the record's sweep), and the sizing loop holds R2 of at least 0.985 at every corner on the schematic, with N1's extracted capacitance in its score.
-     - Not met yet. ``make ring-sweep`` at the committed sizes gives R2 of 0.9786 at ff, under the limit, with the reset limit still at 8 units. The sweep bench at the five corners, the sizing loop and the extracted stage bench are not built yet.
+     - Not met yet. The sweep bench on the VCO schematic gives R2 of 0.9784 at ff in ``make signoff`` (0.9872 to 0.9935 at the other corners), under the limit, with the reset limit still at 8 units, and the row stays open in ``signoff/pending``. The sizing loop and the extracted stage bench are not built yet.
    * - 32
      - A DC sweep of VDD on the closed ring returns points that are no DC solution, with exit status 0. At tt, 125 of 181 points logged failed gmin and source stepping as warnings, and the end point (OUT 1.281 V) is not a solution, since one stage with IN held there gives OUT 1.7995 V. A transient from such a point moves at once, so the slow-ramp case could never fail.
      - blocks start-up
@@ -249,3 +249,23 @@ Cases 35 to 37 were found while the hand model was built and checked against ngs
      - margin (sizing)
      - None in the model, whose period lies within a factor of 1.5 as asked. The sizing loop takes the model only for the period and the stop times and scores R2 on the settled ring, as its plan says, and ``doc/hand_model.md`` says so.
      - ``make model-check`` prints the model's and the ring's R2 and gain at the eight conditions. The sizing loop is not built yet.
+
+Review of the VCO benches
+-------------------------
+
+Case 38 was found in the first signoff run of the sweep bench on the VCO schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - The hand model's bound at VDD 0.9 V scaled each corner's 1.8 V bound by tt's slowing, 1.83 times, because only tt had fits at 0.9 V. The slowing differs by corner: the sweep at fs and 0.9 V ran 1.36 s per period at 0.2 VDD, past its window of five bounds, and ss ran out likewise, while at ff and sf the bound's tmax came out over 0.3 % of the period (735.55 us against 209.9 ms at ff, 0.2 VDD). Four of the five low-supply runs gave no value.
+     - margin (the low-supply stretch rows)
+     - The model is fitted at VDD 0.9 V at every corner (``ff_0v9``, ``ss_0v9``, ``fs_0v9``, ``sf_0v9``), and a bench at 0.9 V takes its corner's own condition. The model's longest period grows from 1.8 V to 0.9 V by 1.05 times at ff, 1.83 at tt, 3.35 at ss and 4.59 at fs, and shrinks to 0.88 times at sf.
+     - ``tests/test_hand_model.py::test_low_supply_slowing_differs_by_corner``. ``make model-check`` gives model against ring ratios of 0.983 to 1.040 at the four new conditions. In ``make signoff`` every low-supply run now gives its figures.

@@ -9,7 +9,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-STYLES = {"tt": "k", "ff": "r", "ss": "b", "fs": "g", "sf": "m", "tt_85c": "C1", "tt_0v9": "C5", "tt_m20c": "C0"}
+STYLES = {"tt": "k", "ff": "r", "ss": "b", "fs": "g", "sf": "m", "tt_85c": "C1", "tt_m20c": "C0"}
+LOW_SUPPLY = "--"
 
 
 def read(path):
@@ -30,11 +31,13 @@ def plot(curves, out):
     for condition, values in curves.items():
         vdd = values[-1][0] / 0.8
         shares = [vcon / vdd for vcon, _, _ in values]
-        colour = STYLES.get(condition, "C7")
-        absolute.plot(shares, [1e3 / model for _, model, _ in values], "-", color=colour, label=condition)
+        corner, _, supply = condition.partition("_")
+        colour = STYLES.get(condition, STYLES.get(corner, "C7"))
+        line = LOW_SUPPLY if supply == "0v9" else "-"
+        absolute.plot(shares, [1e3 / model for _, model, _ in values], line, color=colour, label=condition)
         absolute.plot(shares, [1e3 / ring for _, _, ring in values], "x", color=colour, markersize=7)
-        ratio.plot(shares, [model / ring for _, model, ring in values], "-o", color=colour, markersize=3,
-                   label=condition)
+        ratio.plot(shares, [model / ring for _, model, ring in values], line, marker="o", color=colour,
+                   markersize=3, label=condition)
     for limit in (1 / 1.5, 1.5):
         ratio.axhline(limit, color="k", linestyle=":", linewidth=1)
     absolute.set_yscale("log")
@@ -45,7 +48,8 @@ def plot(curves, out):
         axes.set_xlabel("VCON / VDD")
         axes.grid(True, which="both", alpha=0.3)
     ratio.legend(loc="upper left", fontsize=7, ncol=2)
-    figure.suptitle("Hand model (lines) against the settled ring of three stages (crosses); dotted: a factor of 1.5")
+    figure.suptitle("Hand model (lines, dashed at VDD 0.9 V) against the settled ring of three stages (crosses); "
+                    "dotted: a factor of 1.5", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

@@ -133,13 +133,15 @@ def test_bound_holds_the_longest_point(tt):
     assert max(periods) == periods[0]
 
 
-def test_low_supply_bound_scales_by_the_tt_ratio():
-    # tt's longest period at 0.9 V over its longest at 1.8 V scales the bound
-    low = max(period.Stage("tt_0v9").delays(share)["period"] for share in period.FRACTIONS)
-    nominal = max(period.Stage("tt").delays(share)["period"] for share in period.FRACTIONS)
-    print(f"{low * 1e3:.2f} ms at 0.9 V over {nominal * 1e3:.2f} ms at 1.8 V")
-    assert low > nominal
-    assert period.bound("ss", low_supply=True) == pytest.approx(period.bound("ss") * low / nominal)
+def test_low_supply_slowing_differs_by_corner():
+    # tt's slowing from 1.8 V to 0.9 V, taken 1.5 times either way, covers neither fs's
+    # nor sf's, so each corner has fits of its own at 0.9 V
+    slowing = {}
+    for corner in ("tt", "ff", "ss", "fs", "sf"):
+        slowing[corner] = period.bound(f"{corner}_0v9") / period.bound(corner)
+        print(f"{corner}: the bound at 0.9 V is {slowing[corner]:.3f} times the bound at 1.8 V")
+    assert slowing["fs"] > 1.5 * slowing["tt"]
+    assert slowing["sf"] < slowing["tt"] / 1.5
 
 
 def test_condition_without_fits_fails():

@@ -33,7 +33,7 @@ def load(path=SIZES):
     return sizes
 
 
-def _check_device(role, entry, allow_zero=False):
+def check_device(role, entry, allow_zero=False):
     if not isinstance(entry, dict):
         raise ValueError(f"sizes: {role} must be a table with w, l and units")
     unknown = set(entry) - {"w", "l", "units", "stack", "plate"}
@@ -58,16 +58,16 @@ def check(sizes):
         if missing or extra:
             raise ValueError(f"sizes: [{section}] must name exactly {', '.join(roles)}")
         for role, entry in table.items():
-            _check_device(role, entry, allow_zero=role in ("leak_n", "leak_p", "trip_shift"))
+            check_device(role, entry, allow_zero=role in ("leak_n", "leak_p", "trip_shift"))
     capacitors = sizes.get("capacitor")
     if not isinstance(capacitors, dict) or set(capacitors) != {"c1", "c2"}:
         raise ValueError("sizes: [capacitor] must name exactly c1 and c2")
     for role, entry in capacitors.items():
-        _check_device(role, entry, allow_zero=True)
+        check_device(role, entry, allow_zero=True)
         params.choice(f"{role}.plate", entry.get("plate"), PLATES)
 
 
-def _devices(subcircuit, role, kind, entry, drain, gate, source, body, chain=None):
+def add_devices(subcircuit, role, kind, entry, drain, gate, source, body, chain=None):
     """Repeated single-finger devices; a stack puts its devices in series."""
     w, l = entry["w"], entry["l"]
     shares = diffusion_shares(w, l, 1)[0]
@@ -83,11 +83,11 @@ def bias(sizes):
     """Leakage-referenced bias: an off pfet and an off nfet feed the nfet diode."""
     table = sizes["bias"]
     sub = netlist.Subcircuit("delay_bias", ["VDD", "VSS", "VBN", "VBP"])
-    _devices(sub, "leak_p", "pfet", table["leak_p"], "VBN", "VDD", "VDD", "VDD")
-    _devices(sub, "leak_n", "nfet", table["leak_n"], "VDD", "VBN", "VBN", "VSS")
-    _devices(sub, "diode_n", "nfet", table["diode_n"], "VBN", "VBN", "VSS", "VSS")
-    _devices(sub, "mirror_n", "nfet", table["mirror_n"], "VBP", "VBN", "VSS", "VSS")
-    _devices(sub, "diode_p", "pfet", table["diode_p"], "VBP", "VBP", "VDD", "VDD")
+    add_devices(sub, "leak_p", "pfet", table["leak_p"], "VBN", "VDD", "VDD", "VDD")
+    add_devices(sub, "leak_n", "nfet", table["leak_n"], "VDD", "VBN", "VBN", "VSS")
+    add_devices(sub, "diode_n", "nfet", table["diode_n"], "VBN", "VBN", "VSS", "VSS")
+    add_devices(sub, "mirror_n", "nfet", table["mirror_n"], "VBP", "VBN", "VSS", "VSS")
+    add_devices(sub, "diode_p", "pfet", table["diode_p"], "VBP", "VBP", "VDD", "VDD")
     return sub
 
 
@@ -98,34 +98,34 @@ def stage(sizes):
     sub = netlist.Subcircuit("delay_stage", ["IN", "OUT", "VDD", "VSS", "VCON", "VBN", "VBP"])
 
     # reset of N1 through a limit, and the timing sink
-    _devices(sub, "reset_p_limit", "pfet", t["reset_p_limit"], "R1", "VBP", "VDD", "VDD")
-    _devices(sub, "reset_p", "pfet", t["reset_p"], "N1", "IN", "R1", "VDD")
-    _devices(sub, "sink", "nfet", t["sink"], "N1", "VBN", "VSS", "VSS")
+    add_devices(sub, "reset_p_limit", "pfet", t["reset_p_limit"], "R1", "VBP", "VDD", "VDD")
+    add_devices(sub, "reset_p", "pfet", t["reset_p"], "N1", "IN", "R1", "VDD")
+    add_devices(sub, "sink", "nfet", t["sink"], "N1", "VBN", "VSS", "VSS")
 
     # thyristor pair, each side under a limit; trip_n holds N2 low while N1 is high
     # trip_n and the thyristor nfet share a source raised by a diode, so that the
     # thyristor nfet sees no gate drive while trip_n holds N2
     shift = "S2" if t["trip_shift"]["units"] else "VSS"
-    _devices(sub, "thyristor_n", "nfet", t["thyristor_n"], "N1", "N2", "T1", "VSS")
-    _devices(sub, "thyristor_n_limit", "nfet", t["thyristor_n_limit"], "T1", "VBN", shift, "VSS")
-    _devices(sub, "thyristor_p", "pfet", t["thyristor_p"], "N2", "N1", "T2", "VDD")
-    _devices(sub, "thyristor_p_limit", "pfet", t["thyristor_p_limit"], "T2", "VBP", "VDD", "VDD")
-    _devices(sub, "trip_n", "nfet", t["trip_n"], "N2", "N1", shift, "VSS")
+    add_devices(sub, "thyristor_n", "nfet", t["thyristor_n"], "N1", "N2", "T1", "VSS")
+    add_devices(sub, "thyristor_n_limit", "nfet", t["thyristor_n_limit"], "T1", "VBN", shift, "VSS")
+    add_devices(sub, "thyristor_p", "pfet", t["thyristor_p"], "N2", "N1", "T2", "VDD")
+    add_devices(sub, "thyristor_p_limit", "pfet", t["thyristor_p_limit"], "T2", "VBP", "VDD", "VDD")
+    add_devices(sub, "trip_n", "nfet", t["trip_n"], "N2", "N1", shift, "VSS")
     if t["trip_shift"]["units"]:
-        _devices(sub, "trip_shift", "nfet", t["trip_shift"], "S2", "S2", "VSS", "VSS")
+        add_devices(sub, "trip_shift", "nfet", t["trip_shift"], "S2", "S2", "VSS", "VSS")
 
     # timing capacitors: gate on the node, source, drain and well on the plate
     for role, node in (("c1", "N1"), ("c2", "N2")):
         entry = c[role]
         if entry["units"]:
             plate = entry["plate"]
-            _devices(sub, role, "pfet", entry, plate, node, plate, plate)
+            add_devices(sub, role, "pfet", entry, plate, node, plate, plate)
 
     # starved output inverter
-    _devices(sub, "output_p_limit", "pfet", t["output_p_limit"], "OUTP", "VBP", "VDD", "VDD")
-    _devices(sub, "output_p", "pfet", t["output_p"], "OUT", "N2", "OUTP", "VDD")
-    _devices(sub, "output_n", "nfet", t["output_n"], "OUT", "N2", "OUTN", "VSS")
-    _devices(sub, "output_n_limit", "nfet", t["output_n_limit"], "OUTN", "VBN", "VSS", "VSS")
+    add_devices(sub, "output_p_limit", "pfet", t["output_p_limit"], "OUTP", "VBP", "VDD", "VDD")
+    add_devices(sub, "output_p", "pfet", t["output_p"], "OUT", "N2", "OUTP", "VDD")
+    add_devices(sub, "output_n", "nfet", t["output_n"], "OUT", "N2", "OUTN", "VSS")
+    add_devices(sub, "output_n_limit", "nfet", t["output_n_limit"], "OUTN", "VBN", "VSS", "VSS")
     return sub
 
 

@@ -19,8 +19,6 @@ RESET_GAP = 0.05
 MODEL_ERROR = 1.5
 # slowest of the review ring's mismatch samples over its tt period
 MISMATCH = 2.3
-# the condition that gives the low supply's slowing
-LOW_SUPPLY = "tt_0v9"
 
 # role: fitted device; every role must have the fitted device's size
 ROLES = {
@@ -298,24 +296,12 @@ def headroom(period, mismatch=False):
     return period * MODEL_ERROR * (MISMATCH if mismatch else 1)
 
 
-def supply_ratio(fits=None, curves=None, sizes=None):
-    """The model's longest period at tt with VDD 0.9 V over its longest at 1.8 V."""
-    low = Stage(LOW_SUPPLY, fits, curves, sizes)
-    nominal = Stage("tt", fits, curves, sizes)
-    return max(low.delays(share)["period"] for share in FRACTIONS) \
-        / max(nominal.delays(share)["period"] for share in FRACTIONS)
-
-
-def bound(condition, share=None, mismatch=False, low_supply=False, fits=None, curves=None, sizes=None):
+def bound(condition, share=None, mismatch=False, fits=None, curves=None, sizes=None):
     """Period bound in s for a bench's stop time, which the bench multiplies by its count
     of periods: the model's longest period over the VCON points (or at one share of
-    VDD), times the model's error, times the slowest mismatch sample's share for a
-    mismatch run, and times the model's own slowing at VDD 0.9 V for a run that goes
-    down to the low supply. The fits hold VDD 0.9 V at tt only, so tt's ratio stands
-    for every corner there."""
+    VDD), times the model's error, and times the slowest mismatch sample's share for a
+    mismatch run. A run at VDD 0.9 V takes its corner's own 0.9 V condition."""
     stage = Stage(condition, fits, curves, sizes)
     shares = FRACTIONS if share is None else (share,)
     longest = max(stage.delays(value)["period"] for value in shares)
-    if low_supply:
-        longest *= supply_ratio(fits, curves, sizes)
     return headroom(longest, mismatch)

@@ -1,0 +1,296 @@
+# VCO benches, run by signoff as commands
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import sys
+
+from .. import spice
+from ..conditions import MODELLED
+from ..model import period
+from . import compare, fit, settle
+
+BENCHES = {name: spice.ROOT / "benches" / f"{name}.sp" for name in ("sweep", "mc")}
+SCHEMATIC = spice.ROOT / "cells" / "vco.spice"
+
+# tmax over the shortest period that the model allows
+TSHARE = 0.003
+TIMESTEP_LIMIT = 0.02
+REPEAT_LIMIT = settle.TOLERANCE
+# the ring's outputs fall in this order after OUT falls
+FALL_ORDER = (2, 1, 3)
+ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+               "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+
+PARAM = re.compile(r"^\.param\s+(.*)$", re.MULTILINE | re.IGNORECASE)
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+class BenchError(ValueError):
+    pass
+
+
+def _whole(name, text, least):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        value = math.nan
+    if not math.isfinite(value) or value != int(value) or value < least:
+        raise BenchError(f"{name} must be a whole number of at least {least}, not {text!r}")
+    return int(value)
+
+
+def bench_params(path):
+    """Points, settle and measured counts, and each point's share of VDD, from a bench deck."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"can't read the bench {path}: {error}") from error
+    values = {}
+    for line in PARAM.findall(text):
+        for word in line.split():
+            name, _, value = word.partition("=")
+            values[name.lower()] = value
+    for name in ("points", "settle", "measured"):
+        if name not in values:
+            raise BenchError(f"{path}: no '{name}=' on a .param line")
+    points = _whole(f"{path}: points", values["points"], 1)
+    shares = []
+    for k in range(1, points + 1):
+        text = values.get(f"share_{k}")
+        if text is None:
+            raise BenchError(f"{path}: {points} points but no share_{k}")
+        try:
+            share = float(text)
+        except ValueError:
+            share = math.nan
+        if not 0 < share < 1:
+            raise BenchError(f"{path}: share_{k} must be a share of VDD between 0 and 1, not {text!r}")
+        shares.append(share)
+    if len(set(shares)) != len(shares):
+        raise BenchError(f"{path}: a VCON share repeats: {shares}")
+    return {"shares": shares, "settle": _whole(f"{path}: settle", values["settle"], 0),
+            "measured": _whole(f"{path}: measured", values["measured"], 2)}
+
+
+def model_condition(process, temp, vdd):
+    """The hand model's condition for a run at a process, temperature and supply."""
+    vdd = compare.positive("the supply", vdd, "number of V")
+    names = [name for name, (p, t, v) in MODELLED.items()
+             if p == process and t == temp and math.isclose(v, vdd, abs_tol=1e-9)]
+    if not names:
+        raise BenchError(f"the hand model has no condition for {process} at {temp:g} C and {vdd:g} V")
+    return names[0]
+
+
+def timing(process, temp, vdd, shares, mismatch=False):
+    """Each point's period bound in s and its tmax in s, from the hand model.
+
+    The bound is the model's period times its error (and the slowest mismatch
+    sample's share for a mismatch run); tmax is TSHARE of the shortest period that
+    the model's error allows.
+    """
+    stage = period.Stage(model_condition(process, temp, vdd))
+    found = []
+    for share in shares:
+        model = stage.delays(share)["period"]
+        found.append({"model": model, "bound": period.headroom(model, mismatch),
+                      "tmax": TSHARE * model / period.MODEL_ERROR})
+    return found
+
+
+def _flat(netlist):
+    """Whether the vco subcircuit of a netlist is flat, as an extracted one is."""
+    match = re.search(r"^\.subckt\s+vco\b(.*?)^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise BenchError("the netlist holds no subcircuit vco")
+    return not re.search(r"^xstage1\s", match.group(1), re.MULTILINE | re.IGNORECASE)
+
+
+def initial_conditions(netlist):
+    """.ic lines that start the ring in step: stage 1 timing, stage 2 fired, stage 3 in reset."""
+    join = "_" if _flat(netlist) else "."
+    high, low = "{vdd}", "0"
+    lines = [f".ic v(xdut.ring1)={high} v(xdut.ring2)={low} v(xdut.ring3)={high}"]
+    for k, (n1, n2) in enumerate(((high, low), (low, high), (high, low)), 1):
+        lines.append(f".ic v(xdut.xstage{k}{join}n1)={n1} v(xdut.xstage{k}{join}n2)={n2}")
+    return "\n".join(lines)
+
+
+def deck(bench, header, netlist, points):
+    """A run deck: the bench's title and body with the header, the netlist, each point's
+    bound and tmax, and the starting .ic lines."""
+    bench = pathlib.Path(bench)
+    title, _, body = bench.read_text().partition("\n")
+    netlist = pathlib.Path(netlist)
+    body = INCLUDE.sub(lambda match: f".include {(bench.parent / match.group(1)).resolve()}", body)
+    lines = [title, f".include {pathlib.Path(header).resolve()}", f".include {netlist.resolve()}"]
+    for k, point in enumerate(points, 1):
+        lines.append(f".param tbound_{k}={point['bound']:.6g} tmax_{k}={point['tmax']:.6g}")
+        lines.append(f".csparam tbound_{k}={{tbound_{k}}}")
+        lines.append(f".csparam tmax_{k}={{tmax_{k}}}")
+    for k in range(1, len(points) + 1):
+        lines.append(f".csparam share_{k}={{share_{k}}}")
+    lines.append(initial_conditions(netlist.read_text()))
+    return "\n".join(lines) + "\n" + body
+
+
+def _figure(found, name):
+    if name not in found:
+        raise BenchError(f"no {name} in the log")
+    return found[name]
+
+
+def ordered(edges, falls):
+    """Whether each ring output falls once between two rising edges of OUT, in FALL_ORDER.
+
+    edges is the pair of OUT edge times in s, falls maps ring output k to its first
+    fall after the first edge.
+    """
+    times = [edges[0]] + [falls[k] for k in FALL_ORDER] + [edges[1]]
+    return all(a < b for a, b in zip(times, times[1:]))
+
+
+def collect(found, params):
+    """Each point's frequency, periods and currents from a run's figures.
+
+    A missing edge, a ring whose outputs fall out of order, measured periods that
+    do not agree within 0.5 %, or a tmax over TSHARE of a measured period fails.
+    """
+    shares, count, measured = params["shares"], params["settle"], params["measured"]
+    edges = count + measured + 1
+    printed = _figure(found, "edges")
+    if printed != edges:
+        raise BenchError(f"the deck counted {printed:g} edges, the bench asks for {edges}")
+    points = []
+    for k, share in enumerate(shares, 1):
+        label = f"point {k} (VCON {share:g} VDD)"
+        try:
+            times = [_figure(found, f"edge_{k}_{j}") for j in range(1, edges + 1)]
+            periods = [(b - a) * 1e3 for a, b in zip(times, times[1:])]
+            result = settle.settle(periods, count, measured)
+            for j in range(count + 1, edges):
+                falls = {ring: _figure(found, f"fall_{k}_{j}_ring{ring}") for ring in FALL_ORDER}
+                if not ordered((times[j - 1], times[j]), falls):
+                    raise BenchError(f"the ring's outputs do not fall in the order "
+                                     f"{', '.join(map(str, FALL_ORDER))} after edge {j}")
+            tmax_us = _figure(found, f"tmax_{k}_us")
+            shortest = min(periods[-measured:])
+            if tmax_us * 1e-3 > TSHARE * shortest:
+                raise BenchError(f"tmax {tmax_us:g} us is over {TSHARE * 100:g} % of the period "
+                                 f"{shortest:g} ms")
+            points.append({"share": share, "vcon_v": _figure(found, f"vcon_{k}_v"),
+                           "period_ms": result["period"], "periods_ms": periods,
+                           "freq_hz": 1e3 / result["period"], "tmax_us": tmax_us,
+                           "iavg_na": _figure(found, f"iavg_{k}_na"),
+                           "ipeak_na": _figure(found, f"ipeak_{k}_na")})
+        except (BenchError, ValueError) as error:
+            raise BenchError(f"{label}: {error}") from error
+    return points
+
+
+def sweep_figures(points, vdd, shares):
+    """Linear fit over the sweep's points, one at each share of VDD, and the measured
+    frequency at 0.5 VDD."""
+    vdd = compare.positive("the supply", vdd, "number of V")
+    if len(points) != len(shares):
+        raise BenchError(f"{len(points)} points for {len(shares)} VCON shares")
+    for share in shares:
+        found = [point for point in points if math.isclose(point["vcon_v"], share * vdd, rel_tol=1e-6)]
+        if len(found) != 1:
+            raise BenchError(f"{len(found) or 'no'} point{'s' if found else ''} at VCON {share * vdd:g} V, "
+                             "where the sweep needs one")
+    line = fit.linear([point["vcon_v"] for point in points], [point["freq_hz"] for point in points],
+                      0.5 * vdd)
+    centre = [point for point in points if math.isclose(point["vcon_v"], 0.5 * vdd, rel_tol=1e-6)]
+    if len(centre) != 1:
+        raise BenchError(f"the sweep has no point at VCON {0.5 * vdd:g} V")
+    return {"r2": line["r2"], "gain_pct_per_v": line["gain_pct_per_v"], "fcenter_hz": centre[0]["freq_hz"],
+            "slope_hz_per_v": line["slope"]}
+
+
+def timestep_change(period_ms, halved_ms):
+    """Change of the period when tmax is halved, against the limit of TIMESTEP_LIMIT."""
+    change = compare.change(period_ms, halved_ms)
+    return change, change < TIMESTEP_LIMIT
+
+
+def repeats(periods_ms):
+    """Whether consecutive periods of one run agree within REPEAT_LIMIT, each against the one before."""
+    values = [compare.positive(f"period {k}", value) for k, value in enumerate(periods_ms, 1)]
+    if len(values) < 2:
+        raise ValueError(f"repeatability needs two periods or more, got {len(values)}")
+    return all(compare.within(a, b, REPEAT_LIMIT) for a, b in zip(values, values[1:]))
+
+
+def run(bench, process, temp, vdd, header, netlist, folder, seed=None, tmax_scale=1.0):
+    """Run one bench in a folder of its own and return its points."""
+    params = bench_params(BENCHES[bench])
+    points = timing(process, temp, vdd, params["shares"], mismatch=seed is not None)
+    for point in points:
+        point["tmax"] *= compare.positive("tmax_scale", tmax_scale)
+    found = spice.run(deck(BENCHES[bench], header, netlist, points), folder, bench)
+    return collect(found, params)
+
+
+def run_condition(bench, condition, folder, seed=None, tmax_scale=1.0, netlist=SCHEMATIC, **override):
+    """Run a bench on the committed schematic at a named condition, outside signoff."""
+    process, temp, vdd = MODELLED[condition]
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(spice.header(process, temp, vdd, seed=seed, **override))
+    return run(bench, process, temp, vdd, header, netlist, folder, seed, tmax_scale)
+
+
+def _environment(environ):
+    missing = [name for name in ENVIRONMENT if not environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: no {', '.join(missing)}")
+    try:
+        temp, vdd = float(environ["SIGNOFF_TEMP"]), float(environ["SIGNOFF_VDD"])
+    except ValueError as error:
+        raise BenchError(f"garbled SIGNOFF_TEMP or SIGNOFF_VDD: {error}") from error
+    return {"corner": environ["SIGNOFF_CORNER"], "process": environ["SIGNOFF_PROCESS"], "temp": temp,
+            "vdd": vdd, "seed": environ.get("SIGNOFF_SEED") or None, "folder": environ["SIGNOFF_DIR"],
+            "header": environ["SIGNOFF_HEADER"], "netlist": environ["SIGNOFF_NETLIST"]}
+
+
+def main(argv=None, environ=None):
+    parser = argparse.ArgumentParser(prog="python -m abbmatchcells.bench.vco",
+                                     description="run a VCO bench under signoff and print its figures")
+    parser.add_argument("bench", choices=list(BENCHES))
+    options = parser.parse_args(argv)
+    try:
+        run_at = _environment(os.environ if environ is None else environ)
+        label = f"{options.bench} {run_at['corner']}, {run_at['vdd']:g} V, {run_at['temp']:g} C" + (
+            f", seed {run_at['seed']}" if run_at["seed"] else "")
+        print(f"vco: {label}: running", file=sys.stderr, flush=True)
+        points = run(options.bench, run_at["process"], run_at["temp"], run_at["vdd"], run_at["header"],
+                     run_at["netlist"], run_at["folder"], run_at["seed"])
+    except (BenchError, ValueError, spice.SimulationError, period.ModelError) as error:
+        print(f"vco: {error}", file=sys.stderr)
+        return 1
+
+    for point in points:
+        shown = ", ".join(f"{value:.3f}" for value in point["periods_ms"])
+        print(f"vco: VCON {point['vcon_v']:.3f} V: periods {shown} ms", file=sys.stderr)
+        print(f"freq_hz = {point['freq_hz']:.6g}")
+        if options.bench == "sweep":
+            print(f"iavg_na = {point['iavg_na']:.6g}")
+            print(f"ipeak_na = {point['ipeak_na']:.6g}")
+    if options.bench == "sweep":
+        try:
+            figures = sweep_figures(points, run_at["vdd"], bench_params(BENCHES["sweep"])["shares"])
+        except ValueError as error:
+            print(f"vco: {error}", file=sys.stderr)
+            return 1
+        for name in ("r2", "gain_pct_per_v", "fcenter_hz"):
+            print(f"{name} = {figures[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,7 @@
 
 abbmatchcells is a Python library that draws matched SKY130 layout primitives with klayout.db and writes a SPICE subcircuit beside each layout. The subcircuit is written from the primitive's parameters, never read back from the drawn shapes, so LVS compares two independent descriptions. Two blocks of a light-powered chemical sensor die will be built from the primitives: a three-stage thyristor ring VCO timed by subthreshold leakage, and a 1:1:4 nanoamp mirror bank. Only sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 are used, and every device is drawn by the library's own code.
 
-Today the library holds the MOS unit, the guard rings, the interdigitated and common-centroid pairs, the mirror row and the MOS-capacitor array, with ten library cells drawn from them, and the layout check of rings, centroids and dummies. The VCO's delay element exists as a schematic with its bias, its benches and the decision on its tuning (`doc/delay_element.md`), and a hand model gives the ring's period from device fits (`doc/hand_model.md`). The ring, the mirror bank and their layouts are not built yet. `signoff/pending` lists every part that is still open.
+Today the library holds the MOS unit, the guard rings, the interdigitated and common-centroid pairs, the mirror row and the MOS-capacitor array, with ten library cells drawn from them, and the layout check of rings, centroids and dummies. The VCO's delay element exists as a schematic with its bias, its benches and the decision on its tuning (`doc/delay_element.md`), and a hand model gives the ring's period from device fits (`doc/hand_model.md`). The VCO exists as a schematic, judged by signoff's sweep and mismatch benches at the five corners (`doc/vco.md`). The VCO's layout, its start-up, supply, temperature and phase benches, and the mirror bank are not built yet. `signoff/pending` lists every part that is still open.
 
 ## Setting up
 
@@ -195,28 +195,40 @@ A ring figure is taken only from a settled ring: `abbmatchcells.bench.settle` fi
 | ring from rest | `benches/ring.sp`, `benches/rest.sp` | `make ring` | a ring of three from its operating point with a 0.5 mV kick, at the five corners: every period, the periods before settling, the settled period, and its Td and Tf beside the stage bench's |
 | ring sweep | `benches/ring.sp`, `benches/rest.sp` | `make ring-sweep` | the settled ring at the seven VCON points at the five corners, its R2, gain and frequency at 0.5 VDD beside the stage bench's estimate |
 
+## VCO
+
+`cells/vco.spice` holds the subcircuit `vco` (VDD VSS VCON OUT SW SWS): three delay stages in a ring on one bias, a starved output inverter onto OUT, and an nfet switch from SW to SWS with its gate on OUT. `make cells` writes it from `abbmatchcells/sizes/vco.toml`, whose `[buffer]` table sizes the output inverter and the switch. `doc/vco.md` gives the pins, a testbench to start from, how the benches measure, and every row at every corner on the schematic.
+
+signoff runs the VCO's benches as commands of `python -m abbmatchcells.bench.vco`, which take each point's stop time from the hand model at the corner being run:
+
+| Bench | Deck | Run with | Prints |
+|---|---|---|---|
+| sweep | `benches/sweep.sp`, `benches/vco_points.inc` | `make sweep` (`CORNER=ff` for one corner) | at seven VCON points from 0.2 to 0.8 VDD, the settled frequency, the average and peak supply current, then R2 and gain of the line fit and the frequency at 0.5 VDD |
+| mc | `benches/mc.sp`, `benches/vco_points.inc` | `make mc` | the settled frequency at 0.5 VDD, for each of the 40 mismatch samples |
+
 ## Hand model
 
-`abbmatchcells/model/` computes the ring's period from the subthreshold equation of the reference paper, fitted to ngspice sweeps of each device at its drawn size, and from the capacitance of the timing node. `make fits` runs the sweeps and the capacitance benches at the five corners, tt 85 C, tt -20 C and tt VDD 0.9 V and writes the committed tables `abbmatchcells/model/fits.toml` and `abbmatchcells/model/capacitance.toml`. `doc/hand_model.md` gives the equations, the tables and the comparison with the settled ring.
+`abbmatchcells/model/` computes the ring's period from the subthreshold equation of the reference paper, fitted to ngspice sweeps of each device at its drawn size, and from the capacitance of the timing node. `make fits` runs the sweeps and the capacitance benches at the five corners at 1.8 V and at 0.9 V, tt 85 C and tt -20 C and writes the committed tables `abbmatchcells/model/fits.toml` and `abbmatchcells/model/capacitance.toml`. `doc/hand_model.md` gives the equations, the tables and the comparison with the settled ring.
 
 ```
 .venv/bin/python -m abbmatchcells.model tt ss     # period, Td, Tf, trip level and currents at the seven VCON points
-make model-check                                 # the model against the settled ring at 56 points, and doc/hand_model.csv
+make model-check                                 # the model against the settled ring at 84 points, and doc/hand_model.csv
 ```
 
-A bench takes its stop time from `period.bound(condition)`, the model's longest period times 1.5, with `mismatch=True` for a mismatch run and `low_supply=True` for a run down to VDD 0.9 V.
+A bench takes its stop time from `period.bound(condition)`, the model's longest period times 1.5, with `mismatch=True` for a mismatch run. A run at VDD 0.9 V takes its corner's own condition, such as `fs_0v9`.
 
 ## Make targets
 
 | Target | What it does |
 |---|---|
-| `make views` | draws every library cell into `build/gds/` and writes its schematic, and the delay element's, into `build/spice/` |
+| `make views` | draws every library cell into `build/gds/` and writes its schematic, and the delay element's and the VCO's, into `build/spice/` |
 | `make cells` | rewrites the committed schematics in `cells/` |
 | `make test` | creates `.venv` and runs pytest, the ngspice tests of the delay element among them |
 | `make check-layout` | `make views`, then the layout check on every library cell |
-| `make plots` | redraws the layout pictures in `doc/` with the PDK's KLayout layer colours, the delay element's plot from `doc/delay_element.csv` and `doc/ring_sweep.csv`, and the hand model's from `doc/hand_model.csv` |
+| `make plots` | redraws the layout pictures in `doc/` with the PDK's KLayout layer colours, the delay element's plot from `doc/delay_element.csv` and `doc/ring_sweep.csv`, the hand model's from `doc/hand_model.csv`, and the VCO's tuning curves from the last signoff run's `spec/values.csv` |
 | `make stage`, `make stage-mismatch`, `make capacitor`, `make budget`, `make ring`, `make ring-sweep` | the delay element's benches, outside CI (table above) |
 | `make fits`, `make model-check` | the hand model's device fits and capacitance tables, and its comparison with the settled ring, outside CI |
+| `make sweep`, `make mc` | the VCO's sweep and mismatch benches on the schematic through `signoff sim`, outside CI |
 | `make signoff` | `make views`, then `signoff run signoff/abbmatchcells.toml`, then prints `signoff/pending` |
 | `make clean` | removes `build/` |
 
@@ -242,7 +254,7 @@ The check prints the devices, rings, branches and row ends of each cell, then `P
 
 ## Sign-off configuration
 
-`signoff/abbmatchcells.toml` lists the library cells, includes the locked limits in `signoff/abbmatchcells.limits.toml`, and sets the ngspice options that every bench inherits (`gmin=1e-15 abstol=1e-17 chgtol=1e-20 reltol=1e-4 method=gear`). The timing currents are 0.1 to 0.4 pA, so the default gmin and tolerances would swamp them. The limits file is a copy of the locked specification and is never edited.
+`signoff/abbmatchcells.toml` lists the library cells, includes the locked limits in `signoff/abbmatchcells.limits.toml`, and sets the ngspice options that every bench inherits (`gmin=1e-15 abstol=1e-17 chgtol=1e-20 reltol=1e-4 method=gear`). The timing currents are 0.1 to 0.4 pA, so the default gmin and tolerances would swamp them. The limits file is a copy of the locked specification and is never edited. The configuration also lists the cell `vco` with no layout yet, so that signoff judges the specification's rows on its schematic, and the benches `sweep` and `mc`, whose commands need `.venv` (`make signoff` makes it). Its own stretch rows `tuning_curve` and `low_supply_tuning_curve` record the sweep's frequency at every point for `doc/vco.md`.
 
 The planted faults live in `tests/faults/` as patches that signoff applies to a copy of the project, which it then draws again with `make views`. Each must turn a passing check into a failing one.
 

@@ -1,6 +1,6 @@
 # Hand model of the period
 
-The hand model computes the period of the ring of three delay stages and one bias from a few device equations, so that you can see why the ring runs at the rate it does and so that a bench can size its stop time before it runs. It lives in `abbmatchcells/model/` and reads two committed tables, `fits.toml` and `capacitance.toml`, which `make fits` writes from ngspice runs of the devices at their drawn sizes. The model agrees with the settled ring within 0.93 to 1.03 at every corner, condition and VCON point that `make model-check` runs, against the factor of 1.5 that the specification allows at tt.
+The hand model computes the period of the ring of three delay stages and one bias from a few device equations, so that you can see why the ring runs at the rate it does and so that a bench can size its stop time before it runs. It lives in `abbmatchcells/model/` and reads two committed tables, `fits.toml` and `capacitance.toml`, which `make fits` writes from ngspice runs of the devices at their drawn sizes. The model agrees with the settled ring within 0.93 to 1.04 at every corner, condition and VCON point that `make model-check` runs, against the factor of 1.5 that the specification allows at tt.
 
 ## Using the model
 
@@ -8,7 +8,7 @@ The hand model computes the period of the ring of three delay stages and one bia
 python -m abbmatchcells.model tt ff tt_0v9
 ```
 
-prints, for each condition, the bias, the trip level, and at the seven VCON points the period, the frequency, Td, Tf, the sink's current at VDD and at the trip, and the ring's supply current, followed by the R2 and gain of a straight line through the frequencies and the period bounds. The conditions are the five corners at 27 C and 1.8 V, `tt_85c`, `tt_m20c` (tt at -20 C) and `tt_0v9` (tt at VDD 0.9 V). From Python:
+prints, for each condition, the bias, the trip level, and at the seven VCON points the period, the frequency, Td, Tf, the sink's current at VDD and at the trip, and the ring's supply current, followed by the R2 and gain of a straight line through the frequencies and the period bounds. The conditions are the five corners at 27 C and 1.8 V, `tt_85c`, `tt_m20c` (tt at -20 C), and the five corners at VDD 0.9 V (`tt_0v9`, `ff_0v9`, `ss_0v9`, `fs_0v9` and `sf_0v9`). From Python:
 
 ```python
 from abbmatchcells.model import period
@@ -18,7 +18,7 @@ figures = stage.delays(0.5)          # Td, Tf and the period in s at VCON 0.5 VD
 stop = 4 * period.bound("ss")        # a bench's stop time for 4 periods at ss
 ```
 
-`period.bound(condition)` is the model's longest period over the seven VCON points (or at one share of VDD with `share=`) times 1.5, the factor that the model is held to. With `mismatch=True` it is multiplied by 2.3, the slowest mismatch sample over the tt period in the plan's review ring, and with `low_supply=True` by the model's own slowing from 1.8 V to 0.9 V at tt (1.83 times, the longest periods that `python -m abbmatchcells.model tt tt_0v9` prints), which stands for every corner because the fits hold VDD 0.9 V at tt only. The model raises a `ValueError` for an unknown condition, a VCON outside the supply, a condition without fits, or a sizes file whose roles no longer have the fitted sizes (run `make fits` after a size changes).
+`period.bound(condition)` is the model's longest period over the seven VCON points (or at one share of VDD with `share=`) times 1.5, the factor that the model is held to. With `mismatch=True` it is multiplied by 2.3, the slowest mismatch sample over the tt period in the plan's review ring. A run at VDD 0.9 V takes its corner's own condition (`period.bound("fs_0v9")`), because the slowing from 1.8 V to 0.9 V differs by corner: the longest period grows 1.83 times at tt, 4.59 times at fs and 3.35 times at ss, while sf's shrinks to 0.88 times (design review case 38). The model raises a `ValueError` for an unknown condition, a VCON outside the supply, a condition without fits, or a sizes file whose roles no longer have the fitted sizes (run `make fits` after a size changes).
 
 ## How the period is built
 
@@ -37,11 +37,11 @@ From the fits, the model follows the stage's own order:
 5. Tf. The eight reset limits lift N1 from VSS back to the trip level against the sink and the fired thyristor nfet, and OUT rises to VDD/2 on the eight output_p limits.
 6. The period is 3 (Td + Tf).
 
-The ring's supply current is the bias's two branches plus, for each stage, the reset's charge and the sink's current through the reset, the sink while N1 rests near VDD, the thyristor pfet's current through trip_n and the output's leakage while N2 sits at the diode's voltage, and reset_p's and output_p's leakage. It leaves out the other off devices and comes out 6 % to 24 % under the ring's (`make model-check`), so it serves as an estimate only. Td = C VTH / I of the paper's equation (1) is not used, because a fixed capacitance misses the tuning.
+The ring's supply current is the bias's two branches plus, for each stage, the reset's charge and the sink's current through the reset, the sink while N1 rests near VDD, the thyristor pfet's current through trip_n and the output's leakage while N2 sits at the diode's voltage, and reset_p's and output_p's leakage. It leaves out the other off devices and comes out 6 % to 25 % under the ring's (`make model-check`), so it serves as an estimate only. Td = C VTH / I of the paper's equation (1) is not used, because a fixed capacitance misses the tuning.
 
 ## Device fits
 
-`make fits` (`python -m abbmatchcells.model.fit`, about 10 s on 8 cores) runs `benches/devices.sp` at the eight conditions and fits each device with SciPy's least squares, the drain current by its ratio and the source current by its error over the drain current. It also runs the capacitance benches below and writes `abbmatchcells/model/fits.toml` and `abbmatchcells/model/capacitance.toml`. The device lines of the deck carry the sizes as plain numbers, because at ff and ss ngspice gives another off-current for a size written as a parameter (design review case 35). Each device is swept alone at its drawn size, with the drain from 0.1 V to VDD:
+`make fits` (`python -m abbmatchcells.model.fit`, about 10 s on 8 cores) runs `benches/devices.sp` at the twelve conditions and fits each device with SciPy's least squares, the drain current by its ratio and the source current by its error over the drain current. It also runs the capacitance benches below and writes `abbmatchcells/model/fits.toml` and `abbmatchcells/model/capacitance.toml`. The device lines of the deck carry the sizes as plain numbers, because at ff and ss ngspice gives another off-current for a size written as a parameter (design review case 35). Each device is swept alone at its drawn size, with the drain from 0.1 V to VDD:
 
 | Device | Role | Swept |
 |---|---|---|
@@ -65,16 +65,16 @@ The fitted table at tt, from `make fits`:
 
 The largest relative residual of each fit over its sweep, in percent:
 
-| Device | tt | ff | ss | fs | sf | tt 85 C | tt 0.9 V | tt -20 C |
-|---|---|---|---|---|---|---|---|---|
-| off_n | 6.8 | 6.8 | 6.6 | 5.6 | 7.1 | 6.2 | 7.1 | 4.0 |
-| off_p | 2.8 | 2.8 | 2.8 | 12.7 | 13.6 | 10.4 | 2.7 | 23.8 |
-| n | 1.8 | 2.2 | 1.3 | 1.3 | 2.7 | 2.9 | 1.5 | 1.4 |
-| p | 3.2 | 4.1 | 2.7 | 6.5 | 3.3 | 4.8 | 2.9 | 6.3 |
-| stack | 11.0 | 11.8 | 10.3 | 9.3 | 14.0 | 12.8 | 10.1 | 17.4 |
-| out_n | 8.1 | 5.7 | 11.8 | 23.5 | 7.3 | 7.4 | 7.8 | 61.8 |
+| Device | tt | ff | ss | fs | sf | tt 85 C | tt -20 C | tt 0.9 V | ff 0.9 V | ss 0.9 V | fs 0.9 V | sf 0.9 V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| off_n | 6.8 | 6.8 | 6.6 | 5.6 | 7.1 | 6.2 | 4.0 | 7.1 | 7.1 | 6.9 | 5.8 | 7.5 |
+| off_p | 2.8 | 2.8 | 2.8 | 12.7 | 13.6 | 10.4 | 23.8 | 2.7 | 2.7 | 2.7 | 11.4 | 2.7 |
+| n | 1.8 | 2.2 | 1.3 | 1.3 | 2.7 | 2.9 | 1.4 | 1.5 | 1.9 | 1.2 | 1.0 | 2.4 |
+| p | 3.2 | 4.1 | 2.7 | 6.5 | 3.3 | 4.8 | 6.3 | 2.9 | 3.8 | 2.2 | 6.1 | 1.8 |
+| stack | 11.0 | 11.8 | 10.3 | 9.3 | 14.0 | 12.8 | 17.4 | 10.1 | 10.4 | 9.8 | 9.1 | 11.9 |
+| out_n | 8.1 | 5.7 | 11.8 | 23.5 | 7.3 | 7.4 | 61.8 | 7.8 | 4.9 | 11.8 | 23.6 | 6.0 |
 
-The largest residuals sit where the junction current outweighs the channel: a stack with its source 0.2 to 0.3 V above the body and little gate drive, and at -20 C, where the off nfets' source current turns round. Near the bias points that set the period, the fits hold within a few percent: the model's VBN lies within 2 mV of the bias's operating point in ngspice at every condition, and the diode's channel current within 0.6 % at the five corners, 1.4 % at 85 C, 2.0 % at 0.9 V and 3.9 % at -20 C (`tests/test_hand_model.py::test_bias_against_operating_point`).
+The largest residuals sit where the junction current outweighs the channel: a stack with its source 0.2 to 0.3 V above the body and little gate drive, and at -20 C, where the off nfets' source current turns round. Near the bias points that set the period, the fits hold within a few percent: the model's VBN lies within 2 mV of the bias's operating point in ngspice at every condition, and the diode's channel current within 0.6 % at the five corners, 1.4 % at 85 C, 3.9 % at -20 C, and 0.5 % (sf) to 5.3 % (fs) at VDD 0.9 V (`tests/test_hand_model.py::test_bias_against_operating_point`).
 
 ## Capacitance
 
@@ -88,7 +88,7 @@ The peak at 1.44 V is N2 starting to move, and the dip at 0.54 V is N2's pull on
 
 ## The model against the settled ring
 
-`make model-check` (`python -m abbmatchcells.model.check --csv doc/hand_model.csv`, about 3 minutes on 8 cores) runs the model and, at each of the 56 points, the ring of three stages and one bias of `benches/ring.sp` on the schematic, with the model's bound as its period bound and tmax 0.3 % of the shortest period that the model allows. Each ring period is taken once the ring has settled (two consecutive periods within 0.5 %, with at most three periods before). The ratio of the model's period to the ring's:
+`make model-check` (`python -m abbmatchcells.model.check --csv doc/hand_model.csv`, 3 min 54 s with `--workers 6` on 8 cores) runs the model and, at each of the 84 points, the ring of three stages and one bias of `benches/ring.sp` on the schematic, with the model's bound as its period bound and tmax 0.3 % of the shortest period that the model allows. Each ring period is taken once the ring has settled (two consecutive periods within 0.5 %, with at most three periods before). The ratio of the model's period to the ring's:
 
 | Condition | 0.2 VDD | 0.3 VDD | 0.4 VDD | 0.5 VDD | 0.6 VDD | 0.7 VDD | 0.8 VDD |
 |---|---|---|---|---|---|---|---|
@@ -100,6 +100,10 @@ The peak at 1.44 V is N2 starting to move, and the dip at 0.54 V is N2's pull on
 | tt, 85 C | 1.024 | 1.024 | 1.022 | 1.016 | 1.005 | 0.989 | 0.977 |
 | tt, VDD 0.9 V | 1.013 | 1.018 | 1.022 | 1.022 | 1.018 | 1.011 | 1.001 |
 | tt, -20 C | 0.932 | 0.940 | 0.944 | 0.945 | 0.945 | 0.945 | 0.942 |
+| ff, VDD 0.9 V | 1.015 | 1.020 | 1.024 | 1.023 | 1.019 | 1.012 | 1.003 |
+| ss, VDD 0.9 V | 1.016 | 1.022 | 1.026 | 1.026 | 1.022 | 1.013 | 1.003 |
+| fs, VDD 0.9 V | 1.014 | 1.015 | 1.014 | 1.010 | 1.002 | 0.993 | 0.983 |
+| sf, VDD 0.9 V | 1.026 | 1.034 | 1.039 | 1.040 | 1.037 | 1.032 | 1.024 |
 
 | Condition | Model at 0.5 VDD (ms) | Ring at 0.5 VDD (ms) | R2, model | R2, ring | Gain, model (%/V) | Gain, ring (%/V) |
 |---|---|---|---|---|---|---|
@@ -111,6 +115,10 @@ The peak at 1.44 V is N2 starting to move, and the dip at 0.54 V is N2's pull on
 | tt, 85 C | 19.41 | 19.10 | 0.9754 | 0.9557 | 45.4 | 40.9 |
 | tt, VDD 0.9 V | 290.38 | 284.15 | 0.9799 | 0.9865 | 119.8 | 117.1 |
 | tt, -20 C | 317.72 | 336.17 | 0.9748 | 0.9794 | 58.4 | 59.1 |
+| ff, VDD 0.9 V | 159.01 | 155.36 | 0.9821 | 0.9879 | 118.5 | 115.9 |
+| ss, VDD 0.9 V | 491.81 | 479.40 | 0.9772 | 0.9848 | 121.4 | 118.4 |
+| fs, VDD 0.9 V | 1008.53 | 998.81 | 0.9872 | 0.9915 | 121.4 | 115.3 |
+| sf, VDD 0.9 V | 76.32 | 73.36 | 0.9709 | 0.9788 | 117.4 | 116.5 |
 
 Points outside a factor of 1.5: none. The bound held every ring period with room, the closest at tt_m20c, 0.2 VDD (443 ms against 619 ms).
 
@@ -135,4 +143,4 @@ N1 keeps falling on the sink while N2 rises and OUT falls, so N1 at OUT's fall l
 - The parasitic capacitance is a small-signal figure at fixed N1, and the edges use the capacitance of a node held while its neighbours hold still. Both are approximations of a large swing, and they leave Td 0.5 % to 5 % short at 1.8 V and 27 C.
 - At -20 C the model runs 5.5 % to 6.8 % fast, the most of any condition, where the off pfet's fit is worst.
 - The model has no mismatch. The bound for a mismatch run takes the plan's factor of 2.3 instead.
-- Only tt has fits at VDD 0.9 V, so a bound at another corner's low supply uses tt's slowing.
+- The model has fits at 1.8 V and 0.9 V only, so it gives no bound at a supply between them.
