@@ -59,7 +59,7 @@ while k <= points
     let j = j + 1
   end
 
-  * the ring's own outputs fall once each between two edges, in the order 2, 1, 3
+  * each of the ring's own outputs falls between two edges, in the order 2, 1, 3
   let j = settle + 1
   while j < edges
     meas tran edge_at when v(out)=$&half fall=$&j

@@ -86,7 +86,7 @@ Plan review
      - The ring can rest in a stable latched state with all outputs at 1.44 V and 21 nA, which a bench started from the operating point or from a kick would hide.
      - blocks
      - The design must have no stable rest state. The startup bench starts from a plain VDD ramp with no kick, and a test perturbs the operating point at every corner.
-     - ``tests/test_rest_state.py`` starts a ring of three stages at its operating point with a 0.5 mV perturbation at each of the five corners, and it leaves rest, oscillates and settles at all five (settled periods 84.04 to 223.09 ms, none before settling). Only the symmetric rest point is tried. The sweep and mc benches start the ring in step from ``.ic`` without uic and fail a point whose outputs do not fall once each in the order ring2, ring1, ring3 after OUT falls (``tests/test_vco_bench.py::test_collect_outputs_out_of_order``). The startup row and the search over every DC solution are not built yet.
+     - ``tests/test_rest_state.py`` starts a ring of three stages at its operating point with a 0.5 mV perturbation at each of the five corners, and it leaves rest, oscillates and settles at all five (settled periods 84.04 to 223.09 ms, none before settling). Only the symmetric rest point is tried. The sweep and mc benches start the ring in step from ``.ic`` without uic and fail a point whose outputs do not fall in the order ring2, ring1, ring3 within each measured period of OUT (``tests/test_vco_bench.py::test_collect_outputs_out_of_order``). The startup row and the search over every DC solution are not built yet.
    * - 15
      - Trapezoidal integration makes false edges at these currents, giving a period 8 % short that the timestep test still passes.
      - blocks

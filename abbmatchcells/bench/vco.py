@@ -144,10 +144,10 @@ def _figure(found, name):
 
 
 def ordered(edges, falls):
-    """Whether each ring output falls once between two rising edges of OUT, in FALL_ORDER.
+    """Whether the ring's outputs fall between two falling edges of OUT, in FALL_ORDER.
 
-    edges is the pair of OUT edge times in s, falls maps ring output k to its first
-    fall after the first edge.
+    edges is the pair of OUT edge times in s, and falls maps ring output k to its first
+    fall after the first edge. A second fall of an output within the period is not seen.
     """
     times = [edges[0]] + [falls[k] for k in FALL_ORDER] + [edges[1]]
     return all(a < b for a, b in zip(times, times[1:]))

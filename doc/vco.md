@@ -54,7 +54,7 @@ The sweep and mismatch benches are the decks `benches/sweep.sp` and `benches/mc.
 At each VCON point the ring starts in step from the `.ic` lines and runs until OUT has fallen five times: the first fall, one settling period and three measured periods. ngspice stops at the fifth fall (`.option autostop`), or at five times the hand model's period bound for that point, where the count of edges then fails plainly and the point fails. The bound is 1.5 times the model's period at that point and condition (2.3 times more for a mismatch sample), and tmax is 0.3 % of the shortest period that the model allows (the model's period over 1.5). A point's figures are taken only when:
 
 - its three measured periods agree pair by pair within 0.5 %, with at most one period before them,
-- in each measured period, the ring's outputs fall once each after OUT falls, in the order ring2, ring1, ring3,
+- in each measured period, each of the ring's outputs falls after OUT falls and before its next fall, in the order ring2, ring1, ring3 (a second fall of one output within the period is not looked for),
 - tmax is at most 0.3 % of the shortest measured period.
 
 The supply current of a point is the average current from VDD plus the magnitude of the average current from VCON, both integrated over the three measured periods. The switch's drain is fed through 30 Mohm from a supply of its own, so its current stays out of that figure. The peak is the largest sum of the magnitudes of the two currents over the same periods. The sweep's frequencies are fitted to a straight line against VCON, and the gain is the line's slope as a share of its value at 0.5 VDD. The centre frequency is the measured one at 0.5 VDD.
