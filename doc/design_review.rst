@@ -76,7 +76,7 @@ Plan review
      - About 165 transients of ten periods each take about 45 minutes on 2 cores, close to the 60 minute limit.
      - margin
      - Each deck runs all its points in one process, with one settling and three measured periods, and the budget is stated for 2 cores.
-     - Each whole ``make signoff`` is timed on 8 and on 2 cores. With the sweep at the five corners at 1.8 V and 0.9 V and the 40 mismatch samples on the schematic, it took 2 min 58 s on 8 cores (18.8 min of CPU). Each VCON point stops at its fifth falling edge of OUT, so a point costs about 4.7 periods. The startup, supply, temperature and phase benches are not built yet.
+     - Each whole ``make signoff`` is timed on 8 and on 2 cores. With the sweep at the five corners at 1.8 V and 0.9 V and the 40 mismatch samples on the schematic, a whole ``make signoff`` on a clean clone of commit fe9a5a7 took 2 min 33 s on 8 cores and 8 min 35 s on 2 cores (``taskset -c 0,1``), the specification's benches 146 s and 504 s of it, against budgets of 10 and 25 minutes. Each VCON point stops at its fifth falling edge of OUT, so a point costs about 4.7 periods. The startup, supply, temperature and phase benches are not built yet.
    * - 13
      - The slowest corner is fs at -20 C, not always ss, so a stop time fitted at tt would cut runs short.
      - blocks

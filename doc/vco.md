@@ -64,11 +64,11 @@ The supply current of a point is the average current from VDD plus the magnitude
 | sweep | 0.2 to 0.8 VDD in steps of 0.1 VDD | at each point `freq_hz`, `iavg_na`, `ipeak_na`, then `r2`, `gain_pct_per_v`, `fcenter_hz` |
 | mc | 0.5 VDD, one mismatch sample | `freq_hz` |
 
-One sweep takes about 70 s of one core at 1.8 V. A whole `make signoff` took 2 min 58 s on 8 cores.
+A whole `make signoff` on a clean clone of commit fe9a5a7 took 2 min 33 s on 8 cores and 8 min 35 s on 2 (`taskset -c 0,1`), of which the specification's benches took 146 s and 504 s. In the 8-core run's ngspice logs, one sweep took 57 to 66 s at 1.8 V and 40 to 50 s at 0.9 V, and one mismatch sample 7 to 13 s.
 
 ## Results on the schematic
 
-From `make signoff` (`signoff run signoff/abbmatchcells.toml`) of 2026-12-25 on 8 cores, which judged the rows on the schematic because the block has no layout yet. The table is printed by `doc/plot_vco.py --table` from that run's `spec/values.csv`:
+From `make signoff` (`signoff run signoff/abbmatchcells.toml`) on a clean clone of commit fe9a5a7 on 8 cores, which judged the rows on the schematic because the block has no layout yet. The 2-core run wrote the same `spec/values.csv`. The table is printed by `doc/plot_vco.py --table` from that run's `spec/values.csv`:
 
 | Row | tt | ff | ss | fs | sf |
 |---|---|---|---|---|---|
