@@ -128,6 +128,18 @@ def test_initial_conditions_need_the_vco():
         vco.initial_conditions(".subckt other A\n.ends\n")
 
 
+def test_run_refuses_a_fallback_operating_point(tmp_path, monkeypatch):
+    # a log that says ngspice fell back to its transient op fails, whatever it printed
+    def fake_run(deck, folder, name):
+        (tmp_path / f"{name}.out").write_text("Transient op started\n")
+        return figures([0.5])
+    monkeypatch.setattr(vco.spice, "run", fake_run)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    with pytest.raises(vco.spice.SimulationError, match="transient op"):
+        vco.run("mc", "tt", 27, 1.8, header, vco.SCHEMATIC, tmp_path)
+
+
 # one run's points
 
 def test_collect_clean_run():

@@ -10,7 +10,7 @@ import sys
 from .. import spice
 from ..conditions import MODELLED
 from ..model import period
-from . import compare, fit, settle
+from . import compare, fit, ring, settle
 
 BENCHES = {name: spice.ROOT / "benches" / f"{name}.sp" for name in ("sweep", "mc")}
 SCHEMATIC = spice.ROOT / "cells" / "vco.spice"
@@ -129,10 +129,7 @@ def deck(bench, header, netlist, points):
     lines = [title, f".include {pathlib.Path(header).resolve()}", f".include {netlist.resolve()}"]
     for k, point in enumerate(points, 1):
         lines.append(f".param tbound_{k}={point['bound']:.6g} tmax_{k}={point['tmax']:.6g}")
-        lines.append(f".csparam tbound_{k}={{tbound_{k}}}")
-        lines.append(f".csparam tmax_{k}={{tmax_{k}}}")
-    for k in range(1, len(points) + 1):
-        lines.append(f".csparam share_{k}={{share_{k}}}")
+        lines += [f".csparam {name}_{k}={{{name}_{k}}}" for name in ("tbound", "tmax", "share")]
     lines.append(initial_conditions(netlist.read_text()))
     return "\n".join(lines) + "\n" + body
 
@@ -226,12 +223,17 @@ def repeats(periods_ms):
 
 
 def run(bench, process, temp, vdd, header, netlist, folder, seed=None, tmax_scale=1.0):
-    """Run one bench in a folder of its own and return its points."""
+    """Run one bench in a folder of its own and return its points.
+
+    A run whose operating point came from ngspice's transient fallback fails, as the
+    ring bench's does, because the ring then did not start from the .ic lines.
+    """
     params = bench_params(BENCHES[bench])
     points = timing(process, temp, vdd, params["shares"], mismatch=seed is not None)
     for point in points:
         point["tmax"] *= compare.positive("tmax_scale", tmax_scale)
     found = spice.run(deck(BENCHES[bench], header, netlist, points), folder, bench)
+    ring.refuse_fallback((pathlib.Path(folder) / f"{bench}.out").read_text(), bench)
     return collect(found, params)
 
 
@@ -283,7 +285,7 @@ def main(argv=None, environ=None):
             print(f"ipeak_na = {point['ipeak_na']:.6g}")
     if options.bench == "sweep":
         try:
-            figures = sweep_figures(points, run_at["vdd"], bench_params(BENCHES["sweep"])["shares"])
+            figures = sweep_figures(points, run_at["vdd"], [point["share"] for point in points])
         except ValueError as error:
             print(f"vco: {error}", file=sys.stderr)
             return 1
