@@ -1,9 +1,11 @@
 * VCO at a list of control voltages, started in step at each
 *
 * The bench deck sets points, share_K (VCON over VDD at point K), settle and
-* measured. The runner adds tbound_K, the hand model's period bound in s at point
-* K, and tmax_K, and writes the .ic lines that start the ring in step: stage 1 at
-* the start of its timing, stage 2 fired and stage 3 in reset. The .ic is taken
+* measured, and can set vdd_K in V or temp_K in C for a point's own supply or
+* temperature. The runner adds tbound_K, the hand model's period bound in s at
+* point K, tmax_K, and vary_vdd and vary_temp (1 where the deck sets vdd_K or
+* temp_K), and writes the .ic lines that start the ring in step: stage 1 at the
+* start of its timing, stage 2 fired and stage 3 in reset. The .ic is taken
 * without uic, because on an extracted netlist only the operating point reaches
 * every piece of a net.
 
@@ -28,7 +30,6 @@ XDUT vdd 0 vcon out sw 0 vco
 
 .control
 save out xdut.ring1 xdut.ring2 xdut.ring3 vdd#branch vcon#branch
-let half = 0.5 * vddv
 let edges = settle + measured + 1
 echo edges = $&edges
 let k = 1
@@ -37,6 +38,23 @@ while k <= points
   if k > 1
     destroy
   end
+
+  * A new supply needs reset, so that every {vdd} in the deck takes it, the .ic
+  * and .meas lines included. Reset also restores the deck's temperature, so the
+  * point's own temperature is set after it.
+  if vary_vdd
+    let point_vdd = vdd_{$&k}
+    alterparam vdd = $&point_vdd
+    reset
+    echo vdd_{$&k}_v = $&vddv
+  end
+  if vary_temp
+    let point_temp = temp_{$&k}
+    option temp = $&point_temp
+    echo temp_{$&k}_c = $temp
+  end
+
+  let half = 0.5 * vddv
   let share = share_{$&k}
   let bound = tbound_{$&k}
   let vcon_v = share * vddv

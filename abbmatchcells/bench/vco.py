@@ -1,6 +1,8 @@
 # VCO benches, run by signoff as commands
 
 import argparse
+import bisect
+import functools
 import math
 import os
 import pathlib
@@ -12,12 +14,23 @@ from ..conditions import MODELLED
 from ..model import period
 from . import compare, fit, ring, settle
 
-BENCHES = {name: spice.ROOT / "benches" / f"{name}.sp" for name in ("sweep", "mc")}
+BENCHES = {name: spice.ROOT / "benches" / f"{name}.sp" for name in ("sweep", "mc", "supply", "temp")}
 SCHEMATIC = spice.ROOT / "cells" / "vco.spice"
 
 # tmax over the shortest period that the model allows
 TSHARE = 0.003
+# more room where the period is only estimated: the ring at ss and fs ran up to 2.7
+# times the estimate between 1.26 and 1.44 V, where the period peaks
+ESTIMATE_BOUND = 3.0
+ESTIMATE_TMAX = 1.5
 TIMESTEP_LIMIT = 0.02
+# a bench's own supplies and temperatures
+SUPPLY_RANGE = (0.9, 1.98)
+TEMP_RANGE = (-40, 125)
+# supply sensitivity from the points this far either side of the corner's supply
+SUPPLY_STEP = 0.18
+# temperature drift from the cold and hot points, against the one at 27 C
+DRIFT_TEMPS = (-20, 27, 85)
 REPEAT_LIMIT = settle.TOLERANCE
 # the ring's outputs fall in this order after OUT falls
 FALL_ORDER = (2, 1, 3)
@@ -42,8 +55,33 @@ def _whole(name, text, least):
     return int(value)
 
 
+def _number(name, text, low, high, unit):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        value = math.nan
+    if not low <= value <= high:
+        raise BenchError(f"{name} must be a number from {low:g} to {high:g} {unit}, not {text!r}")
+    return value
+
+
+def _point_values(path, values, name, points, low, high, unit):
+    """Each point's name_K from a bench deck, or None where the deck sets none of them."""
+    texts = [values.get(f"{name}_{k}") for k in range(1, points + 1)]
+    if all(text is None for text in texts):
+        return None
+    missing = [f"{name}_{k}" for k, text in enumerate(texts, 1) if text is None]
+    if missing:
+        raise BenchError(f"{path}: {points} points but no {', '.join(missing)}")
+    return [_number(f"{path}: {name}_{k}", text, low, high, unit) for k, text in enumerate(texts, 1)]
+
+
 def bench_params(path):
-    """Points, settle and measured counts, and each point's share of VDD, from a bench deck."""
+    """Points, settle and measured counts, and each point's share of VDD, from a bench deck.
+
+    A deck that sets vdd_K or temp_K for its points also gives "supplies" in V or
+    "temps" in C.
+    """
     try:
         text = pathlib.Path(path).read_text()
     except OSError as error:
@@ -69,10 +107,21 @@ def bench_params(path):
         if not 0 < share < 1:
             raise BenchError(f"{path}: share_{k} must be a share of VDD between 0 and 1, not {text!r}")
         shares.append(share)
-    if len(set(shares)) != len(shares):
-        raise BenchError(f"{path}: a VCON share repeats: {shares}")
-    return {"shares": shares, "settle": _whole(f"{path}: settle", values["settle"], 0),
-            "measured": _whole(f"{path}: measured", values["measured"], 2)}
+    supplies = _point_values(path, values, "vdd", points, *SUPPLY_RANGE, "V")
+    temps = _point_values(path, values, "temp", points, *TEMP_RANGE, "C")
+
+    # refuse a point that repeats another's share, supply and temperature
+    keys = list(zip(shares, supplies or shares, temps or shares))
+    if len(set(keys)) != len(keys):
+        raise BenchError(f"{path}: a point repeats: VCON shares {shares}"
+                         + (f", supplies {supplies}" if supplies else "") + (f", temperatures {temps}" if temps else ""))
+    params = {"shares": shares, "settle": _whole(f"{path}: settle", values["settle"], 0),
+              "measured": _whole(f"{path}: measured", values["measured"], 2)}
+    if supplies:
+        params["supplies"] = supplies
+    if temps:
+        params["temps"] = temps
+    return params
 
 
 def model_condition(process, temp, vdd):
@@ -85,19 +134,65 @@ def model_condition(process, temp, vdd):
     return names[0]
 
 
-def timing(process, temp, vdd, shares, mismatch=False):
-    """Each point's period bound in s and its tmax in s, from the hand model.
+@functools.lru_cache(maxsize=None)
+def _stage(condition):
+    return period.Stage(condition)
+
+
+def _log_interp(x, points):
+    """exp of log y interpolated in x through (x, y) points, straight on past either end."""
+    points = sorted(points)
+    if len(points) == 1:
+        return points[0][1]
+    index = max(1, min(len(points) - 1, bisect.bisect_left([p[0] for p in points], x)))
+    (x0, y0), (x1, y1) = points[index - 1], points[index]
+    return math.exp(math.log(y0) + (math.log(y1) - math.log(y0)) * (x - x0) / (x1 - x0))
+
+
+def model_period(process, temp, vdd, share):
+    """The hand model's period in s at VCON = share * VDD, and whether the condition is
+    one of the model's own.
+
+    Elsewhere the period is estimated: log-interpolated in VDD between the process's
+    modelled supplies at 27 C, and scaled by tt's period at the temperature against
+    27 C, log-interpolated in temperature.
+    """
+    vdd = compare.positive("the supply", vdd, "number of V")
+    try:
+        return _stage(model_condition(process, temp, vdd)).delays(share)["period"], True
+    except BenchError:
+        pass
+    supplies = [(v, _stage(name).delays(share)["period"]) for name, (p, t, v) in MODELLED.items()
+                if p == process and t == 27]
+    if not supplies:
+        raise BenchError(f"the hand model has no condition for {process}")
+    estimate = _log_interp(vdd, supplies)
+    if temp != 27:
+        typical = {t: _stage(name).delays(share)["period"] for name, (p, t, v) in MODELLED.items()
+                   if p == "tt" and math.isclose(v, 1.8)}
+        estimate *= _log_interp(temp, list(typical.items())) / typical[27]
+    return estimate, False
+
+
+def timing(process, temp, vdd, shares, mismatch=False, supplies=None, temps=None):
+    """Each point's period bound in s and its tmax in s, from the hand model at the
+    point's own supply and temperature where supplies or temps give them.
 
     The bound is the model's period times its error (and the slowest mismatch
     sample's share for a mismatch run); tmax is TSHARE of the shortest period that
-    the model's error allows.
+    the model's error allows. Where the period is only estimated, the bound is
+    ESTIMATE_BOUND times longer and tmax ESTIMATE_TMAX times shorter.
     """
-    stage = period.Stage(model_condition(process, temp, vdd))
+    supplies = supplies or [vdd] * len(shares)
+    temps = temps or [temp] * len(shares)
+    if not len(supplies) == len(temps) == len(shares):
+        raise BenchError(f"{len(shares)} VCON shares, {len(supplies)} supplies and {len(temps)} temperatures")
     found = []
-    for share in shares:
-        model = stage.delays(share)["period"]
-        found.append({"model": model, "bound": period.headroom(model, mismatch),
-                      "tmax": TSHARE * model / period.MODEL_ERROR})
+    for share, point_vdd, point_temp in zip(shares, supplies, temps):
+        model, exact = model_period(process, point_temp, point_vdd, share)
+        longer, shorter = (1, 1) if exact else (ESTIMATE_BOUND, ESTIMATE_TMAX)
+        found.append({"model": model, "bound": period.headroom(model, mismatch) * longer,
+                      "tmax": TSHARE * model / period.MODEL_ERROR / shorter, "exact": exact})
     return found
 
 
@@ -121,15 +216,19 @@ def initial_conditions(netlist):
 
 def deck(bench, header, netlist, points):
     """A run deck: the bench's title and body with the header, the netlist, each point's
-    bound and tmax, and the starting .ic lines."""
+    bound and tmax, whether the bench sets supplies or temperatures, and the starting
+    .ic lines."""
     bench = pathlib.Path(bench)
+    params = bench_params(bench)
+    names = ["tbound", "tmax", "share"] + ["vdd"] * ("supplies" in params) + ["temp"] * ("temps" in params)
     title, _, body = bench.read_text().partition("\n")
     netlist = pathlib.Path(netlist)
     body = INCLUDE.sub(lambda match: f".include {(bench.parent / match.group(1)).resolve()}", body)
-    lines = [title, f".include {pathlib.Path(header).resolve()}", f".include {netlist.resolve()}"]
+    lines = [title, f".include {pathlib.Path(header).resolve()}", f".include {netlist.resolve()}",
+             f".csparam vary_vdd={int('supplies' in params)} vary_temp={int('temps' in params)}"]
     for k, point in enumerate(points, 1):
         lines.append(f".param tbound_{k}={point['bound']:.6g} tmax_{k}={point['tmax']:.6g}")
-        lines += [f".csparam {name}_{k}={{{name}_{k}}}" for name in ("tbound", "tmax", "share")]
+        lines += [f".csparam {name}_{k}={{{name}_{k}}}" for name in names]
     lines.append(initial_conditions(netlist.read_text()))
     return "\n".join(lines) + "\n" + body
 
@@ -150,20 +249,31 @@ def ordered(edges, falls):
     return all(a < b for a, b in zip(times, times[1:]))
 
 
+def _applied(found, name, wanted, unit):
+    value = _figure(found, name)
+    if not math.isclose(value, wanted, rel_tol=1e-6, abs_tol=1e-9):
+        raise BenchError(f"ngspice ran at {value:g} {unit} where the bench asks for {wanted:g} {unit}")
+    return value
+
+
 def collect(found, params):
-    """Each point's frequency, periods and currents from a run's figures.
+    """Each point's frequency, periods and currents from a run's figures, with its
+    supply and temperature where the bench sets them.
 
     A missing edge, a ring whose outputs fall out of order, measured periods that
-    do not agree within 0.5 %, or a tmax over TSHARE of a measured period fails.
+    do not agree within 0.5 %, a tmax over TSHARE of a measured period, or a supply
+    or temperature that ngspice reports other than the bench's fails.
     """
     shares, count, measured = params["shares"], params["settle"], params["measured"]
+    supplies, temps = params.get("supplies"), params.get("temps")
     edges = count + measured + 1
     printed = _figure(found, "edges")
     if printed != edges:
         raise BenchError(f"the deck counted {printed:g} edges, the bench asks for {edges}")
     points = []
     for k, share in enumerate(shares, 1):
-        label = f"point {k} (VCON {share:g} VDD)"
+        label = f"point {k} (VCON {share:g} VDD" + (f", {supplies[k - 1]:g} V" if supplies else "") \
+            + (f", {temps[k - 1]:g} C" if temps else "") + ")"
         try:
             times = [_figure(found, f"edge_{k}_{j}") for j in range(1, edges + 1)]
             periods = [(b - a) * 1e3 for a, b in zip(times, times[1:])]
@@ -178,11 +288,15 @@ def collect(found, params):
             if tmax_us * 1e-3 > TSHARE * shortest:
                 raise BenchError(f"tmax {tmax_us:g} us is over {TSHARE * 100:g} % of the period "
                                  f"{shortest:g} ms")
-            points.append({"share": share, "vcon_v": _figure(found, f"vcon_{k}_v"),
-                           "period_ms": result["period"], "periods_ms": periods,
-                           "freq_hz": 1e3 / result["period"], "tmax_us": tmax_us,
-                           "iavg_na": _figure(found, f"iavg_{k}_na"),
-                           "ipeak_na": _figure(found, f"ipeak_{k}_na")})
+            point = {"share": share, "vcon_v": _figure(found, f"vcon_{k}_v"),
+                     "period_ms": result["period"], "periods_ms": periods,
+                     "freq_hz": 1e3 / result["period"], "tmax_us": tmax_us,
+                     "iavg_na": _figure(found, f"iavg_{k}_na"), "ipeak_na": _figure(found, f"ipeak_{k}_na")}
+            if supplies:
+                point["vdd_v"] = _applied(found, f"vdd_{k}_v", supplies[k - 1], "V")
+            if temps:
+                point["temp_c"] = _applied(found, f"temp_{k}_c", temps[k - 1], "C")
+            points.append(point)
         except (BenchError, ValueError) as error:
             raise BenchError(f"{label}: {error}") from error
     return points
@@ -208,6 +322,44 @@ def sweep_figures(points, vdd, shares):
             "slope_hz_per_v": line["slope"]}
 
 
+def _frequencies(points, key, unit):
+    """(condition, frequency) of each point, refusing a repeat or a frequency that is not positive."""
+    found = []
+    for index, point in enumerate(points, 1):
+        value = point.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"point {index} has no {unit} to go by: {value!r}")
+        frequency = compare.positive(f"the frequency at {value:g} {unit}", point.get("freq_hz"), "number of Hz")
+        if any(math.isclose(value, other, rel_tol=0, abs_tol=1e-6) for other, _ in found):
+            raise BenchError(f"two points at {value:g} {unit}")
+        found.append((value, frequency))
+    return found
+
+
+def _frequency_at(found, value, unit, figure):
+    for other, frequency in found:
+        if math.isclose(value, other, rel_tol=0, abs_tol=1e-6):
+            return frequency
+    shown = ", ".join(f"{other:g}" for other, _ in found) or "none"
+    raise BenchError(f"{figure} needs a point at {value:g} {unit}, and the points are at {shown} {unit}")
+
+
+def supply_figures(points, vdd):
+    """Supply sensitivity in %/V at a supply, from the points at it and SUPPLY_STEP either side."""
+    vdd = compare.positive("the supply", vdd, "number of V")
+    found = _frequencies(points, "vdd_v", "V")
+    low, centre, high = (_frequency_at(found, vdd + step, "V", "the supply sensitivity")
+                         for step in (-SUPPLY_STEP, 0, SUPPLY_STEP))
+    return {"sens_pct_per_v": (high - low) / (2 * SUPPLY_STEP) / centre * 100}
+
+
+def temp_figures(points):
+    """Temperature drift in %/C between the cold and hot points, against the one at 27 C."""
+    found = _frequencies(points, "temp_c", "C")
+    cold, room, hot = (_frequency_at(found, temp, "C", "the temperature drift") for temp in DRIFT_TEMPS)
+    return {"drift_pct_per_c": (hot - cold) / (DRIFT_TEMPS[2] - DRIFT_TEMPS[0]) / room * 100}
+
+
 def timestep_change(period_ms, halved_ms):
     """Change of the period when tmax is halved, against the limit of TIMESTEP_LIMIT."""
     change = compare.change(period_ms, halved_ms)
@@ -229,7 +381,8 @@ def run(bench, process, temp, vdd, header, netlist, folder, seed=None, tmax_scal
     ring bench's does, because the ring then did not start from the .ic lines.
     """
     params = bench_params(BENCHES[bench])
-    points = timing(process, temp, vdd, params["shares"], mismatch=seed is not None)
+    points = timing(process, temp, vdd, params["shares"], mismatch=seed is not None,
+                    supplies=params.get("supplies"), temps=params.get("temps"))
     for point in points:
         point["tmax"] *= compare.positive("tmax_scale", tmax_scale)
     found = spice.run(deck(BENCHES[bench], header, netlist, points), folder, bench)
@@ -278,7 +431,8 @@ def main(argv=None, environ=None):
 
     for point in points:
         shown = ", ".join(f"{value:.3f}" for value in point["periods_ms"])
-        print(f"vco: VCON {point['vcon_v']:.3f} V: periods {shown} ms", file=sys.stderr)
+        where = "".join(f", {point[key]:g} {unit}" for key, unit in (("vdd_v", "V"), ("temp_c", "C")) if key in point)
+        print(f"vco: VCON {point['vcon_v']:.3f} V{where}: periods {shown} ms", file=sys.stderr)
         print(f"freq_hz = {point['freq_hz']:.6g}")
         if options.bench == "sweep":
             print(f"iavg_na = {point['iavg_na']:.6g}")
@@ -291,6 +445,14 @@ def main(argv=None, environ=None):
             return 1
         for name in ("r2", "gain_pct_per_v", "fcenter_hz"):
             print(f"{name} = {figures[name]:.6g}")
+    if options.bench in ("supply", "temp"):
+        try:
+            figures = supply_figures(points, run_at["vdd"]) if options.bench == "supply" else temp_figures(points)
+        except ValueError as error:
+            print(f"vco: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
     return 0
 
 
