@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/abbmatchcells.toml
 
 .PHONY: all views cells test check-layout plots signoff clean stage stage-mismatch capacitor budget ring ring-sweep \
-	fits model-check sweep mc
+	fits model-check sweep mc fixed-points
 
 all: views
 
@@ -64,6 +64,11 @@ model-check: $(VENV)/.test-deps
 CORNER ?=
 sweep mc: views $(VENV)/.test-deps
 	$(SIGNOFF) sim $(CONFIG) $@ --schematic $(if $(CORNER),--corner $(CORNER))
+
+# every fixed point of the ring searched and started over VDD steps at the five corners,
+# outside CI; the table goes into doc/vco.md
+fixed-points: $(VENV)/.test-deps
+	$(PY) -m abbmatchcells.bench.startup --steps --doc doc/vco.md
 
 $(VENV)/.plot-deps: requirements-plot.txt | $(PY)
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt

@@ -1,0 +1,246 @@
+# Start-up bench: its counting, its timing, and the ring started from every fixed point
+
+import concurrent.futures
+import math
+import os
+
+import numpy
+import pytest
+
+from abbmatchcells.bench import fixed_points, startup, vco
+
+# conditions of the fixed-point test in CI, with the cases that fail and are listed in signoff/pending
+CONDITIONS = ["tt", "ff", "ss", "fs", "sf", "tt_0v9", "ff_0v9", "ss_0v9", "fs_0v9", "sf_0v9"]
+MIDDLE_BRANCH = "the output switches on each stage's unstable middle branch, which no sweep of IN can reach"
+NO_VALIDATED = {"ff"} | {name for name in CONDITIONS if name.endswith("_0v9")}
+UNSOLVED = {"fs_0v9"}
+
+
+# deck and counts
+
+def test_committed_counts():
+    assert startup.counts() == {"settle": 1, "counted": 4}
+
+
+@pytest.mark.parametrize("text, message", [
+    (".param settle=1\n", "no 'counted='"),
+    (".param settle=1 counted=1\n", "counted"),
+    (".param settle=half counted=4\n", "settle"),
+])
+def test_counts_refuse_a_garbled_bench(tmp_path, text, message):
+    path = tmp_path / "startup.sp"
+    path.write_text("title\n" + text)
+    with pytest.raises((startup.StartupError, vco.BenchError), match=message):
+        startup.counts(path)
+
+
+def test_deck_holds_the_case(tmp_path):
+    text = startup.deck(tmp_path / "header.spice", vco.SCHEMATIC, {"vstart": 0.0, "tramp": 1.5e-3,
+                                                                   "tstop": 1.2, "tmax": 3e-4})
+    assert text.startswith("VCO start-up with no kick")
+    assert ".param vstart=0 tramp=0.0015 tstop=1.2 tmax=0.0003" in text
+    assert "RTOP vdd vcon 10meg" in text and "\n.ic " not in text
+
+
+def test_fixed_conditions_hold_every_node():
+    point = {"outputs": [1.49, 1.48, 1.47], "n1": [0.447, 0.446, 0.445], "n2": [1.41, 1.40, 1.39]}
+    text = startup.fixed_conditions(point, flat=False, kick=0.4e-3)
+    print(text)
+    assert ".ic v(xdut.ring1)=1.49 v(xdut.ring2)=1.48 v(xdut.ring3)=1.47" in text
+    assert ".ic v(xdut.xstage1.n1)=0.4474 v(xdut.xstage1.n2)=1.41" in text
+    assert ".ic v(xdut.xstage2.n1)=0.446 " in text
+    assert "v(xdut.xstage3_n1)=0.445" in startup.fixed_conditions(point, flat=True)
+
+
+# counting whole periods
+
+def square(periods, start=0.1, vdd=1.8, samples=200):
+    """OUT falling at start and after each period, sampled evenly."""
+    edges = numpy.cumsum([start] + list(periods))
+    times = numpy.linspace(0, edges[-1] + 0.05, samples * (len(periods) + 1))
+    values = numpy.full(len(times), vdd)
+    for edge in edges:
+        values[(times >= edge) & (times < edge + 0.02)] = 0.0
+    return times, values, list(edges)
+
+
+def test_falling_edges_by_interpolation():
+    # a ramp from 1.8 V at 1.0 s to 0 V at 1.1 s passes 0.9 V at 1.05 s
+    times = [0.0, 1.0, 1.1, 2.0]
+    values = [1.8, 1.8, 0.0, 0.0]
+    assert startup.falling_edges(times, values, 0.9, 0, 2) == pytest.approx([1.05])
+    assert startup.falling_edges(times, values, 0.9, 1.06, 2) == []
+
+
+def test_whole_periods_in_the_window():
+    times, values, edges = square([0.15] * 5)
+    found = startup.falling_edges(times, values, 0.9, 0.2, 2.0)
+    count, periods = startup.whole_periods(found, 3e-4, "case")
+    assert count == 4
+    assert periods == pytest.approx([0.15] * 4, rel=0.01)
+
+
+@pytest.mark.parametrize("last, passes", [(1.0049, True), (1.0051, False), (0.9951, True), (0.9949, False)])
+def test_last_two_periods_must_agree(last, passes):
+    edges = [0.0, 0.15, 0.30, 0.30 + 0.15 * last]
+    if passes:
+        assert startup.whole_periods(edges, 3e-4, "case")[0] == 3
+    else:
+        with pytest.raises(startup.StartupError, match="last two periods"):
+            startup.whole_periods(edges, 3e-4, "case")
+
+
+@pytest.mark.parametrize("tmax, passes", [(0.44e-3, True), (0.46e-3, False)])
+def test_tmax_against_the_shortest_period(tmax, passes):
+    # the shortest of 0.15 and 0.1501 s allows tmax up to 0.45 ms; it comes first or last
+    for edges in ([0.0, 0.15, 0.3001, 0.4502], [0.0, 0.1501, 0.3001, 0.4502]):
+        if passes:
+            startup.whole_periods(edges, tmax, "case")
+        else:
+            with pytest.raises(startup.StartupError, match="tmax"):
+                startup.whole_periods(edges, tmax, "case")
+
+
+def test_a_ring_that_rests_counts_nothing():
+    assert startup.whole_periods([], 3e-4, "case") == (0, [])
+    assert startup.whole_periods([0.3], 3e-4, "case") == (0, [])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "too few"),
+    ("0 1.8\n", "too few"),
+    ("0 1.8\n1e-3 oops\n", "garbled"),
+    ("0 1.8\n1e-3 1.8 0.1\n", "garbled"),
+    ("0 1.8\n0 1.8\n", "does not rise"),
+])
+def test_read_output_refuses(tmp_path, text, message):
+    path = tmp_path / "out"
+    path.write_text(text)
+    with pytest.raises(startup.StartupError, match=message):
+        startup.read_output(path)
+
+
+def test_read_output_refuses_a_missing_file(tmp_path):
+    with pytest.raises(startup.StartupError, match="no waveform"):
+        startup.read_output(tmp_path / "out")
+
+
+# growth time constant and thermal noise
+
+def test_growth_worked_by_hand():
+    # at tt, N1 at 0.447 V and VCON at 0.9 V, the hand model gives N1 25.67 fF and the sink
+    # 1.098 pA; tau = C n kT/q / I = 25.67e-15 * 1.5 * 0.025865 / 1.098e-12 = 0.9070 ms, and
+    # sqrt(kT/C) = sqrt(1.380649e-23 * 300.15 / 25.67e-15) = 0.4018 mV
+    stage = vco._stage("tt")
+    assert stage.capacitance(0.447, 0.9) == pytest.approx(25.67e-15, rel=2e-3)
+    assert stage.sink(0.447) == pytest.approx(1.098e-12, rel=2e-3)
+    tau, noise = startup.growth("tt", 27, 1.8, 0.447, 0.9)
+    print(f"tau {tau * 1e3:.4f} ms, noise {noise * 1e3:.4f} mV")
+    assert tau == pytest.approx(0.9070e-3, rel=5e-3)
+    assert noise == pytest.approx(0.4018e-3, rel=5e-3)
+
+
+def test_growth_away_from_the_model_scales_with_the_period():
+    tau, _ = startup.growth("tt", 27, 1.35, 0.447, 0.675)
+    estimate = vco.model_period("tt", 27, 1.35, 0.5)[0]
+    reference = vco._stage("tt").delays(0.5)["period"]
+    assert startup.reference("tt", 27, 1.35) == "tt"
+    assert startup.reference("ss", 27, 1.0) == "ss_0v9"
+    assert tau == pytest.approx(startup.growth("tt", 27, 1.8, 0.447, 0.675)[0] * estimate / reference)
+
+
+def test_cases_open_their_windows_after_the_lead():
+    point = {"valid": True, "outputs": [1.49] * 3, "n1": [0.447] * 3, "n2": [1.41] * 3}
+    refused = dict(point, valid=False)
+    found = startup.cases("tt", 27, 1.8, [point, refused], flat=False, kick=True)
+    names = [case[0] for case in found]
+    assert names == ["ramp", "fixed point 1"]
+    bound = vco.timing("tt", 27, 1.8, [0.5])[0]["bound"]
+    ramp, fixed = found[0], found[1]
+    assert ramp[3][1] - ramp[3][0] == pytest.approx(4 * bound)
+    tau, noise = startup.growth("tt", 27, 1.8, 0.447, 0.9)
+    assert fixed[3][0] == pytest.approx(10 * tau + bound)
+    assert f"v(xdut.xstage1.n1)={0.447 + noise:.12g}" in fixed[2]
+    with_refused = startup.cases("tt", 27, 1.8, [point, refused], flat=False, ramp=False, rejected=True)
+    assert [case[0] for case in with_refused] == ["fixed point 1", "rejected point 2"]
+
+
+def test_timing_below_the_model_holds_tmax_to_the_shortest_period():
+    low = startup.timing("tt", 27, 0.5)
+    shortest = min(vco.model_period("tt", 27, v, 0.5)[0] for v in (0.9, 1.8))
+    assert low["tmax"] <= vco.TSHARE * shortest / 1.5 / vco.ESTIMATE_TMAX + 1e-12
+
+
+def test_supply_steps():
+    assert startup.supply_steps(0.35)[:3] == [0.35, 0.4, 0.5]
+    assert startup.supply_steps(0.4)[-3:] == [1.8, 1.9, 1.98]
+
+
+def test_table_goes_between_the_markers(tmp_path):
+    path = tmp_path / "doc.md"
+    path.write_text(f"before\n{startup.MARK}\nold\n{startup.MARK}\nafter\n")
+    startup.write_table(path, "| new |")
+    assert path.read_text() == f"before\n{startup.MARK}\n| new |\n{startup.MARK}\nafter\n"
+    path.write_text("no markers\n")
+    with pytest.raises(startup.StartupError, match="marker"):
+        startup.write_table(path, "| new |")
+
+
+def test_command_needs_signoff(capsys):
+    assert startup.main([], environ={}) == 1
+    assert "not run by signoff" in capsys.readouterr().err
+
+
+# the ring started from every candidate of the search, at 1.8 V and 0.9 V at the five corners
+
+@pytest.fixture(scope="module")
+def studies(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("startup")
+    workers = max(1, min(len(CONDITIONS), len(os.sched_getaffinity(0))))
+    print(f"studying {len(CONDITIONS)} conditions on {workers} workers")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(startup.study, *vco.MODELLED[name], folder / name) for name in CONDITIONS}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def listed(cases, reason):
+    return [pytest.param(name, marks=pytest.mark.xfail(strict=False, reason=reason)) if name in cases else name
+            for name in CONDITIONS]
+
+
+@pytest.mark.parametrize("name", listed(UNSOLVED, "a validation sweep across a fold has points with no solution"))
+def test_search_runs_clean(studies, name):
+    assert not isinstance(studies[name]["points"], Exception), studies[name]["points"]
+
+
+@pytest.mark.parametrize("name", listed(NO_VALIDATED, MIDDLE_BRANCH))
+def test_search_validates_a_fixed_point(studies, name):
+    points = studies[name]["points"]
+    assert not isinstance(points, Exception), points
+    for point in points:
+        print("\n".join(point["checks"]))
+    assert any(point["valid"] for point in points)
+
+
+@pytest.mark.parametrize("name", listed(UNSOLVED, "no start without a clean search"))
+def test_ring_leaves_every_point(studies, name):
+    result = studies[name]
+    for case, found in result["results"].items():
+        shown = found if isinstance(found, Exception) else f"{found[0]} whole periods"
+        print(f"{name} {case}: {shown}")
+    assert result["results"], "nothing was started"
+    assert startup.leaves(result)
+
+
+def test_fixed_point_against_a_stage_in_a_loop_of_one(studies, tmp_path):
+    # a second simulation: with three alike stages, the fixed point at tt is the operating
+    # point of one stage whose output is tied to its input
+    from abbmatchcells import spice
+    from abbmatchcells.bench import ring
+    from abbmatchcells.blocks import delay_stage
+
+    rest = ring.rest_point(spice.run(ring.rest_deck(delay_stage.load(), "tt"), tmp_path / "rest"), "tt")
+    points = [point for point in studies["tt"]["points"] if point["valid"]]
+    print(f"loop of one {rest['out']:.6f} V, search {[point['inputs'] for point in points]}")
+    assert len(points) == 1
+    assert points[0]["inputs"] == pytest.approx([rest["out"]] * 3, abs=fixed_points.RESOLUTION)
