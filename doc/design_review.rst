@@ -61,7 +61,7 @@ Plan review
      - The reset pfet recharging N1 is not current-limited, so a ring peaked at 94 nA while its limiters carried 1.2 nA.
      - margin
      - The reset devices go through current limits too.
-     - The reset pfet of the delay stage goes through eight limit units on VBP. The stage bench reads a peak VDD current of 0.39 to 1.78 nA per stage at the five corners. The phases bench and the peak_supply_current row are not built yet.
+     - The reset pfet of the delay stage goes through eight limit units on VBP. The stage bench reads a peak VDD current of 0.39 to 1.78 nA per stage at the five corners. In the ring, the phases bench reads a reset peak of 0.075 to 0.155 nA from VDD at the five corners (row phase_reset_peak_current of ``make signoff``), and peak_supply_current reads 0.172 nA at most.
    * - 10
      - One 0.42/0.5 um nfet's off-current spreads about 40 % in mismatch, which puts the period's spread near the 25 % limit.
      - margin
@@ -86,7 +86,7 @@ Plan review
      - The ring can rest in a stable latched state with all outputs at 1.44 V and 21 nA, which a bench started from the operating point or from a kick would hide.
      - blocks
      - The design must have no stable rest state. The startup bench starts from a plain VDD ramp with no kick, and a test perturbs the operating point at every corner.
-     - ``tests/test_rest_state.py`` starts a ring of three stages at its operating point with a 0.5 mV perturbation at each of the five corners, and it leaves rest, oscillates and settles at all five (settled periods 84.04 to 223.09 ms, none before settling). Only the symmetric rest point is tried. The sweep and mc benches start the ring in step from ``.ic`` without uic and fail a point whose outputs do not fall in the order ring2, ring1, ring3 within each measured period of OUT (``tests/test_vco_bench.py::test_collect_outputs_out_of_order``). The startup row and the search over every DC solution are not built yet.
+     - ``tests/test_rest_state.py`` starts a ring of three stages at its operating point with a 0.5 mV perturbation at each of the five corners, and it leaves rest, oscillates and settles at all five (settled periods 84.04 to 223.09 ms, none before settling). Only the symmetric rest point is tried there. The sweep and mc benches start the ring in step from ``.ic`` without uic and fail a point whose outputs do not fall in the order ring2, ring1, ring3 within each measured period of OUT (``tests/test_vco_bench.py::test_collect_outputs_out_of_order``). The startup bench starts from a VDD ramp and from every fixed point that the search finds, with no kick, and ``tests/test_startup.py`` starts every candidate with a thermal-noise kick (cases 23, 28 and 41).
    * - 15
      - Trapezoidal integration makes false edges at these currents, giving a period 8 % short that the timestep test still passes.
      - blocks
@@ -111,7 +111,7 @@ Plan review
      - The supply and phases benches feed no row, so signoff never runs them.
      - margin
      - The project's configuration adds stretch rows for the supply sensitivity and the phase currents.
-     - Not built yet. Those stretch rows will cover it.
+     - ``signoff/abbmatchcells.toml`` holds the stretch rows supply_sensitivity, supply_curve, temperature_curve, the six phase rows and three phase rows at VDD 0.9 V, and every ``make signoff`` prints them.
    * - 20
      - The sizing loop scored corners on the schematic only while its area term pushed the timing devices smaller, so the spread and the rest state could fail unseen.
      - margin
@@ -148,7 +148,7 @@ Nothing that covers these cases is built yet: no block is drawn, no block layout
      - A supply rising slowly can lead the ring into a stable DC solution that one perturbed operating point and a fast ramp never visit.
      - blocks
      - Find every DC solution and start the closed ring from each, and add a slow start-up case (cases 28 and 29 say how).
-     - Not built yet. The DC-solution test and the startup row (row unbuilt:bench:startup) will cover it.
+     - A supply that rises over seconds passes through the ring's DC fixed points at every VDD on its way, so the slow case is the fixed-point search (case 32) at each supply. The startup row takes the smaller count of whole periods of a fast ramp and of starts from every fixed point at 1.8 V. In ``make signoff`` it reads 4 whole periods at tt, ss and fs and 5 at ff and sf, against at least 3. ``make fixed-points`` repeats the search and the starts from the lowest switching supply to 1.98 V (``doc/vco.md``, Fixed points over the supply). The points it can't reach are case 41.
    * - 24
      - The same light reaches the n-wells of the timing capacitors, several hundred um2 on VCON, and pushes tens of nanoamps into the divider of several megohms that sets VCON. In the mirror bank it reaches the units' drains and shifts the ratios by several percent.
      - blocks under light
@@ -173,12 +173,12 @@ Nothing that covers these cases is built yet: no block is drawn, no block layout
      - A search for one stage whose output equals its input finds only the two symmetric rest states. With each of the three stages on either branch there are eight DC solutions, and the six mixed ones were never started. A 1 mV start may also need about seven growth time constants to escape, longer than a window sized from the period.
      - blocks
      - The ring is broken and the chain of three stages is swept up and down with each stage preset into each branch by ``.nodeset`` on N1 and N2, eight presets in all. The closed ring starts from each candidate with a perturbation of the size of the node's thermal noise, in a window of at least ten growth time constants plus the counted periods.
-     - Not built yet. The DC-solution test at every corner (row unbuilt:bench:startup) will cover it. Today ``tests/test_rest_state.py`` tries only the symmetric rest point.
+     - The preset chain sweep was replaced by case 32's search, which sweeps each stage alone up and down and composes the curves over all eight choices. Each start carries a kick of N1's thermal noise, sqrt(kT/C), and opens its window ten growth time constants C n UT / I after the start (0.91 ms and 0.40 mV at tt, worked by hand in ``tests/test_startup.py::test_growth_worked_by_hand``). ``tests/test_startup.py`` runs it at 1.8 V and 0.9 V at the five corners, and the ring leaves every point it starts, the refused ones included, except at fs and 0.9 V where the search fails (case 41).
    * - 29
      - A ramp a few periods long spends a fraction of one period near VDD 0.9 V, so it cannot show the latch that a supply rising over seconds reaches, and a ramp long enough would take about 18 minutes of CPU over the five corners, over the 2-core budget.
      - blocks (CI budget)
      - A DC sweep of VDD from 0 to 1.8 V on the closed ring, the slowest possible ramp, followed by a short transient from its end point with the thermal-noise perturbation. The fast ramp is kept as the second case.
-     - Not built yet. The startup row, the smaller count of the two cases at every corner (row unbuilt:bench:startup), will cover it.
+     - Superseded by case 32, which found the closed-ring DC sweep unusable. The slow case is the fixed-point search at each supply step, outside CI in ``make fixed-points`` and at 1.8 V and 0.9 V in CI. The fast ramp is kept.
 
 Review of the built delay element
 ---------------------------------
@@ -208,7 +208,7 @@ The delay element was built with another topology than the plan's, one timed nod
      - A DC sweep of VDD on the closed ring returns points that are no DC solution, with exit status 0. At tt, 125 of 181 points logged failed gmin and source stepping as warnings, and the end point (OUT 1.281 V) is not a solution, since one stage with IN held there gives OUT 1.7995 V. A transient from such a point moves at once, so the slow-ramp case could never fail.
      - blocks start-up
      - The closed-ring DC sweep is dropped. Each stage's two-branch transfer curve is swept alone, up and down, with vntol 1e-12, the ring's fixed points come from composing the curves, every point is validated by solving each stage alone at its input (its output within 1 mV), a run that logs failed stepping fails, and the closed ring is started from every validated point.
-     - Not built yet. The fixed-point search and the startup bench will cover it.
+     - ``abbmatchcells/bench/fixed_points.py`` does so, with the changes of cases 39 and 40. Its tests compose curves with one and with three known crossings, unequal stages worked by hand, validation just inside and past 1 mV, logs with and without a solution after stepping, and missing and garbled sweeps. At tt the one fixed point that it validates lies within 0.5 mV of the operating point of one stage with its output tied to its input (``tests/test_startup.py::test_fixed_point_against_a_stage_in_a_loop_of_one``).
    * - 33
      - The sink is not a constant current. It carries 1.81 pA with N1 at 1.8 V, 1.34 pA at 0.9 V and 1.10 pA at 0.45 V for a reference of 0.904 pA at tt, so a model that divides the charge by the reference gives 82.8 ms per stage against ngspice's 51.3 ms, a ratio of 1.61, outside the 1.5 allowed. The VBP mirror likewise carries 1.58 pA for 0.903 pA.
      - blocks the hand model and the stop times
@@ -269,3 +269,38 @@ Case 38 was found in the first signoff run of the sweep bench on the VCO schemat
      - margin (the low-supply stretch rows)
      - The model is fitted at VDD 0.9 V at every corner (``ff_0v9``, ``ss_0v9``, ``fs_0v9``, ``sf_0v9``), and a bench at 0.9 V takes its corner's own condition. The model's longest period grows from 1.8 V to 0.9 V by 1.05 times at ff, 1.83 at tt, 3.35 at ss and 4.59 at fs, and shrinks to 0.88 times at sf.
      - ``tests/test_hand_model.py::test_low_supply_slowing_differs_by_corner``. ``make model-check`` gives model against ring ratios of 0.983 to 1.040 at the four new conditions. In ``make signoff`` every low-supply run now gives its figures.
+
+Review of the start-up and fixed-point benches
+----------------------------------------------
+
+Cases 39 to 42 were found while the fixed-point search and the supply and temperature benches were built and run on the VCO schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - With gmin at 1e-15, Newton alone does not converge at many points of a stage's sweep where the transfer curve is steep, and ngspice logs a failed gmin stepping before true gmin stepping completes. A sweep of 201 points 2 uV apart near the crossing at tt logged 9 such failures, and the same sweep with gmin at 1e-14, which the simulation settings do not allow, logged none. The same happened with N1 held by a source. A run that fails on any logged failure could never pass.
+     - blocks the search as filed
+     - A point counts as failed only where every fallback failed: a source stepping failure, or a gmin stepping failure that no completion follows before the next point or the end of the log. Such a run fails with the lines it logged. Every candidate is checked again by its own validation sweep.
+     - ``tests/test_fixed_points.py``: a log whose stepping completes passes, and one that ends in a failed source stepping, a gmin failure that the next point follows, or a gmin failure at the end of the log fails with its lines.
+   * - 40
+     - At tt and 1.8 V a stage's output falls from 1.60 V to 1.39 V for 0.5 nV more input near the crossing, and a sweep in steps of 100 pV scattered the output by about 5 mV through Newton's tolerance, so no single solve at a candidate's input can reproduce the output within 1 mV.
+     - blocks the validation as filed
+     - Each stage is swept alone over its candidate input +/- 0.5 mV in 20 steps, continuing from the candidate's branch, and is valid where its output passes within 1 mV of the next stage's input while N1 moves less than 10 mV from step to step, so a jump to the other branch is refused.
+     - ``tests/test_fixed_points.py``: the target 0.9 mV past the swept outputs passes and 1.1 mV fails on either side, N1 steps of 9.9 mV pass and 10.1 mV fail, and each stage is judged against the next stage's input.
+   * - 41
+     - At ff and 1.8 V, and at every corner at 0.9 V, a stage's output switches on its unstable middle branch, inside a hysteresis of a few millivolts (at tt and 0.9 V the unfired branch ends at IN 0.6366 V with OUT still at 0.889 V, and the fired branch reaches down to 0.6331 V). A sweep of IN follows only the stable branches, so the composed curves cross only on a fold's jump, and validation refuses that point. The fixed point itself is never found or started. At fs and 0.9 V a refused candidate's validation sweep also crosses a fold where ngspice finds no solution at three points, so the search fails.
+     - blocks (every DC solution must be shown unstable)
+     - None yet. The refused fold points are started, in the startup bench and in the test, and the ring leaves each of them. Holding N1 or N2 alone with a source did not make the stage single-valued in trial runs, because the loop through the shared node S2 stays, so tracing the middle branch needs more than one node held.
+     - Listed misses in ``signoff/pending`` for ``tests/test_startup.py::test_search_validates_a_fixed_point`` at ff and at the five corners at 0.9 V, and for the search and the starts at fs and 0.9 V. Row unbuilt:block:vco keeps the requirement.
+   * - 42
+     - The ring's period does not fall steadily with the supply: at ss and fs it peaks between 1.26 and 1.44 V, slower than at 0.9 V, so a period log-interpolated between the hand model's 0.9 V and 1.8 V conditions came out 2.7 times short and the supply bench stopped before its last edge at ss and fs. At 0.9 V and -20 C the ring's period is over 8 s at tt, 13 times the estimate, which scales the 0.9 V period by tt's slowing at 1.8 V.
+     - margin (stretch rows)
+     - Where the period is only estimated, the stop time takes 3 times more room and tmax 1.5 times less. The stretch row of the temperature drift at 0.9 V was dropped, because no estimate held it.
+     - ``make signoff`` gives the supply row at all five corners. ``tests/test_supply_temp.py`` runs the temperature bench at tt, whose drift of 7.45 %/C lies within 15 % of the hand model's 7.15 %/C.

@@ -2,7 +2,7 @@
 
 abbmatchcells is a Python library that draws matched SKY130 layout primitives with klayout.db and writes a SPICE subcircuit beside each layout. The subcircuit is written from the primitive's parameters, never read back from the drawn shapes, so LVS compares two independent descriptions. Two blocks of a light-powered chemical sensor die will be built from the primitives: a three-stage thyristor ring VCO timed by subthreshold leakage, and a 1:1:4 nanoamp mirror bank. Only sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 are used, and every device is drawn by the library's own code.
 
-Today the library holds the MOS unit, the guard rings, the interdigitated and common-centroid pairs, the mirror row and the MOS-capacitor array, with ten library cells drawn from them, and the layout check of rings, centroids and dummies. The VCO's delay element exists as a schematic with its bias, its benches and the decision on its tuning (`doc/delay_element.md`), and a hand model gives the ring's period from device fits (`doc/hand_model.md`). The VCO exists as a schematic, judged by signoff's sweep and mismatch benches at the five corners (`doc/vco.md`). The VCO's layout, its start-up, supply, temperature and phase benches, and the mirror bank are not built yet. `signoff/pending` lists every part that is still open.
+Today the library holds the MOS unit, the guard rings, the interdigitated and common-centroid pairs, the mirror row and the MOS-capacitor array, with ten library cells drawn from them, and the layout check of rings, centroids and dummies. The VCO's delay element exists as a schematic with its bias, its benches and the decision on its tuning (`doc/delay_element.md`), and a hand model gives the ring's period from device fits (`doc/hand_model.md`). The VCO exists as a schematic, judged by signoff's sweep, mismatch, start-up, supply, temperature and phase benches at the five corners (`doc/vco.md`), and a search finds the ring's DC fixed points stage by stage. The VCO's layout and the mirror bank are not built yet. `signoff/pending` lists every part that is still open.
 
 ## Setting up
 
@@ -199,12 +199,20 @@ A ring figure is taken only from a settled ring: `abbmatchcells.bench.settle` fi
 
 `cells/vco.spice` holds the subcircuit `vco` (VDD VSS VCON OUT SW SWS): three delay stages in a ring on one bias, a starved output inverter onto OUT, and an nfet switch from SW to SWS with its gate on OUT. `make cells` writes it from `abbmatchcells/sizes/vco.toml`, whose `[buffer]` table sizes the output inverter and the switch. `doc/vco.md` gives the pins, a testbench to start from, how the benches measure, and every row at every corner on the schematic.
 
-signoff runs the VCO's benches as commands of `python -m abbmatchcells.bench.vco`, which take each point's stop time from the hand model at the corner being run:
+signoff runs the VCO's benches as commands, which take each point's stop time from the hand model at the corner being run. Where the model holds no condition (another supply or temperature), the period is log-interpolated between its conditions, and the stop time takes three times more room:
 
-| Bench | Deck | Run with | Prints |
+| Bench | Deck | Command | Prints |
 |---|---|---|---|
-| sweep | `benches/sweep.sp`, `benches/vco_points.inc` | `make sweep` (`CORNER=ff` for one corner) | at seven VCON points from 0.2 to 0.8 VDD, the settled frequency, the average and peak supply current, then R2 and gain of the line fit and the frequency at 0.5 VDD |
-| mc | `benches/mc.sp`, `benches/vco_points.inc` | `make mc` | the settled frequency at 0.5 VDD, for each of the 40 mismatch samples |
+| sweep | `benches/sweep.sp`, `benches/vco_points.inc` | `abbmatchcells.bench.vco sweep` | at seven VCON points from 0.2 to 0.8 VDD, the settled frequency, the average and peak supply current, then R2 and gain of the line fit and the frequency at 0.5 VDD |
+| mc | `benches/mc.sp`, `benches/vco_points.inc` | `abbmatchcells.bench.vco mc` | the settled frequency at 0.5 VDD, for each of the 40 mismatch samples |
+| startup | `benches/startup.sp` | `abbmatchcells.bench.startup` | whole periods in a fixed window, the least of a fast VDD ramp and a start from every fixed point that the search finds on the netlist being run |
+| supply | `benches/supply.sp`, `benches/vco_points.inc` | `abbmatchcells.bench.vco supply` | the settled frequency at VDD 0.9 to 1.98 V, and the supply sensitivity around the corner's VDD |
+| temp | `benches/temp.sp`, `benches/vco_points.inc` | `abbmatchcells.bench.vco temp` | the settled frequency at -20, 27 and 85 C, and the drift |
+| phases | `benches/phases.sp` | `abbmatchcells.bench.phases` | the average and peak VDD current in each stage's timing phase, reset and edges |
+
+`make sweep` and `make mc` (`CORNER=ff` for one corner) run the first two through `signoff sim`, and `signoff sim signoff/abbmatchcells.toml startup --schematic` runs any of the others.
+
+The fixed-point search, `python -m abbmatchcells.bench.fixed_points --process ss --vdd 0.9`, sweeps each stage's input alone, up and down, composes the three curves into the ring's fixed points, and validates each by sweeping every stage over its input +/- 0.5 mV. `make fixed-points` runs it with a start from every point found, over VDD steps from the lowest supply at which the stages switch up to 1.98 V at the five corners, and writes the table in `doc/vco.md`.
 
 ## Hand model
 
@@ -225,10 +233,11 @@ A bench takes its stop time from `period.bound(condition)`, the model's longest 
 | `make cells` | rewrites the committed schematics in `cells/` |
 | `make test` | creates `.venv` and runs pytest, the ngspice tests of the delay element among them |
 | `make check-layout` | `make views`, then the layout check on every library cell |
-| `make plots` | redraws the layout pictures in `doc/` with the PDK's KLayout layer colours, the delay element's plot from `doc/delay_element.csv` and `doc/ring_sweep.csv`, the hand model's from `doc/hand_model.csv`, and the VCO's tuning curves from the last signoff run's `spec/values.csv` |
+| `make plots` | redraws the layout pictures in `doc/` with the PDK's KLayout layer colours, the delay element's plot from `doc/delay_element.csv` and `doc/ring_sweep.csv`, the hand model's from `doc/hand_model.csv`, and the VCO's tuning, supply and temperature curves from the last signoff run's `spec/values.csv` |
 | `make stage`, `make stage-mismatch`, `make capacitor`, `make budget`, `make ring`, `make ring-sweep` | the delay element's benches, outside CI (table above) |
 | `make fits`, `make model-check` | the hand model's device fits and capacitance tables, and its comparison with the settled ring, outside CI |
 | `make sweep`, `make mc` | the VCO's sweep and mismatch benches on the schematic through `signoff sim`, outside CI |
+| `make fixed-points` | the ring's fixed points searched and started over VDD steps at the five corners, outside CI, with the table in `doc/vco.md` |
 | `make signoff` | `make views`, then `signoff run signoff/abbmatchcells.toml`, then prints `signoff/pending` |
 | `make clean` | removes `build/` |
 
@@ -254,7 +263,7 @@ The check prints the devices, rings, branches and row ends of each cell, then `P
 
 ## Sign-off configuration
 
-`signoff/abbmatchcells.toml` lists the library cells, includes the locked limits in `signoff/abbmatchcells.limits.toml`, and sets the ngspice options that every bench inherits (`gmin=1e-15 abstol=1e-17 chgtol=1e-20 reltol=1e-4 method=gear`). The timing currents are 0.1 to 0.4 pA, so the default gmin and tolerances would swamp them. The limits file is a copy of the locked specification and is never edited. The configuration also lists the cell `vco` with no layout yet, so that signoff judges the specification's rows on its schematic, and the benches `sweep` and `mc`, whose commands need `.venv` (`make signoff` makes it). Its own stretch rows `tuning_curve` and `low_supply_tuning_curve` record the sweep's frequency at every point for `doc/vco.md`.
+`signoff/abbmatchcells.toml` lists the library cells, includes the locked limits in `signoff/abbmatchcells.limits.toml`, and sets the ngspice options that every bench inherits (`gmin=1e-15 abstol=1e-17 chgtol=1e-20 reltol=1e-4 method=gear`). The timing currents are 0.1 to 0.4 pA, so the default gmin and tolerances would swamp them. The limits file is a copy of the locked specification and is never edited. The configuration also lists the cell `vco` with no layout yet, so that signoff judges the specification's rows on its schematic, and the VCO's benches, whose commands need `.venv` (`make signoff` makes it). Its own stretch rows record the sweep's frequency at every point (`tuning_curve`, `low_supply_tuning_curve`), the supply and temperature curves and the supply sensitivity, and the current of each phase at 1.8 V and 0.9 V, for `doc/vco.md`.
 
 The planted faults live in `tests/faults/` as patches that signoff applies to a copy of the project, which it then draws again with `make views`. Each must turn a passing check into a failing one.
 

@@ -152,6 +152,8 @@ A ring of three stages must have no stable rest state. `tests/test_rest_state.py
 
 ngspice's Newton solve does not converge on the ring itself, because near rest one stage's gain is about 10,000 and the loop's is near the limit of double precision, and ngspice then falls back to a short transient from power-up, which is not a rest state. The operating point is therefore found for one stage with its output tied to its input (`benches/rest.sp`), which is the ring's symmetric point because the stages are equal, and every stage node is held there by `.ic` for the transient's own operating point. A run that shows ngspice's fallback fails.
 
+The ring's other DC solutions are searched stage by stage (`vco.md`, Fixed-point search), because a stage has a fired and an unfired branch. At 1.8 V a stage alone switches its output within a fraction of a microvolt of input near IN 1.4935 V at tt, and the ring's one fixed point lies there, on the unfired branch. At ff and 1.8 V, and at 0.9 V at every corner, the thyristor folds before the output has switched: at tt and 0.9 V the unfired branch ends at IN 0.6366 V with OUT still at 0.889 V, and the fired branch reaches down to 0.6331 V, so the ring's fixed point lies with every stage on the unstable branch between them. The search can't reach such a point, and the ring is started from the refused point on the fold instead. No start at any supply step of `make fixed-points` left the ring at rest, so the stage was not changed for start-up.
+
 ### Settled periods
 
 A ring figure is taken only from a settled ring. The deck prints every period of out1 between falling edges, and `abbmatchcells/bench/settle.py` finds the last run of periods in which each agrees with the one before within 0.5 %. The ring has settled when that run holds at least the three measured periods and no more than three periods come before it. The period is the mean of the last three, and a run that does not settle fails with every period it saw. The deck states both counts (settle and measured) with the reason, and its window is one period bound longer than the two together, for the escape from rest. The bound is 1.25 times 3 (Td + Tf) from the stage bench, and tmax is 0.3 % of 3 (Td + Tf).
@@ -231,4 +233,4 @@ The figures in this document come from those commands run on the sizes committed
 
 ## Not done yet
 
-The `vco` cell and its sweep, mc and startup benches are not built, so no specification row has been run. The ring figures above come from the project's own ring of three stages and one bias, on the schematic, with no output buffer or switch. That ring misses frequency_linearity at ff (R2 0.9786). Nothing is drawn, so no figure includes extracted wiring. The hand model of the period is in `doc/hand_model.md`.
+The `vco` cell and its benches, which run the specification's rows on the schematic, are described in `vco.md`. The ring figures above come from the project's own ring of three stages and one bias, on the schematic, with no output buffer or switch. That ring misses frequency_linearity at ff (R2 0.9786). Nothing is drawn, so no figure includes extracted wiring. The hand model of the period is in `doc/hand_model.md`.

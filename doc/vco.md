@@ -64,11 +64,23 @@ The supply current of a point is the average current from VDD plus the magnitude
 | sweep | 0.2 to 0.8 VDD in steps of 0.1 VDD | at each point `freq_hz`, `iavg_na`, `ipeak_na`, then `r2`, `gain_pct_per_v`, `fcenter_hz` |
 | mc | 0.5 VDD, one mismatch sample | `freq_hz` |
 
+The supply and temperature benches run the same include with a point's own supply (`alterparam vdd` and `reset`, so that every `{vdd}` of the deck and the `.ic` lines follow) or temperature (`option temp`) at VCON 0.5 VDD. The hand model holds only VDD 1.8 V and 0.9 V at 27 C, and tt at -20 C and 85 C, so elsewhere a point's period is log-interpolated between those conditions, and its bound is three times longer and its tmax 1.5 times shorter. The supply sensitivity is the change of frequency from 1.62 V to 1.98 V over 0.36 V, as a share of the frequency at 1.8 V, and the drift is the change from -20 C to 85 C over 105 C, as a share of the frequency at 27 C.
+
+The phases bench (`benches/phases.sp`, `python -m abbmatchcells.bench.phases`) starts the ring in step, lets one period settle and takes the windows of each stage that start inside the next period, once the two periods agree within 0.5 %. A stage times from its input rising through 0.5 VDD until its output falls through 0.5 VDD, resets from its input falling through 0.5 VDD until N1 is back within 50 mV of VDD, and has two edges, its output falling from 90 % to 10 % of VDD and rising from 10 % to 90 %. The average of a phase is the charge drawn from VDD over the window divided by its length, and both edges are taken together. VDD feeds the whole block, so windows of different stages overlap, and a stage's falling edge is the next stage's start of reset: the two show the same peak.
+
+The startup bench (`benches/startup.sp`, `python -m abbmatchcells.bench.startup`) has two kinds of case, each run alone with VCON from a divider of two 10 Mohm resistors on VDD and no node kicked. The first ramps VDD from 0 V in 1 % of the model's period. The others start the ring from each fixed point that the search below finds on the netlist that signoff hands it, so that on an extracted netlist the extracted ring's own points are started, and from each candidate that the search refused. Whole falling edges of OUT are counted in a window of four period bounds that opens one bound after the ramp, or ten growth time constants (C n UT / I of N1, 0.91 ms at tt) after a fixed-point start, and the count is taken only once its last two periods agree within 0.5 %. The figure `periods` is the least count over the cases.
+
+### Fixed-point search
+
+`abbmatchcells.bench.fixed_points` opens the ring: every gate on a ring net is moved to a port of its own, so that each stage's input can be driven alone while its output is loaded by its own drains only. At the corner being run, each stage is swept alone from 0 V to VDD and back in 10 mV steps, with vntol 1e-12 and N1 and N2 preset by `.nodeset` to the branch that each end of the sweep holds. The three curves are composed, piecewise linear between samples, over the eight choices of up or down curve for the three stages, and every crossing of RING3 to stage 1 to stage 2 to stage 3 to RING3 is a candidate. Each candidate is swept again in 0.5 mV steps over +/- 10 mV around each stage's input and composed once more. It is then validated by sweeping each stage alone over its input +/- 0.5 mV in 20 steps: the output must pass within 1 mV of the next stage's input while N1 moves less than 10 mV from step to step. A sweep point where every fallback of ngspice (gmin stepping, true gmin stepping, source stepping) failed fails the search with the lines it logged.
+
+At tt and 1.8 V a stage's output falls by 0.2 V for 0.5 nV more input near the crossing, which no single solve can resolve to 1 mV, so a point is valid when its stage passes through the next input somewhere within 0.5 mV of its own. The symmetric fixed point found at tt lies within 0.5 mV of the operating point of one stage with its output tied to its input, which `tests/test_startup.py` checks. At ff and 1.8 V, and at every corner at 0.9 V, a stage's output switches on its unstable middle branch, inside a hysteresis of a few millivolts, which a sweep of the input can't follow. The composed curves then cross only on the jump of a fold, and validation refuses the point because N1 jumps by 0.25 to 0.3 V. The fixed point itself is not found there (design review case 41), and only the refused fold points are started.
+
 A whole `make signoff` on a clean clone of commit fe9a5a7 took 2 min 33 s on 8 cores and 8 min 35 s on 2 (`taskset -c 0,1`), of which the specification's benches took 146 s and 504 s. In the 8-core run's ngspice logs, one sweep took 57 to 66 s at 1.8 V and 40 to 50 s at 0.9 V, and one mismatch sample 7 to 13 s.
 
 ## Results on the schematic
 
-From `make signoff` (`signoff run signoff/abbmatchcells.toml`) on a clean clone of commit fe9a5a7 on 8 cores, which judged the rows on the schematic because the block has no layout yet. The 2-core run wrote the same `spec/values.csv`. The table is printed by `doc/plot_vco.py --table` from that run's `spec/values.csv`:
+From `make signoff` (`signoff run signoff/abbmatchcells.toml`) on a clean clone of commit COMMIT on 8 cores, which judged the rows on the schematic because the block has no layout yet. The tables are printed by `doc/plot_vco.py --table` from that run's `spec/values.csv`. The rows of the first table read the same as in the run of commit fe9a5a7.
 
 | Row | tt | ff | ss | fs | sf |
 |---|---|---|---|---|---|
@@ -92,7 +104,55 @@ From `make signoff` (`signoff run signoff/abbmatchcells.toml`) on a clean clone 
 | low_supply_linearity (stretch) | R2 at least 0.98 | 0.9794 at sf, 0.9 V | missed |
 | low_supply_gain (stretch) | at least 15 %/V | 114.4 %/V at fs, 0.9 V | met |
 | low_supply_current (stretch) | at most 5 nA | 0.0088 nA at sf, 0.9 V | met |
-| startup | at least 3 periods | | no bench yet |
+| startup | at least 3 periods | 4 at tt, ss and fs | met |
+
+### Start-up
+
+| Start-up | tt | ff | ss | fs | sf |
+|---|---|---|---|---|---|
+| Whole periods, least over the cases | 4 | 5 | 4 | 4 | 5 |
+
+At every corner the ramp gave 5 whole periods in its window, and the start from the search's point gave 4 at tt, ss and fs and 5 at sf. At ff the search validated no point and the start from its refused fold point gave 5. Every counted run's periods agreed within 0.01 %.
+
+### Supply and temperature
+
+| Supply, VCON 0.5 VDD | tt | ff | ss | fs | sf |
+|---|---|---|---|---|---|
+| Frequency at 0.9 V (Hz) | 3.489 | 6.380 | 2.068 | 0.9941 | 13.49 |
+| Frequency at 1.08 V (Hz) | 2.850 | 5.153 | 1.711 | 0.8159 | 11.07 |
+| Frequency at 1.26 V (Hz) | 2.487 | 4.414 | 1.536 | 0.7425 | 9.588 |
+| Frequency at 1.44 V (Hz) | 2.464 | 4.075 | 1.715 | 0.9169 | 8.775 |
+| Frequency at 1.62 V (Hz) | 3.311 | 4.481 | 2.940 | 1.816 | 9.061 |
+| Frequency at 1.8 V (Hz) | 6.269 | 6.610 | 6.727 | 4.453 | 11.81 |
+| Frequency at 1.98 V (Hz) | 13.62 | 12.29 | 15.97 | 10.79 | 19.72 |
+| Sensitivity at 1.8 V (%/V) | 456.8 | 327.9 | 538.3 | 559.7 | 250.7 |
+
+| Temperature, VCON 0.5 VDD | tt | ff | ss | fs | sf |
+|---|---|---|---|---|---|
+| Frequency at -20 C (Hz) | 2.953 | 2.539 | 3.476 | 2.317 | 3.808 |
+| Frequency at 27 C (Hz) | 6.269 | 6.610 | 6.727 | 4.453 | 11.81 |
+| Frequency at 85 C (Hz) | 51.99 | 78.13 | 38.60 | 26.20 | 147.7 |
+| Drift, -20 to 85 C (%/C) | 7.45 | 10.89 | 4.97 | 5.11 | 11.60 |
+
+The frequency is a leakage rate, so it follows the supply and the temperature far more than it follows VCON. It goes with the bias's reference current over N1's swing from VDD to the trip level. The reference is the leak nfets' channel current plus the leak pfets' gate-induced drain leakage, which grows steeply with VDD (the hand model gives 0.91 pA at 1.8 V and 0.22 pA at 0.9 V at tt), while the swing grows only in proportion to VDD. The frequency therefore falls to a minimum between 1.26 and 1.44 V and rises steeply above it, by 250 to 560 %/V around 1.8 V. A reading of VCON through the frequency therefore needs VDD held to about 1 mV for 0.5 % and the die's temperature known, or a reference ring of the same cells at a fixed VCON to divide by. The temperature drift (stretch row temperature_drift) is 5 to 12 %/C. At 0.9 V and -20 C the ring's period is over 8 s at tt, so no low-supply drift is printed.
+
+![Frequency against supply and temperature at the five corners](vco_supply.png)
+
+### Current by phase
+
+| Stage 1 / 2 / 3 (nA) | tt | ff | ss | fs | sf |
+|---|---|---|---|---|---|
+| Timing, average at 1.8 V | 0.0148 / 0.0143 / 0.0140 | 0.0157 / 0.0152 / 0.0150 | 0.0155 / 0.0151 / 0.0146 | 0.0108 / 0.0105 / 0.0101 | 0.0262 / 0.0254 / 0.0251 |
+| Timing, peak at 1.8 V | 0.0441 / 0.0486 / 0.0426 | 0.0506 / 0.0519 / 0.0463 | 0.0438 / 0.0506 / 0.0437 | 0.0285 / 0.0325 / 0.0289 | 0.0880 / 0.0937 / 0.0818 |
+| Reset, average at 1.8 V | 0.0287 / 0.0272 / 0.0264 | 0.0307 / 0.0290 / 0.0281 | 0.0300 / 0.0284 / 0.0277 | 0.0204 / 0.0194 / 0.0188 | 0.0522 / 0.0496 / 0.0481 |
+| Reset, peak at 1.8 V | 0.0745 / 0.0811 / 0.0752 | 0.0779 / 0.0857 / 0.0786 | 0.0790 / 0.0848 / 0.0798 | 0.0506 / 0.0546 / 0.0512 | 0.1407 / 0.1552 / 0.1416 |
+| Edges, average at 1.8 V | 0.0396 / 0.0370 / 0.0383 | 0.0431 / 0.0401 / 0.0412 | 0.0406 / 0.0382 / 0.0397 | 0.0269 / 0.0252 / 0.0256 | 0.0747 / 0.0703 / 0.0713 |
+| Edges, peak at 1.8 V | 0.0811 / 0.0752 / 0.0745 | 0.0857 / 0.0786 / 0.0779 | 0.0848 / 0.0798 / 0.0790 | 0.0546 / 0.0512 / 0.0506 | 0.1552 / 0.1416 / 0.1407 |
+| Timing, average at 0.9 V | 0.0023 / 0.0022 / 0.0022 | 0.0040 / 0.0040 / 0.0040 | 0.0014 / 0.0013 / 0.0013 | 0.0008 / 0.0008 / 0.0008 | 0.0072 / 0.0072 / 0.0072 |
+| Reset, average at 0.9 V | 0.0049 / 0.0047 / 0.0045 | 0.0089 / 0.0086 / 0.0082 | 0.0029 / 0.0028 / 0.0026 | 0.0016 / 0.0015 / 0.0014 | 0.0172 / 0.0166 / 0.0159 |
+| Edges, average at 0.9 V | 0.0059 / 0.0051 / 0.0051 | 0.0108 / 0.0094 / 0.0094 | 0.0035 / 0.0030 / 0.0030 | 0.0020 / 0.0016 / 0.0016 | 0.0196 / 0.0182 / 0.0186 |
+
+Every figure is the whole block's current from VDD in the stage's window. The reset draws about twice the timing phase's average, and the block's peak, 0.155 nA at sf, comes where one stage's output falls and the next stage's reset begins, so it appears once as an edge peak and once as a reset peak. Every phase stays far under the 50 nA of peak_supply_current.
 
 In `make mc` of the same day, which prints every sample, the 40 mismatch samples at tt ran from 4.789 to 7.860 Hz, with a sigma of 0.711 Hz about 6.20 Hz. The slowest sample's period is 1.31 times the nominal one, inside the 2.3 times that its stop time allows.
 
@@ -101,6 +161,11 @@ frequency_linearity misses at ff, as the ring sweep of `delay_element.md` did (0
 ![Frequency against VCON at the five corners](vco.png)
 
 `make plots` draws the picture from the same run's `spec/values.csv`, through the project's stretch rows `tuning_curve` and `low_supply_tuning_curve`, which record the sweep's frequency at every point.
+
+## Fixed points over the supply
+
+<!-- fixed-point table: written by make fixed-points (python -m abbmatchcells.bench.startup --steps) -->
+<!-- fixed-point table: written by make fixed-points (python -m abbmatchcells.bench.startup --steps) -->
 
 ## Checks of the benches
 
