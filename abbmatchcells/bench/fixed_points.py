@@ -91,6 +91,19 @@ def open_netlist(text):
     return opened, flat
 
 
+def write_open(netlist, folder):
+    """Write the netlist's opened vco into a folder; returns its path and whether it is flat."""
+    try:
+        text = pathlib.Path(netlist).read_text()
+    except OSError as error:
+        raise FixedPointError(f"can't read the netlist: {error}") from error
+    opened_text, flat = open_netlist(text)
+    opened = pathlib.Path(folder) / "vco_open.spice"
+    opened.write_text(f"* Written by abbmatchcells.bench.fixed_points from {pathlib.Path(netlist).name}\n"
+                      + opened_text)
+    return opened, flat
+
+
 def probes(flat, k):
     """Names of N1 and N2 of stage k under the bench's instance xdut."""
     join = "_" if flat else "."
@@ -354,14 +367,7 @@ def search(header, netlist, vdd, folder, share=0.5, log=None):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(vdd)
-    try:
-        text = pathlib.Path(netlist).read_text()
-    except OSError as error:
-        raise FixedPointError(f"can't read the netlist: {error}") from error
-    opened_text, flat = open_netlist(text)
-    opened = folder / "vco_open.spice"
-    opened.write_text(f"* Written by abbmatchcells.bench.fixed_points from {pathlib.Path(netlist).name}\n"
-                      + opened_text)
+    opened, flat = write_open(netlist, folder)
 
     # sweep every stage up and down, each preset to the branch its end holds
     steps = int(round(vdd / COARSE))
@@ -421,14 +427,7 @@ def switches(header, netlist, vdd, folder, share=0.5):
     """Whether every stage, swept up alone, swings from over 0.9 VDD to under 0.1 VDD."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    try:
-        text = pathlib.Path(netlist).read_text()
-    except OSError as error:
-        raise FixedPointError(f"can't read the netlist: {error}") from error
-    opened_text, flat = open_netlist(text)
-    opened = folder / "vco_open.spice"
-    opened.write_text(f"* Written by abbmatchcells.bench.fixed_points from {pathlib.Path(netlist).name}\n"
-                      + opened_text)
+    opened, flat = write_open(netlist, folder)
     steps = max(2, int(round(vdd / COARSE)))
     presets = {k: (vdd, 0.0) for k in range(1, STAGES + 1)}
     rows = run_sweeps(folder, header, netlist, opened, vdd, share, presets, flat,
