@@ -6,9 +6,7 @@ import pathlib
 
 import pytest
 
-pytest.importorskip("matplotlib")
-
-from abbmatchcells.bench import vco  # noqa: E402
+from abbmatchcells.bench import vco
 
 SCRIPT = pathlib.Path(__file__).parent.parent / "doc" / "plot_vco.py"
 SUPPLIES = vco.bench_params(vco.BENCHES["supply"])["supplies"]

@@ -61,14 +61,26 @@ def test_takes_points_at_the_limits(tmp_path):
 
 def test_timing_at_each_supply():
     # 0.9 V and 1.8 V are the model's own, at 1.5 times its period; 1.26 V is
-    # estimated, at 1.5 x 1.5 times, with tmax 0.003 x period / 1.5 / 1.5
+    # estimated, log-interpolated 0.4 of the way from 0.9 V to 1.8 V, at 1.5 x 3
+    # times, with tmax 0.003 x period / 1.5 / 1.5
     found = vco.timing("tt", 27, 1.8, [0.5] * 3, supplies=[0.9, 1.26, 1.8])
     low, high = period.Stage("tt_0v9").delays(0.5)["period"], period.Stage("tt").delays(0.5)["period"]
-    middle = vco.model_period("tt", 27, 1.26, 0.5)[0]
+    middle = low ** 0.6 * high ** 0.4
     print(f"model {low * 1e3:.2f}, {middle * 1e3:.2f}, {high * 1e3:.2f} ms")
-    assert [point["bound"] for point in found] == pytest.approx([1.5 * low, 2.25 * middle, 1.5 * high])
+    assert vco.model_period("tt", 27, 1.26, 0.5) == (pytest.approx(middle), False)
+    assert [point["bound"] for point in found] == pytest.approx([1.5 * low, 4.5 * middle, 1.5 * high])
     assert found[1]["tmax"] == pytest.approx(0.003 * middle / 2.25)
     assert low > middle > high
+
+
+def test_estimate_away_from_the_model_worked_by_hand():
+    # ff at 85 C: ff's own 27 C period times tt's slowing from 27 C to 85 C, and past 1.8 V
+    # the 0.9 V to 1.8 V slope goes on (1.98 V is 0.2 of that span further)
+    ff = period.Stage("ff").delays(0.5)["period"]
+    warm = period.Stage("tt_85c").delays(0.5)["period"] / period.Stage("tt").delays(0.5)["period"]
+    assert vco.model_period("ff", 85, 1.8, 0.5)[0] == pytest.approx(ff * warm)
+    low, high = period.Stage("ss_0v9").delays(0.5)["period"], period.Stage("ss").delays(0.5)["period"]
+    assert vco.model_period("ss", 27, 1.98, 0.5)[0] == pytest.approx(high * (high / low) ** 0.2)
 
 
 def test_timing_at_each_temperature():
