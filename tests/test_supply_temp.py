@@ -74,7 +74,7 @@ def test_timing_at_each_supply():
 
 
 def test_estimate_away_from_the_model_worked_by_hand():
-    # ff at 85 C: ff's own 27 C period times tt's slowing from 27 C to 85 C, and past 1.8 V
+    # ff at 85 C: ff's own 27 C period times tt's period ratio from 27 C to 85 C, and past 1.8 V
     # the 0.9 V to 1.8 V slope goes on (1.98 V is 0.2 of that span further)
     ff = period.Stage("ff").delays(0.5)["period"]
     warm = period.Stage("tt_85c").delays(0.5)["period"] / period.Stage("tt").delays(0.5)["period"]
