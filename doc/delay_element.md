@@ -152,7 +152,7 @@ A ring of three stages must have no stable rest state. `tests/test_rest_state.py
 
 ngspice's Newton solve does not converge on the ring itself, because near rest one stage's gain is about 10,000 and the loop's is near the limit of double precision, and ngspice then falls back to a short transient from power-up, which is not a rest state. The operating point is therefore found for one stage with its output tied to its input (`benches/rest.sp`), which is the ring's symmetric point because the stages are equal, and every stage node is held there by `.ic` for the transient's own operating point. A run that shows ngspice's fallback fails.
 
-The ring's other DC solutions are searched stage by stage (`vco.md`, Fixed-point search), because a stage has a fired and an unfired branch. At 1.8 V a stage alone switches its output within a fraction of a microvolt of input near IN 1.4935 V at tt, and the ring's one fixed point lies there, on the unfired branch. At ff and 1.8 V, and at 0.9 V at every corner, the thyristor folds before the output has switched: at tt and 0.9 V the unfired branch ends at IN 0.6366 V with OUT still at 0.889 V, and the fired branch reaches down to 0.6331 V, so the ring's fixed point lies with every stage on the unstable branch between them. The search can't reach such a point, and the ring is started from the refused point on the fold instead. No start at any supply step of `make fixed-points` left the ring at rest, so the stage was not changed for start-up.
+The ring's other DC solutions are searched stage by stage (`vco.md`, Fixed-point search), because a stage has a fired and an unfired branch. At 1.8 V a stage alone switches its output within a fraction of a microvolt of input near IN 1.4935 V at tt, and the ring's one fixed point lies there, on the unfired branch. At ff and 1.8 V, and at 0.9 V at every corner, the thyristor folds before the output has switched: at tt and 0.9 V the unfired branch ends at IN 0.6366 V with OUT still at 0.889 V, and the fired branch reaches down to 0.6331 V, so the ring's fixed point lies with every stage on the unstable branch between them. The search can't reach such a point, and the ring is started from the refused point on the fold instead. No start in `make fixed-points` left the ring at rest (125 starts at 83 supply steps of the five corners, `vco.md`, Fixed points over the supply), so the stage was not changed for start-up. At 7 further steps the search failed on points that ngspice could not solve, and no start ran there.
 
 ### Settled periods
 

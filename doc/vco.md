@@ -80,7 +80,7 @@ A whole `make signoff` on a clean clone of commit fe9a5a7 took 2 min 33 s on 8 c
 
 ## Results on the schematic
 
-From `make signoff` (`signoff run signoff/abbmatchcells.toml`) on a clean clone of commit COMMIT on 8 cores, which judged the rows on the schematic because the block has no layout yet. The tables are printed by `doc/plot_vco.py --table` from that run's `spec/values.csv`. The rows of the first table read the same as in the run of commit fe9a5a7.
+From `.ci/run`, whose `make signoff` runs `signoff run signoff/abbmatchcells.toml`, on a clean clone of commit 9ab96d3 on 2 cores (`taskset -c 0,1`), which judged the rows on the schematic because the block has no layout yet. The tables are printed by `doc/plot_vco.py --table` from that run's `spec/values.csv`. The rows of the first table read the same as in the run of commit fe9a5a7.
 
 | Row | tt | ff | ss | fs | sf |
 |---|---|---|---|---|---|
@@ -164,7 +164,103 @@ frequency_linearity misses at ff, as the ring sweep of `delay_element.md` did (0
 
 ## Fixed points over the supply
 
+`make fixed-points` runs the search and the starts of the startup bench at every corner in 0.1 V steps of VDD, from the lowest supply at which a stage's output switches (0.35 V at tt, ff and ss, 0.25 V at fs, 0.45 V at sf) up to 1.98 V, and writes the table below. The run of 2026-12-25 on commit 9ab96d3 took 34 minutes on 6 cores. Of its 90 steps, 83 ran clean and started the ring 125 times, from the 17 points that validation passed and from every refused candidate, and every start oscillated, with at least 4 whole periods in the counting window. Under about 1.7 V most steps validate no point, because the stages switch inside their hysteresis, and only the refused fold points were started there.
+
+At 7 steps (tt 1.6 V, ff 1.9 V, ss 1.5 V and 1.7 V, fs 0.9 V, 1.4 V and 1.5 V) the search failed, because ngspice found no solution at 3 to 6 points of a sweep after every fallback, so no start ran at those steps. The table gives the sweep and its first logged lines. Whether the ring can rest at those supplies is therefore not shown by this run, and the open item of the VCO in `signoff/pending` says so.
+
 <!-- fixed-point table: written by make fixed-points (python -m abbmatchcells.bench.startup --steps) -->
+| Corner | VDD (V) | Candidates | Validated | Whole periods after each start | Search |
+|---|---|---|---|---|---|
+| tt | 0.35 | 8 | 0 | rejected point 1: 47; rejected point 2: 47; rejected point 3: 47; rejected point 4: 47; rejected point 5: 47; rejected point 6: 48; rejected point 7: 47; rejected point 8: 47 | clean |
+| tt | 0.4 | 8 | 0 | rejected point 1: 54; rejected point 2: 54; rejected point 3: 55; rejected point 4: 54; rejected point 5: 54; rejected point 6: 54; rejected point 7: 55; rejected point 8: 55 | clean |
+| tt | 0.5 | 1 | 0 | rejected point 1: 47 | clean |
+| tt | 0.6 | 1 | 0 | rejected point 1: 37 | clean |
+| tt | 0.7 | 1 | 0 | rejected point 1: 27 | clean |
+| tt | 0.8 | 1 | 0 | rejected point 1: 22 | clean |
+| tt | 0.9 | 1 | 0 | rejected point 1: 5 | clean |
+| tt | 1 | 1 | 0 | rejected point 1: 14 | clean |
+| tt | 1.1 | 1 | 0 | rejected point 1: 12 | clean |
+| tt | 1.2 | 1 | 0 | rejected point 1: 10 | clean |
+| tt | 1.3 | 1 | 0 | rejected point 1: 8 | clean |
+| tt | 1.4 | 1 | 0 | rejected point 1: 8 | clean |
+| tt | 1.5 | 1 | 0 | rejected point 1: 8 | clean |
+| tt | 1.6 | | | | failed: /work/main/build/runs/fixed_point_steps/tt/1.6/fixed_points/coarse_down: 3 points with no solution after stepping: Warning: Dynamic gmin stepping failed; Warnin |
+| tt | 1.7 | 1 | 1 | fixed point 1: 12 | clean |
+| tt | 1.8 | 1 | 1 | fixed point 1: 4 | clean |
+| tt | 1.9 | 1 | 1 | fixed point 1: 24 | clean |
+| tt | 1.98 | 1 | 1 | fixed point 1: 32 | clean |
+| ff | 0.35 | 8 | 0 | rejected point 1: 32; rejected point 2: 32; rejected point 3: 32; rejected point 4: 32; rejected point 5: 31; rejected point 6: 32; rejected point 7: 31; rejected point 8: 32 | clean |
+| ff | 0.4 | 8 | 0 | rejected point 1: 40; rejected point 2: 40; rejected point 3: 40; rejected point 4: 40; rejected point 5: 41; rejected point 6: 40; rejected point 7: 40; rejected point 8: 40 | clean |
+| ff | 0.5 | 1 | 0 | rejected point 1: 36 | clean |
+| ff | 0.6 | 1 | 0 | rejected point 1: 31 | clean |
+| ff | 0.7 | 1 | 0 | rejected point 1: 25 | clean |
+| ff | 0.8 | 1 | 0 | rejected point 1: 20 | clean |
+| ff | 0.9 | 1 | 0 | rejected point 1: 5 | clean |
+| ff | 1 | 1 | 0 | rejected point 1: 15 | clean |
+| ff | 1.1 | 1 | 0 | rejected point 1: 13 | clean |
+| ff | 1.2 | 1 | 0 | rejected point 1: 12 | clean |
+| ff | 1.3 | 1 | 0 | rejected point 1: 11 | clean |
+| ff | 1.4 | 1 | 0 | rejected point 1: 10 | clean |
+| ff | 1.5 | 1 | 0 | rejected point 1: 10 | clean |
+| ff | 1.6 | 1 | 0 | rejected point 1: 11 | clean |
+| ff | 1.7 | 1 | 0 | rejected point 1: 12 | clean |
+| ff | 1.8 | 1 | 0 | rejected point 1: 5 | clean |
+| ff | 1.9 | | | | failed: /work/main/build/runs/fixed_point_steps/ff/1.9/fixed_points/coarse_down: 3 points with no solution after stepping: Warning: Dynamic gmin stepping failed; Warnin |
+| ff | 1.98 | 1 | 1 | fixed point 1: 32 | clean |
+| ss | 0.35 | 1 | 0 | rejected point 1: 68 | clean |
+| ss | 0.4 | 1 | 0 | rejected point 1: 74 | clean |
+| ss | 0.5 | 1 | 0 | rejected point 1: 59 | clean |
+| ss | 0.6 | 1 | 0 | rejected point 1: 44 | clean |
+| ss | 0.7 | 1 | 0 | rejected point 1: 32 | clean |
+| ss | 0.8 | 1 | 0 | rejected point 1: 23 | clean |
+| ss | 0.9 | 1 | 0 | rejected point 1: 5 | clean |
+| ss | 1 | 1 | 0 | rejected point 1: 13 | clean |
+| ss | 1.1 | 1 | 0 | rejected point 1: 10 | clean |
+| ss | 1.2 | 1 | 0 | rejected point 1: 9 | clean |
+| ss | 1.3 | 1 | 0 | rejected point 1: 7 | clean |
+| ss | 1.4 | 1 | 0 | rejected point 1: 6 | clean |
+| ss | 1.5 | | | | failed: /work/main/build/runs/fixed_point_steps/ss/1.5/fixed_points/coarse_down: 3 points with no solution after stepping: Warning: Dynamic gmin stepping failed; Warnin |
+| ss | 1.6 | 1 | 1 | fixed point 1: 9 | clean |
+| ss | 1.7 | | | | failed: /work/main/build/runs/fixed_point_steps/ss/1.7/fixed_points/coarse_down: 3 points with no solution after stepping: Warning: Dynamic gmin stepping failed; Warnin |
+| ss | 1.8 | 1 | 1 | fixed point 1: 4 | clean |
+| ss | 1.9 | 1 | 1 | fixed point 1: 24 | clean |
+| ss | 1.98 | 1 | 1 | fixed point 1: 32 | clean |
+| fs | 0.25 | 1 | 0 | rejected point 1: 147 | clean |
+| fs | 0.3 | 1 | 0 | rejected point 1: 164 | clean |
+| fs | 0.4 | 1 | 0 | rejected point 1: 121 | clean |
+| fs | 0.5 | 1 | 0 | rejected point 1: 80 | clean |
+| fs | 0.6 | 1 | 0 | rejected point 1: 51 | clean |
+| fs | 0.7 | 1 | 0 | rejected point 1: 34 | clean |
+| fs | 0.8 | 1 | 0 | rejected point 1: 24 | clean |
+| fs | 0.9 | | | | failed: candidate 4 (down/down/up): /work/main/build/runs/fixed_point_steps/fs/0.9/fixed_points/point4/validate: 3 points with no solution after stepping: Warning: Dyna |
+| fs | 1 | 8 | 0 | rejected point 1: 12; rejected point 2: 12; rejected point 3: 13; rejected point 4: 13; rejected point 5: 12; rejected point 6: 12; rejected point 7: 12; rejected point 8: 13 | clean |
+| fs | 1.1 | 1 | 0 | rejected point 1: 9 | clean |
+| fs | 1.2 | 1 | 0 | rejected point 1: 7 | clean |
+| fs | 1.3 | 1 | 0 | rejected point 1: 6 | clean |
+| fs | 1.4 | | | | failed: candidate 1 (up/up/up): /work/main/build/runs/fixed_point_steps/fs/1.4/fixed_points/point1/fine: 6 points with no solution after stepping: Warning: Dynamic gmin |
+| fs | 1.5 | | | | failed: /work/main/build/runs/fixed_point_steps/fs/1.5/fixed_points/coarse_up: 3 points with no solution after stepping: Warning: Dynamic gmin stepping failed; Warning: |
+| fs | 1.6 | 1 | 1 | fixed point 1: 9 | clean |
+| fs | 1.7 | 1 | 1 | fixed point 1: 12 | clean |
+| fs | 1.8 | 1 | 1 | fixed point 1: 4 | clean |
+| fs | 1.9 | 1 | 1 | fixed point 1: 24 | clean |
+| fs | 1.98 | 1 | 1 | fixed point 1: 30 | clean |
+| sf | 0.45 | 8 | 0 | rejected point 1: 20; rejected point 2: 20; rejected point 3: 19; rejected point 4: 19; rejected point 5: 19; rejected point 6: 20; rejected point 7: 19; rejected point 8: 20 | clean |
+| sf | 0.5 | 1 | 0 | rejected point 1: 25 | clean |
+| sf | 0.6 | 1 | 0 | rejected point 1: 24 | clean |
+| sf | 0.7 | 1 | 0 | rejected point 1: 23 | clean |
+| sf | 0.8 | 1 | 0 | rejected point 1: 20 | clean |
+| sf | 0.9 | 1 | 0 | rejected point 1: 5 | clean |
+| sf | 1 | 1 | 0 | rejected point 1: 16 | clean |
+| sf | 1.1 | 1 | 0 | rejected point 1: 14 | clean |
+| sf | 1.2 | 1 | 0 | rejected point 1: 13 | clean |
+| sf | 1.3 | 1 | 0 | rejected point 1: 12 | clean |
+| sf | 1.4 | 1 | 0 | rejected point 1: 12 | clean |
+| sf | 1.5 | 1 | 0 | rejected point 1: 12 | clean |
+| sf | 1.6 | 1 | 0 | rejected point 1: 13 | clean |
+| sf | 1.7 | 1 | 0 | rejected point 1: 13 | clean |
+| sf | 1.8 | 1 | 1 | fixed point 1: 5 | clean |
+| sf | 1.9 | 1 | 1 | fixed point 1: 22 | clean |
+| sf | 1.98 | 1 | 1 | fixed point 1: 29 | clean |
 <!-- fixed-point table: written by make fixed-points (python -m abbmatchcells.bench.startup --steps) -->
 
 ## Checks of the benches
