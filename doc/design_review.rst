@@ -76,7 +76,7 @@ Plan review
      - About 165 transients of ten periods each take about 45 minutes on 2 cores, close to the 60 minute limit.
      - margin
      - Each deck runs all its points in one process, with one settling and three measured periods, and the budget is stated for 2 cores.
-     - Each whole ``make signoff`` is timed on 8 and on 2 cores. With the sweep at the five corners at 1.8 V and 0.9 V and the 40 mismatch samples on the schematic, a whole ``make signoff`` on a clean clone of commit fe9a5a7 took 2 min 33 s on 8 cores and 8 min 35 s on 2 cores (``taskset -c 0,1``), the specification's benches 146 s and 504 s of it, against budgets of 10 and 25 minutes. Each VCON point stops at its fifth falling edge of OUT, so a point costs about 4.7 periods. The startup, supply, temperature and phase benches are not built yet.
+     - Each whole ``.ci/run`` is timed on 8 and on 2 cores. With the sweep at the five corners at 1.8 V and 0.9 V, the 40 mismatch samples and the startup, supply, temperature and phase benches, all on the schematic, ``.ci/run`` on a clean clone of commit 53323e3 took 10 min 13 s on 8 cores (pytest 4 min 57 s, the specification's benches 286 s), and on a clean clone of commit 9ab96d3, which runs the same code, 23 min 35 s on 2 cores with ``taskset -c 0,1`` (pytest 7 min 40 s, the specification's benches 925 s). The budgets are 5 and 10 minutes for pytest and 10 and 25 minutes for the benches, so pytest on 8 cores has 3 s to spare, most of it taken by the startup tests' real searches. Each VCON point stops at its fifth falling edge of OUT, so a point costs about 4.7 periods.
    * - 13
      - The slowest corner is fs at -20 C, not always ss, so a stop time fitted at tt would cut runs short.
      - blocks

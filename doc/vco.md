@@ -76,7 +76,7 @@ The startup bench (`benches/startup.sp`, `python -m abbmatchcells.bench.startup`
 
 At tt and 1.8 V a stage's output falls by 0.2 V for 0.5 nV more input near the crossing, which no single solve can resolve to 1 mV, so a point is valid when its stage passes through the next input somewhere within 0.5 mV of its own. The symmetric fixed point found at tt lies within 0.5 mV of the operating point of one stage with its output tied to its input, which `tests/test_startup.py` checks. At ff and 1.8 V, and at every corner at 0.9 V, a stage's output switches on its unstable middle branch, inside a hysteresis of a few millivolts, which a sweep of the input can't follow. The composed curves then cross only on the jump of a fold, and validation refuses the point because N1 jumps by 0.25 to 0.3 V. The fixed point itself is not found there (design review case 41), and only the refused fold points are started.
 
-A whole `make signoff` on a clean clone of commit fe9a5a7 took 2 min 33 s on 8 cores and 8 min 35 s on 2 (`taskset -c 0,1`), of which the specification's benches took 146 s and 504 s. In the 8-core run's ngspice logs, one sweep took 57 to 66 s at 1.8 V and 40 to 50 s at 0.9 V, and one mismatch sample 7 to 13 s.
+`.ci/run`, which runs pytest and then `make signoff`, took 10 min 13 s on 8 cores on a clean clone of commit 53323e3, of which pytest took 4 min 57 s and the specification's benches 286 s. On 2 cores (`taskset -c 0,1`) on a clean clone of commit 9ab96d3, which holds the same code, it took 23 min 35 s, of which pytest took 7 min 40 s and the benches 925 s. Before the startup, supply, temperature and phase benches were added, a whole `make signoff` on commit fe9a5a7 took 2 min 33 s on 8 cores and 8 min 35 s on 2, and in that run one sweep took 57 to 66 s at 1.8 V and 40 to 50 s at 0.9 V, and one mismatch sample 7 to 13 s.
 
 ## Results on the schematic
 
