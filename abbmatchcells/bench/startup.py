@@ -1,6 +1,7 @@
 # VCO start-up from a VDD ramp and from every fixed point of the ring
 
 import argparse
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -331,8 +332,6 @@ def write_table(path, text):
 
 
 def steps_main(options):
-    import concurrent.futures
-
     folder = pathlib.Path(options.folder)
     jobs = []
     for process in options.corners:
