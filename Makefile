@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/abbmatchcells.toml
 
-.PHONY: all views cells test check-layout plots signoff clean stage stage-mismatch capacitor budget ring ring-sweep \
+.PHONY: all views cells test check-layout plots signoff clean stage stage-mismatch stage-extracted capacitor budget ring ring-sweep \
 	fits model-check sweep mc fixed-points
 
 all: views
@@ -40,6 +40,11 @@ stage: | $(PY)
 
 stage-mismatch: | $(PY)
 	$(PY) -m abbmatchcells.bench.stage --mismatch 10
+
+# the stage bench on the extracted stage and bias beside the schematic, outside CI
+stage-extracted: views | $(PY)
+	$(SIGNOFF) extract $(CONFIG) delay_stage delay_bias
+	$(PY) -m abbmatchcells.bench.stage --extracted build/extracted
 
 capacitor: | $(PY)
 	$(PY) -m abbmatchcells.bench.capacitor

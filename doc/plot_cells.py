@@ -7,15 +7,16 @@ import sys
 
 import klayout.lay as lay
 
-from abbmatchcells import draw, library
+from abbmatchcells import draw, library, views
+from abbmatchcells.blocks import vco
 
 LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-SIZE = (1200, 560)
+WIDTH = 1200
 
 
 def picture(name, folder, properties):
     """Draw one cell with the PDK's layer colours and save it as a PNG."""
-    primitive = library.build(name)
+    primitive = views.LAYOUTS[name](vco.load()) if name in views.LAYOUTS else library.build(name)
     gds = folder / f"{name}.gds"
     draw.write_gds(primitive.layout, primitive.cell, gds)
     view = lay.LayoutView()
@@ -24,7 +25,9 @@ def picture(name, folder, properties):
     view.max_hier()
     view.zoom_fit()
     target = folder / f"{name}.png"
-    view.save_image(str(target), *SIZE)
+    box = primitive.cell.bbox()
+    height = max(300, min(1400, round(WIDTH * box.height() / box.width())))
+    view.save_image(str(target), WIDTH, height)
     gds.unlink()
     print(f"plot: {target}", flush=True)
 
@@ -32,7 +35,8 @@ def picture(name, folder, properties):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python doc/plot_cells.py")
     parser.add_argument("--out", default="doc", help="folder for the pictures")
-    parser.add_argument("cells", nargs="*", default=["nfet_mirror_114", "nfet_cc_pair"])
+    parser.add_argument("cells", nargs="*",
+                        default=["nfet_mirror_114", "nfet_cc_pair", "delay_stage", "delay_bias"])
     options = parser.parse_args(argv)
     properties = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LAYER_PROPERTIES
     if not properties.is_file():

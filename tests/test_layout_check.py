@@ -281,7 +281,7 @@ def test_missing_folder(tmp_path, capsys):
     print("case missing folder")
     assert layout_check.main(["--gds", str(tmp_path / "none")]) == 1
     output = capsys.readouterr().out
-    count = len(layout_check.library.CELLS)
+    count = len(layout_check.library.CELLS) + len(layout_check.views.LAYOUTS)
     assert output.strip().splitlines()[-1] == f"layout check: FAIL ({count} of {count} cells)"
 
 

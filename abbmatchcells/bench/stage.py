@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import math
 import pathlib
 import re
 import statistics
@@ -46,12 +47,14 @@ def _replace(text, pattern, replacement):
     return text
 
 
-def deck(sizes, condition, variant, points=None, tshare=None, **override):
+def deck(sizes, condition, variant, points=None, tshare=None, cells=None, **override):
+    """The bench at one condition; cells replaces the schematic's subcircuits, as an
+    extracted stage and bias do."""
     process, temp, vdd = CONDITIONS[condition]
     caps = sizes["capacitor"]
     lines = [f"delay element, {condition}, {variant}",
              spice.header(process, temp, vdd, **override).rstrip()]
-    lines.append("\n".join(s.text() for s in delay_stage.subcircuits(sizes)))
+    lines.append(cells if cells is not None else "\n".join(s.text() for s in delay_stage.subcircuits(sizes)))
     if variant != "nominal":
         # with no capacitor of its own, N2 gets a tenth of C1
         entry = caps[variant] if caps[variant]["units"] else caps["c1"]
@@ -201,6 +204,99 @@ def report(results):
     return "\n".join(points) + "\n\n" + "\n".join(rings)
 
 
+# Extracted stage and bias against the schematic
+
+EXTRACTED_CELLS = ("delay_bias", "delay_stage")
+
+# The extracted stage's sub-ohm wiring resistors carry the VCON source's branch
+# current, which can't settle to 1e-17 A, so its transient stops with a timestep
+# too small. Both netlists run one decade looser, which moved the schematic's Td at
+# tt by 0.7 %.
+EXTRACTED_OPTIONS = {"abstol": "1e-16", "chgtol": "1e-19"}
+
+
+def read_extracted(folder):
+    """The extracted bias and stage subcircuits from signoff extract, as one text."""
+    texts = []
+    for name in EXTRACTED_CELLS:
+        path = pathlib.Path(folder) / f"{name}.spice"
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise ValueError(f"no extracted {name}: {error}; run signoff extract first") from error
+        start = re.search(rf"^\.subckt {name}\b", text, flags=re.MULTILINE | re.IGNORECASE)
+        if not start:
+            raise ValueError(f"{path} holds no .subckt {name}")
+        if not re.search(r"^\.ends\b", text[start.end():], flags=re.MULTILINE | re.IGNORECASE):
+            raise ValueError(f"{path} has no .ends after .subckt {name}; the file is cut short")
+        texts.append(text)
+    return "\n".join(texts)
+
+
+def ring_figures(condition, nominal):
+    """Td at 0.5 VDD, R2 and gain of the ring that one condition's stage implies."""
+    vdd = CONDITIONS[condition][2]
+    vcon = [fraction * vdd for fraction in FRACTIONS]
+    ring = fit.ring(delays(nominal), vcon, 0.5 * vdd)
+    return {"td_ms": nominal["td_ms"][FRACTIONS.index(0.5)], "r2": ring["r2"],
+            "gain": ring["gain_pct_per_v"]}
+
+
+def change(schematic, extracted, figure):
+    """Change from the schematic to the extracted stage: R2 as a difference, the rest in percent."""
+    for value in (schematic, extracted):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{figure}: no number to compare, got {value!r}")
+    if figure == "r2":
+        return extracted - schematic
+    if schematic == 0:
+        raise ValueError(f"{figure}: the schematic's value is zero")
+    return (extracted / schematic - 1) * 100
+
+
+def compare(sizes, folder, conditions=None, runs=None, workers=None):
+    """Run the nominal bench on the schematic and the extracted netlists at each condition."""
+    cells = read_extracted(folder)
+    conditions = conditions or list(CONDITIONS)
+    runs = pathlib.Path(runs or spice.RUNS / "stage_extracted")
+    jobs, keys = [], []
+    for condition in conditions:
+        for netlist, text in (("schematic", None), ("extracted", cells)):
+            jobs.append((deck(sizes, condition, "nominal", cells=text, **EXTRACTED_OPTIONS),
+                         runs / condition / netlist))
+            keys.append((condition, netlist))
+    found = spice.run_many(jobs, workers=workers, label="stage extracted")
+    results = {}
+    for (condition, netlist), figures in zip(keys, found):
+        if isinstance(figures, Exception):
+            results.setdefault(condition, {})[netlist] = figures
+            continue
+        try:
+            table = collect(figures, condition, netlist)
+            results.setdefault(condition, {})[netlist] = ring_figures(condition, table)
+        except (spice.SimulationError, ValueError) as error:
+            results.setdefault(condition, {})[netlist] = error
+    return results
+
+
+def compare_report(results):
+    lines = ["| Condition | Td schematic (ms) | Td extracted (ms) | Change (%) | R2 schematic | R2 extracted "
+             "| Change | Gain schematic (%/V) | Gain extracted (%/V) | Change (%) |",
+             "|" + "---|" * 10]
+    for condition, found in results.items():
+        failed = [f"{name}: {value}" for name, value in found.items() if isinstance(value, Exception)]
+        if failed:
+            lines.append(f"| {condition} | failed: {'; '.join(failed)} |" + " |" * 8)
+            continue
+        cells = [condition]
+        for figure, form in (("td_ms", ".3f"), ("r2", ".4f"), ("gain", ".1f")):
+            before, after = found["schematic"][figure], found["extracted"][figure]
+            step = change(before, after, figure)
+            cells += [f"{before:{form}}", f"{after:{form}}", f"{step:+.4f}" if figure == "r2" else f"{step:+.1f}"]
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def mismatch(samples=10, condition="tt", point=4, sizes=None, folder=None, workers=None):
     """Td in ms of one stage at the fixed seeds 1 to samples."""
     sizes = sizes or delay_stage.load()
@@ -252,6 +348,8 @@ def main(argv=None):
     parser.add_argument("--csv", help="also write each point's figures to this file")
     parser.add_argument("--mismatch", type=int, metavar="SAMPLES",
                         help="run Td at tt, VCON 0.5 VDD, over seeds 1 to SAMPLES instead")
+    parser.add_argument("--extracted", metavar="FOLDER",
+                        help="compare the schematic with the netlists that signoff extract wrote here")
     options = parser.parse_args(argv)
     unknown = [name for name in options.conditions if name not in CONDITIONS]
     if unknown:
@@ -265,6 +363,17 @@ def main(argv=None):
             print(f"Td mean {statistics.mean(values):.3f} ms, sigma/mean {spread(values):.4f} "
                   f"over {len(values)} seeds")
             return 0
+        if options.extracted:
+            found = compare(sizes, options.extracted, options.conditions or None,
+                            pathlib.Path(options.folder).parent / "stage_extracted", options.workers)
+            options = " ".join(f"{name}={value}" for name, value in EXTRACTED_OPTIONS.items())
+            print(f"Both netlists ran with {options}.")
+            print(compare_report(found))
+            failed = [(c, n, r) for c, netlists in found.items() for n, r in netlists.items()
+                      if isinstance(r, Exception)]
+            for condition, netlist, error in failed:
+                print(f"stage: {condition} {netlist} failed: {error}", file=sys.stderr)
+            return 1 if failed else 0
         results = run(sizes, options.conditions or None, options.folder, options.workers)
         print(report(results))
         if options.csv:

@@ -3,8 +3,11 @@
 import pathlib
 import tomllib
 
-from .. import netlist, params
+from .. import draw, netlist, params
+from ..primitives import Primitive, mos
+from ..primitives.moscap import moscap_array
 from ..primitives.mos import diffusion_shares
+from . import channels
 
 SIZES = pathlib.Path(__file__).resolve().parent.parent / "sizes" / "vco.toml"
 
@@ -79,56 +82,235 @@ def add_devices(subcircuit, role, kind, entry, drain, gate, source, body, chain=
             subcircuit.mos(name, nodes[k], gate, nodes[k + 1], body, MODELS[kind], w, l, **shares)
 
 
-def bias(sizes):
-    """Leakage-referenced bias: an off pfet and an off nfet feed the nfet diode."""
+def bias_roles(sizes):
+    """(role, kind, entry, drain, gate, source, body) of the bias, dummies included."""
     table = sizes["bias"]
-    sub = netlist.Subcircuit("delay_bias", ["VDD", "VSS", "VBN", "VBP"])
-    add_devices(sub, "leak_p", "pfet", table["leak_p"], "VBN", "VDD", "VDD", "VDD")
-    add_devices(sub, "leak_n", "nfet", table["leak_n"], "VDD", "VBN", "VBN", "VSS")
-    add_devices(sub, "diode_n", "nfet", table["diode_n"], "VBN", "VBN", "VSS", "VSS")
-    add_devices(sub, "mirror_n", "nfet", table["mirror_n"], "VBP", "VBN", "VSS", "VSS")
-    add_devices(sub, "diode_p", "pfet", table["diode_p"], "VBP", "VBP", "VDD", "VDD")
-    return sub
+    return [
+        ("leak_p", "pfet", table["leak_p"], "VBN", "VDD", "VDD", "VDD"),
+        ("leak_n", "nfet", table["leak_n"], "VDD", "VBN", "VBN", "VSS"),
+        ("diode_n", "nfet", table["diode_n"], "VBN", "VBN", "VSS", "VSS"),
+        ("mirror_n", "nfet", table["mirror_n"], "VBP", "VBN", "VSS", "VSS"),
+        ("diode_p", "pfet", table["diode_p"], "VBP", "VBP", "VDD", "VDD"),
+        ("dummy_n", "nfet", dummy(table["diode_n"], 3), "VSS", "VSS", "VSS", "VSS"),
+        ("dummy_p", "pfet", dummy(table["diode_p"], 2), "VDD", "VDD", "VDD", "VDD"),
+    ]
 
 
-def stage(sizes):
-    """Thyristor delay element: the rising edge of IN is delayed, the falling one passed."""
+def stage_roles(sizes):
+    """(role, kind, entry, drain, gate, source, body) of the stage, dummies and capacitors included."""
     t = sizes["stage"]
     c = sizes["capacitor"]
-    sub = netlist.Subcircuit("delay_stage", ["IN", "OUT", "VDD", "VSS", "VCON", "VBN", "VBP"])
-
-    # reset of N1 through a limit, and the timing sink
-    add_devices(sub, "reset_p_limit", "pfet", t["reset_p_limit"], "R1", "VBP", "VDD", "VDD")
-    add_devices(sub, "reset_p", "pfet", t["reset_p"], "N1", "IN", "R1", "VDD")
-    add_devices(sub, "sink", "nfet", t["sink"], "N1", "VBN", "VSS", "VSS")
+    roles = [
+        # reset of N1 through a limit, and the timing sink
+        ("reset_p_limit", "pfet", t["reset_p_limit"], "R1", "VBP", "VDD", "VDD"),
+        ("reset_p", "pfet", t["reset_p"], "N1", "IN", "R1", "VDD"),
+        ("sink", "nfet", t["sink"], "N1", "VBN", "VSS", "VSS"),
+    ]
 
     # thyristor pair, each side under a limit; trip_n holds N2 low while N1 is high
     # trip_n and the thyristor nfet share a source raised by a diode, so that the
     # thyristor nfet sees no gate drive while trip_n holds N2
     shift = "S2" if t["trip_shift"]["units"] else "VSS"
-    add_devices(sub, "thyristor_n", "nfet", t["thyristor_n"], "N1", "N2", "T1", "VSS")
-    add_devices(sub, "thyristor_n_limit", "nfet", t["thyristor_n_limit"], "T1", "VBN", shift, "VSS")
-    add_devices(sub, "thyristor_p", "pfet", t["thyristor_p"], "N2", "N1", "T2", "VDD")
-    add_devices(sub, "thyristor_p_limit", "pfet", t["thyristor_p_limit"], "T2", "VBP", "VDD", "VDD")
-    add_devices(sub, "trip_n", "nfet", t["trip_n"], "N2", "N1", shift, "VSS")
+    roles += [
+        ("thyristor_n", "nfet", t["thyristor_n"], "N1", "N2", "T1", "VSS"),
+        ("thyristor_n_limit", "nfet", t["thyristor_n_limit"], "T1", "VBN", shift, "VSS"),
+        ("thyristor_p", "pfet", t["thyristor_p"], "N2", "N1", "T2", "VDD"),
+        ("thyristor_p_limit", "pfet", t["thyristor_p_limit"], "T2", "VBP", "VDD", "VDD"),
+        ("trip_n", "nfet", t["trip_n"], "N2", "N1", shift, "VSS"),
+    ]
     if t["trip_shift"]["units"]:
-        add_devices(sub, "trip_shift", "nfet", t["trip_shift"], "S2", "S2", "VSS", "VSS")
+        roles.append(("trip_shift", "nfet", t["trip_shift"], "S2", "S2", "VSS", "VSS"))
 
     # timing capacitors: gate on the node, source, drain and well on the plate
     for role, node in (("c1", "N1"), ("c2", "N2")):
         entry = c[role]
         if entry["units"]:
             plate = entry["plate"]
-            add_devices(sub, role, "pfet", entry, plate, node, plate, plate)
+            roles.append((role, "pfet", entry, plate, node, plate, plate))
 
     # starved output inverter
-    add_devices(sub, "output_p_limit", "pfet", t["output_p_limit"], "OUTP", "VBP", "VDD", "VDD")
-    add_devices(sub, "output_p", "pfet", t["output_p"], "OUT", "N2", "OUTP", "VDD")
-    add_devices(sub, "output_n", "nfet", t["output_n"], "OUT", "N2", "OUTN", "VSS")
-    add_devices(sub, "output_n_limit", "nfet", t["output_n_limit"], "OUTN", "VBN", "VSS", "VSS")
+    roles += [
+        ("output_p_limit", "pfet", t["output_p_limit"], "OUTP", "VBP", "VDD", "VDD"),
+        ("output_p", "pfet", t["output_p"], "OUT", "N2", "OUTP", "VDD"),
+        ("output_n", "nfet", t["output_n"], "OUT", "N2", "OUTN", "VSS"),
+        ("output_n_limit", "nfet", t["output_n_limit"], "OUTN", "VBN", "VSS", "VSS"),
+        ("dummy_n", "nfet", dummy(t["sink"], 2), "VSS", "VSS", "VSS", "VSS"),
+    ]
+    return roles
+
+
+def dummy(entry, units):
+    """Dummies of a unit's size, which keep its surroundings in the layout."""
+    return {"w": entry["w"], "l": entry["l"], "units": units}
+
+
+def bias(sizes):
+    """Leakage-referenced bias: an off pfet and an off nfet feed the nfet diode."""
+    sub = netlist.Subcircuit("delay_bias", ["VDD", "VSS", "VBN", "VBP"])
+    for role in bias_roles(sizes):
+        add_devices(sub, *role)
+    return sub
+
+
+def stage(sizes):
+    """Thyristor delay element: the rising edge of IN is delayed, the falling one passed."""
+    sub = netlist.Subcircuit("delay_stage", ["IN", "OUT", "VDD", "VSS", "VCON", "VBN", "VBP"])
+    for role in stage_roles(sizes):
+        add_devices(sub, *role)
     return sub
 
 
 def subcircuits(sizes=None):
     sizes = sizes if sizes is not None else load()
     return [bias(sizes), stage(sizes)]
+
+
+# Layout
+
+# Fingers on one gate at most; longer limits are split into equal units.
+MAX_FINGERS = 4
+
+DEVICES = {"nfet": "nfet_01v8", "pfet": "pfet_01v8"}
+
+# Row contents from the bottom up, by role. An entry places one unit of its role,
+# and the last entry of a role places all that are left.
+# The sink, the bias's diode and mirror nfets and its diode pfet each sit between
+# two dummies of their own size and orientation, so every copy of the reference
+# sees the same neighbours. The sink is the first active unit from C1, and every
+# unit on N1 sits in the rows next to C1's gate spine, so N1 stays short.
+STAGE_ROWS = {
+    "nfet": [["output_n_limit", "output_n", "thyristor_n_limit", "trip_shift"],
+             ["dummy_n", "sink", "dummy_n", "thyristor_n", "trip_n"]],
+    "pfet": [["thyristor_p", "reset_p", "reset_p_limit"],
+             ["reset_p_limit", "thyristor_p_limit"],
+             ["output_p", "output_p_limit"]],
+}
+STAGE_RAILS = {
+    "VSS": ("nfet", 0, "below"),
+    "VBN": ("nfet", 0, "above"),
+    "VCON": ("nfet", 1, "above"),
+    "VDD": ("pfet", 0, "below"),
+    "VBP": ("pfet", 2, "above"),
+}
+STAGE_KNOWN = set(STAGE_ROLES) | {"dummy_n"}
+BIAS_KNOWN = set(BIAS_ROLES) | {"dummy_n", "dummy_p"}
+QUIET = ("N1",)
+
+# trip_n is drawn gate down, so that its gates meet the drains on N1 in one channel
+FLIPPED = ("trip_n",)
+STAGE_EDGE = (("pfet", 0, "above"), "IN", "OUT")
+
+BIAS_ROWS = {
+    "nfet": [["dummy_n", "diode_n", "dummy_n", "mirror_n", "dummy_n", "leak_n"]],
+    "pfet": [["dummy_p", "diode_p", "dummy_p", "leak_p"]],
+}
+BIAS_RAILS = {
+    "VSS": ("nfet", 0, "below"),
+    "VBN": ("nfet", 0, "above"),
+    "VDD": ("pfet", 0, "below"),
+    "VBP": ("pfet", 0, "above"),
+}
+
+
+def parts(roles):
+    """Drawn units of each role: stacks and dummies one finger each, the rest on shared gates."""
+    found = {}
+    for role, kind, entry, drain, gate, source, body in roles:
+        units, stack = entry["units"], entry.get("stack", 1)
+        drawn = []
+        if stack > 1 or role.startswith("dummy") or units == 1:
+            for unit in range(1, units + 1):
+                nodes = [drain] + [f"{role}_{unit}_s{k}" for k in range(1, stack)] + [source]
+                for k in range(stack):
+                    name = f"{role}_{unit}" + (f"_{k + 1}" if stack > 1 else "")
+                    drawn.append(channels.Part(name, DEVICES[kind], entry["w"], entry["l"], 1,
+                                               nodes[k], gate, nodes[k + 1], role in FLIPPED))
+        else:
+            count = -(-units // MAX_FINGERS)
+            for index in range(count):
+                fingers = units // count + (index < units % count)
+                drawn.append(channels.Part(f"{role}_{index + 1}", DEVICES[kind], entry["w"], entry["l"],
+                                           fingers, drain, gate, source, role in FLIPPED))
+        found[role] = drawn
+    return found
+
+
+def floor_rows(found, plan, known):
+    """Fill the rows of a plan with the units of each role; every unit is placed once.
+
+    A role of the sizes file that has no units (a leak or trip_shift at 0) is left out.
+    """
+    rows = {}
+    left = {role: list(units) for role, units in found.items()}
+    last = {}
+    for region, region_rows in plan.items():
+        for index, row in enumerate(region_rows):
+            for position, role in enumerate(row):
+                if role not in known:
+                    raise ValueError(f"layout: the rows name {role}, which is no role of the cell")
+                if found.get(role):
+                    last[role] = (region, index, position)
+    for role in found:
+        if found[role] and role not in last:
+            raise ValueError(f"layout: role {role} has no place in the rows")
+    for region, region_rows in plan.items():
+        rows[region] = []
+        for index, row in enumerate(region_rows):
+            placed = []
+            for position, role in enumerate(row):
+                if role not in last:
+                    continue
+                if not left[role]:
+                    raise ValueError(f"layout: role {role} has more places than units")
+                if last[role] == (region, index, position):
+                    placed += left[role]
+                    left[role] = []
+                else:
+                    placed.append(left[role].pop(0))
+            rows[region].append(placed)
+    return rows
+
+
+def check_units(found):
+    """Check every drawn unit against the MOS unit's limits, naming the role."""
+    for role, units in found.items():
+        for part in units:
+            try:
+                mos.check(part.device, part.w, part.l, part.fingers, tap=False)
+            except ValueError as error:
+                raise ValueError(f"layout: {role}: {error}") from error
+
+
+def stage_layout(sizes, layout=None):
+    """Draw the delay stage from the sizes file; returns a Primitive."""
+    check(sizes)
+    layout = layout or draw.new_layout()
+    c1 = sizes["capacitor"]["c1"]
+    if sizes["capacitor"]["c2"]["units"]:
+        raise ValueError("layout: c2 is not drawn; give it units = 0")
+    if not c1["units"] or c1["plate"] != "VCON":
+        raise ValueError("layout: c1 must have units and its plate on VCON")
+    roles = [role for role in stage_roles(sizes) if role[0] not in ("c1", "c2")]
+    found = parts(roles)
+    check_units(found)
+    try:
+        array = moscap_array(layout, c1["w"], c1["l"], 1, c1["units"], labels=False,
+                             name="delay_stage_c1")
+    except ValueError as error:
+        raise ValueError(f"layout: c1: {error}") from error
+    floor = channels.Floor(layout, "delay_stage", floor_rows(found, STAGE_ROWS, STAGE_KNOWN), STAGE_RAILS,
+                           edge=STAGE_EDGE, capacitor=channels.Capacitor(array, "N1", "VCON", "top", (len(STAGE_ROWS["nfet"]) - 1,)),
+                           quiet=QUIET).build()
+    return Primitive(layout, floor.drawing.cell, stage(sizes), floor.ports,
+                     metals={port: "met2" for port in floor.ports})
+
+
+def bias_layout(sizes, layout=None):
+    """Draw the bias from the sizes file; returns a Primitive."""
+    check(sizes)
+    layout = layout or draw.new_layout()
+    found = parts(bias_roles(sizes))
+    check_units(found)
+    floor = channels.Floor(layout, "delay_bias", floor_rows(found, BIAS_ROWS, BIAS_KNOWN), BIAS_RAILS).build()
+    return Primitive(layout, floor.drawing.cell, bias(sizes), floor.ports,
+                     metals={port: "met2" for port in floor.ports})

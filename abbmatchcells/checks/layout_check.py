@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from .. import library, tech
+from .. import library, tech, views
 
 LAYERS = {name: tech.layer(name) for name in (
     "nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2",
@@ -414,8 +414,12 @@ def check_rows(result, branches, devices, size, dbu):
         result.say(f"    row y {y * dbu:.3f} um, {len(row)} devices: {', '.join(ends)}")
 
 
-def check_cell(path, name):
-    """Check one cell's GDS and return its Result; never raises."""
+def check_cell(path, name, groups=True):
+    """Check one cell's GDS and return its Result; never raises.
+
+    A block's devices of one size are copies of a reference drawn elsewhere, not
+    a pair or a mirror row, so groups=False leaves out the centroid and dummy check.
+    """
     result = Result(name)
     result.say(f"{name}: {path}")
     try:
@@ -429,7 +433,10 @@ def check_cell(path, name):
             result.fail("no devices found")
         check_substrate(result, devices, regions["ptap"], dbu)
         check_wells(result, devices, regions["ntap"], regions["nwell"], dbu)
-        check_groups(result, devices, names, dbu)
+        if groups:
+            check_groups(result, devices, names, dbu)
+        else:
+            result.say("  matched groups: not checked, a block holds no pair or mirror row")
     except CheckError as error:
         result.fail(str(error))
     except Exception as error:
@@ -451,7 +458,8 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="library cells (default: all)")
     options = parser.parse_args(argv)
 
-    cells = options.cells or list(library.CELLS)
+    known = list(library.CELLS) + list(views.LAYOUTS)
+    cells = options.cells or known
     if not cells:
         print("layout check: FAIL (no cells to check)", flush=True)
         return 1
@@ -459,12 +467,13 @@ def main(argv=None):
     # check each cell, failing the names that the library doesn't hold
     failed = 0
     for name in cells:
-        if name not in library.CELLS:
+        if name not in known:
             print(f"{name}: FAIL\n  {name} is not a library cell; allowed: "
-                  f"{', '.join(library.CELLS)}", flush=True)
+                  f"{', '.join(known)}", flush=True)
             failed += 1
             continue
-        result = check_cell(pathlib.Path(options.gds) / f"{name}.gds", name)
+        result = check_cell(pathlib.Path(options.gds) / f"{name}.gds", name,
+                            groups=name in library.CELLS)
         failed += not result.passed
 
     # summarise

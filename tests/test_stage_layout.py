@@ -1,0 +1,219 @@
+# Delay stage and bias layout
+
+import copy
+import re
+
+import klayout.db as kdb
+import pytest
+
+from abbmatchcells import draw, tech
+from abbmatchcells.blocks import channels, delay_stage
+from abbmatchcells.checks import layout_check
+
+CELLS = {"delay_stage": delay_stage.stage_layout, "delay_bias": delay_stage.bias_layout}
+SECTIONS = {"stage": "delay_stage", "bias": "delay_bias"}
+
+# met4, met5 and the vias up to them, in any datatype
+ABOVE_MET3 = {(70, 44), (71, 20), (71, 44), (72, 20)}
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return delay_stage.load()
+
+
+def written(sizes, name, folder):
+    """Draw a cell, write it to GDS and read it back."""
+    primitive = CELLS[name](sizes)
+    path = folder / f"{name}.gds"
+    draw.write_gds(primitive.layout, primitive.cell, path)
+    layout, cell = layout_check.read_top(path, name)
+    return primitive, path, layout, cell
+
+
+def device_count(sizes, name, folder):
+    _, _, layout, cell = written(sizes, name, folder)
+    devices, _, _ = layout_check.extract(layout, cell)
+    return len(devices)
+
+
+def schematic_lines(primitive):
+    return [line for line in primitive.subcircuit.lines if line.startswith("X")]
+
+
+# Device counts
+@pytest.mark.parametrize("name", CELLS)
+def test_drawn_devices_match_the_schematic(sizes, name, tmp_path):
+    # This is KLayout's device recognition on the drawn GDS, which counts each
+    # finger as a device. It is not Magic's LVS, which signoff runs on the committed sizes.
+    primitive, _, layout, cell = written(sizes, name, tmp_path)
+    devices, _, _ = layout_check.extract(layout, cell)
+    print(f"{name}: {len(devices)} drawn devices, {len(schematic_lines(primitive))} schematic lines")
+    assert len(devices) == len(schematic_lines(primitive))
+
+
+@pytest.mark.parametrize("section, role, units", [
+    ("stage", "output_n_limit", 6),
+    ("stage", "reset_p_limit", 5),
+    ("bias", "leak_n", 6),
+    ("bias", "leak_p", 2),
+])
+def test_drawing_follows_the_unit_count(sizes, section, role, units, tmp_path):
+    name = SECTIONS[section]
+    before = sizes[section][role]["units"]
+    print(f"{name}: {role} from {before} to {units} units")
+    changed = copy.deepcopy(sizes)
+    changed[section][role]["units"] = units
+
+    # count both drawings in their own folders
+    (tmp_path / "before").mkdir()
+    (tmp_path / "after").mkdir()
+    old = device_count(sizes, name, tmp_path / "before")
+    new = device_count(changed, name, tmp_path / "after")
+    print(f"  {old} devices, then {new}")
+    assert new - old == units - before
+
+
+# Refused sizes
+def test_capacitor_too_wide_names_c1(sizes):
+    print("c1 w = 30 um, over the array's 25 um")
+    changed = copy.deepcopy(sizes)
+    changed["capacitor"]["c1"]["w"] = 30
+    with pytest.raises(ValueError, match=r"layout: c1: .*25"):
+        delay_stage.stage_layout(changed)
+
+
+@pytest.mark.parametrize("section, role", [("stage", "thyristor_n"), ("bias", "diode_p")])
+def test_narrow_device_names_its_role(sizes, section, role):
+    print(f"{section} {role} w = 0.4 um")
+    changed = copy.deepcopy(sizes)
+    changed[section][role]["w"] = 0.4
+    with pytest.raises(ValueError, match=re.escape(f"{role}.w")):
+        CELLS[SECTIONS[section]](changed)
+
+
+@pytest.mark.parametrize("w, l, fingers", [(0.3, 2, 2), (0.42, 0.1, 1), (0.42, 2, 0)])
+def test_check_units_names_the_role(w, l, fingers):
+    print(f"output_n_limit unit w {w} l {l} fingers {fingers}")
+    part = channels.Part("output_n_limit_1", "nfet_01v8", w, l, fingers, "OUTN", "VBN", "VSS")
+    with pytest.raises(ValueError, match="layout: output_n_limit: "):
+        delay_stage.check_units({"output_n_limit": [part]})
+
+
+# Layers
+@pytest.mark.parametrize("name", CELLS)
+def test_nothing_above_met3(sizes, name, tmp_path):
+    _, _, layout, cell = written(sizes, name, tmp_path)
+
+    # collect every layer that holds a shape anywhere under the top cell
+    used = set()
+    for index in layout.layer_indexes():
+        if not cell.begin_shapes_rec(index).at_end():
+            info = layout.get_info(index)
+            used.add((info.layer, info.datatype))
+    print(f"{name}: layers {sorted(used)}")
+    assert tech.LAYERS["met3"] in used
+    assert not used & ABOVE_MET3
+    assert not [number for number, _ in used if number in (71, 72)]
+
+
+# Pins
+def labels(layout, cell):
+    """Text and position of every met2 label in the top cell itself."""
+    index = layout.find_layer(*tech.LAYERS["met2_label"])
+    found = []
+    for shape in cell.shapes(index).each():
+        if shape.is_text():
+            found.append((shape.text.string, shape.text.trans.disp))
+    return found
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_ports_are_labelled_at_the_edges(sizes, name, tmp_path):
+    primitive, _, layout, cell = written(sizes, name, tmp_path)
+    box = cell.bbox()
+    reach = round(1 / layout.dbu)
+    found = labels(layout, cell)
+    texts = [text for text, _ in found]
+    print(f"{name}: met2 labels {texts}")
+
+    # one label per port, each at the left or right edge
+    assert sorted(texts) == sorted(primitive.subcircuit.ports)
+    for text, point in found:
+        assert point.x - box.left <= reach or box.right - point.x <= reach, text
+
+
+def test_in_and_out_line_up_for_abutment(sizes, tmp_path):
+    _, _, layout, cell = written(sizes, "delay_stage", tmp_path)
+    box = cell.bbox()
+    reach = round(1 / layout.dbu)
+    where = dict(labels(layout, cell))
+    print(f"IN at {where['IN']}, OUT at {where['OUT']}, cell {box}")
+    assert where["IN"].y == where["OUT"].y
+    assert where["IN"].x - box.left <= reach
+    assert box.right - where["OUT"].x <= reach
+
+
+# Layout check
+@pytest.mark.parametrize("name", CELLS)
+def test_layout_check_passes_without_groups(sizes, name, tmp_path):
+    _, path, _, _ = written(sizes, name, tmp_path)
+    print(f"{name}: layout check, no matched groups")
+    result = layout_check.check_cell(path, name, groups=False)
+    assert result.passed, "\n".join(result.reasons)
+
+
+def test_stage_is_no_matched_row(sizes, tmp_path):
+    # A block's devices of one size are copies of a reference placed wherever the
+    # routing wants them, so the matched-group check is left out for blocks.
+    _, path, _, _ = written(sizes, "delay_stage", tmp_path)
+    print("delay_stage: layout check with matched groups")
+    result = layout_check.check_cell(path, "delay_stage", groups=True)
+    assert not result.passed
+    assert any("centroid" in reason or "missing dummy" in reason for reason in result.reasons)
+
+
+# Row plans
+def stage_parts(sizes):
+    """Drawn units of the stage without its capacitors, which sit beside the rows."""
+    roles = [role for role in delay_stage.stage_roles(sizes) if role[0] not in ("c1", "c2")]
+    return delay_stage.parts(roles)
+
+
+def test_plan_places_every_unit_once(sizes):
+    print("stage row plan as drawn")
+    found = stage_parts(sizes)
+    rows = delay_stage.floor_rows(found, delay_stage.STAGE_ROWS, delay_stage.STAGE_KNOWN)
+    placed = [part.name for region in rows.values() for row in region for part in row]
+    assert sorted(placed) == sorted(part.name for units in found.values() for part in units)
+
+
+def test_unknown_role_in_the_rows(sizes):
+    print("row plan names a role that has no units")
+    found = stage_parts(sizes)
+    plan = copy.deepcopy(delay_stage.STAGE_ROWS)
+    plan["nfet"][0].append("spare_n")
+    with pytest.raises(ValueError, match="spare_n"):
+        delay_stage.floor_rows(found, plan, delay_stage.STAGE_KNOWN)
+
+
+def test_role_left_out_of_the_rows(sizes):
+    print("row plan leaves out output_n_limit")
+    found = stage_parts(sizes)
+    plan = copy.deepcopy(delay_stage.STAGE_ROWS)
+    plan["nfet"][0].remove("output_n_limit")
+    with pytest.raises(ValueError, match="output_n_limit has no place"):
+        delay_stage.floor_rows(found, plan, delay_stage.STAGE_KNOWN)
+
+
+@pytest.mark.parametrize("section, role", [("stage", "trip_shift"), ("bias", "leak_n"), ("bias", "leak_p")])
+def test_role_at_zero_units_is_left_out(sizes, section, role):
+    print(f"{section} {role} at 0 units")
+    changed = copy.deepcopy(sizes)
+    changed[section][role]["units"] = 0
+    draw = delay_stage.stage_layout if section == "stage" else delay_stage.bias_layout
+    subcircuit = delay_stage.stage if section == "stage" else delay_stage.bias
+    primitive = draw(changed)
+    drawn = [line for line in subcircuit(changed).lines if line.startswith("X")]
+    assert not any(line.startswith(f"X{role}_") for line in drawn)
+    assert primitive.cell.bbox().width() > 0
