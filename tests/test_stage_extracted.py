@@ -142,3 +142,55 @@ def test_report_sign_when_the_extracted_td_is_larger():
     cells = [cell.strip() for cell in row.strip("|").split("|")]
     assert cells[:4] == ["tt", "30.000", "33.000", "+10.0"]
     assert cells[6] == "-0.0020"
+
+
+# Wiring capacitance
+WIRED = """.subckt delay_stage IN OUT VDD VSS VCON VBN VBP
+Cw0 n1__a_93_3247t0 VSS__label0xt1 1.0e-15
+Cw1 VCON__label2xt0 n1__a_93_3247t4 2.5e-15
+Cw2 n1__a_93_3247t1 VSS 0.5e-15
+Cw3 n1__a_93_3247t0 n1__a_93_3247t4 4.0e-15
+Cw4 IN__label4xt0 VSS__label0xt1 7.0e-15
+Cw5 n2__a_93_5021t1 IN 0.25e-15
+R0 n1__a_93_3247t0 n1__a_93_3247t4 12.5
+.ends
+"""
+
+
+def test_wiring_sums_every_piece():
+    print("N1: VCON 2.5 fF, VSS 1.0 + 0.5 fF from two pieces; N1 to N1 and IN to VSS left out")
+    found = stage.wiring_capacitance(WIRED, "N1")
+    assert found == pytest.approx({"VCON": 2.5e-15, "VSS": 1.5e-15})
+    assert sum(found.values()) == pytest.approx(4.0e-15)
+
+
+@pytest.mark.parametrize("first, second", [(2.5e-15, 1.5e-15), (1.5e-15, 2.5e-15)])
+def test_wiring_largest_first(first, second):
+    print(f"VCON {first}, VSS {second}: the larger comes first")
+    text = f"Cw0 n1__a VCON {first}\nCw1 VSS n1__b {second}\n"
+    assert list(stage.wiring_capacitance(text, "N1")) == (["VCON", "VSS"] if first > second else ["VSS", "VCON"])
+
+
+def test_wiring_port_case():
+    print("a port written in lower case and a net asked in upper case agree")
+    assert stage.wiring_capacitance(WIRED, "in") == pytest.approx({"VSS": 7.0e-15, "N2": 0.25e-15})
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Cw0 n1__a VSS 1e-15x\n", "no value"),
+    ("Cw0 n1__a VSS\n", "two nodes"),
+    ("Cw0 n1__a VSS 1e-15 m=2\n", "two nodes"),
+    ("Cw0 n2__a VSS 1e-15\n", "touches N1"),
+    ("", "touches N1"),
+])
+def test_wiring_refuses(text, message):
+    print(f"refuses {text!r}")
+    with pytest.raises(ValueError, match=message):
+        stage.wiring_capacitance(text, "N1")
+
+
+def test_wiring_report_names_each_net():
+    print("the report gives N1 and N2 with their totals")
+    report = stage.wiring_report(WIRED, ("N1", "N2"))
+    assert "| N1 | 4.00 | VCON 2.50, VSS 1.50 |" in report
+    assert "| N2 | 0.25 | IN 0.25 |" in report

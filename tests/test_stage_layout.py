@@ -41,6 +41,9 @@ def schematic_lines(primitive):
     return [line for line in primitive.subcircuit.lines if line.startswith("X")]
 
 
+DUMMIES = {"delay_stage": delay_stage.stage_dummies, "delay_bias": delay_stage.bias_dummies}
+
+
 # Device counts
 @pytest.mark.parametrize("name", CELLS)
 def test_drawn_devices_match_the_schematic(sizes, name, tmp_path):
@@ -48,8 +51,10 @@ def test_drawn_devices_match_the_schematic(sizes, name, tmp_path):
     # finger as a device. It is not Magic's LVS, which signoff runs on the committed sizes.
     primitive, _, layout, cell = written(sizes, name, tmp_path)
     devices, _, _ = layout_check.extract(layout, cell)
-    print(f"{name}: {len(devices)} drawn devices, {len(schematic_lines(primitive))} schematic lines")
-    assert len(devices) == len(schematic_lines(primitive))
+    dummies = sum(entry["units"] for _, _, entry, *_ in DUMMIES[name](sizes))
+    print(f"{name}: {len(devices)} drawn devices, {len(schematic_lines(primitive))} schematic lines, "
+          f"{dummies} dummies drawn only")
+    assert len(devices) == len(schematic_lines(primitive)) + dummies
 
 
 @pytest.mark.parametrize("section, role, units", [
@@ -177,7 +182,7 @@ def test_stage_is_no_matched_row(sizes, tmp_path):
 def stage_parts(sizes):
     """Drawn units of the stage without its capacitors, which sit beside the rows."""
     roles = [role for role in delay_stage.stage_roles(sizes) if role[0] not in ("c1", "c2")]
-    return delay_stage.parts(roles)
+    return delay_stage.parts(roles + delay_stage.stage_dummies(sizes))
 
 
 def test_plan_places_every_unit_once(sizes):

@@ -233,6 +233,49 @@ def read_extracted(folder):
     return "\n".join(texts)
 
 
+WIRED_NETS = ("N1", "N2", "OUT")
+
+
+def net_of(piece):
+    """Net of an extracted node: Magic names a wire's pieces NET__place, and a flat
+    extraction writes nets in lower case unless they are ports."""
+    return piece.split("__")[0].upper()
+
+
+def wiring_capacitance(text, net):
+    """Extracted capacitance in F from a net's pieces to each other net, largest first."""
+    found = {}
+    seen = False
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or words[0][0] not in "Cc":
+            continue
+        if len(words) != 4:
+            raise ValueError(f"line {number}: a capacitor needs two nodes and a value: {line.strip()!r}")
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise ValueError(f"line {number}: no value in farads: {line.strip()!r}") from None
+        ends = [net_of(words[1]), net_of(words[2])]
+        seen = seen or net.upper() in ends
+        if ends.count(net.upper()) != 1:
+            continue
+        other = ends[1] if ends[0] == net.upper() else ends[0]
+        found[other] = found.get(other, 0.0) + value
+    if not seen:
+        raise ValueError(f"no extracted capacitor touches {net}")
+    return dict(sorted(found.items(), key=lambda item: -item[1]))
+
+
+def wiring_report(text, nets=WIRED_NETS):
+    lines = ["| Net | Wiring (fF) | Largest shares (fF) |", "|---|---|---|"]
+    for net in nets:
+        found = wiring_capacitance(text, net)
+        shares = ", ".join(f"{other} {value * 1e15:.2f}" for other, value in list(found.items())[:4])
+        lines.append(f"| {net} | {sum(found.values()) * 1e15:.2f} | {shares} |")
+    return "\n".join(lines)
+
+
 def ring_figures(condition, nominal):
     """Td at 0.5 VDD, R2 and gain of the ring that one condition's stage implies."""
     vdd = CONDITIONS[condition][2]
@@ -366,9 +409,11 @@ def main(argv=None):
         if options.extracted:
             found = compare(sizes, options.extracted, options.conditions or None,
                             pathlib.Path(options.folder).parent / "stage_extracted", options.workers)
-            options = " ".join(f"{name}={value}" for name, value in EXTRACTED_OPTIONS.items())
-            print(f"Both netlists ran with {options}.")
+            settings = " ".join(f"{name}={value}" for name, value in EXTRACTED_OPTIONS.items())
+            print(f"Both netlists ran with {settings}.")
             print(compare_report(found))
+            print()
+            print(wiring_report((pathlib.Path(options.extracted) / "delay_stage.spice").read_text()))
             failed = [(c, n, r) for c, netlists in found.items() for n, r in netlists.items()
                       if isinstance(r, Exception)]
             for condition, netlist, error in failed:

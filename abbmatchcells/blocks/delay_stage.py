@@ -83,7 +83,7 @@ def add_devices(subcircuit, role, kind, entry, drain, gate, source, body, chain=
 
 
 def bias_roles(sizes):
-    """(role, kind, entry, drain, gate, source, body) of the bias, dummies included."""
+    """(role, kind, entry, drain, gate, source, body) of the bias."""
     table = sizes["bias"]
     return [
         ("leak_p", "pfet", table["leak_p"], "VBN", "VDD", "VDD", "VDD"),
@@ -91,13 +91,11 @@ def bias_roles(sizes):
         ("diode_n", "nfet", table["diode_n"], "VBN", "VBN", "VSS", "VSS"),
         ("mirror_n", "nfet", table["mirror_n"], "VBP", "VBN", "VSS", "VSS"),
         ("diode_p", "pfet", table["diode_p"], "VBP", "VBP", "VDD", "VDD"),
-        ("dummy_n", "nfet", dummy(table["diode_n"], 3), "VSS", "VSS", "VSS", "VSS"),
-        ("dummy_p", "pfet", dummy(table["diode_p"], 2), "VDD", "VDD", "VDD", "VDD"),
     ]
 
 
 def stage_roles(sizes):
-    """(role, kind, entry, drain, gate, source, body) of the stage, dummies and capacitors included."""
+    """(role, kind, entry, drain, gate, source, body) of the stage, capacitors included."""
     t = sizes["stage"]
     c = sizes["capacitor"]
     roles = [
@@ -134,7 +132,6 @@ def stage_roles(sizes):
         ("output_p", "pfet", t["output_p"], "OUT", "N2", "OUTP", "VDD"),
         ("output_n", "nfet", t["output_n"], "OUT", "N2", "OUTN", "VSS"),
         ("output_n_limit", "nfet", t["output_n_limit"], "OUTN", "VBN", "VSS", "VSS"),
-        ("dummy_n", "nfet", dummy(t["sink"], 2), "VSS", "VSS", "VSS", "VSS"),
     ]
     return roles
 
@@ -142,6 +139,19 @@ def stage_roles(sizes):
 def dummy(entry, units):
     """Dummies of a unit's size, which keep its surroundings in the layout."""
     return {"w": entry["w"], "l": entry["l"], "units": units}
+
+
+# Dummies are drawn but left out of the schematic. LVS drops a dummy whose drain,
+# gate and source are one net, and in the schematic they moved Td by 0.6 % through
+# the time steps alone and put the mismatch seeds on other devices.
+def bias_dummies(sizes):
+    table = sizes["bias"]
+    return [("dummy_n", "nfet", dummy(table["diode_n"], 3), "VSS", "VSS", "VSS", "VSS"),
+            ("dummy_p", "pfet", dummy(table["diode_p"], 2), "VDD", "VDD", "VDD", "VDD")]
+
+
+def stage_dummies(sizes):
+    return [("dummy_n", "nfet", dummy(sizes["stage"]["sink"], 2), "VSS", "VSS", "VSS", "VSS")]
 
 
 def bias(sizes):
@@ -291,7 +301,7 @@ def stage_layout(sizes, layout=None):
     if not c1["units"] or c1["plate"] != "VCON":
         raise ValueError("layout: c1 must have units and its plate on VCON")
     roles = [role for role in stage_roles(sizes) if role[0] not in ("c1", "c2")]
-    found = parts(roles)
+    found = parts(roles + stage_dummies(sizes))
     check_units(found)
     try:
         array = moscap_array(layout, c1["w"], c1["l"], 1, c1["units"], labels=False,
@@ -309,7 +319,7 @@ def bias_layout(sizes, layout=None):
     """Draw the bias from the sizes file; returns a Primitive."""
     check(sizes)
     layout = layout or draw.new_layout()
-    found = parts(bias_roles(sizes))
+    found = parts(bias_roles(sizes) + bias_dummies(sizes))
     check_units(found)
     floor = channels.Floor(layout, "delay_bias", floor_rows(found, BIAS_ROWS, BIAS_KNOWN), BIAS_RAILS).build()
     return Primitive(layout, floor.drawing.cell, bias(sizes), floor.ports,
