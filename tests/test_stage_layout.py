@@ -222,3 +222,56 @@ def test_role_at_zero_units_is_left_out(sizes, section, role):
     drawn = [line for line in subcircuit(changed).lines if line.startswith("X")]
     assert not any(line.startswith(f"X{role}_") for line in drawn)
     assert primitive.cell.bbox().width() > 0
+
+
+# Floor bands
+@pytest.mark.parametrize("name", CELLS)
+def test_bands_fill_the_height(sizes, name):
+    floor = delay_stage.FLOORS[name](sizes)
+    cell = floor.drawing.cell.bbox()
+    bands = floor.bands()
+    print(f"{name}: {len(bands)} bands over {cell.height()} dbu")
+    assert bands[0][1] == cell.bottom and bands[-1][2] == cell.top
+    assert all(below[2] == above[1] for below, above in zip(bands, bands[1:]))
+    assert all(top > bottom for _, bottom, top in bands)
+
+
+def test_row_band_is_the_units_height(sizes):
+    floor = delay_stage.stage_floor(sizes)
+    found = dict((name, top - bottom) for name, bottom, top in floor.bands())
+    for (region, index), placed in floor.placed.items():
+        tallest = max(unit.cell.bbox().height() for _, unit, _ in placed)
+        name = f"{region} row {index} ({len(placed)} units)"
+        print(f"{name}: band {found[name]}, tallest unit {tallest} dbu")
+        assert found[name] >= tallest
+
+
+def test_rows_beside_the_capacitor_start_past_it(sizes):
+    widths = delay_stage.stage_floor(sizes).row_widths()
+    print(f"capacitor to {widths['capacitor'][1]}, nfet row 1 from {widths['nfet row 1'][0]} dbu")
+    assert widths["nfet row 1"][0] >= widths["capacitor"][1]
+    assert widths["nfet row 0"][0] == 0
+
+
+def test_floor_report_names_every_band(sizes):
+    floor = delay_stage.bias_floor(sizes)
+    report = delay_stage.floor_report(floor)
+    print(report)
+    assert report.startswith("delay_bias: ")
+    for name, _, _ in floor.bands():
+        assert f"| {name} |" in report
+
+
+def test_floor_command_refuses_a_bad_sizes_file(tmp_path, capsys):
+    path = tmp_path / "vco.toml"
+    path.write_text("[stage\n")
+    print(f"garbled sizes file {path}")
+    assert delay_stage.main(["--sizes", str(path)]) == 2
+    assert "can't read" in capsys.readouterr().err
+
+
+def test_floor_command_refuses_an_unknown_cell():
+    print("cell nokit")
+    with pytest.raises(SystemExit) as stop:
+        delay_stage.main(["nokit"])
+    assert stop.value.code == 2

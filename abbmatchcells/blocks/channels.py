@@ -307,6 +307,7 @@ class Floor:
         self.unit_y = {}
         self._diff = self.layout.layer(*tech.layer("diff"))
         self.region_y = {}
+        self.spans = []
         for region in REGIONS:
             if region == "pfet":
                 y = self._well_bottom(y)
@@ -314,6 +315,7 @@ class Floor:
             for index in range(len(self.rows[region])):
                 below = self.channels.get((region, index, "below"))
                 above = self.channels.get((region, index, "above"))
+                first = y
                 count = below.slots if below else 0
                 if count:
                     y += TRACK_GAP
@@ -321,6 +323,7 @@ class Floor:
                         track.y = y + (count - 1 - track.slot) * TRACK_PITCH + TRACK // 2
                     y += (count - 1) * TRACK_PITCH + TRACK
                 y += TRACK_GAP
+                self.spans.append((f"{region} row {index}, channel below ({count} tracks)", first, y))
 
                 # line up every unit's diffusion bottom on the row
                 placed = self.placed[(region, index)]
@@ -329,12 +332,15 @@ class Floor:
                 bottom = min(unit.cell.bbox().bottom + self.unit_y[(region, index, dx)] for _, unit, dx in placed)
                 top = max(unit.cell.bbox().top + self.unit_y[(region, index, dx)] for _, unit, dx in placed)
                 self.row_y[(region, index)] = y - bottom
+                self.spans.append((f"{region} row {index} ({len(placed)} units)", y, y + top - bottom))
                 y += top - bottom + TRACK_GAP
                 count = above.slots if above else 0
                 for track in (above.tracks.values() if above else []):
                     track.y = y + track.slot * TRACK_PITCH + TRACK // 2
                 if count:
                     y += (count - 1) * TRACK_PITCH + TRACK + TRACK_GAP
+                self.spans.append((f"{region} row {index}, channel above ({count} tracks)",
+                                   self.spans[-1][2], y))
             self.region_y[region] = (start, y)
 
     def _well_bottom(self, nfet_top):
@@ -384,6 +390,31 @@ class Floor:
         self.outer_inner = self._snap(whole.enlarged(RING_MARGIN, RING_MARGIN))
         self.outer_ring = guard_ring(self.layout, "substrate", self.outer_inner, labels=False)
         self.edges = self.outer_inner.enlarged(ring_width(), ring_width())
+
+    def bands(self):
+        """Horizontal bands of the drawn cell from the bottom up: (what, bottom, top) in dbu.
+        The space between the rows' bands is the rings and their spacing."""
+        cell = self.drawing.cell.bbox()
+        bands, y = [], cell.bottom
+        for name, bottom, top in self.spans:
+            if bottom > y:
+                bands.append(("rings and well spacing", y, bottom))
+            bands.append((name, bottom, top))
+            y = top
+        if cell.top > y:
+            bands.append(("rings and well spacing", y, cell.top))
+        return bands
+
+    def row_widths(self):
+        """Width in dbu of each row's units, and of the capacitor beside the nfet rows."""
+        widths = {}
+        for (region, index), placed in self.placed.items():
+            left = min(dx + unit.cell.bbox().left for _, unit, dx in placed)
+            right = max(dx + unit.cell.bbox().right for _, unit, dx in placed)
+            widths[f"{region} row {index}"] = (left, right)
+        if self.capacitor:
+            widths["capacitor"] = (self.capacitor_box.left, self.capacitor_box.right)
+        return widths
 
     def _snap(self, box):
         return kdb.Box(draw.snap_down(box.left), draw.snap_down(box.bottom),

@@ -1,9 +1,11 @@
 # Delay element and its bias
 
+import argparse
 import pathlib
+import sys
 import tomllib
 
-from .. import draw, netlist, params
+from .. import draw, netlist, params, tech
 from ..primitives import Primitive, mos
 from ..primitives.moscap import moscap_array
 from ..primitives.mos import diffusion_shares
@@ -291,8 +293,8 @@ def check_units(found):
                 raise ValueError(f"layout: {role}: {error}") from error
 
 
-def stage_layout(sizes, layout=None):
-    """Draw the delay stage from the sizes file; returns a Primitive."""
+def stage_floor(sizes, layout=None):
+    """Place and route the delay stage from the sizes file; returns the built Floor."""
     check(sizes)
     layout = layout or draw.new_layout()
     c1 = sizes["capacitor"]["c1"]
@@ -308,19 +310,71 @@ def stage_layout(sizes, layout=None):
                              name="delay_stage_c1")
     except ValueError as error:
         raise ValueError(f"layout: c1: {error}") from error
-    floor = channels.Floor(layout, "delay_stage", floor_rows(found, STAGE_ROWS, STAGE_KNOWN), STAGE_RAILS,
-                           edge=STAGE_EDGE, capacitor=channels.Capacitor(array, "N1", "VCON", "top", (len(STAGE_ROWS["nfet"]) - 1,)),
-                           quiet=QUIET).build()
-    return Primitive(layout, floor.drawing.cell, stage(sizes), floor.ports,
+    capacitor = channels.Capacitor(array, "N1", "VCON", "top", (len(STAGE_ROWS["nfet"]) - 1,))
+    return channels.Floor(layout, "delay_stage", floor_rows(found, STAGE_ROWS, STAGE_KNOWN), STAGE_RAILS,
+                          edge=STAGE_EDGE, capacitor=capacitor, quiet=QUIET).build()
+
+
+def stage_layout(sizes, layout=None):
+    """Draw the delay stage from the sizes file; returns a Primitive."""
+    floor = stage_floor(sizes, layout)
+    return Primitive(floor.layout, floor.drawing.cell, stage(sizes), floor.ports,
                      metals={port: "met2" for port in floor.ports})
 
 
-def bias_layout(sizes, layout=None):
-    """Draw the bias from the sizes file; returns a Primitive."""
+def bias_floor(sizes, layout=None):
+    """Place and route the bias from the sizes file; returns the built Floor."""
     check(sizes)
     layout = layout or draw.new_layout()
     found = parts(bias_roles(sizes) + bias_dummies(sizes))
     check_units(found)
-    floor = channels.Floor(layout, "delay_bias", floor_rows(found, BIAS_ROWS, BIAS_KNOWN), BIAS_RAILS).build()
-    return Primitive(layout, floor.drawing.cell, bias(sizes), floor.ports,
+    return channels.Floor(layout, "delay_bias", floor_rows(found, BIAS_ROWS, BIAS_KNOWN), BIAS_RAILS).build()
+
+
+def bias_layout(sizes, layout=None):
+    """Draw the bias from the sizes file; returns a Primitive."""
+    floor = bias_floor(sizes, layout)
+    return Primitive(floor.layout, floor.drawing.cell, bias(sizes), floor.ports,
                      metals={port: "met2" for port in floor.ports})
+
+
+FLOORS = {"delay_stage": stage_floor, "delay_bias": bias_floor}
+
+
+def floor_report(floor):
+    """The cell's size and area, and the height of every band from the bottom up."""
+    cell = floor.drawing.cell.bbox()
+    um = tech.DBU
+    lines = [f"{floor.drawing.cell.name}: {cell.width() * um:.2f} by {cell.height() * um:.2f} um, "
+             f"{cell.area() * um * um:.2f} um2",
+             "| Band, bottom up | Height (um) | Share of the height (%) |", "|---|---|---|"]
+    for name, bottom, top in floor.bands():
+        lines.append(f"| {name} | {(top - bottom) * um:.2f} | {100 * (top - bottom) / cell.height():.1f} |")
+    lines += ["", "| Row | From x (um) | To x (um) |", "|---|---|---|"]
+    for name, (left, right) in floor.row_widths().items():
+        lines.append(f"| {name} | {left * um:.2f} | {right * um:.2f} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m abbmatchcells.blocks.delay_stage",
+                                     description="print how the rows, channels and rings of each cell use its area")
+    parser.add_argument("cells", nargs="*", help=f"cells: {', '.join(FLOORS)} (default: both)")
+    parser.add_argument("--sizes", default=str(SIZES), help="sizes file")
+    options = parser.parse_args(argv)
+    unknown = [name for name in options.cells if name not in FLOORS]
+    if unknown:
+        parser.error(f"unknown cell {', '.join(unknown)}; allowed: {', '.join(FLOORS)}")
+    try:
+        sizes = load(options.sizes)
+        for name in options.cells or FLOORS:
+            print(floor_report(FLOORS[name](sizes)))
+            print()
+    except ValueError as error:
+        print(f"delay_stage: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
