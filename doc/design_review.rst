@@ -304,3 +304,48 @@ Cases 39 to 42 were found while the fixed-point search and the supply and temper
      - margin (stretch rows)
      - Where the period is only estimated, the stop time takes 3 times more room and tmax 1.5 times less. The stretch row of the temperature drift at 0.9 V was dropped, because no estimate held it.
      - ``make signoff`` gives the supply row at all five corners. ``tests/test_supply_temp.py`` runs the temperature bench at tt, whose drift of 7.45 %/C lies within 15 % of the hand model's 7.15 %/C.
+
+Review of the delay stage and bias layouts
+------------------------------------------
+
+Cases 43 to 48 were found while ``delay_stage`` and ``delay_bias`` were drawn, signed off and benched on their extracted netlists. Figures come from the runs at commit 05748ee named in ``doc/delay_element.md`` (Layout), unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - The stage bench's transient on the extracted stage and bias stops with "Timestep too small" on the branch of the VCON source at the project's abstol of 1e-17 and chgtol of 1e-20. The schematic runs at those settings.
+     - blocks the extracted comparison as filed
+     - ``make stage-extracted`` runs both netlists with abstol 1e-16 and chgtol 1e-19 and prints the options above its table. The schematic's Td at tt and 0.5 VDD moves from 51.489 to 51.630 ms (0.27 %) with them, well under the 28 % to 40 % that the wiring adds. signoff's own benches on the extracted ``vco`` take the project's settings, so the same stop may come back when the block is drawn.
+     - ``make stage-extracted``, which prints the options. The extracted ``vco`` is not drawn yet.
+   * - 44
+     - The reference copies sit between dummies in the layout. With the dummies written into the schematic as well, Td at tt and 0.5 VDD moved from 51.489 to 51.787 ms (0.58 %, the size of the time-step noise in the simulation settings), and the ten mismatch seeds fell on other devices, so sigma/mean of Td moved from 0.1171 to 0.1681 with no change to the circuit.
+     - margin (the figures of ``make stage`` and ``make stage-mismatch``)
+     - The dummies are drawn and kept out of ``cells/delay_stage.spice``. LVS drops a dummy whose drain, gate and source are one net, so the drawn cells still pass lvs with sizes. The extracted netlist holds them, and the extracted comparison runs with them. The block's schematic, which the VCO layout issue writes from its generator, has to carry the block's own dummies.
+     - signoff lvs on both cells. ``tests/test_stage_layout.py::test_drawn_devices_match_the_schematic`` counts the drawn devices as the schematic's lines plus the dummies.
+   * - 45
+     - The layout check skips matched groups in a block, because a block holds no pair or mirror row. The sink of the stage and the bias's diode nfet, mirror nfet and diode pfet set every current by copying one size, and nothing checked that they are drawn alike.
+     - margin (mismatch between the bias and the three sinks)
+     - Each copy of the reference size sits between two dummies of its own size, not flipped, with equal gaps, and the sink is placed first from C1 so N1 stays short.
+     - ``tests/test_stage_layout.py::test_reference_copies_sit_between_equal_dummies``, ``test_reference_copies_share_one_size``, and two row plans that must fail (the sink at the row's end, and the sink beside thyristor_n).
+   * - 46
+     - ``delay_stage`` is 837.84 um2 against a third of the plan's 2100 um2, and ``delay_bias`` 288.37 um2 against 250 um2 for the bias and the output switch. Routing channels take 56 % of the stage's height and the device units with their dummies 18 % of its area. Three stages and the bias come to 2801.9 um2, so with the block's rings (about 550 um2) the block would be about 3350 um2 before the buffer and the switch, over the vco_area limit of 3000 um2.
+     - blocks (vco_area)
+     - None yet in the cells. The sizing loop scores the drawn area of three stages and the bias against vco_area, and the block layout assembles the cells. The floor report names the bands that take the room.
+     - ``python -m abbmatchcells.blocks.delay_stage`` prints the bands. Row ``spec:vco_area`` stays in ``signoff/pending`` until the block is drawn.
+   * - 47
+     - On the extracted stage the implied ring's R2 falls by 0.004 to 0.009 at the five corners, to 0.9692 at ff and 0.9804 at sf, and the gain by 22 % to 26 %. Runs of the schematic with the extracted wiring written as one capacitor to VSS on one node at a time (2026-12-25, at commit 05748ee, outside the repository) show that N1's 9.85 fF slows Td by 18.8 % at tt and leaves R2 within 0.0021 at every corner (0.9802 at ff, up from 0.9781), while N2's 13.70 fF alone takes R2 at ff to 0.9690 and OUT's 8.97 fF to 0.9752. All three together gave 0.9685 at ff, within 0.0007 of the extracted netlist. The plan's sizing loop adds only N1's extracted capacitance to the schematic.
+     - blocks (frequency_linearity at ff, already missed on the schematic)
+     - None yet in the cells. N2 reaches four channels across the whole stage, so it is the net to shorten first. The sizing loop has to add the extracted wiring of N2 and OUT as well as N1's when it scores R2.
+     - ``make stage-extracted`` prints the comparison and the wiring of N1, N2 and OUT. The sizing loop is not built yet.
+   * - 48
+     - ``pytest.approx`` keeps an absolute tolerance of 1e-12 unless it is given one, so a comparison of femtofarads passed for any value under 1 pF, and one of picoamperes allowed an error of 1 pA. A capacitor read as 1e-15F, which ngspice takes as 1e-30 F, matched 1e-15 in a first test of the value reader, and the existing tests of the budget's summed currents, the hand model's N1 capacitance and sink current, the phases' timing current and the model fit's drain currents were held only within 1e-12, not within their stated relative tolerance.
+     - margin (tests)
+     - Every such comparison gives ``abs=0``. The capacitor reader follows ngspice's scale letters, and the first test now expects 1e-30 F.
+     - ``tests/test_stage_extracted.py::test_farads_reads_spice_scales``, ``tests/test_budget.py::test_collect_sums_units``, ``tests/test_startup.py::test_growth_worked_by_hand``, ``tests/test_phases.py::test_averages_worked_by_hand`` and ``tests/test_model_fit.py::test_current_worked_by_hand``.

@@ -140,8 +140,8 @@ def test_collect_sums_units():
     result = budget.collect(found, SIZES, "tt")
     starving, faced = result["rows"]["reset_p_limit"]
     print(f"reset_p_limit {starving:g} against {faced:g}")
-    assert starving == pytest.approx(3e-12 + (units - 1) * 1e-12)
-    assert faced == pytest.approx(2.5e-12)
+    assert starving == pytest.approx(3e-12 + (units - 1) * 1e-12, rel=1e-9, abs=0)
+    assert faced == pytest.approx(2.5e-12, rel=1e-9, abs=0)
 
 
 def test_collect_picks_the_worst_sink_state():

@@ -48,8 +48,8 @@ def test_current_worked_by_hand():
     drain = fit.current(KNOWN, bias, 0.5, 27)
     source = fit.source_current(KNOWN, bias, 0.5, 27)
     print(f"drain {drain:.6e} A, source {source:.6e} A")
-    assert drain == pytest.approx(4.46693e-11 + 1.35352e-18 + 1.22e-14, rel=1e-5)
-    assert source == pytest.approx(4.46693e-11 - 9.98644e-15, rel=1e-5)
+    assert drain == pytest.approx(4.46693e-11 + 1.35352e-18 + 1.22e-14, rel=1e-5, abs=0)
+    assert source == pytest.approx(4.46693e-11 - 9.98644e-15, rel=1e-5, abs=0)
 
 
 def test_pfet_is_turned_round():

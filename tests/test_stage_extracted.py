@@ -160,8 +160,8 @@ R0 n1__a_93_3247t0 n1__a_93_3247t4 12.5
 def test_wiring_sums_every_piece():
     print("N1: VCON 2.5 fF, VSS 1.0 + 0.5 fF from two pieces; N1 to N1 and IN to VSS left out")
     found = stage.wiring_capacitance(WIRED, "N1")
-    assert found == pytest.approx({"VCON": 2.5e-15, "VSS": 1.5e-15})
-    assert sum(found.values()) == pytest.approx(4.0e-15)
+    assert found == pytest.approx({"VCON": 2.5e-15, "VSS": 1.5e-15}, rel=1e-9, abs=0)
+    assert sum(found.values()) == pytest.approx(4.0e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("first, second", [(2.5e-15, 1.5e-15), (1.5e-15, 2.5e-15)])
@@ -173,7 +173,7 @@ def test_wiring_largest_first(first, second):
 
 def test_wiring_port_case():
     print("a port written in lower case and a net asked in upper case agree")
-    assert stage.wiring_capacitance(WIRED, "in") == pytest.approx({"VSS": 7.0e-15, "N2": 0.25e-15})
+    assert stage.wiring_capacitance(WIRED, "in") == pytest.approx({"VSS": 7.0e-15, "N2": 0.25e-15}, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -194,3 +194,24 @@ def test_wiring_report_names_each_net():
     report = stage.wiring_report(WIRED, ("N1", "N2"))
     assert "| N1 | 4.00 | VCON 2.50, VSS 1.50 |" in report
     assert "| N2 | 0.25 | IN 0.25 |" in report
+
+
+@pytest.mark.parametrize("word, value", [
+    ("2.5e-15", 2.5e-15), ("9.85f", 9.85e-15), ("9.85fF", 9.85e-15), ("0.1p", 1e-13),
+    ("3MEG", 3e6), ("2m", 2e-3), (".5f", 0.5e-15), ("1e-15F", 1e-30),
+])
+def test_farads_reads_spice_scales(word, value):
+    print(f"{word} reads as {value} F, as ngspice reads it")
+    assert stage.farads(word) == pytest.approx(value, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("word", ["", "f", "9.85x", "9.85ff2", "1e-15 ", "--1"])
+def test_farads_refuses(word):
+    print(f"refuses {word!r}")
+    with pytest.raises(ValueError, match="no value"):
+        stage.farads(word)
+
+
+def test_wiring_reads_a_scaled_value():
+    print("a schematic capacitor written as 9.85f counts as 9.85 fF")
+    assert stage.wiring_capacitance("Cwire N1 VSS 9.85f\n", "N1") == pytest.approx({"VSS": 9.85e-15}, rel=1e-9, abs=0)

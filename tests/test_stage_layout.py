@@ -241,7 +241,8 @@ def test_row_band_is_the_units_height(sizes):
     found = dict((name, top - bottom) for name, bottom, top in floor.bands())
     for (region, index), placed in floor.placed.items():
         tallest = max(unit.cell.bbox().height() for _, unit, _ in placed)
-        name = f"{region} row {index} ({len(placed)} units)"
+        name = next(band for band in found if band.startswith(f"{region} row {index} (")
+                    and "channel" not in band)
         print(f"{name}: band {found[name]}, tallest unit {tallest} dbu")
         assert found[name] >= tallest
 
@@ -275,3 +276,70 @@ def test_floor_command_refuses_an_unknown_cell():
     with pytest.raises(SystemExit) as stop:
         delay_stage.main(["nokit"])
     assert stop.value.code == 2
+
+
+# Copies of the reference size
+REFERENCES = {"delay_stage": ["sink_1"], "delay_bias": ["diode_n_1", "mirror_n_1", "diode_p_1"]}
+
+
+def surroundings(floor, name):
+    """A unit's orientation, its two neighbours' kind and size, and the gaps to them."""
+    for placed in floor.placed.values():
+        names = [part.name for part, _, _ in placed]
+        if name not in names:
+            continue
+        index = names.index(name)
+        if index in (0, len(placed) - 1):
+            raise ValueError(f"{name} is at the end of its row")
+        part, unit, dx = placed[index]
+        found = {"flip": part.flip, "gaps": []}
+        for side in (index - 1, index + 1):
+            other, other_unit, other_dx = placed[side]
+            kind = (other.device, other.w, other.l, other.fingers, other.flip)
+            found.setdefault("neighbours", []).append((other.name.startswith("dummy"), kind))
+            left, right = sorted([(dx, unit), (other_dx, other_unit)], key=lambda item: item[0])
+            found["gaps"].append(right[0] + right[1].cell.bbox().left - left[0] - left[1].cell.bbox().right)
+        found["kind"] = (part.device, part.w, part.l, part.fingers, part.flip)
+        return found
+    raise ValueError(f"{name} is not placed")
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_reference_copies_sit_between_equal_dummies(sizes, name):
+    floor = delay_stage.FLOORS[name](sizes)
+    for unit in REFERENCES[name]:
+        found = surroundings(floor, unit)
+        print(f"{name} {unit}: flip {found['flip']}, gaps {found['gaps']} dbu, neighbours {found['neighbours']}")
+        assert not found["flip"]
+        assert found["gaps"][0] == found["gaps"][1]
+        assert found["neighbours"] == [(True, found["kind"])] * 2
+
+
+def test_reference_copies_share_one_size(sizes):
+    kinds = set()
+    for name in CELLS:
+        floor = delay_stage.FLOORS[name](sizes)
+        for unit in REFERENCES[name]:
+            device, w, l, fingers, flip = surroundings(floor, unit)["kind"]
+            kinds.add((w, l, fingers, flip))
+    print(f"reference copies: {kinds}")
+    assert len(kinds) == 1
+
+
+def test_sink_at_the_row_end_is_refused(sizes, monkeypatch):
+    print("a row plan with the sink last leaves it one dummy")
+    plan = copy.deepcopy(delay_stage.STAGE_ROWS)
+    plan["nfet"][1] = ["dummy_n", "dummy_n", "thyristor_n", "trip_n", "sink"]
+    monkeypatch.setattr(delay_stage, "STAGE_ROWS", plan)
+    floor = delay_stage.stage_floor(sizes)
+    with pytest.raises(ValueError, match="end of its row"):
+        surroundings(floor, "sink_1")
+
+
+def test_sink_beside_an_active_unit_is_refused(sizes, monkeypatch):
+    print("a row plan with the sink next to thyristor_n")
+    plan = copy.deepcopy(delay_stage.STAGE_ROWS)
+    plan["nfet"][1] = ["dummy_n", "dummy_n", "sink", "thyristor_n", "trip_n"]
+    monkeypatch.setattr(delay_stage, "STAGE_ROWS", plan)
+    found = surroundings(delay_stage.stage_floor(sizes), "sink_1")
+    assert found["neighbours"][1][0] is False

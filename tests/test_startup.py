@@ -132,8 +132,8 @@ def test_growth_worked_by_hand():
     # 1.098 pA; tau = C n kT/q / I = 25.67e-15 * 1.5 * 0.025865 / 1.098e-12 = 0.9070 ms, and
     # sqrt(kT/C) = sqrt(1.380649e-23 * 300.15 / 25.67e-15) = 0.4018 mV
     stage = vco._stage("tt")
-    assert stage.capacitance(0.447, 0.9) == pytest.approx(25.67e-15, rel=2e-3)
-    assert stage.sink(0.447) == pytest.approx(1.098e-12, rel=2e-3)
+    assert stage.capacitance(0.447, 0.9) == pytest.approx(25.67e-15, rel=2e-3, abs=0)
+    assert stage.sink(0.447) == pytest.approx(1.098e-12, rel=2e-3, abs=0)
     tau, noise = startup.growth("tt", 27, 1.8, 0.447, 0.9)
     print(f"tau {tau * 1e3:.4f} ms, noise {noise * 1e3:.4f} mV")
     assert tau == pytest.approx(0.9070e-3, rel=5e-3)

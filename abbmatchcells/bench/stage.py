@@ -242,6 +242,20 @@ def net_of(piece):
     return piece.split("__")[0].upper()
 
 
+SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+          "meg": 1e6, "g": 1e9, "t": 1e12}
+_FARADS = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[afpnumkgt])?f?", re.IGNORECASE)
+
+
+def farads(word):
+    """A capacitor's value as SPICE reads it: a number, a scale letter, then an optional F."""
+    found = _FARADS.fullmatch(word)
+    if not found:
+        raise ValueError(f"no value in farads: {word!r}")
+    scale = SCALES[found.group(2).lower()] if found.group(2) else 1.0
+    return float(found.group(1)) * scale
+
+
 def wiring_capacitance(text, net):
     """Extracted capacitance in F from a net's pieces to each other net, largest first."""
     found = {}
@@ -253,7 +267,7 @@ def wiring_capacitance(text, net):
         if len(words) != 4:
             raise ValueError(f"line {number}: a capacitor needs two nodes and a value: {line.strip()!r}")
         try:
-            value = float(words[3])
+            value = farads(words[3])
         except ValueError:
             raise ValueError(f"line {number}: no value in farads: {line.strip()!r}") from None
         ends = [net_of(words[1]), net_of(words[2])]

@@ -126,6 +126,10 @@ class Channel:
         self.slots = slot + len(ends)
 
 
+def _count(number, noun):
+    return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
+
+
 def _stub_x(box):
     """Centre of a stub on a port pad, on the grid."""
     return draw.snap_down((box.left + box.right) // 2)
@@ -323,7 +327,7 @@ class Floor:
                         track.y = y + (count - 1 - track.slot) * TRACK_PITCH + TRACK // 2
                     y += (count - 1) * TRACK_PITCH + TRACK
                 y += TRACK_GAP
-                self.spans.append((f"{region} row {index}, channel below ({count} tracks)", first, y))
+                self.spans.append((f"{region} row {index}, channel below ({_count(count, 'track')})", first, y))
 
                 # line up every unit's diffusion bottom on the row
                 placed = self.placed[(region, index)]
@@ -332,14 +336,14 @@ class Floor:
                 bottom = min(unit.cell.bbox().bottom + self.unit_y[(region, index, dx)] for _, unit, dx in placed)
                 top = max(unit.cell.bbox().top + self.unit_y[(region, index, dx)] for _, unit, dx in placed)
                 self.row_y[(region, index)] = y - bottom
-                self.spans.append((f"{region} row {index} ({len(placed)} units)", y, y + top - bottom))
+                self.spans.append((f"{region} row {index} ({_count(len(placed), 'unit')})", y, y + top - bottom))
                 y += top - bottom + TRACK_GAP
                 count = above.slots if above else 0
                 for track in (above.tracks.values() if above else []):
                     track.y = y + track.slot * TRACK_PITCH + TRACK // 2
                 if count:
                     y += (count - 1) * TRACK_PITCH + TRACK + TRACK_GAP
-                self.spans.append((f"{region} row {index}, channel above ({count} tracks)",
+                self.spans.append((f"{region} row {index}, channel above ({_count(count, 'track')})",
                                    self.spans[-1][2], y))
             self.region_y[region] = (start, y)
 

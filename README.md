@@ -2,7 +2,7 @@
 
 abbmatchcells is a Python library that draws matched SKY130 layout primitives with klayout.db and writes a SPICE subcircuit beside each layout. The subcircuit is written from the primitive's parameters, never read back from the drawn shapes, so LVS compares two independent descriptions. Two blocks of a light-powered chemical sensor die will be built from the primitives: a three-stage thyristor ring VCO timed by subthreshold leakage, and a 1:1:4 nanoamp mirror bank. Only sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 are used, and every device is drawn by the library's own code.
 
-Today the library holds the MOS unit, the guard rings, the interdigitated and common-centroid pairs, the mirror row and the MOS-capacitor array, with ten library cells drawn from them, and the layout check of rings, centroids and dummies. The VCO's delay element exists as a schematic with its bias, its benches and the decision on its tuning (`doc/delay_element.md`), and a hand model gives the ring's period from device fits (`doc/hand_model.md`). The VCO exists as a schematic, judged by signoff's sweep, mismatch, start-up, supply, temperature and phase benches at the five corners (`doc/vco.md`), and a search finds the ring's DC fixed points stage by stage. The VCO's layout and the mirror bank are not built yet. `signoff/pending` lists every part that is still open.
+Today the library holds the MOS unit, the guard rings, the interdigitated and common-centroid pairs, the mirror row and the MOS-capacitor array, with ten library cells drawn from them, and the layout check of rings, centroids and dummies. The VCO's delay element exists as a schematic with its bias, its benches and the decision on its tuning (`doc/delay_element.md`), and a hand model gives the ring's period from device fits (`doc/hand_model.md`). The VCO exists as a schematic, judged by signoff's sweep, mismatch, start-up, supply, temperature and phase benches at the five corners (`doc/vco.md`), and a search finds the ring's DC fixed points stage by stage. The delay stage and its bias are drawn from the same sizes file as their schematic and pass drc, lvs and pex with RC extraction. The VCO's block layout and the mirror bank are not built yet. `signoff/pending` lists every part that is still open.
 
 ## Setting up
 
@@ -172,6 +172,14 @@ To draw one cell, or all of them, use the module directly:
 
 `cells/delay_stage.spice` holds two subcircuits, `delay_bias` (VDD VSS VBN VBP) and `delay_stage` (IN OUT VDD VSS VCON VBN VBP), written by `make views` and `make cells` from the sizes in `abbmatchcells/sizes/vco.toml`. Every entry of that file is a single-finger device repeated `units` times, and a `stack` puts devices in series under one gate. `doc/delay_element.md` describes how the stage works, why only N1 is tuned, and every figure of its benches at the five corners, tt 85 C and tt VDD 0.9 V.
 
+`abbmatchcells/blocks/delay_stage.py` draws both cells from the same file, so a changed size or unit count changes the schematic and the layout together. `abbmatchcells/blocks/channels.py` places the MOS units in nfet and pfet rows and routes every net in the channels between the rows, on met1 to met3, leaving met4 for the block's shield. Each copy of the reference size (the sink and the bias's diodes and mirror nfet) sits between two dummies of its own size. The dummies are drawn but not written into the schematic, because LVS drops a dummy whose terminals are one net. To see where a cell's height and width go:
+
+```
+.venv/bin/python -m abbmatchcells.blocks.delay_stage delay_stage    # every band's height and every row's extent
+```
+
+The pictures and the extracted figures are in `doc/delay_element.md` (Layout).
+
 Every ngspice run of the project goes through `abbmatchcells/spice.py`, which takes its options from `[spice] options` in `signoff/abbmatchcells.toml`, writes the same start-up file as signoff's runs (ngbehavior hsa, ng_nomodcheck, one thread) and includes the same model files for each corner. Each run has a folder of its own under `build/runs/`. To run a deck of your own the same way:
 
 ```python
@@ -194,6 +202,7 @@ A ring figure is taken only from a settled ring: `abbmatchcells.bench.settle` fi
 | current budget | `benches/budget.sp` | `make budget` | each limited device's current over the off-current that it faces |
 | ring from rest | `benches/ring.sp`, `benches/rest.sp` | `make ring` | a ring of three from its operating point with a 0.5 mV kick, at the five corners: every period, the periods before settling, the settled period, and its Td and Tf beside the stage bench's |
 | ring sweep | `benches/ring.sp`, `benches/rest.sp` | `make ring-sweep` | the settled ring at the seven VCON points at the five corners, its R2, gain and frequency at 0.5 VDD beside the stage bench's estimate |
+| extracted stage | `benches/stage.sp` | `make stage-extracted` | Td at 0.5 VDD and the implied ring's R2 and gain on the schematic and on the netlists from `signoff extract`, with the change of each, and the extracted wiring capacitance of N1, N2 and OUT |
 
 ## VCO
 
@@ -232,9 +241,9 @@ A bench takes its stop time from `period.bound(condition)`, the model's longest 
 | `make views` | draws every library cell into `build/gds/` and writes its schematic, and the delay element's and the VCO's, into `build/spice/` |
 | `make cells` | rewrites the committed schematics in `cells/` |
 | `make test` | creates `.venv` and runs pytest, the ngspice tests of the delay element among them |
-| `make check-layout` | `make views`, then the layout check on every library cell |
+| `make check-layout` | `make views`, then the layout check on every library cell and on `delay_stage` and `delay_bias` |
 | `make plots` | redraws the layout pictures in `doc/` with the PDK's KLayout layer colours, the delay element's plot from `doc/delay_element.csv` and `doc/ring_sweep.csv`, the hand model's from `doc/hand_model.csv`, and the VCO's tuning, supply and temperature curves from the last signoff run's `spec/values.csv` |
-| `make stage`, `make stage-mismatch`, `make capacitor`, `make budget`, `make ring`, `make ring-sweep` | the delay element's benches, outside CI (table above) |
+| `make stage`, `make stage-mismatch`, `make stage-extracted`, `make capacitor`, `make budget`, `make ring`, `make ring-sweep` | the delay element's benches, outside CI (table above) |
 | `make fits`, `make model-check` | the hand model's device fits and capacitance tables, and its comparison with the settled ring, outside CI |
 | `make sweep`, `make mc` | the VCO's sweep and mismatch benches on the schematic through `signoff sim`, outside CI |
 | `make fixed-points` | the ring's fixed points searched and started over VDD steps at the five corners, outside CI, with the table in `doc/vco.md` |
@@ -261,9 +270,11 @@ A dummy is a device whose drain, gate and source are one net. The other devices 
 
 The check prints the devices, rings, branches and row ends of each cell, then `PASS` or `FAIL` with the reasons. The last line is `layout check: PASS (N cells)` or `layout check: FAIL (k of N cells)`, and the exit status is 0 only on a pass. A missing, empty or unreadable file, a missing top cell or a name that is not a library cell fails.
 
+`delay_stage` and `delay_bias` are checked for devices and rings only. Their devices of one size are copies of a reference, not a pair or a mirror row, so the centroid and dummy rules are not run on them, and the check says so in its output. `tests/test_stage_layout.py` checks instead that each copy of the reference size sits between two dummies of its own size, unflipped, with equal gaps on both sides.
+
 ## Sign-off configuration
 
-`signoff/abbmatchcells.toml` lists the library cells, includes the locked limits in `signoff/abbmatchcells.limits.toml`, and sets the ngspice options that every bench inherits (`gmin=1e-15 abstol=1e-17 chgtol=1e-20 reltol=1e-4 method=gear`). The timing currents are 0.1 to 0.4 pA, so the default gmin and tolerances would swamp them. The limits file is a copy of the locked specification and is never edited. The configuration also lists the cell `vco` with no layout yet, so that signoff judges the specification's rows on its schematic, and the VCO's benches, whose commands need `.venv` (`make signoff` makes it). Its own stretch rows record the sweep's frequency at every point (`tuning_curve`, `low_supply_tuning_curve`), the supply and temperature curves and the supply sensitivity, and the current of each phase at 1.8 V and 0.9 V, for `doc/vco.md`.
+`signoff/abbmatchcells.toml` lists the library cells, includes the locked limits in `signoff/abbmatchcells.limits.toml`, and sets the ngspice options that every bench inherits (`gmin=1e-15 abstol=1e-17 chgtol=1e-20 reltol=1e-4 method=gear`). The timing currents are 0.1 to 0.4 pA, so the default gmin and tolerances would swamp them. The limits file is a copy of the locked specification and is never edited. `delay_stage` and `delay_bias` are listed with `parasitics = "rc"`, so their extraction includes wire resistance. The configuration also lists the cell `vco` with no layout yet, so that signoff judges the specification's rows on its schematic, and the VCO's benches, whose commands need `.venv` (`make signoff` makes it). Its own stretch rows record the sweep's frequency at every point (`tuning_curve`, `low_supply_tuning_curve`), the supply and temperature curves and the supply sensitivity, and the current of each phase at 1.8 V and 0.9 V, for `doc/vco.md`.
 
 The planted faults live in `tests/faults/` as patches that signoff applies to a copy of the project, which it then draws again with `make views`. Each must turn a passing check into a failing one.
 

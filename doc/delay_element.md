@@ -51,7 +51,7 @@ The topology therefore changed from the plan's race between two leakage currents
 | Bias, shared by the three stages | 11 transistors |
 | Ring current at tt (estimate below) | 0.015 nA |
 
-None of it has been drawn yet, so the layout area is not known. The current is about 300 times under the supply_current limit, which leaves room to trade current for area when the ring is sized.
+The drawn stage is 837.84 um2 (Layout, below). The current is about 300 times under the supply_current limit, which leaves room to trade current for area when the ring is sized.
 
 ### Margins
 
@@ -200,6 +200,78 @@ R2 of the estimate is within 0.0011 of the ring's at every corner, and its frequ
 
 Three limits of the rest-state check are known. The ring also leaves rest without the kick, from the simulator's own noise, in 16 to 25 ms, so the kick is not what the test depends on. Only the symmetric rest point is tried, although one stage has two DC solutions for IN between about 1.490 V and 1.496 V at tt, so uneven rest states may exist. The search over every DC solution of the chain of three stages is not built yet. Every output dips 43 to 50 mV below VSS after its rising neighbour fires, and the cause has not been traced.
 
+## Layout
+
+`abbmatchcells/blocks/delay_stage.py` draws `delay_stage` and `delay_bias` from the same entries of `abbmatchcells/sizes/vco.toml` as the schematic, so a changed size or unit count redraws both. Every transistor is drawn with the project's MOS unit. A role's parallel units share one gate as fingers, at most four to a unit, so the eight units of reset_p_limit are drawn as two units of four fingers. The units sit in nfet and pfet rows, and `abbmatchcells/blocks/channels.py` places the rows and routes every net in the channels between them. Each unit's terminals reach on met1 into the channels beside its row, every net runs there on a met2 track, and a net found in more than one channel is joined by a vertical met3 trunk. No met4 is drawn, because met4 is kept for the block's shield.
+
+![delay_stage](delay_stage.png)
+
+The pfets are in one n-well at the top, inside an n-well ring on VDD. C1 is a MOS-capacitor array in an n-well of its own on VCON, at the lower left, with its gate spine facing the nfet row beside it. A substrate ring surrounds the cell. IN is labelled at the left edge and OUT at the right edge, on one track of the channel above the lowest pfet row, so three stages placed side by side chain OUT to IN by abutment. The rails VSS, VBN, VCON, VDD and VBP run across the whole cell on met2 and are labelled at the left edge, so they join their neighbours' rails the same way.
+
+![delay_bias](delay_bias.png)
+
+The bias has one nfet row and one pfet row. The leak reference is the rightmost unit of each row, four off devices on one strap. The sink of the stage, the bias's diode nfet and mirror nfet, and its diode pfet each sit between two dummies of their own size and orientation, so every copy of the reference size sees the same neighbours. The dummies are drawn but kept out of `cells/delay_stage.spice`: LVS drops a dummy whose drain, gate and source are one net, and in the schematic they changed Td by 0.58 % through the time steps alone and moved the mismatch seeds onto other devices (design review case 44).
+
+Both cells pass drc, lvs with pins and sizes, and pex in `signoff run signoff/abbmatchcells.toml --only drc,lvs,pex` with `parasitics = "rc"`, and `make check-layout` passes on both. The pictures are drawn by `make plots`.
+
+### Area
+
+The areas below are those that signoff reported in that run, at commit 05748ee. The plan's budget gives 2100 um2 to three stages with their capacitors and 250 um2 to the bias and the output switch.
+
+| Cell | Size (um) | Area (um2) | Budget (um2) | Over by |
+|---|---|---|---|---|
+| delay_stage | 28.04 by 29.88 | 837.84 | 700 (a third of 2100) | 19.7 % |
+| delay_bias | 22.32 by 12.92 | 288.37 | 250, with the output switch | 15.3 % before the switch |
+
+Both cells are over their share. `python -m abbmatchcells.blocks.delay_stage` prints where the height goes, band by band from the bottom up, and where each row starts and ends. In the stage the device rows take 8.52 um of the 29.88 um height (28.5 %), the routing channels 16.66 um (55.8 %) and the rings and well spacing 4.72 um (15.8 %). The deepest channel is the one under the lowest pfet row (3.00 um), whose six tracks carry N1 with its empty track beside it, VDD, T2, N2 and R1. The width is set by the second nfet row, which starts past C1's array at 7.56 um and ends at 25.48 um. The first pfet row ends at 13.43 um, so about 12 um of its band is empty. The units themselves, dummies included, cover 149.4 um2 and C1's array 35.3 um2, so 78 % of the stage is wiring, rings and space. In the bias the two device rows take 3.32 um of the 12.92 um height, the channels 5.56 um and the rings and well spacing 4.05 um, and the width is set by the nfet row of six units (19.76 um).
+
+Three stages and the bias take 2801.9 um2, and the block's two rings alone cost about 2.5 um times the perimeter, about 550 um2 for a square block of 3000 um2. The block as these cells stand would therefore be about 3350 um2 before the buffer and the output switch are added, over the vco_area limit of 3000 um2. The stage has to shrink toward 600 um2, mostly in channel height and in the empty ends of the short rows. The sizing loop scores the drawn area of every trial.
+
+### N1
+
+N1 is held to three drains, one each of the sink, the thyristor nfet and reset_p, each a single contacted end strip of 0.42 by 0.285 um (0.1197 um2, 0.359 um2 in all). The sink, the thyristor nfet and trip_n sit in the nfet row beside C1's gate spine, with the sink first from C1, and trip_n is drawn gate down, so their drains and trip_n's gates meet N1 in the one channel below that row. reset_p and the thyristor pfet are in the lowest pfet row. In each of its three channels N1 takes the track next to the row with an empty track beyond it, so the nearest track of another net is two pitches away.
+
+`make stage-extracted` prints the wiring capacitance of N1, N2 and OUT from the rc netlist that `signoff extract` writes, summed over every capacitor that touches a piece of the net. The figures below are from the run at commit 05748ee.
+
+| Net | Wiring (fF) | Largest shares (fF) | Coupling to IN, OUT and N2 (fF) |
+|---|---|---|---|
+| N1 | 9.85 | VSS 3.03, VCON 2.95, VDD 1.66, R1 0.38 | IN 0.24, OUT 0.15, N2 0.25 |
+| N2 | 13.70 | VSS 3.12, T2 2.24, VDD 1.81, OUT 1.76 | |
+| OUT | 8.97 | VDD 2.79, N2 1.76, VSS 1.68, OUTP 1.37 | |
+
+The schematic's parasitic capacitance on N1, with C1 removed, is 7.4 to 20.7 fF at tt between the trip level and VDD (12.9 fF at 1.8 V, from `abbmatchcells/model/capacitance.toml`), so the wiring adds 48 % to 133 % to the devices' own capacitance on N1, and 76 % at 1.8 V.
+
+The sum was checked against a second extraction of the same cell with `parasitics = "c"`, from a temporary copy of the configuration, which lumps each net into one node. Its 13 capacitors on N1 add up to 9.851 fF, and those on N2 and OUT to 13.699 fF and 8.972 fF, within 0.01 fF of the table.
+
+### Extracted stage
+
+`make stage-extracted` runs the stage bench at the five corners, tt 85 C and tt VDD 0.9 V on the schematic and on the extracted `delay_stage` and `delay_bias`, and prints Td at 0.5 VDD and the R2 and gain of the implied ring, 1 / (3 (Td + Tf)) over the seven VCON points. Both netlists run with abstol 1e-16 and chgtol 1e-19, ten times the project's, because the extracted transient stops with a time step too small at the project's settings (design review case 43). The schematic's Td at tt moves by 0.27 % with the looser options (51.489 to 51.630 ms). The figures below are from the run at commit 05748ee, 1 min 49 s on 8 cores.
+
+| Condition | Td, schematic (ms) | Td, extracted (ms) | Change | R2, schematic | R2, extracted | Gain, schematic (%/V) | Gain, extracted (%/V) | Change |
+|---|---|---|---|---|---|---|---|---|
+| tt | 51.630 | 66.567 | +28.9 % | 0.9893 | 0.9835 | 49.0 | 38.3 | -22.0 % |
+| ff | 49.039 | 63.404 | +29.3 % | 0.9781 | 0.9692 | 45.5 | 35.2 | -22.6 % |
+| ss | 48.001 | 61.710 | +28.6 % | 0.9945 | 0.9909 | 53.1 | 41.3 | -22.3 % |
+| fs | 72.395 | 94.026 | +29.9 % | 0.9914 | 0.9877 | 51.3 | 39.5 | -23.0 % |
+| sf | 27.445 | 35.230 | +28.4 % | 0.9875 | 0.9804 | 49.1 | 37.9 | -22.8 % |
+| tt, 85 C | 6.205 | 8.663 | +39.6 % | 0.9557 | 0.9330 | 40.4 | 30.0 | -25.7 % |
+| tt, VDD 0.9 V | 88.740 | 118.871 | +34.0 % | 0.9866 | 0.9951 | 117.1 | 87.5 | -25.3 % |
+
+The wiring slows the stage by 28 % to 40 % and takes 22 % to 26 % of the gain, which stays well above the tuning_gain limit of 15 %/V. R2 falls by 0.004 to 0.009 at the five corners, to 0.9692 at ff and 0.9804 at sf, so the extracted stage misses frequency_linearity at ff by more than the schematic and leaves sf 0.0004 above the limit. The extracted netlist holds the dummies, which the schematic does not. The comparison is printed and not gated, and the block's own rows are judged by signoff on the extracted `vco` once it is drawn.
+
+To find which net costs the linearity, the same command was run on copies of the schematic with the extracted wiring of one net written as one capacitor to VSS (at commit 05748ee, with the copies kept outside the repository):
+
+| Wiring added to the schematic | Td at tt (ms) | R2 at ff | Gain at tt (%/V) |
+|---|---|---|---|
+| none | 51.630 | 0.9781 | 49.0 |
+| N1, 9.85 fF | 61.335 | 0.9802 | 42.2 |
+| N2, 13.70 fF | 54.538 | 0.9690 | 45.8 |
+| OUT, 8.97 fF | 52.865 | 0.9752 | 47.1 |
+| all three | 65.853 | 0.9685 | 38.0 |
+| extracted netlist | 66.567 | 0.9692 | 38.3 |
+
+N1's wiring takes most of the delay and gain but leaves R2 within 0.0021 of the schematic's at every corner, and raises it at ff, as the untuned parasitic capacitance does. The loss of linearity comes from N2, whose wiring runs through four channels from the bottom nfet row to the top pfet row, and to a lesser extent from OUT. The three capacitors together come within 1.1 % of the extracted Td and 0.0007 of its R2 at ff, so the coupling between the nets and the wire resistance matter little here.
+
 ## Simulation settings
 
 Every ngspice run of the project goes through `abbmatchcells/spice.py`. It takes the options from `[spice] options` in `signoff/abbmatchcells.toml` (gmin 1e-15, abstol 1e-17, chgtol 1e-20, reltol 1e-4, method gear), writes the same start-up file as signoff's runs (ngbehavior hsa, ng_nomodcheck, one thread), includes the same model files for the corner, and runs each deck in a folder of its own under `build/runs`. A line that ngspice drops as invalid fails the run.
@@ -227,10 +299,13 @@ These are `tests/test_sim_settings.py` and `tests/test_models.py`, run by `make 
 | `make budget` | the current budget at the seven conditions | about 2 s |
 | `make ring` | the ring of three from rest at the five corners, its settled periods, and its Td and Tf beside the stage bench's | about 14 s |
 | `make ring-sweep` | the settled ring at the seven VCON points at the five corners, fitted beside the stage bench's estimate, and `doc/ring_sweep.csv` | about 65 s |
-| `make plots` | the plot above, among others | |
+| `make stage-extracted` | `signoff extract` of both cells, the stage bench on the schematic and on the extracted netlists at the seven conditions, and the wiring of N1, N2 and OUT | about 2 min |
+| `python -m abbmatchcells.blocks.delay_stage` | the floor report of both cells | about 1 s |
+| `make check-layout` | the project's layout check on every drawn cell | |
+| `make plots` | the plot above and the layout pictures, among others | |
 
 The figures in this document come from those commands run on the sizes committed with it, on 2026-12-25.
 
 ## Not done yet
 
-The `vco` cell and its benches, which run the specification's rows on the schematic, are described in `vco.md`. The ring figures above come from the project's own ring of three stages and one bias, on the schematic, with no output buffer or switch. That ring misses frequency_linearity at ff (R2 0.9786). Nothing is drawn, so no figure includes extracted wiring. The hand model of the period is in `doc/hand_model.md`.
+The `vco` cell and its benches, which run the specification's rows on the schematic, are described in `vco.md`. The ring figures above come from the project's own ring of three stages and one bias, on the schematic, with no output buffer or switch. That ring misses frequency_linearity at ff (R2 0.9786). The stage and its bias are drawn, but the block is not, so the only extracted figures are those of the stage bench under Layout. Both cells are over their share of the area, and the stage has not been compacted. The hand model of the period is in `doc/hand_model.md`.
