@@ -193,21 +193,24 @@ def test_plan_places_every_unit_once(sizes):
     assert sorted(placed) == sorted(part.name for units in found.values() for part in units)
 
 
-def test_unknown_role_in_the_rows(sizes):
-    print("row plan names a role that has no units")
-    found = stage_parts(sizes)
-    plan = copy.deepcopy(delay_stage.STAGE_ROWS)
-    plan["nfet"][0].append("spare_n")
-    with pytest.raises(ValueError, match="spare_n"):
-        delay_stage.floor_rows(found, plan, delay_stage.STAGE_KNOWN)
+def _add_spare(row):
+    row.append("spare_n")
 
 
-def test_role_left_out_of_the_rows(sizes):
-    print("row plan leaves out output_n_limit")
+def _drop_output_limit(row):
+    row.remove("output_n_limit")
+
+
+@pytest.mark.parametrize("change, message", [
+    (_add_spare, "spare_n"),
+    (_drop_output_limit, "output_n_limit has no place"),
+])
+def test_bad_row_plan_is_refused(sizes, change, message):
+    print(f"row plan changed by {change.__name__}")
     found = stage_parts(sizes)
     plan = copy.deepcopy(delay_stage.STAGE_ROWS)
-    plan["nfet"][0].remove("output_n_limit")
-    with pytest.raises(ValueError, match="output_n_limit has no place"):
+    change(plan["nfet"][0])
+    with pytest.raises(ValueError, match=message):
         delay_stage.floor_rows(found, plan, delay_stage.STAGE_KNOWN)
 
 
