@@ -211,7 +211,7 @@ EXTRACTED_CELLS = ("delay_bias", "delay_stage")
 # The extracted stage's sub-ohm wiring resistors carry the VCON source's branch
 # current, which can't settle to 1e-17 A, so its transient stops with a timestep
 # too small. Both netlists run one decade looser, which moved the schematic's Td at
-# tt by 0.7 %.
+# tt and 0.5 VDD by 0.3 %.
 EXTRACTED_OPTIONS = {"abstol": "1e-16", "chgtol": "1e-19"}
 
 
