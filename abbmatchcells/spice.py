@@ -1,6 +1,7 @@
 # Simulation settings and ngspice runs
 
 import concurrent.futures
+import math
 import os
 import pathlib
 import re
@@ -62,6 +63,22 @@ ERROR = re.compile(r"^\s*(?:error|fatal)\b|\berror:|\bfatal error\b|\bignored!",
 
 class SimulationError(RuntimeError):
     pass
+
+
+def read_rows(path, columns, skip=0):
+    """Rows of numbers that wrdata wrote, after skip header lines. A missing file raises
+    OSError, and a row without exactly `columns` finite numbers raises ValueError."""
+    path = pathlib.Path(path)
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines()[skip:], skip + 1):
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != columns or not all(math.isfinite(value) for value in values):
+            raise ValueError(f"{path.name} line {number}: garbled row {line.strip()!r}")
+        rows.append(values)
+    return rows
 
 
 def options(**override):

@@ -131,3 +131,28 @@ def test_header_carries_the_guard():
     lines = spice.header("tt").splitlines()
     start = lines.index(".control")
     assert tuple(lines[start:start + len(spice.GUARD)]) == spice.GUARD
+
+
+# wrdata rows
+
+def test_read_rows_after_a_header(tmp_path):
+    path = tmp_path / "sweep"
+    path.write_text("v-sweep a\n0 1.5\n0.1 1.25\n")
+    print("two rows of two numbers after one header line")
+    assert spice.read_rows(path, 2, skip=1) == [[0, 1.5], [0.1, 1.25]]
+
+
+@pytest.mark.parametrize("text, line", [
+    ("0 1.5\n0.1\n", 2), ("0 1.5\n0.1 1.25 3\n", 2), ("0 nan\n", 1), ("0 1.5\n0.1 oops\n", 2), ("\n", 1),
+])
+def test_read_rows_refuses(tmp_path, text, line):
+    path = tmp_path / "out"
+    path.write_text(text)
+    print(f"refuses {text!r} at line {line}")
+    with pytest.raises(ValueError, match=f"out line {line}: garbled row"):
+        spice.read_rows(path, 2)
+
+
+def test_read_rows_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        spice.read_rows(tmp_path / "none", 2)

@@ -181,18 +181,11 @@ def read_sweep(path, columns, count):
     """Rows of a wrdata file with a header line, each of `columns` numbers; exactly `count` rows."""
     path = pathlib.Path(path)
     try:
-        text = path.read_text()
+        rows = spice.read_rows(path, columns, skip=1)
     except OSError as error:
         raise FixedPointError(f"no sweep written: {error}") from error
-    rows = []
-    for number, line in enumerate(text.splitlines()[1:], 2):
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != columns or not all(math.isfinite(value) for value in values):
-            raise FixedPointError(f"{path.name} line {number}: garbled sweep row {line.strip()!r}")
-        rows.append(values)
+    except ValueError as error:
+        raise FixedPointError(str(error)) from None
     if len(rows) != count:
         raise FixedPointError(f"{path.name}: {len(rows)} rows where the sweep has {count} points")
     return numpy.array(rows)

@@ -113,18 +113,11 @@ def read_output(path):
     """Time and OUT columns of the deck's wrdata file; a missing, short or garbled file fails."""
     path = pathlib.Path(path)
     try:
-        text = path.read_text()
+        rows = spice.read_rows(path, 2)
     except OSError as error:
         raise StartupError(f"no waveform written: {error}") from error
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != 2 or not all(math.isfinite(value) for value in values):
-            raise StartupError(f"{path.name} line {number}: garbled row {line.strip()!r}")
-        rows.append(values)
+    except ValueError as error:
+        raise StartupError(str(error)) from None
     if len(rows) < 2:
         raise StartupError(f"{path.name}: {len(rows)} rows, too few for a transient")
     rows = numpy.array(rows)
