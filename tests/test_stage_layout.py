@@ -9,6 +9,7 @@ import pytest
 from abbmatchcells import draw, tech
 from abbmatchcells.blocks import channels, delay_stage
 from abbmatchcells.checks import layout_check
+from abbmatchcells.primitives import mos
 
 CELLS = {"delay_stage": delay_stage.stage_layout, "delay_bias": delay_stage.bias_layout}
 SECTIONS = {"stage": "delay_stage", "bias": "delay_bias"}
@@ -346,3 +347,18 @@ def test_sink_beside_an_active_unit_is_refused(sizes, monkeypatch):
     monkeypatch.setattr(delay_stage, "STAGE_ROWS", plan)
     found = surroundings(delay_stage.stage_floor(sizes), "sink_1")
     assert found["neighbours"][1][0] is False
+
+
+def test_bias_unit_boxes_counted_by_hand(sizes):
+    # five nfet and three pfet units of 0.42/2 um (diodes, mirror and dummies), and each
+    # leak role's four units as one unit of four fingers
+    layout = draw.new_layout()
+    bias = sizes["bias"]
+    units = [("nfet_01v8", 0.42, 2, 1, 5), ("pfet_01v8", 0.42, 2, 1, 3),
+             ("nfet_01v8", bias["leak_n"]["w"], bias["leak_n"]["l"], 4, 1),
+             ("pfet_01v8", bias["leak_p"]["w"], bias["leak_p"]["l"], 4, 1)]
+    expected = sum(count * mos.mos_unit(layout, device, w, l, fingers, gate="top", tap=False, labels=False)
+                   .cell.bbox().area() for device, w, l, fingers, count in units)
+    found = delay_stage.bias_floor(sizes).box_areas()
+    print(f"unit boxes {found['units']} dbu2 against {expected} by hand")
+    assert found == {"units": expected, "capacitor": 0}

@@ -420,6 +420,11 @@ class Floor:
             widths["capacitor"] = (self.capacitor_box.left, self.capacitor_box.right)
         return widths
 
+    def box_areas(self):
+        """Area in dbu2 of the units' boxes, dummies included, and of the capacitor array's box."""
+        units = sum(unit.cell.bbox().area() for placed in self.placed.values() for _, unit, _ in placed)
+        return {"units": units, "capacitor": self.capacitor_box.area() if self.capacitor else 0}
+
     def _snap(self, box):
         return kdb.Box(draw.snap_down(box.left), draw.snap_down(box.bottom),
                        draw.snap_up(box.right), draw.snap_up(box.top))

@@ -353,6 +353,10 @@ def floor_report(floor):
     lines += ["", "| Row | From x (um) | To x (um) |", "|---|---|---|"]
     for name, (left, right) in floor.row_widths().items():
         lines.append(f"| {name} | {left * um:.2f} | {right * um:.2f} |")
+    boxes = floor.box_areas()
+    lines += ["", f"unit boxes, dummies included: {boxes['units'] * um * um:.2f} um2 "
+              f"({100 * boxes['units'] / cell.area():.1f} %); capacitor array: "
+              f"{boxes['capacitor'] * um * um:.2f} um2 ({100 * boxes['capacitor'] / cell.area():.1f} %)"]
     return "\n".join(lines)
 
 

@@ -175,7 +175,7 @@ To draw one cell, or all of them, use the module directly:
 `abbmatchcells/blocks/delay_stage.py` draws both cells from the same file, so a changed size or unit count changes the schematic and the layout together. `abbmatchcells/blocks/channels.py` places the MOS units in nfet and pfet rows and routes every net in the channels between the rows, on met1 to met3, leaving met4 for the block's shield. Each copy of the reference size (the sink and the bias's diodes and mirror nfet) sits between two dummies of its own size. The dummies are drawn but not written into the schematic, because LVS drops a dummy whose terminals are one net. To see where a cell's height and width go:
 
 ```
-.venv/bin/python -m abbmatchcells.blocks.delay_stage delay_stage    # every band's height and every row's extent
+.venv/bin/python -m abbmatchcells.blocks.delay_stage delay_stage    # every band's height, every row's extent and the unit boxes' area
 ```
 
 The pictures and the extracted figures are in `doc/delay_element.md` (Layout).

@@ -223,7 +223,7 @@ The areas below are those that signoff reported in that run, at commit 05748ee. 
 | delay_stage | 28.04 by 29.88 | 837.84 | 700 (a third of 2100) | 19.7 % |
 | delay_bias | 22.32 by 12.92 | 288.37 | 250, with the output switch | 15.3 % before the switch |
 
-Both cells are over their share. `python -m abbmatchcells.blocks.delay_stage` prints where the height goes, band by band from the bottom up, and where each row starts and ends. In the stage the device rows take 8.52 um of the 29.88 um height (28.5 %), the routing channels 16.66 um (55.8 %) and the rings and well spacing 4.72 um (15.8 %). The deepest channel is the one under the lowest pfet row (3.00 um), whose six tracks carry N1 with its empty track beside it, VDD, T2, N2 and R1. The width is set by the second nfet row, which starts past C1's array at 7.56 um and ends at 25.48 um. The first pfet row ends at 13.43 um, so about 12 um of its band is empty. The units themselves, dummies included, cover 149.4 um2 and C1's array 35.3 um2, so 78 % of the stage is wiring, rings and space. In the bias the two device rows take 3.32 um of the 12.92 um height, the channels 5.56 um and the rings and well spacing 4.05 um, and the width is set by the nfet row of six units (19.76 um).
+Both cells are over their share. `python -m abbmatchcells.blocks.delay_stage` prints where the height goes, band by band from the bottom up, where each row starts and ends, and the area of the unit boxes. The figures below are from its run on the drawing of commit 05748ee. In the stage the device rows take 8.52 um of the 29.88 um height (28.5 %), the routing channels 16.66 um (55.8 %) and the rings and well spacing 4.72 um (15.8 %). The deepest channel is the one under the lowest pfet row (3.00 um), whose six tracks carry N1 with its empty track beside it, VDD, T2, N2 and R1. The width is set by the second nfet row, which starts past C1's array at 7.56 um and ends at 25.48 um. The first pfet row ends at 13.43 um, so about 12 um of its band is empty. The unit boxes, dummies included, cover 149.41 um2 (17.8 %) and C1's array 35.29 um2 (4.2 %), so 78 % of the stage is wiring, rings and space. In the bias the two device rows take 3.32 um of the 12.92 um height, the channels 5.56 um and the rings and well spacing 4.05 um, and the width is set by the nfet row of six units (19.76 um).
 
 Three stages and the bias take 2801.9 um2, and the block's two rings alone cost about 2.5 um times the perimeter, about 550 um2 for a square block of 3000 um2. The block as these cells stand would therefore be about 3350 um2 before the buffer and the output switch are added, over the vco_area limit of 3000 um2. The stage has to shrink toward 600 um2, mostly in channel height and in the empty ends of the short rows. The sizing loop scores the drawn area of every trial.
 
@@ -241,7 +241,7 @@ N1 is held to three drains, one each of the sink, the thyristor nfet and reset_p
 
 The schematic's parasitic capacitance on N1, with C1 removed, is 7.4 to 20.7 fF at tt between the trip level and VDD (12.9 fF at 1.8 V, from `abbmatchcells/model/capacitance.toml`), so the wiring adds 48 % to 133 % to the devices' own capacitance on N1, and 76 % at 1.8 V.
 
-The sum was checked against a second extraction of the same cell with `parasitics = "c"`, from a temporary copy of the configuration, which lumps each net into one node. Its 13 capacitors on N1 add up to 9.851 fF, and those on N2 and OUT to 13.699 fF and 8.972 fF, within 0.01 fF of the table.
+The sum was checked against a second extraction of the same cell at commit 05748ee with `parasitics = "c"`, from a temporary copy of the configuration, which lumps each net into one node. Its 13 capacitors on N1 add up to 9.851 fF, and those on N2 and OUT to 13.699 fF and 8.972 fF, within 0.01 fF of the table.
 
 ### Extracted stage
 
