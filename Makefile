@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/abbmatchcells.toml
 
 .PHONY: all views cells test check-layout plots signoff clean stage stage-mismatch stage-extracted capacitor budget ring ring-sweep \
-	fits model-check sweep mc fixed-points
+	fits model-check sweep mc fixed-points sizing
 
 all: views
 
@@ -74,6 +74,13 @@ sweep mc: views $(VENV)/.test-deps
 # outside CI; the table goes into doc/vco.md
 fixed-points: $(VENV)/.test-deps
 	$(PY) -m abbmatchcells.bench.startup --steps --doc doc/vco.md
+
+# the sizing loop, outside CI: a new study in build/sizing, JOBS workers sharing the cores;
+# the chosen sizes are written with python -m abbmatchcells.sizing --report --write
+JOBS ?= 4
+sizing: $(VENV)/.test-deps
+	rm -f build/sizing/study.db
+	$(PY) -m abbmatchcells.sizing --jobs $(JOBS)
 
 $(VENV)/.plot-deps: requirements-plot.txt | $(PY)
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt

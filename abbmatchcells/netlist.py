@@ -44,6 +44,13 @@ class Subcircuit:
             f"w={number(w)} l={number(l)} ad={number(ad)} as={number(as_)} "
             f"pd={number(pd)} ps={number(ps)}")
 
+    def capacitor(self, name, a, b, farads):
+        """A plain capacitor in F, for a study's stand-in of extracted wiring only."""
+        self._claim(name)
+        if isinstance(farads, bool) or not isinstance(farads, (int, float)) or not 0 < farads < 1e-9:
+            raise ValueError(f"capacitor {name} must be a positive number of F under 1 nF, not {farads!r}")
+        self.lines.append(f"C{name} {a} {b} {farads:.6g}")
+
     def instance(self, name, nets, subcircuit):
         """An instance of another subcircuit; repeat it rather than set m."""
         self._claim(name)

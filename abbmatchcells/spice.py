@@ -133,15 +133,15 @@ def figures(text):
     return found
 
 
-def run(deck, folder, name="run"):
+def run(deck, folder, name="run", init=SPICEINIT):
     """Run one deck, title line first, in a folder of its own and return its figures.
 
-    A line that ngspice drops as invalid counts as an error, because the run
-    would otherwise go on without that device.
+    init gives the start-up lines. A line that ngspice drops as invalid counts as
+    an error, because the run would otherwise go on without that device.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     environment = dict(os.environ, HOME=str(folder), OMP_NUM_THREADS="1")
@@ -159,7 +159,7 @@ def run(deck, folder, name="run"):
     return figures(log)
 
 
-def run_many(jobs, workers=None, label="runs"):
+def run_many(jobs, workers=None, label="runs", init=SPICEINIT):
     """Run (deck, folder) pairs on separate one-thread ngspice processes.
 
     Returns the figures in the order of the jobs, or a SimulationError in the
@@ -170,7 +170,8 @@ def run_many(jobs, workers=None, label="runs"):
     workers = workers or max(1, min(len(jobs), len(os.sched_getaffinity(0))))
     results = [None] * len(jobs)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run, deck, folder): index for index, (deck, folder) in enumerate(jobs)}
+        futures = {pool.submit(run, deck, folder, "run", init): index
+                   for index, (deck, folder) in enumerate(jobs)}
         done = 0
         for future in concurrent.futures.as_completed(futures):
             index = futures[future]

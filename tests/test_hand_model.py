@@ -153,7 +153,7 @@ def test_condition_without_fits_fails():
 
 def test_resized_role_fails():
     sizes = delay_stage.load()
-    sizes["stage"]["sink"]["l"] = 1
+    sizes["stage"]["sink"]["l"] *= 2
     with pytest.raises(period.ModelError, match="sink"):
         period.Stage("tt", sizes=sizes)
 
@@ -227,3 +227,24 @@ def test_line_fits_by_condition_skip_a_failed_ring():
     assert settled["r2"] == pytest.approx(1.0) and model["r2"] == pytest.approx(1.0)
     assert settled["gain_pct_per_v"] == pytest.approx(29.4118, abs=1e-3)
     assert model["gain_pct_per_v"] == pytest.approx(29.4118, abs=1e-3)
+
+
+def test_wiring_on_n1_worked_by_hand():
+    # 10 fF more on N1 adds 10 fF times the integral of dV / I over the swing, here by
+    # Simpson's rule over the trip level, the middle and VDD with the model's sink
+    bare = period.Stage("tt")
+    wired = period.Stage("tt", wiring={"N1": 10e-15})
+    added = wired.delays(0.5)["td"] - bare.delays(0.5)["td"]
+    trip, vdd = bare.trip()["trip_v"], bare.vdd
+
+    def current(v):
+        return bare.sink(v) - bare.reset_leak(v)
+
+    hand = 10e-15 * (vdd - trip) / 6 * (1 / current(trip) + 4 / current((trip + vdd) / 2) + 1 / current(vdd))
+    assert added == pytest.approx(hand, rel=0.02)
+    assert 0.005 < added < 0.02
+
+
+def test_wiring_refuses_an_unknown_net():
+    with pytest.raises(ValueError, match="IN"):
+        period.Stage("tt", wiring={"IN": 1e-15})

@@ -45,8 +45,9 @@ def _body(path):
     return path.read_text().split("\n", 1)[1]
 
 
-def _cells(sizes):
-    return "\n".join(s.text() for s in delay_stage.subcircuits(sizes))
+def _cells(sizes, wiring=None):
+    """The stage and bias subcircuits, with wiring capacitance on stage nets where given."""
+    return "\n".join(s.text() for s in delay_stage.subcircuits(sizes, wiring))
 
 
 def _set(body, path, name, value):
@@ -58,11 +59,11 @@ def _set(body, path, name, value):
     return body
 
 
-def rest_deck(sizes, condition, share=0.5, **override):
+def rest_deck(sizes, condition, share=0.5, wiring=None, **override):
     process, temp, vdd = lookup(condition)
     return "\n".join([f"delay element rest point, {condition}, VCON {share:g} VDD",
                       spice.header(process, temp, vdd, **override).rstrip(),
-                      _cells(sizes), _set(_body(REST), REST, "vcon_share", share)])
+                      _cells(sizes, wiring), _set(_body(REST), REST, "vcon_share", share)])
 
 
 def rest_point(found, label):
@@ -85,14 +86,14 @@ def initial_conditions(rest):
     return "\n".join(lines)
 
 
-def deck(sizes, condition, tbound, rest, share=0.5, tshare=None, **override):
+def deck(sizes, condition, tbound, rest, share=0.5, tshare=None, wiring=None, **override):
     process, temp, vdd = lookup(condition)
     body = _set(_set(_body(DECK), DECK, "tbound", tbound), DECK, "vcon_share", share)
     if tshare is not None:
         body = _set(body, DECK, "tshare", tshare)
     return "\n".join([f"ring of three delay stages, {condition}, VCON {share:g} VDD",
                       spice.header(process, temp, vdd, **override).rstrip(),
-                      _cells(sizes), initial_conditions(rest), body])
+                      _cells(sizes, wiring), initial_conditions(rest), body])
 
 
 def refuse_fallback(log, label):
@@ -182,7 +183,7 @@ def oscillates(figures, swing=SWING):
     return all(low <= swing * vdd and high >= (1 - swing) * vdd for low, high in extremes)
 
 
-def run_points(pairs, sizes=None, folder=None, workers=None, expected=None, **override):
+def run_points(pairs, sizes=None, folder=None, workers=None, expected=None, wiring=None, **override):
     """Figures of the ring at each (condition, point), or the error in place of a failed one.
 
     A point is the stage bench's VCON point, 1 to 7. By default the stage
@@ -190,7 +191,8 @@ def run_points(pairs, sizes=None, folder=None, workers=None, expected=None, **ov
     point. With expected, a map of each pair to the hand model's period in s,
     the bound is the model's (model.period.MODEL_ERROR times it) and tmax is
     0.3 % of the shortest period that the model allows, and the stage bench is
-    not run. At most `workers` ngspice processes run at a time.
+    not run. wiring puts capacitance in F on stage nets, as
+    delay_stage.subcircuits does. At most `workers` ngspice processes run at a time.
     """
     sizes = sizes or delay_stage.load()
     pairs = list(pairs)
@@ -200,8 +202,9 @@ def run_points(pairs, sizes=None, folder=None, workers=None, expected=None, **ov
     for (condition, point), place in places.items():
         share = stage.FRACTIONS[point - 1]
         if expected is None:
-            jobs.append((stage.deck(sizes, condition, "nominal", points=[point], **override), place / "td"))
-        jobs.append((rest_deck(sizes, condition, share, **override), place / "rest"))
+            jobs.append((stage.deck(sizes, condition, "nominal", points=[point], wiring=wiring, **override),
+                         place / "td"))
+        jobs.append((rest_deck(sizes, condition, share, wiring, **override), place / "rest"))
     found = spice.run_many(jobs, workers=workers, label="ring setup")
     step = 1 if expected is not None else 2
 
@@ -232,7 +235,7 @@ def run_points(pairs, sizes=None, folder=None, workers=None, expected=None, **ov
     # run the rings
     ready = [pair for pair in pairs if pair in starts]
     jobs = [(deck(sizes, pair[0], starts[pair][1], starts[pair][2], stage.FRACTIONS[pair[1] - 1],
-                  starts[pair][3], **override), places[pair] / "ring") for pair in ready]
+                  starts[pair][3], wiring, **override), places[pair] / "ring") for pair in ready]
     for pair, item in zip(ready, spice.run_many(jobs, workers=workers, label="ring") if jobs else []):
         if isinstance(item, Exception):
             results[pair] = item
@@ -256,7 +259,7 @@ def run_corners(conditions=None, sizes=None, folder=None, workers=None, **overri
     return {condition: found[(condition, POINT)] for condition in conditions}
 
 
-def sweep(conditions=None, sizes=None, folder=None, workers=None, **override):
+def sweep(conditions=None, sizes=None, folder=None, workers=None, wiring=None, **override):
     """The settled ring's fit over the seven VCON points beside the stage bench's estimate.
 
     Returns {condition: {"ring": fit, "stage": fit, "points": {point: figures}}},
@@ -265,7 +268,7 @@ def sweep(conditions=None, sizes=None, folder=None, workers=None, **override):
     conditions = list(conditions or spice.CORNERS)
     points = range(1, len(stage.FRACTIONS) + 1)
     found = run_points([(condition, point) for condition in conditions for point in points],
-                       sizes, folder, workers, **override)
+                       sizes, folder, workers, wiring=wiring, **override)
     results = {}
     for condition in conditions:
         vdd = lookup(condition)[2]

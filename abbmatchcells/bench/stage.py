@@ -47,14 +47,15 @@ def _replace(text, pattern, replacement):
     return text
 
 
-def deck(sizes, condition, variant, points=None, tshare=None, cells=None, **override):
+def deck(sizes, condition, variant, points=None, tshare=None, cells=None, wiring=None, **override):
     """The bench at one condition; cells replaces the schematic's subcircuits, as an
-    extracted stage and bias do."""
+    extracted stage and bias do, and wiring adds capacitance on stage nets."""
     process, temp, vdd = CONDITIONS[condition]
     caps = sizes["capacitor"]
     lines = [f"delay element, {condition}, {variant}",
              spice.header(process, temp, vdd, **override).rstrip()]
-    lines.append(cells if cells is not None else "\n".join(s.text() for s in delay_stage.subcircuits(sizes)))
+    lines.append(cells if cells is not None
+                 else "\n".join(s.text() for s in delay_stage.subcircuits(sizes, wiring)))
     if variant != "nominal":
         # with no capacitor of its own, N2 gets a tenth of C1
         entry = caps[variant] if caps[variant]["units"] else caps["c1"]

@@ -164,17 +164,28 @@ def bias(sizes):
     return sub
 
 
-def stage(sizes):
-    """Thyristor delay element: the rising edge of IN is delayed, the falling one passed."""
+WIRED = ("N1", "N2", "OUT")
+
+
+def stage(sizes, wiring=None):
+    """Thyristor delay element: the rising edge of IN is delayed, the falling one passed.
+
+    wiring, {net: F}, adds a capacitor to VSS on N1, N2 or OUT for a study of the
+    extracted wiring; a signed-off cell never has one.
+    """
     sub = netlist.Subcircuit("delay_stage", ["IN", "OUT", "VDD", "VSS", "VCON", "VBN", "VBP"])
     for role in stage_roles(sizes):
         add_devices(sub, *role)
+    for net, farads in (wiring or {}).items():
+        if net not in WIRED:
+            raise ValueError(f"wiring: {net} is not one of {', '.join(WIRED)}")
+        sub.capacitor(f"wire_{net.lower()}", net, "VSS", farads)
     return sub
 
 
-def subcircuits(sizes=None):
+def subcircuits(sizes=None, wiring=None):
     sizes = sizes if sizes is not None else load()
-    return [bias(sizes), stage(sizes)]
+    return [bias(sizes), stage(sizes, wiring)]
 
 
 # Layout

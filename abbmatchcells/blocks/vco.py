@@ -33,11 +33,11 @@ def ring_net(k):
     return f"RING{(k - 1) % STAGES + 1}"
 
 
-def vco(sizes):
+def vco(sizes, wiring=None):
     """Ring of three delay stages on one bias, with a starved output inverter and an nfet switch."""
     check(sizes)
     bias = delay_stage.bias(sizes)
-    stage = delay_stage.stage(sizes)
+    stage = delay_stage.stage(sizes, wiring)
     sub = netlist.Subcircuit("vco", PORTS)
     sub.instance("bias", ["VDD", "VSS", "VBN", "VBP"], bias)
 
@@ -58,6 +58,7 @@ def vco(sizes):
     return sub
 
 
-def subcircuits(sizes=None):
+def subcircuits(sizes=None, wiring=None):
+    """The bias, the stage and the VCO; wiring as in delay_stage.stage, for a study only."""
     sizes = sizes if sizes is not None else load()
-    return [delay_stage.bias(sizes), delay_stage.stage(sizes), vco(sizes)]
+    return [delay_stage.bias(sizes), delay_stage.stage(sizes, wiring), vco(sizes, wiring)]

@@ -43,10 +43,19 @@ def _root(function, low, high, what):
 
 
 class Stage:
-    """The delay element and its bias at one condition, from the fits and the capacitance tables."""
+    """The delay element and its bias at one condition, from the fits and the capacitance tables.
 
-    def __init__(self, condition, fits=None, curves=None, sizes=None):
+    wiring, {net: F}, adds wiring capacitance on N1 and on N2 and OUT's edges, as
+    the sizing loop takes it from a trial's extracted layout.
+    """
+
+    def __init__(self, condition, fits=None, curves=None, sizes=None, wiring=None):
         self.condition = condition
+        self.wiring = {net: compare.positive(f"the wiring on {net}", value, "number of F")
+                       for net, value in (wiring or {}).items()}
+        unknown = set(self.wiring) - {"N1", "N2", "OUT"}
+        if unknown:
+            raise ModelError(f"wiring on {', '.join(sorted(unknown))}: the model takes N1, N2 and OUT")
         self.process, self.temp, self.vdd = conditions.lookup(condition)
         fits = fits if fits is not None else fit.load()
         curves = curves if curves is not None else capacitance.load()
@@ -100,7 +109,7 @@ class Stage:
                              f"({low:g} to {high:g} V)")
         c1 = float(self._c1(min(max(difference, low), high)))
         parasitic = float(numpy.interp(node, [v for v, _ in self._n1], [c for _, c in self._n1]))
-        return (c1 + parasitic) * 1e-15
+        return (c1 + parasitic) * 1e-15 + self.wiring.get("N1", 0.0)
 
     def _solve_bias(self):
         vdd = self.vdd
@@ -195,7 +204,8 @@ class Stage:
         points = self._edges[edge]
         grid = numpy.linspace(low, high, 101)
         values = numpy.interp(grid, [v for v, _ in points], [c for _, c in points]) * 1e-15
-        return float(numpy.sum((values[1:] + values[:-1]) / 2 * numpy.diff(grid)))
+        wire = self.wiring.get("N2" if edge == "n2" else "OUT", 0.0) * (high - low)
+        return float(numpy.sum((values[1:] + values[:-1]) / 2 * numpy.diff(grid))) + wire
 
     def edges(self, trip):
         """Times of the edges that follow the trip: N2 rising to where output_p gives
@@ -274,10 +284,10 @@ class Stage:
                 **edge, "i_sink_top": self.sink(vdd), "i_sink_trip": self.sink(level), "i_fired": pull}
 
 
-def figures(condition, fits=None, curves=None, sizes=None, shares=FRACTIONS):
+def figures(condition, fits=None, curves=None, sizes=None, shares=FRACTIONS, wiring=None):
     """The model at each VCON point of a condition, with the implied line fit and the
     period bounds over those points."""
-    stage = Stage(condition, fits, curves, sizes)
+    stage = Stage(condition, fits, curves, sizes, wiring)
     points = [stage.delays(share) for share in shares]
     vcon = [point["vcon"] for point in points]
     line = linefit.linear(vcon, [1 / point["period"] for point in points], 0.5 * stage.vdd)

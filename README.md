@@ -14,6 +14,8 @@ You need the tools below on `PATH` and the sky130A PDK under `$PDK_ROOT` (`/opt/
 | Magic, netgen, KLayout, ngspice | run by `signoff` |
 | Python 3.11 with the klayout module | the generators |
 | NumPy and SciPy | the hand model's fits, installed from `requirements.txt` |
+| Optuna with SQLAlchemy and psycopg2 | the sizing loop and its study storage, installed from `requirements.txt` |
+| PostgreSQL server (initdb, pg_ctl) | the sizing loop's storage test, which starts a throwaway cluster |
 | GNU make, patch | the build and the planted faults |
 
 Two commands do the work:
@@ -25,7 +27,7 @@ make test       # run the pytest tests
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. A run that ends `SIGNOFF OPEN` has items left in `signoff/pending`, which `make signoff` prints after the run.
 
-The Makefile creates `.venv` with the system site packages, because klayout and NumPy come from there, and installs SciPy from `requirements.txt` and pytest from `requirements-test.txt` into it. `make plots` also installs matplotlib from `requirements-plot.txt`. `.ci/run` installs make and patch from Debian when they are missing, then runs `make test` and `make signoff`, and fails when either fails.
+The Makefile creates `.venv` with the system site packages, because klayout and NumPy come from there, and installs SciPy from `requirements.txt` and pytest from `requirements-test.txt` into it. `make plots` also installs matplotlib from `requirements-plot.txt`. `.ci/run` installs make, patch and PostgreSQL from Debian when they are missing, then runs `make test` and `make signoff`, and fails when either fails.
 
 ## Primitives
 
@@ -234,6 +236,10 @@ make model-check                                 # the model against the settled
 
 A bench takes its stop time from `period.bound(condition)`, the model's longest period times 1.5, with `mismatch=True` for a mismatch run. A run at VDD 0.9 V takes its corner's own condition, such as `fs_0v9`.
 
+## Sizing loop
+
+`make sizing` runs an Optuna study that sets the delay stage's sizes against the specification: the TPE sampler with seed 1 over 48 trials, each scored by the least normalised margin over R2 (held to 0.985), gain and current at the five corners, a 10-seed mismatch spread, the current budget and the drawn area. A trial is scored by the hand model first, then by the stage bench, then by the settled ring sweep, and is pruned when it falls under the running median. `python -m abbmatchcells.sizing --report --write abbmatchcells/sizes/vco.toml` writes the best trial's sizes. `doc/sizing.md` describes the search space, the score and how to run a study on several machines against one PostgreSQL database.
+
 ## Make targets
 
 | Target | What it does |
@@ -246,6 +252,7 @@ A bench takes its stop time from `period.bound(condition)`, the model's longest 
 | `make stage`, `make stage-mismatch`, `make stage-extracted`, `make capacitor`, `make budget`, `make ring`, `make ring-sweep` | the delay element's benches, outside CI (table above) |
 | `make fits`, `make model-check` | the hand model's device fits and capacitance tables, and its comparison with the settled ring, outside CI |
 | `make sweep`, `make mc` | the VCO's sweep and mismatch benches on the schematic through `signoff sim`, outside CI |
+| `make sizing` | the sizing loop's study in `build/sizing/`, outside CI (`JOBS=2` for two workers instead of four) |
 | `make fixed-points` | the ring's fixed points searched and started over VDD steps at the five corners, outside CI, with the table in `doc/vco.md` |
 | `make signoff` | `make views`, then `signoff run signoff/abbmatchcells.toml`, then prints `signoff/pending` |
 | `make clean` | removes `build/` |
