@@ -90,14 +90,14 @@ def test_model_condition_refuses(process, temp, vdd):
 
 def test_timing_worked_from_the_model():
     # the bound is 1.5 times the model's period at the point, 2.3 times more for
-    # mismatch; tmax is 0.3 % of the period over 1.5
+    # mismatch; tmax is 0.3 % of the period over 1.5, and 1.5 times less again for mismatch
     model = period.Stage("tt").delays(0.5)["period"]
     nominal, mismatch = vco.timing("tt", 27, 1.8, [0.5]), vco.timing("tt", 27, 1.8, [0.5], mismatch=True)
     print(f"model {model * 1e3:.3f} ms, bounds {nominal[0]['bound']:.4f} s and {mismatch[0]['bound']:.4f} s")
     assert nominal[0]["bound"] == pytest.approx(1.5 * model)
     assert mismatch[0]["bound"] == pytest.approx(1.5 * 2.3 * model)
     assert nominal[0]["tmax"] == pytest.approx(0.003 * model / 1.5)
-    assert mismatch[0]["tmax"] == nominal[0]["tmax"]
+    assert mismatch[0]["tmax"] == pytest.approx(0.003 * model / 1.5 / 1.5)
 
 
 def test_low_supply_timing_takes_the_corner_at_09v():

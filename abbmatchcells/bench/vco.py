@@ -19,6 +19,9 @@ SCHEMATIC = spice.ROOT / "cells" / "vco.spice"
 
 # tmax over the shortest period that the model allows
 TSHARE = 0.003
+# a mismatch sample may also run this much faster than the model's error allows: with the
+# sizing loop's sizes one of the 40 samples at tt ran at 1.67 times the model's frequency
+FAST_SAMPLE = 1.5
 # more room where the period is only estimated: the ring at ss and fs ran up to 2.7
 # times the estimate between 1.26 and 1.44 V, where the period peaks
 ESTIMATE_BOUND = 3.0
@@ -180,7 +183,8 @@ def timing(process, temp, vdd, shares, mismatch=False, supplies=None, temps=None
 
     The bound is the model's period times its error (and the slowest mismatch
     sample's share for a mismatch run); tmax is TSHARE of the shortest period that
-    the model's error allows. Where the period is only estimated, the bound is
+    the model's error allows, FAST_SAMPLE times less for a mismatch run. Where the
+    period is only estimated, the bound is
     ESTIMATE_BOUND times longer and tmax ESTIMATE_TMAX times shorter.
     """
     supplies = supplies or [vdd] * len(shares)
@@ -191,8 +195,9 @@ def timing(process, temp, vdd, shares, mismatch=False, supplies=None, temps=None
     for share, point_vdd, point_temp in zip(shares, supplies, temps):
         model, exact = model_period(process, point_temp, point_vdd, share)
         longer, shorter = (1, 1) if exact else (ESTIMATE_BOUND, ESTIMATE_TMAX)
+        fast = FAST_SAMPLE if mismatch else 1
         found.append({"model": model, "bound": period.headroom(model, mismatch) * longer,
-                      "tmax": TSHARE * model / period.MODEL_ERROR / shorter, "exact": exact})
+                      "tmax": TSHARE * model / period.MODEL_ERROR / shorter / fast, "exact": exact})
     return found
 
 
