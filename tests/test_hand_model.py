@@ -185,7 +185,7 @@ def test_missing_capacitance_table_fails(tmp_path):
     ("n1_ff = [", "n1_ff = [-1, "),
     ("n2_v = [", "n2_x = ["),
     ("out_rise_ff = [", "out_rise_ff = [0.0, "),
-    ("c1_size = [2, 4, 1]", "c1_size = [2, 4]"),
+    ("c1_size = [", "c1_size = [0, "),
 ])
 def test_garbled_capacitance_table_fails(tmp_path, change):
     text = capacitance.TABLE.read_text()

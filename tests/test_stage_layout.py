@@ -320,14 +320,15 @@ def test_reference_copies_sit_between_equal_dummies(sizes, name):
 
 
 def test_reference_copies_share_one_size(sizes):
-    kinds = set()
+    kinds = {}
     for name in CELLS:
         floor = delay_stage.FLOORS[name](sizes)
         for unit in REFERENCES[name]:
             device, w, l, fingers, flip = surroundings(floor, unit)["kind"]
-            kinds.add((w, l, fingers, flip))
+            kinds.setdefault(device, set()).add((w, l, fingers, flip))
     print(f"reference copies: {kinds}")
-    assert len(kinds) == 1
+    assert set(kinds) == {"nfet_01v8", "pfet_01v8"}
+    assert all(len(found) == 1 for found in kinds.values())
 
 
 def test_sink_at_the_row_end_is_refused(sizes, monkeypatch):
@@ -350,11 +351,12 @@ def test_sink_beside_an_active_unit_is_refused(sizes, monkeypatch):
 
 
 def test_bias_unit_boxes_counted_by_hand(sizes):
-    # five nfet and three pfet units of 0.42/2 um (diodes, mirror and dummies), and each
-    # leak role's four units as one unit of four fingers
+    # five nfet units of the diode's size and three pfet units of the pfet diode's (diodes,
+    # mirror and dummies), and each leak role's four units as one unit of four fingers
     layout = draw.new_layout()
     bias = sizes["bias"]
-    units = [("nfet_01v8", 0.42, 2, 1, 5), ("pfet_01v8", 0.42, 2, 1, 3),
+    units = [("nfet_01v8", bias["diode_n"]["w"], bias["diode_n"]["l"], 1, 5),
+             ("pfet_01v8", bias["diode_p"]["w"], bias["diode_p"]["l"], 1, 3),
              ("nfet_01v8", bias["leak_n"]["w"], bias["leak_n"]["l"], 4, 1),
              ("pfet_01v8", bias["leak_p"]["w"], bias["leak_p"]["l"], 4, 1)]
     expected = sum(count * mos.mos_unit(layout, device, w, l, fingers, gate="top", tap=False, labels=False)
