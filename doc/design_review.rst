@@ -56,7 +56,7 @@ Plan review
      - A pfet 1.0 um wide and 7.9 um or longer stops the ss models with a fatal Pclm error unless ng_nomodcheck is set.
      - margin
      - The project's own ngspice runs use signoff's start-up settings, a test runs every device size at all five corners, and the sizing loop scores an aborted corner as failed.
-     - Every project run writes signoff's start-up lines through ``abbmatchcells/spice.py``. ``tests/test_models.py`` runs an operating point of every device size in ``cells/``, the delay stage's included, at the five corners, and passes with no model error. The sizing loop is not built yet.
+     - Every project run writes signoff's start-up lines through ``abbmatchcells/spice.py``. ``tests/test_models.py`` runs an operating point of every device size in ``cells/``, the delay stage's included, at the five corners, and passes with no model error. The sizing loop screens every size that its choices can make at the five corners with the models' checks on, and left out C1 at 1/8 um, which stops the ss models with a negative Pclm (``tests/test_sizing.py::test_screen_leaves_out_the_size_that_the_ss_models_refuse``). A trial whose run aborts scores -100 (``doc/sizing.md``).
    * - 9
      - The reset pfet recharging N1 is not current-limited, so a ring peaked at 94 nA while its limiters carried 1.2 nA.
      - margin
@@ -66,7 +66,7 @@ Plan review
      - One 0.42/0.5 um nfet's off-current spreads about 40 % in mismatch, which puts the period's spread near the 25 % limit.
      - margin
      - The timing devices are sized for mismatch, and the sizing loop scores a 10-seed mismatch run.
-     - The sink that times N1 is a mirror of the bias, not a single device's off-current. A 10-seed run of one stage with its own bias at tt (``python -m abbmatchcells.bench.stage --mismatch 10``) gives sigma/mean of Td of 0.117. The frequency_spread row and ``make mc`` are not built yet.
+     - The sink that times N1 is a mirror of the bias, not a single device's off-current. The sizing loop scores sigma/mean of the settled ring's frequency over seeds 1 to 10 at tt. The chosen sizes put the sink and the bias's diodes at 0.42/1 um, and signoff's mc bench gives sigma/mean 0.190 over 40 samples at tt on the schematic (``make mc``, against 0.1146 with the sizes before the loop), under the 0.25 limit. ``make mc`` with 500 samples is not built yet.
    * - 11
      - A planted fault that patches a generator changes nothing unless the views of the copy are drawn again.
      - blocks
@@ -116,7 +116,7 @@ Plan review
      - The sizing loop scored corners on the schematic only while its area term pushed the timing devices smaller, so the spread and the rest state could fail unseen.
      - margin
      - The loop also scores the start-up check, the 10-seed spread and an estimate of the extracted wiring capacitance.
-     - Not built yet. The sizing loop report will cover it.
+     - The sizing loop scores every corner on the schematic with the wiring that ``signoff extract`` finds on N1, N2 and OUT of the trial's own drawn stage, the 10-seed spread, the current budget and the drawn area (``doc/sizing.md``). The start-up check is not in its score. signoff's startup bench judges the chosen sizes at every ``make signoff``.
 
 Second review and the review of its changes
 -------------------------------------------
@@ -173,7 +173,7 @@ Nothing that covers these cases is built yet: no block is drawn, no block layout
      - A search for one stage whose output equals its input finds only the two symmetric rest states. With each of the three stages on either branch there are eight DC solutions, and the six mixed ones were never started. A 1 mV start may also need about seven growth time constants to escape, longer than a window sized from the period.
      - blocks
      - The ring is broken and the chain of three stages is swept up and down with each stage preset into each branch by ``.nodeset`` on N1 and N2, eight presets in all. The closed ring starts from each candidate with a perturbation of the size of the node's thermal noise, in a window of at least ten growth time constants plus the counted periods.
-     - The preset chain sweep was replaced by case 32's search, which sweeps each stage alone up and down and composes the curves over all eight choices. Each start carries a kick of N1's thermal noise, sqrt(kT/C), and opens its window ten growth time constants C n UT / I after the start (0.91 ms and 0.40 mV at tt, worked by hand in ``tests/test_startup.py::test_growth_worked_by_hand``). ``tests/test_startup.py`` runs it at 1.8 V and 0.9 V at the five corners, and the ring leaves every point it starts, the refused ones included, except at fs and 0.9 V where the search fails (case 41).
+     - The preset chain sweep was replaced by case 32's search, which sweeps each stage alone up and down and composes the curves over all eight choices. Each start carries a kick of N1's thermal noise, sqrt(kT/C), and opens its window ten growth time constants C n UT / I after the start (1.49 ms and 0.315 mV at tt with the sizing loop's sizes, 0.91 ms and 0.40 mV before, worked by hand in ``tests/test_startup.py::test_growth_worked_by_hand``). ``tests/test_startup.py`` runs it at 1.8 V and 0.9 V at the five corners, and the ring leaves every point it starts, the refused ones included, except at fs and 0.9 V where the search fails (case 41).
    * - 29
      - A ramp a few periods long spends a fraction of one period near VDD 0.9 V, so it cannot show the latch that a supply rising over seconds reaches, and a ramp long enough would take about 18 minutes of CPU over the five corners, over the 2-core budget.
      - blocks (CI budget)
@@ -203,7 +203,7 @@ The delay element was built with another topology than the plan's, one timed nod
      - frequency_linearity has almost no margin on the schematic at ff. A settled ring sweep at ff gave R2 within 0.001 of the limit of 0.98, where the stage bench implied 0.9863, because the reset of N1 runs through C1 too. 5 fF more on every N1 lowered R2 by about 0.0005 and the gain by 8 %.
      - margin
      - Every ring figure comes from the settled ring. The reset is made fast enough to take VCON out of it (reset_p_limit at 24 units raised R2 at ff by about 0.005 in the record's sweep), and the sizing loop holds R2 of at least 0.985 at every corner on the schematic, with N1's extracted capacitance in its score.
-     - Not met yet. The sweep bench on the VCO schematic gives R2 of 0.9784 at ff in ``make signoff`` (0.9872 to 0.9935 at the other corners), under the limit, with the reset limit still at 8 units, and the row stays open in ``signoff/pending``. The sizing loop and the extracted stage bench are not built yet.
+     - Met on the schematic. The sizing loop (``doc/sizing.md``) scores R2 against 0.985 at every corner on the settled ring with each trial's extracted wiring added, and its best trial gave 0.9879 at ff and 0.9921 to 0.9938 elsewhere with that wiring. It found the margin in a longer C1 (2/8 um) rather than a faster reset, which stayed at 8 units. With those sizes the sweep bench on the VCO schematic gives R2 of 0.98975 at ss to 0.99221 in ``make signoff`` at commit e4973ba (0.990191 at ff). The row stays open in ``signoff/pending`` until it is judged on the extracted block.
    * - 32
      - A DC sweep of VDD on the closed ring returns points that are no DC solution, with exit status 0. At tt, 125 of 181 points logged failed gmin and source stepping as warnings, and the end point (OUT 1.281 V) is not a solution, since one stage with IN held there gives OUT 1.7995 V. A transient from such a point moves at once, so the slow-ramp case could never fail.
      - blocks start-up
@@ -248,7 +248,7 @@ Cases 35 to 37 were found while the hand model was built and checked against ngs
      - The hand model's line fit is more linear than the ring's. Its period runs 4 % to 5 % short at 0.8 VDD and 1 % to 3 % short at 0.2 to 0.5 VDD, so its R2 lies 0.0100 over the ring's at ff (0.9886 against 0.9786, under the limit) and 0.0197 over it at 85 C. The model would pass a corner that the ring fails on frequency_linearity.
      - margin (sizing)
      - None in the model, whose period lies within a factor of 1.5 as asked. The sizing loop takes the model only for the period and the stop times and scores R2 on the settled ring, as its plan says, and ``doc/hand_model.md`` says so.
-     - ``make model-check`` prints the model's and the ring's R2 and gain at the eight conditions. The sizing loop is not built yet.
+     - ``make model-check`` prints the model's and the ring's R2 and gain at the eight conditions. The sizing loop takes the model's R2 only into its first pruning step and scores R2 on the stage bench and then the settled ring. For the sizes before the loop, with their wiring, the model gave 0.9868 at ff against the settled ring's 0.9680, so that step prunes on area, current and the budget rather than on R2 (``doc/sizing.md``, Checks of the loop's own figures).
 
 Review of the VCO benches
 -------------------------
@@ -298,7 +298,7 @@ Cases 39 to 42 were found while the fixed-point search and the supply and temper
      - At ff and 1.8 V, and at every corner at 0.9 V, a stage's output switches on its unstable middle branch, inside a hysteresis of a few millivolts (at tt and 0.9 V the unfired branch ends at IN 0.6366 V with OUT still at 0.889 V, and the fired branch reaches down to 0.6331 V). A sweep of IN follows only the stable branches, so the composed curves cross only on a fold's jump, and validation refuses that point. The fixed point itself is never found or started. At fs and 0.9 V a refused candidate's validation sweep also crosses a fold where ngspice finds no solution at three points, so the search fails.
      - blocks (every DC solution must be shown unstable)
      - None yet. The refused fold points are started, in the startup bench and in the test, and the ring leaves each of them. Holding N1 or N2 alone with a source did not make the stage single-valued in trial runs, because the loop through the shared node S2 stays, so tracing the middle branch needs more than one node held.
-     - Listed misses in ``signoff/pending`` for ``tests/test_startup.py::test_search_validates_a_fixed_point`` at ff and at the five corners at 0.9 V, and for the search and the starts at fs and 0.9 V. Row unbuilt:block:vco keeps the requirement.
+     - Listed misses in ``signoff/pending`` for ``tests/test_startup.py::test_search_validates_a_fixed_point`` at ff and at the five corners at 0.9 V, and with the sizing loop's sizes at tt and sf too (case 52). With those sizes the search and the starts at fs and 0.9 V run clean, and their misses are removed. Row unbuilt:block:vco keeps the requirement.
    * - 42
      - The ring's period does not fall steadily with the supply: at ss and fs it peaks between 1.26 and 1.44 V, slower than at 0.9 V, so a period log-interpolated between the hand model's 0.9 V and 1.8 V conditions came out 2.7 times short and the supply bench stopped before its last edge at ss and fs. At 0.9 V and -20 C the ring's period is over 8 s at tt, 13 times the estimate, which scales the 0.9 V period by tt's slowing at 1.8 V.
      - margin (stretch rows)
@@ -338,14 +338,49 @@ Cases 43 to 48 were found while ``delay_stage`` and ``delay_bias`` were drawn, s
      - ``delay_stage`` is 837.84 um2 against a third of the plan's 2100 um2, and ``delay_bias`` 288.37 um2 against 250 um2 for the bias and the output switch. Routing channels take 56 % of the stage's height and the device units with their dummies 18 % of its area. Three stages and the bias come to 2801.9 um2, so with the block's rings (about 550 um2) the block would be about 3350 um2 before the buffer and the switch, over the vco_area limit of 3000 um2.
      - blocks (vco_area)
      - None yet in the cells. The sizing loop scores the drawn area of three stages and the bias against vco_area, and the block layout assembles the cells. The floor report names the bands that take the room.
-     - ``python -m abbmatchcells.blocks.delay_stage`` prints the bands. Row ``spec:vco_area`` stays in ``signoff/pending`` until the block is drawn.
+     - ``python -m abbmatchcells.blocks.delay_stage`` prints the bands. The sizing loop scores three stages and the bias as drawn plus the rings' 2.5 um times the perimeter. Its chosen cells are 879.04 um2 and 226.03 um2, an estimate of 3398 um2 against 3331 um2 before, so the loop traded a little area for linearity and did not bring the block under the limit. Row ``spec:vco_area`` stays in ``signoff/pending`` until the block is drawn.
    * - 47
      - On the extracted stage the implied ring's R2 falls by 0.004 to 0.009 at the five corners, to 0.9692 at ff and 0.9804 at sf, and the gain by 22 % to 26 %. Runs of the schematic with the extracted wiring written as one capacitor to VSS on one node at a time (2026-12-25, at commit 05748ee, outside the repository) show that N1's 9.85 fF slows Td by 18.8 % at tt and leaves R2 within 0.0021 at every corner (0.9802 at ff, up from 0.9781), while N2's 13.70 fF alone takes R2 at ff to 0.9690 and OUT's 8.97 fF to 0.9752. All three together gave 0.9685 at ff, within 0.0007 of the extracted netlist. The plan's sizing loop adds only N1's extracted capacitance to the schematic.
      - blocks (frequency_linearity at ff, already missed on the schematic)
      - None yet in the cells. N2 reaches four channels across the whole stage, so it is the net to shorten first. The sizing loop has to add the extracted wiring of N2 and OUT as well as N1's when it scores R2.
-     - ``make stage-extracted`` prints the comparison and the wiring of N1, N2 and OUT. The sizing loop is not built yet.
+     - ``make stage-extracted`` prints the comparison and the wiring of N1, N2 and OUT. The sizing loop extracts every trial's own stage with ``signoff extract`` and adds the wiring of N1, N2 and OUT to each stage as capacitors to VSS in its model, stage bench and ring runs (``abbmatchcells/sizing/steps.py``). Its chosen sizes give R2 of 0.9879 at ff on the settled ring with 11.88, 13.59 and 8.60 fF on the three nets.
    * - 48
      - ``pytest.approx`` keeps an absolute tolerance of 1e-12 unless it is given one, so a comparison of femtofarads passed for any value under 1 pF, and one of picoamperes allowed an error of 1 pA. A capacitor read as 1e-15F, which ngspice takes as 1e-30 F, matched 1e-15 in a first test of the value reader, and the existing tests of the budget's summed currents, the hand model's N1 capacitance and sink current, the phases' timing current and the model fit's drain currents were held only within 1e-12, not within their stated relative tolerance.
      - margin (tests)
      - Every such comparison gives ``abs=0``. The capacitor reader follows ngspice's scale letters, and the first test now expects 1e-30 F.
      - ``tests/test_stage_extracted.py::test_farads_reads_spice_scales``, ``tests/test_budget.py::test_collect_sums_units``, ``tests/test_startup.py::test_growth_worked_by_hand``, ``tests/test_phases.py::test_averages_worked_by_hand`` and ``tests/test_model_fit.py::test_current_worked_by_hand``.
+
+Review of the sizing loop
+-------------------------
+
+Cases 49 to 52 were found while the sizing loop was built and its studies were run. Two studies were stopped before the one that chose the sizes, and their SQLite files, read for case 49, were kept outside the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 49
+     - A trial that fails (a run that aborts, a ring that does not settle, a budget state that can't be set up) was marked failed and dropped. Optuna's TPE sampler and median pruner look only at finished and pruned trials. The first stopped study had 7 failed trials and 1 finished among its first 12, so nothing was pruned and every other trial paid for the whole ring sweep. The second, with the budget run before any transient, had 28 failed, 3 finished and 5 pruned among its first 39, and its sampler was still drawing at random.
+     - margin (sizing)
+     - A failed trial is scored -100 and keeps its reason, so the sampler learns to avoid its sizes and the report counts it as failed. The current budget, a DC bench of two seconds, runs in the model step, before any transient, the settled ring runs first at the corner where the stage bench ran, and pruning starts once two trials have finished.
+     - ``make sizing`` at commit 1da6825: 48 trials in 30 minutes on 8 cores, 10 finished, 8 pruned and 30 failed (``doc/sizing.md``, Result). ``tests/test_sizing.py::test_report_picks_the_best_finished_trial_over_a_failed_one``.
+   * - 50
+     - The N1 capacitance bench of the hand model's fits gave a negative capacitance at a corner for sizes with C1 arrays of 3/4 um and units of 4 um length (-34.97 fF at ff and -8.45 fF at sf, at 0.2 VDD), so the model can't be built for those trials and they fail.
+     - margin (sizing)
+     - None in this release. Those trials fail plainly with the bench's message and the sampler moves away from them.
+     - Four trials of the study (``doc/sizing.md``, Result). The bench itself is not changed.
+   * - 51
+     - With the loop's sizes, one of signoff's 40 mismatch samples at tt ran at 189 ms, 1.67 times the hand model's frequency, where the mc bench's tmax assumes a period of at least the model's over 1.5. The sample failed its own check of tmax against 0.3 % of the period, and frequency_spread was not measured.
+     - blocks (frequency_spread)
+     - A mismatch run takes tmax 1.5 times finer (``FAST_SAMPLE`` in ``abbmatchcells/bench/vco.py``), which allows samples up to 2.25 times faster than the model. The mc bench then measured all 40 samples in 52 s on 8 cores, about as long as before.
+     - ``tests/test_vco_bench.py::test_timing_worked_from_the_model``. ``make signoff`` at commit e4973ba: sigma/mean 0.190 over 40 samples at tt, from 2.22 to 5.28 Hz.
+   * - 52
+     - With the sizing loop's sizes the fixed-point search validates no point at tt and sf at 1.8 V, as it already did not at ff (case 41): the stages now switch on their unstable middle branch there too. The comparison of the search's fixed point with one stage in a loop of one (1.492648 V at tt) has no point to compare at tt.
+     - blocks (every DC solution must be shown unstable), as case 41
+     - None in the search. The refused fold points at tt and sf are started by the startup bench, and the ring leaves them (5 whole periods at every corner in ``make signoff`` at commit e4973ba). The loop-of-one comparison also runs at ss, where the search still validates its point.
+     - Listed misses in ``signoff/pending`` for ``tests/test_startup.py::test_search_validates_a_fixed_point`` at tt and sf and for ``test_fixed_point_against_a_stage_in_a_loop_of_one[tt]``. ``test_fixed_point_against_a_stage_in_a_loop_of_one[ss]`` passes.

@@ -2,7 +2,7 @@
 
 abbmatchcells is a Python library that draws matched SKY130 layout primitives with klayout.db and writes a SPICE subcircuit beside each layout. The subcircuit is written from the primitive's parameters, never read back from the drawn shapes, so LVS compares two independent descriptions. Two blocks of a light-powered chemical sensor die will be built from the primitives: a three-stage thyristor ring VCO timed by subthreshold leakage, and a 1:1:4 nanoamp mirror bank. Only sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 are used, and every device is drawn by the library's own code.
 
-Today the library holds the MOS unit, the guard rings, the interdigitated and common-centroid pairs, the mirror row and the MOS-capacitor array, with ten library cells drawn from them, and the layout check of rings, centroids and dummies. The VCO's delay element exists as a schematic with its bias, its benches and the decision on its tuning (`doc/delay_element.md`), and a hand model gives the ring's period from device fits (`doc/hand_model.md`). The VCO exists as a schematic, judged by signoff's sweep, mismatch, start-up, supply, temperature and phase benches at the five corners (`doc/vco.md`), and a search finds the ring's DC fixed points stage by stage. The delay stage and its bias are drawn from the same sizes file as their schematic and pass drc, lvs and pex with RC extraction. The VCO's block layout and the mirror bank are not built yet. `signoff/pending` lists every part that is still open.
+Today the library holds the MOS unit, the guard rings, the interdigitated and common-centroid pairs, the mirror row and the MOS-capacitor array, with ten library cells drawn from them, and the layout check of rings, centroids and dummies. The VCO's delay element exists as a schematic with its bias, its benches and the decision on its tuning (`doc/delay_element.md`), and a hand model gives the ring's period from device fits (`doc/hand_model.md`). The VCO exists as a schematic, judged by signoff's sweep, mismatch, start-up, supply, temperature and phase benches at the five corners (`doc/vco.md`), and a search finds the ring's DC fixed points stage by stage. The delay stage and its bias are drawn from the same sizes file as their schematic and pass drc, lvs and pex with RC extraction, and a sizing loop chose those sizes against the specification (`doc/sizing.md`). The VCO's block layout and the mirror bank are not built yet. `signoff/pending` lists every part that is still open.
 
 ## Setting up
 

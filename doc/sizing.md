@@ -43,14 +43,17 @@ Before its first trial each worker runs an operating point of every size that th
 
 ## Score
 
-A trial is scored in steps, cheapest first, and after each of the middle steps a trial whose score falls below the median of the finished trials' scores at that step is pruned (Optuna's median pruner, from the fifth finished trial).
+A trial is scored in steps, cheapest first. After each middle step a trial whose score falls below the median of the finished trials' scores at that step is pruned (Optuna's median pruner, once two trials have finished). The score at each step is the least margin over what has been measured so far, with the later steps' figures in place of the earlier ones.
 
 | Step | What runs | Figures |
 |---|---|---|
 | area | the stage and the bias drawn by the layout generator, and the stage extracted by `signoff extract` with lumped capacitance | block area, wiring on N1, N2 and OUT |
-| model | device fits and capacitance curves of the trial's sizes at the five corners, and the hand model with the wiring added | R2, gain and current at each corner |
+| model | device fits and capacitance curves of the trial's sizes at the five corners, the hand model with the wiring added, and the current budget at the seven benched conditions | R2, gain and current at each corner, least budget ratio |
 | stage | the stage bench at the corner where the model leaves the least margin, with the wiring added | R2, gain and current that the stage implies there |
-| ring | the settled ring at the seven VCON points and five corners, ten mismatch seeds of the ring at tt and VCON 0.5 VDD, and the current budget at the seven benched conditions | the trial's score |
+| corner | the settled ring at the seven VCON points at that corner | R2, gain and current there |
+| ring | the settled ring at the other four corners, and ten mismatch seeds of the ring at tt and VCON 0.5 VDD | the trial's score |
+
+The sampler draws at random until eight trials have finished or been pruned, the three given ones among them, and models the finished trials from then on. A trial that fails is scored -100, so that the sampler learns to keep away from sizes that abort a run, and the report counts it as failed.
 
 The final score is the least of these margins:
 
@@ -64,3 +67,40 @@ The final score is the least of these margins:
 | block area | (3000 um2 - area) / 3000 um2 |
 
 R2 is held to 0.985, a design target above the limit of 0.98, and its margin is the share of the room between the target and a straight line, so that a trial 0.0015 under the target scores -0.1. The wiring that the trial's own extracted stage has on N1, N2 and OUT is added to each stage as a capacitor to VSS, because N2's wiring alone took R2 at ff from 0.9781 to 0.9690 in the stage bench (design review case 47). The block area is three stages and the bias as drawn, plus 2.5 um times the perimeter of a square of that area for the block's rings; the buffer, the output switch and the routing between the cells are not counted. A corner whose run aborts or whose ring does not settle fails the trial.
+
+## Result
+
+`make sizing` ran the study `vco` at commit 1da6825 on 2026-12-25, with four workers of two ngspice processes each on 8 cores, in 30 minutes. Of its 48 trials, 10 ran every step, 8 were pruned and 30 failed, each failure counted from the reason that the trial recorded:
+
+| Failure | Trials |
+|---|---|
+| the current budget's reset state at tt and VDD 0.9 V, where N2 stayed at 0.09 to 0.24 V because trip_n's leakage beat the thyristor pfet's limits | 16 |
+| C1 at 1/8 um, which the model screen leaves out | 6 |
+| N1's capacitance bench giving a negative value at a corner, for C1 arrays of 3/4 um and unit lengths of 4 um | 4 |
+| a ring run of the sweep or of a mismatch seed ending outside the deck's window, or short of its counted edges | 4 |
+
+The first trial is the sizes before the loop. The second and third are the hand-picked starts in `abbmatchcells/sizing/study.py`: the review's 24 reset units with C1 doubled, whose ring at mismatch seed 1 gave too few edges in its window, and the same on units of 1 um length with C1 3 um wide, which failed the budget at VDD 0.9 V.
+
+Trial 38 scored best and its sizes are the ones committed. The table gives its margins beside those of the sizes it replaced, both with their own extracted wiring added (11.88, 13.59 and 8.60 fF on N1, N2 and OUT for trial 38, and 9.85, 13.70 and 8.97 fF before):
+
+| Figure | Before the loop | Margin | Trial 38 | Margin |
+|---|---|---|---|---|
+| R2 at ff | 0.96797 | -1.1351 | 0.98787 | +0.1914 |
+| R2 at sf | 0.98049 | -0.3004 | 0.99218 | +0.4790 |
+| R2 at tt | 0.98244 | -0.1707 | 0.99287 | +0.5249 |
+| R2 at fs | 0.98731 | +0.1543 | 0.99381 | +0.5871 |
+| R2 at ss | 0.99185 | +0.4564 | 0.99372 | +0.5812 |
+| least gain (%/V) | 35.62 at ff | +1.3749 | 47.02 at ff | +2.1349 |
+| largest current (nA) | 0.02766 at sf | +0.9945 | 0.02954 at sf | +0.9941 |
+| spread over seeds 1 to 10 | 0.0992 | +0.6032 | 0.2259 | +0.0962 |
+| least budget ratio | 4.51 | +0.5034 | 3.51 | +0.1702 |
+| block area (um2) | 3331.2 | -0.1104 | 3398.2 | -0.1327 |
+| score | | -1.1351 (R2 at ff) | | -0.1327 (area) |
+
+The loop moved the reference units to 1 um length (0.42/1 um nfets, 0.55/1 um pfets), lengthened C1 to 2/8 um, widened trip_n to 0.55/2 um and gave the thyristor pfet 6 limit units and the output nfet 6. The longer C1 takes a larger share of N1 over the wiring, which straightens the curve at ff, and the shorter units pay for C1's area. The price is mismatch: the shorter sink and diodes doubled the spread, and signoff's mc bench gives sigma/mean 0.190 over its 40 samples at tt on the schematic (`make signoff` at commit e4973ba), against 0.226 over the loop's ten seeds of the ring and 0.1146 before the loop. The area is still over vco_area by the estimate, before and after, so the block layout must find the rest. On the schematic without wiring, `make signoff` at commit e4973ba meets frequency_linearity at every corner, with R2 from 0.98975 at ss to 0.99221.
+
+## Checks of the loop's own figures
+
+The score's margins and the area estimate are worked by hand in `tests/test_sizing.py`, with each row just inside and just past its limit, the least margin found in either order of the figures, a failed corner and a missing or garbled figure. The wiring that the hand model adds on N1 is checked against Simpson's rule over the model's own sink current (`tests/test_hand_model.py::test_wiring_on_n1_worked_by_hand`). The R2, gain and current of the final step are the settled ring's, which signoff's sweep bench measures again on the committed schematic at every `make signoff`. The loop's spread over ten seeds of the ring (0.226 for trial 38, 0.099 before) was compared with signoff's mc bench over 40 samples (0.190 and 0.1146), which lies within a factor of 1.2 of it.
+
+The hand model is a weak filter for R2. For the sizes before the loop it gave R2 of 0.9868 at ff with the wiring, where the stage bench gave 0.9683 and the settled ring 0.9680, so the model step prunes on area, current and the budget rather than on R2 (design review case 37). In the ten trials that ran every step, the stage bench's R2 lay within 0.0035 of the settled ring's at the corner where it ran.
