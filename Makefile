@@ -91,6 +91,7 @@ plots: $(VENV)/.plot-deps
 	$(PY) doc/plot_delay_element.py --csv doc/delay_element.csv --ring doc/ring_sweep.csv --out doc/delay_element.png
 	$(PY) doc/plot_hand_model.py --csv doc/hand_model.csv --out doc/hand_model.png
 	$(PY) doc/plot_vco.py --values build/signoff/abbmatchcells/spec/values.csv --out doc/vco.png
+	$(PY) doc/plot_sizing.py --csv doc/sizing_trials.csv --out doc/sizing.png
 
 signoff: views $(VENV)/.test-deps
 	$(SIGNOFF) run $(CONFIG); status=$$?; \

@@ -65,21 +65,22 @@ def test_bias_against_operating_point(name, tmp_path):
           f"{(channel / found['reference'] - 1) * 100:+.2f} %")
     assert model.bias["vbn"] == pytest.approx(found["vbn"], abs=0.003)
     assert model.bias["vbp"] == pytest.approx(found["vbp"], abs=0.01)
-    assert channel == pytest.approx(found["reference"], rel=0.1)
+    assert channel == pytest.approx(found["reference"], rel=0.1, abs=0)
 
 
 def test_sink_against_dc_points(tt, tmp_path):
+    sink = delay_stage.load()["stage"]["sink"]
     deck = "\n".join(["sink at two drain voltages", spice.header("tt").rstrip(), cells(),
                       "VDD vdd 0 {vdd}", "VN1 n1 0 1.8", "XBIAS vdd 0 vbn vbp delay_bias",
-                      "XSINK n1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2", ".control",
+                      f"XSINK n1 vbn 0 0 sky130_fd_pr__nfet_01v8 w={sink['w']:g} l={sink['l']:g}", ".control",
                       "op", "let high = -i(vn1)", "echo sink_high = $&high",
                       "alter vn1 dc = 0.45", "op", "let low = -i(vn1)", "echo sink_low = $&low",
                       ".endc", ".end"])
     found = spice.run(deck, tmp_path)
     print(f"sink {tt.sink(1.8) * 1e12:.4f} against {found['sink_high'] * 1e12:.4f} pA at 1.8 V, "
           f"{tt.sink(0.45) * 1e12:.4f} against {found['sink_low'] * 1e12:.4f} pA at 0.45 V")
-    assert tt.sink(1.8) == pytest.approx(found["sink_high"], rel=0.05)
-    assert tt.sink(0.45) == pytest.approx(found["sink_low"], rel=0.05)
+    assert tt.sink(1.8) == pytest.approx(found["sink_high"], rel=0.05, abs=0)
+    assert tt.sink(0.45) == pytest.approx(found["sink_low"], rel=0.05, abs=0)
 
 
 def test_parasitic_method_gives_back_c1(tmp_path):

@@ -50,8 +50,8 @@ def test_averages_worked_by_hand():
         print(f"stage {stage}: " + ", ".join(f"{name} {found[name] * 1e12:.3f} pA"
                                              for name in ("timing_avg", "reset_avg", "edge_avg")))
         assert found["timing_avg"] == pytest.approx(15e-12, rel=1e-9, abs=0)
-        assert found["reset_avg"] == pytest.approx(25e-12, rel=1e-9)
-        assert found["edge_avg"] == pytest.approx(44e-12, rel=1e-9)
+        assert found["reset_avg"] == pytest.approx(25e-12, rel=1e-9, abs=0)
+        assert found["edge_avg"] == pytest.approx(44e-12, rel=1e-9, abs=0)
         assert found["timing_peak"] == 4e-11
         assert found["reset_peak"] == 7e-11
     assert result["start"] == pytest.approx(0.26)

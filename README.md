@@ -248,7 +248,7 @@ A bench takes its stop time from `period.bound(condition)`, the model's longest 
 | `make cells` | rewrites the committed schematics in `cells/` |
 | `make test` | creates `.venv` and runs pytest, the ngspice tests of the delay element among them |
 | `make check-layout` | `make views`, then the layout check on every library cell and on `delay_stage` and `delay_bias` |
-| `make plots` | redraws the layout pictures in `doc/` with the PDK's KLayout layer colours, the delay element's plot from `doc/delay_element.csv` and `doc/ring_sweep.csv`, the hand model's from `doc/hand_model.csv`, and the VCO's tuning, supply and temperature curves from the last signoff run's `spec/values.csv` |
+| `make plots` | redraws the layout pictures in `doc/` with the PDK's KLayout layer colours, the delay element's plot from `doc/delay_element.csv` and `doc/ring_sweep.csv`, the hand model's from `doc/hand_model.csv`, the sizing study's from `doc/sizing_trials.csv`, and the VCO's tuning, supply and temperature curves from the last signoff run's `spec/values.csv` |
 | `make stage`, `make stage-mismatch`, `make stage-extracted`, `make capacitor`, `make budget`, `make ring`, `make ring-sweep` | the delay element's benches, outside CI (table above) |
 | `make fits`, `make model-check` | the hand model's device fits and capacitance tables, and its comparison with the settled ring, outside CI |
 | `make sweep`, `make mc` | the VCO's sweep and mismatch benches on the schematic through `signoff sim`, outside CI |

@@ -79,7 +79,9 @@ R2 is held to 0.985, a design target above the limit of 0.98, and its margin is 
 | N1's capacitance bench giving a negative value at a corner, for C1 arrays of 3/4 um and unit lengths of 4 um | 4 |
 | a ring run of the sweep or of a mismatch seed ending outside the deck's window, or short of its counted edges | 4 |
 
-The first trial is the sizes before the loop. The second and third are the hand-picked starts in `abbmatchcells/sizing/study.py`: the review's 24 reset units with C1 doubled, whose ring at mismatch seed 1 gave too few edges in its window, and the same on units of 1 um length with C1 3 um wide, which failed the budget at VDD 0.9 V.
+![sizing](sizing.png)
+
+The picture shows every trial's least margin at the last step it reached, from `doc/sizing_trials.csv`, which `python -m abbmatchcells.sizing --report --csv doc/sizing_trials.csv` wrote from the study and `make plots` draws. The first trial is the sizes before the loop. The second and third are the hand-picked starts in `abbmatchcells/sizing/study.py`: the review's 24 reset units with C1 doubled, whose ring at mismatch seed 1 gave too few edges in its window, and the same on units of 1 um length with C1 3 um wide, which failed the budget at VDD 0.9 V.
 
 Trial 38 scored best and its sizes are the ones committed. The table gives its margins beside those of the sizes it replaced, both with their own extracted wiring added (11.88, 13.59 and 8.60 fF on N1, N2 and OUT for trial 38, and 9.85, 13.70 and 8.97 fF before):
 
