@@ -131,11 +131,11 @@ Points outside a factor of 1.5: none. The bound held every ring period with room
 | Period at 0.5 VDD | 315.18 ms | 313.28 ms, the settled ring | `test_model_within_factor_of_settled_ring_at_tt` |
 | VBN, VBP | 0.1060 V, 1.4028 V | 0.1064 V, 1.4038 V, the bias's operating point | `test_bias_against_operating_point` |
 | Diode nfet's channel current | 0.9632 pA | 0.9615 pA | `test_bias_against_operating_point` |
-| Sink with N1 at 1.8 V and 0.45 V | 1.481 pA, 1.089 pA | 1.491 pA, 1.108 pA, two DC points of a 0.42/1 um sink | the deck of `test_sink_against_dc_points` with the sink at its committed size, one run at commit e4973ba |
+| Sink with N1 at 1.8 V and 0.45 V | 1.481 pA, 1.089 pA | 1.491 pA, 1.108 pA, two DC points of the 0.42/1 um sink | `test_sink_against_dc_points`, which takes the sink's size from the sizes file since commit a1ac42e (the same figures as a run of its deck at commit e4973ba) |
 | Trip level | 0.469 V | 0.430 V, N1 when OUT falls in the stage bench | `test_trip_level_against_stage_bench` |
 | Ring supply current | 0.0130 nA | 0.0152 nA, the settled ring | `test_model_within_factor_of_settled_ring_at_tt` |
 
-`test_sink_against_dc_points` itself still draws the sink at 0.42/2 um, its size before the sizing loop, and at commit e4973ba it printed 1.474 pA and 0.898 pA for that device. Its ngspice figures are therefore not the committed sink's until the test follows the sizes file.
+Up to commit e4973ba `test_sink_against_dc_points` drew the sink at 0.42/2 um, its size before the sizing loop, and passed on 0.898 pA against the model's 1.089 pA at 0.45 V only because `pytest.approx` kept its absolute tolerance of 1 pA (design review case 48). The test now takes the sink's size from the sizes file and holds both currents to 5 % with no absolute tolerance, and the bias test holds the diode's current the same way.
 
 N1 keeps falling on the sink while N2 rises and OUT falls, so N1 at OUT's fall lies 0.039 V under the trip level, and the model counts that time in its edges.
 
