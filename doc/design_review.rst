@@ -348,7 +348,7 @@ Cases 43 to 48 were found while ``delay_stage`` and ``delay_bias`` were drawn, s
      - ``pytest.approx`` keeps an absolute tolerance of 1e-12 unless it is given one, so a comparison of femtofarads passed for any value under 1 pF, and one of picoamperes allowed an error of 1 pA. A capacitor read as 1e-15F, which ngspice takes as 1e-30 F, matched 1e-15 in a first test of the value reader, and the existing tests of the budget's summed currents, the hand model's N1 capacitance and sink current, the phases' timing current and the model fit's drain currents were held only within 1e-12, not within their stated relative tolerance.
      - margin (tests)
      - Every such comparison gives ``abs=0``. The capacitor reader follows ngspice's scale letters, and the first test now expects 1e-30 F.
-     - ``tests/test_stage_extracted.py::test_farads_reads_spice_scales``, ``tests/test_budget.py::test_collect_sums_units``, ``tests/test_startup.py::test_growth_worked_by_hand``, ``tests/test_phases.py::test_averages_worked_by_hand`` and ``tests/test_model_fit.py::test_current_worked_by_hand``.
+     - ``tests/test_stage_extracted.py::test_farads_reads_spice_scales``, ``tests/test_budget.py::test_collect_sums_units``, ``tests/test_startup.py::test_growth_worked_by_hand``, ``tests/test_phases.py::test_averages_worked_by_hand`` and ``tests/test_model_fit.py::test_current_worked_by_hand``. Two more were found with the sizing loop's sizes: ``tests/test_hand_model.py::test_sink_against_dc_points`` still drew the sink at its old 0.42/2 um and passed on 0.898 pA against the model's 1.089 pA, and ``test_bias_against_operating_point`` held the diode's current the same way. Both now give ``abs=0``, and the sink test takes its size from the sizes file.
 
 Review of the sizing loop
 -------------------------
