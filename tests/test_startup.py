@@ -196,10 +196,15 @@ def test_command_needs_signoff(capsys):
 @pytest.fixture(scope="module")
 def studies(tmp_path_factory):
     folder = tmp_path_factory.mktemp("startup")
-    workers = max(1, min(len(CONDITIONS), len(os.sched_getaffinity(0))))
-    print(f"studying {len(CONDITIONS)} conditions on {workers} workers")
+    cores = len(os.sched_getaffinity(0))
+    workers = max(1, min(len(CONDITIONS), cores))
+    # the slowest conditions sweep eight candidates each, so give each condition a share
+    # of the cores for its candidates and starts as well
+    inner = max(1, cores // 4)
+    print(f"studying {len(CONDITIONS)} conditions on {workers} workers, {inner} runs at once in each")
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(startup.study, *vco.MODELLED[name], folder / name) for name in CONDITIONS}
+        futures = {name: pool.submit(startup.study, *vco.MODELLED[name], folder / name, workers=inner)
+                   for name in CONDITIONS}
         return {name: future.result() for name, future in futures.items()}
 
 

@@ -1,6 +1,7 @@
 # Fixed points of the VCO ring
 
 import argparse
+import concurrent.futures
 import math
 import pathlib
 import re
@@ -349,12 +350,13 @@ def _state(branches, inputs):
             for k in range(1, STAGES + 1)}
 
 
-def search(header, netlist, vdd, folder, share=0.5, log=None):
+def search(header, netlist, vdd, folder, share=0.5, log=None, workers=1):
     """Every fixed point of the ring in a netlist, each validated stage by stage.
 
     Returns a list of dicts: inputs (V at each stage's input), outputs, n1 and n2 of
     each stage, the directions of the curves it lies on, valid and the validation
-    lines. log gets a line for every candidate and check as the search goes.
+    lines. log gets a line for every candidate and check as the search goes. Up to
+    workers candidates are swept at once, each in a one-thread ngspice run.
     """
     log = log or (lambda text: print(f"fixed points: {text}", file=sys.stderr, flush=True))
     folder = pathlib.Path(folder)
@@ -375,8 +377,7 @@ def search(header, netlist, vdd, folder, share=0.5, log=None):
     found = candidates(curves)
     log(f"{vdd:g} V: {len(found)} crossing{'s' if len(found) != 1 else ''} of the coarse curves")
 
-    points = []
-    for index, (inputs, directions) in enumerate(found, 1):
+    def examine(index, inputs, directions):
         label = f"candidate {index} ({'/'.join(directions)})"
         log(f"{label}: inputs {', '.join(f'{value:.6f}' for value in inputs)} V from the coarse curves")
         branches = [curves[(k, directions[k - 1])] for k in range(1, STAGES + 1)]
@@ -408,12 +409,18 @@ def search(header, netlist, vdd, folder, share=0.5, log=None):
         for passes, line in checks.values():
             log(f"{label}: {line}: {'valid' if passes else 'not a solution'}")
         outputs = [inputs[k % STAGES] for k in range(1, STAGES + 1)]
-        points.append({"inputs": inputs, "outputs": outputs, "directions": directions,
-                       "n1": [state[k][0] for k in range(1, STAGES + 1)],
-                       "n2": [state[k][1] for k in range(1, STAGES + 1)],
-                       "valid": all(passes for passes, _ in checks.values()),
-                       "checks": [line for _, line in checks.values()]})
-    return points
+        return {"inputs": inputs, "outputs": outputs, "directions": directions,
+                "n1": [state[k][0] for k in range(1, STAGES + 1)],
+                "n2": [state[k][1] for k in range(1, STAGES + 1)],
+                "valid": all(passes for passes, _ in checks.values()),
+                "checks": [line for _, line in checks.values()]}
+
+    # examine the candidates side by side; the first to fail, in order, fails the search
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [pool.submit(examine, index, inputs, directions)
+                   for index, (inputs, directions) in enumerate(found, 1)]
+        concurrent.futures.wait(futures)
+    return [future.result() for future in futures]
 
 
 def switches(header, netlist, vdd, folder, share=0.5):

@@ -246,7 +246,7 @@ def study(process, temp, vdd, folder, netlist=vco.SCHEMATIC, kick=True, ramp=Fal
     log = lambda text: print(f"startup {label}: {text}", file=sys.stderr, flush=True)
     try:
         points = fixed_points.search(header, netlist, vdd, folder / "fixed_points",
-                                     log=lambda text: log(f"fixed points: {text}"))
+                                     log=lambda text: log(f"fixed points: {text}"), workers=workers)
     except (fixed_points.FixedPointError, spice.SimulationError) as error:
         log(f"search failed: {error}")
         return {"points": error, "results": {}}
