@@ -78,7 +78,7 @@ With the sizes before the sizing loop, a stage's output at tt and 1.8 V fell by 
 
 With the sizing loop's sizes, the search in `make signoff` at commit e4973ba validated a point at 1.8 V only at ss and fs. At tt and ff it refused every candidate because N1 jumped in validation as on a fold, by up to 356 mV at tt and 469 mV at ff. At sf it refused its one candidate because the stage's output stayed at 1.79 V over the whole validation sweep. At tt, ff and sf only the refused points were started.
 
-`.ci/run`, which runs pytest and then `make signoff`, took 10 min 13 s on 8 cores on a clean clone of commit 53323e3, of which pytest took 4 min 57 s and the specification's benches 286 s. On 2 cores (`taskset -c 0,1`) on a clean clone of commit 9ab96d3, which holds the same code, it took 23 min 35 s, of which pytest took 7 min 40 s and the benches 925 s. Before the startup, supply, temperature and phase benches were added, a whole `make signoff` on commit fe9a5a7 took 2 min 33 s on 8 cores and 8 min 35 s on 2, and in that run one sweep took 57 to 66 s at 1.8 V and 40 to 50 s at 0.9 V, and one mismatch sample 7 to 13 s.
+`.ci/run`, which runs pytest and then `make signoff`, took 11 min 35 s on 8 cores on a clean clone of commit d7e113b with an empty HOME, of which pytest took 428 s and the specification's benches 243 s. On 2 cores (`taskset -c 0,1`) on a clean clone of the same commit it took 37 min 49 s, of which pytest took 21 min 42 s and the benches 943 s. pytest is over the plan's budget of 5 minutes on 8 cores and 10 on 2: most of it is the startup studies fixture of `tests/test_startup.py`, which searches and starts the ring's fixed points at every condition; in the 2-core run pytest's progress stood on the first test that uses it from 5 minutes into the run to at least 16 minutes, as read from the log at those times. It is stated here, not cut, and the whole run keeps within its 60 minutes. Before the startup, supply, temperature and phase benches were added, a whole `make signoff` on commit fe9a5a7 took 2 min 33 s on 8 cores and 8 min 35 s on 2, and in that run one sweep took 57 to 66 s at 1.8 V and 40 to 50 s at 0.9 V, and one mismatch sample 7 to 13 s.
 
 ## Results on the schematic
 
