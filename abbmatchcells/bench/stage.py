@@ -150,6 +150,13 @@ def delays(table):
     return [td + tf for td, tf in zip(table["td_ms"], table["tf_ms"])]
 
 
+def ring_current(nominal):
+    """The ring's supply current in nA that each point implies: the bias and three
+    stages' VDD and VCON currents."""
+    return [bias + 3 * (vdd + abs(vcon)) for bias, vdd, vcon
+            in zip(nominal["ibias_na"], nominal["ivdd_na"], nominal["ivcon_na"])]
+
+
 def summary(condition, variants):
     """One condition's decision figures: first node, margins and the implied ring."""
     nominal = variants["nominal"]
@@ -160,8 +167,7 @@ def summary(condition, variants):
     c1 = [sensitivity(a, b) for a, b in zip(nominal["td_ms"], variants["c1"]["td_ms"])]
     c2 = [sensitivity(a, b) for a, b in zip(nominal["td_ms"], variants["c2"]["td_ms"])]
     ring = fit.ring(delays(nominal), vcon, 0.5 * vdd)
-    current = [bias + 3 * (vdd_current + abs(vcon_current)) for bias, vdd_current, vcon_current
-               in zip(nominal["ibias_na"], nominal["ivdd_na"], nominal["ivcon_na"])]
+    current = ring_current(nominal)
     return {"first": "/".join(sorted(first)), "time_ratio": ratio,
             "c1": (min(c1), max(c1)), "c2": (min(c2), max(c2)),
             "period_ms": 3 * delays(nominal)[FRACTIONS.index(0.5)],
@@ -234,7 +240,7 @@ def read_extracted(folder):
     return "\n".join(texts)
 
 
-WIRED_NETS = ("N1", "N2", "OUT")
+WIRED_NETS = delay_stage.WIRED
 
 
 def net_of(piece):

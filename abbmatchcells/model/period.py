@@ -53,9 +53,9 @@ class Stage:
         self.condition = condition
         self.wiring = {net: compare.positive(f"the wiring on {net}", value, "number of F")
                        for net, value in (wiring or {}).items()}
-        unknown = set(self.wiring) - {"N1", "N2", "OUT"}
+        unknown = set(self.wiring) - set(delay_stage.WIRED)
         if unknown:
-            raise ModelError(f"wiring on {', '.join(sorted(unknown))}: the model takes N1, N2 and OUT")
+            raise ModelError(f"wiring on {', '.join(sorted(unknown))}: the model takes {', '.join(delay_stage.WIRED)}")
         self.process, self.temp, self.vdd = conditions.lookup(condition)
         fits = fits if fits is not None else fit.load()
         curves = curves if curves is not None else capacitance.load()

@@ -103,9 +103,8 @@ def stage_bench(sizes, wiring, folder, corner, workers=None):
         for name, values in stage.collect(found, corner, "nominal", points=[k]).items():
             table[name] += values
     implied = stage.ring_figures(corner, table)
-    current = max(bias + 3 * (vdd + abs(vcon)) for bias, vdd, vcon
-                  in zip(table["ibias_na"], table["ivdd_na"], table["ivcon_na"]))
-    return {("r2", corner): implied["r2"], ("gain", corner): implied["gain"], ("current", corner): current}
+    return {("r2", corner): implied["r2"], ("gain", corner): implied["gain"],
+            ("current", corner): max(stage.ring_current(table))}
 
 
 def ring_sweep(sizes, wiring, folder, corners, workers=None):
