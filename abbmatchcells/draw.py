@@ -35,6 +35,17 @@ def new_layout():
     return layout
 
 
+def region_of(cell, layer):
+    """Every shape of a layer under a cell, in its coordinates, copied into a flat region.
+
+    A region made straight from a recursive shape iterator keeps reading the layout
+    and reads freed memory once the layout is gone, so the shapes are copied here.
+    """
+    region = kdb.Region()
+    region.insert(cell.begin_shapes_rec(layer))
+    return region
+
+
 class Drawing:
     """One cell and the layer indices that the generators use, in database units."""
 

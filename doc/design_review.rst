@@ -384,3 +384,23 @@ Cases 49 to 52 were found while the sizing loop was built and its studies were r
      - blocks (every DC solution must be shown unstable), as case 41
      - None in the search. The refused fold points at tt and sf are started by the startup bench, and the ring leaves them (5 whole periods at every corner in ``make signoff`` at commit e4973ba). The loop-of-one comparison also runs at ss, where the search still validates its point.
      - Listed misses in ``signoff/pending`` for ``tests/test_startup.py::test_search_validates_a_fixed_point`` at tt and sf and for ``test_fixed_point_against_a_stage_in_a_loop_of_one[tt]``. ``test_fixed_point_against_a_stage_in_a_loop_of_one[ss]`` passes.
+
+Review of the layout readers
+----------------------------
+
+Case 53 was found when a clean clone of main at commit a3c9307 failed ``.ci/run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 53
+     - A region made with ``kdb.Region(cell.begin_shapes_rec(layer))`` keeps reading the layout that it came from. Where that layout is freed first, the region reads freed memory. Two n-well tests read an empty box on the failing clone, and a probe of the layout check's tap and well regions with their layout dropped found the n-well region empty in 10 of 10 reads. The layout check kept its layout alive while it judged the rings, so no cell was passed wrongly, but a ring check that reads an empty region would pass a gap that it must fail.
+     - blocks (CI, and the layout check's rings)
+     - Both readers, ``ring_layers`` in the layout check and ``Flat.region`` in the tests, copy the shapes into a flat region of their own through ``draw.region_of``. The sizing storage test also found ``runuser`` only on PATH and now looks in the usual system folders too.
+     - ``tests/test_region_lifetime.py``, which reads 10 regions through each reader, drops their layouts, collects garbage and draws other layouts before it compares every shape. On the code before the fix the layout check's reader held 0 n-well shapes and the test reader an empty box in all 10 reads. ``tests/test_sizing_storage.py::test_tools_are_found_off_path`` and ``test_a_missing_tool_fails_in_one_line``.

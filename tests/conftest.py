@@ -39,7 +39,7 @@ class Flat:
         index = self.index(name)
         if index is None:
             return kdb.Region()
-        return kdb.Region(self.top.begin_shapes_rec(index))
+        return draw.region_of(self.top, index)
 
     def shapes(self, name):
         """Every shape of a layer in the hierarchy: (polygon in top coordinates, cell index)."""

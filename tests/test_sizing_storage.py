@@ -17,16 +17,25 @@ TRIALS = 2
 TIMEOUT = 120
 
 
+# usual places of system programs, for a PATH without the sbin folders
+SYSTEM_FOLDERS = ("/usr/local/sbin", "/usr/local/bin", "/usr/sbin", "/usr/bin", "/sbin", "/bin")
+
+
+def find_tool(name, folders=SYSTEM_FOLDERS):
+    """A program from PATH, else from the folders in turn; a missing one fails the test in one line."""
+    path = shutil.which(name)
+    for folder in folders:
+        path = path or shutil.which(name, path=str(folder))
+    if not path:
+        pytest.fail(f"{name} is not on PATH or in {', '.join(str(folder) for folder in folders)}",
+                    pytrace=False)
+    return path
+
+
 def postgres_tools():
-    """initdb and pg_ctl from PATH or from Debian's versioned folders; missing fails."""
-    found = {}
-    for name in ("initdb", "pg_ctl"):
-        path = shutil.which(name) or next(
-            (str(p) for p in sorted(pathlib.Path("/usr/lib/postgresql").glob(f"*/bin/{name}"), reverse=True)), None)
-        if not path:
-            pytest.fail(f"{name} is not installed; .ci/run installs PostgreSQL by apt")
-        found[name] = path
-    return found
+    """initdb and pg_ctl, which Debian keeps in a versioned folder off PATH."""
+    versions = sorted(pathlib.Path("/usr/lib/postgresql").glob("*/bin"), reverse=True)
+    return {name: find_tool(name, (*versions, *SYSTEM_FOLDERS)) for name in ("initdb", "pg_ctl")}
 
 
 @pytest.fixture
@@ -38,7 +47,7 @@ def cluster():
     prefix = []
     if os.geteuid() == 0:
         shutil.chown(folder, "postgres", "postgres")
-        prefix = ["runuser", "-u", "postgres", "--"]
+        prefix = [find_tool("runuser"), "-u", "postgres", "--"]
     data, log = folder / "data", folder / "server.log"
 
     def as_owner(*command):
@@ -54,6 +63,24 @@ def cluster():
     finally:
         as_owner(tools["pg_ctl"], "-D", str(data), "-m", "immediate", "-w", "stop")
         shutil.rmtree(folder, ignore_errors=True)
+
+
+def test_tools_are_found_off_path(monkeypatch, tmp_path):
+    program = tmp_path / "sbin" / "abbmatchcells-missing-tool"
+    program.parent.mkdir()
+    program.write_text("#!/bin/sh\n")
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    assert find_tool("abbmatchcells-missing-tool", (tmp_path / "bin", program.parent)) == str(program)
+
+
+def test_a_missing_tool_fails_in_one_line(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception) as failure:
+        find_tool("abbmatchcells-missing-tool", (tmp_path / "sbin",))
+    message = str(failure.value)
+    print(message)
+    assert message == f"abbmatchcells-missing-tool is not on PATH or in {tmp_path / 'sbin'}"
 
 
 def sizing(*arguments, folder):

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from .. import library, tech, views
+from .. import draw, library, tech, views
 
 LAYERS = {name: tech.layer(name) for name in (
     "nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2",
@@ -232,7 +232,7 @@ def ring_layers(layout, cell):
     to the n-well layer that it is given.
     """
     def drawn(name):
-        return kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+        return draw.region_of(cell, layout.layer(*LAYERS[name]))
 
     nwell = drawn("nwell")
     tap = drawn("tap")
