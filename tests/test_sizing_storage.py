@@ -23,9 +23,7 @@ SYSTEM_FOLDERS = ("/usr/local/sbin", "/usr/local/bin", "/usr/sbin", "/usr/bin", 
 
 def find_tool(name, folders=SYSTEM_FOLDERS):
     """A program from PATH, else from the folders in turn; a missing one fails the test in one line."""
-    path = shutil.which(name)
-    for folder in folders:
-        path = path or shutil.which(name, path=str(folder))
+    path = shutil.which(name) or shutil.which(name, path=os.pathsep.join(str(folder) for folder in folders))
     if not path:
         pytest.fail(f"{name} is not on PATH or in {', '.join(str(folder) for folder in folders)}",
                     pytrace=False)
