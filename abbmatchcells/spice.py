@@ -7,6 +7,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import threading
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -56,6 +57,15 @@ CONTINUOUS = (
     "rescap/res_typical__cap_typical.spice",
     "rescap/res_typical__cap_typical__lin.spice",
 )
+
+# KLU runs a transient on an extracted netlist about three times faster than Sparse and
+# is no slower on the schematic. DC sweeps and operating points lean on gmin and source
+# stepping, where KLU has been seen to find singular matrices, so they keep Sparse.
+SOLVERS = {"transient": "klu", "dc": "sparse"}
+SOLVER_NAMES = {"klu": "KLU", "sparse": "SPARSE"}
+TRANSIENT = re.compile(r"^\s*\.?tran\s", re.MULTILINE | re.IGNORECASE)
+OWN_SOLVER = re.compile(r"^\s*\.?options?\b[^\n]*\b(klu|sparse)\b", re.MULTILINE | re.IGNORECASE)
+SOLVER_USED = re.compile(r"^Using (\S+) .*as Direct Linear Solver", re.MULTILINE)
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"^\s*(?:error|fatal)\b|\berror:|\bfatal error\b|\bignored!", re.IGNORECASE)
@@ -133,29 +143,79 @@ def figures(text):
     return found
 
 
-def run(deck, folder, name="run", init=SPICEINIT):
+def solver(deck):
+    """The matrix solver for a deck: KLU where it runs a transient, Sparse otherwise.
+
+    A deck that names a solver itself is refused, so that this stays the one place
+    that sets it.
+    """
+    own = OWN_SOLVER.search(deck)
+    if own:
+        raise SimulationError(f"the deck sets the solver itself ({own.group(0).strip()!r}); "
+                              "spice.solver chooses it")
+    return SOLVERS["transient" if TRANSIENT.search(deck) else "dc"]
+
+
+def with_solver(deck, chosen):
+    """The deck with the solver's .option line after the title."""
+    title, _, body = deck.partition("\n")
+    return f"{title}\n.option {chosen}\n{body}"
+
+
+def check_solver(log, chosen, label):
+    """Fail unless ngspice said it used the chosen solver, and no other."""
+    used = set(SOLVER_USED.findall(log))
+    if used != {SOLVER_NAMES[chosen]}:
+        shown = ", ".join(sorted(used)) or "none"
+        raise SimulationError(f"{label}: ngspice used {shown} where the deck asks for {SOLVER_NAMES[chosen]}")
+
+
+def cores():
+    """The cores this process may use, which taskset can make fewer than the machine's."""
+    return len(os.sched_getaffinity(0))
+
+
+# one ngspice process per core at most, however many threads of this process start runs
+_SLOTS = threading.BoundedSemaphore(cores())
+
+
+def run(deck, folder, name="run", init=SPICEINIT, matrix=None):
     """Run one deck, title line first, in a folder of its own and return its figures.
 
-    init gives the start-up lines. A line that ngspice drops as invalid counts as
-    an error, because the run would otherwise go on without that device.
+    init gives the start-up lines, and matrix a solver in place of the one that
+    solver() picks, for a comparison of the two. A line that ngspice drops as invalid
+    counts as an error, because the run would otherwise go on without that device.
+    The run's CPU seconds go into name.cpu beside its log.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    chosen = solver(deck)
+    if matrix is not None:
+        if matrix not in SOLVER_NAMES:
+            raise SimulationError(f"no solver {matrix!r}: the choices are {', '.join(SOLVER_NAMES)}")
+        chosen = matrix
     path = folder / f"{name}.sp"
-    path.write_text(deck)
+    path.write_text(with_solver(deck, chosen))
     environment = dict(os.environ, HOME=str(folder), OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise SimulationError("ngspice is not on PATH") from error
-    log = result.stdout + result.stderr
-    (folder / f"{name}.out").write_text(log)
+
+    # reap the child with wait4, which gives its own CPU time even with other runs going
+    with _SLOTS, open(folder / f"{name}.out", "w") as log_file:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                       stdin=subprocess.DEVNULL, stdout=log_file, stderr=subprocess.STDOUT)
+        except FileNotFoundError as error:
+            raise SimulationError("ngspice is not on PATH") from error
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    (folder / f"{name}.cpu").write_text(f"{usage.ru_utime + usage.ru_stime:.3f}\n")
+
+    log = (folder / f"{name}.out").read_text(errors="replace")
     errors = [line for line in log.splitlines() if ERROR.search(line)]
-    if result.returncode != 0 or errors:
-        detail = errors[0].strip() if errors else f"exit {result.returncode}"
+    if process.returncode != 0 or errors:
+        detail = errors[0].strip() if errors else f"exit {process.returncode}"
         raise SimulationError(f"{folder / name}.sp: {detail}")
+    check_solver(log, chosen, f"{folder / name}.sp")
     return figures(log)
 
 
@@ -166,8 +226,7 @@ def run_many(jobs, workers=None, label="runs", init=SPICEINIT):
     place of a run that failed.
     """
     jobs = list(jobs)
-    # the cores this process may use, which taskset can make fewer than the machine's
-    workers = workers or max(1, min(len(jobs), len(os.sched_getaffinity(0))))
+    workers = workers or max(1, min(len(jobs), cores()))
     results = [None] * len(jobs)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(run, deck, folder, "run", init): index

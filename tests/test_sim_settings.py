@@ -19,8 +19,10 @@ def deck_tshare():
 
 
 def deck_options(folder):
-    """Options on the .option line of the deck that ran in a folder."""
-    lines = [line for line in (folder / "run.sp").read_text().splitlines() if line.startswith(".option")]
+    """Options on the .option line of the deck that ran in a folder, the solver's own line aside."""
+    solvers = {f".option {name}" for name in spice.SOLVERS.values()}
+    lines = [line for line in (folder / "run.sp").read_text().splitlines()
+             if line.startswith(".option") and line not in solvers]
     assert len(lines) == 1, f"{folder / 'run.sp'}: {len(lines)} .option lines"
     return dict(word.split("=", 1) for word in lines[0].split()[1:])
 

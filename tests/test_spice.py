@@ -156,3 +156,74 @@ def test_read_rows_refuses(tmp_path, text, line):
 def test_read_rows_missing_file(tmp_path):
     with pytest.raises(OSError):
         spice.read_rows(tmp_path / "none", 2)
+
+
+# matrix solver
+
+CHARGE = """charging
+V1 a 0 pulse(0 1 0 1n 1n 1 2)
+R1 a b 1k
+C1 b 0 1n
+.control
+tran 0.1u 5u
+let final = v(b)[length(v(b)) - 1]
+echo final = $&final
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("deck, chosen", [(RESISTOR.format(extra=""), "sparse"), (CHARGE, "klu")],
+                         ids=["operating point", "transient"])
+def test_solver_by_analysis(tmp_path, deck, chosen):
+    print(f"expects {chosen}")
+    assert spice.solver(deck) == chosen
+    spice.run(deck, tmp_path)
+    log = (tmp_path / "run.out").read_text()
+    assert f"Using {spice.SOLVER_NAMES[chosen]}" in log
+    assert (tmp_path / "run.sp").read_text().splitlines()[1] == f".option {chosen}"
+
+
+def test_transient_result_under_klu(tmp_path):
+    # a 1 V step into 1 kohm and 1 nF, 5 us later: 1 - exp(-5) = 0.99326 V
+    found = spice.run(CHARGE, tmp_path)
+    print(f"final {found['final']:.5f} V")
+    assert found["final"] == pytest.approx(1 - 2.718281828 ** -5, rel=1e-3)
+
+
+@pytest.mark.parametrize("line", [".option klu", ".options sparse", ".OPTION reltol=1e-3 KLU"])
+def test_deck_that_sets_its_own_solver_fails(tmp_path, line):
+    deck = CHARGE.replace("C1 b 0 1n", f"C1 b 0 1n\n{line}")
+    print(f"refuses {line!r}")
+    with pytest.raises(spice.SimulationError, match="sets the solver itself"):
+        spice.run(deck, tmp_path)
+
+
+@pytest.mark.parametrize("log, chosen", [
+    ("Circuit: resistor\ncurrent = 1e-3\n", "sparse"),
+    ("Using SPARSE 1.3 as Direct Linear Solver\n", "klu"),
+    ("Using KLU as Direct Linear Solver\n", "sparse"),
+    ("Using KLU as Direct Linear Solver\nUsing SPARSE 1.3 as Direct Linear Solver\n", "klu"),
+], ids=["no solver line", "sparse for klu", "klu for sparse", "both"])
+def test_solver_not_taken_fails(log, chosen):
+    with pytest.raises(spice.SimulationError, match="ngspice used"):
+        spice.check_solver(log, chosen, "run")
+
+
+def test_run_keeps_its_cpu_time(tmp_path):
+    spice.run(CHARGE, tmp_path)
+    seconds = float((tmp_path / "run.cpu").read_text())
+    print(f"cpu {seconds:.3f} s")
+    assert 0 < seconds < 60
+
+
+@pytest.mark.parametrize("matrix", ["sparse", "klu"])
+def test_solver_chosen_for_a_comparison(tmp_path, matrix):
+    found = spice.run(CHARGE, tmp_path, matrix=matrix)
+    print(f"{matrix}: final {found['final']:.6f} V")
+    assert f"Using {spice.SOLVER_NAMES[matrix]}" in (tmp_path / "run.out").read_text()
+
+
+def test_unknown_solver_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="no solver 'nosolver'"):
+        spice.run(CHARGE, tmp_path, matrix="nosolver")

@@ -379,7 +379,7 @@ def repeats(periods_ms):
     return all(compare.within(a, b, REPEAT_LIMIT) for a, b in zip(values, values[1:]))
 
 
-def run(bench, process, temp, vdd, header, netlist, folder, seed=None, tmax_scale=1.0):
+def run(bench, process, temp, vdd, header, netlist, folder, seed=None, tmax_scale=1.0, matrix=None):
     """Run one bench in a folder of its own and return its points.
 
     A run whose operating point came from ngspice's transient fallback fails, as the
@@ -390,19 +390,20 @@ def run(bench, process, temp, vdd, header, netlist, folder, seed=None, tmax_scal
                     supplies=params.get("supplies"), temps=params.get("temps"))
     for point in points:
         point["tmax"] *= compare.positive("tmax_scale", tmax_scale)
-    found = spice.run(deck(BENCHES[bench], header, netlist, points), folder, bench)
+    found = spice.run(deck(BENCHES[bench], header, netlist, points), folder, bench, matrix=matrix)
     ring.refuse_fallback((pathlib.Path(folder) / f"{bench}.out").read_text(), bench)
     return collect(found, params)
 
 
-def run_condition(bench, condition, folder, seed=None, tmax_scale=1.0, netlist=SCHEMATIC, **override):
-    """Run a bench on the committed schematic at a named condition, outside signoff."""
+def run_condition(bench, condition, folder, seed=None, tmax_scale=1.0, netlist=SCHEMATIC, matrix=None, **override):
+    """Run a bench at a named condition outside signoff, on the committed schematic unless
+    another netlist is given."""
     process, temp, vdd = MODELLED[condition]
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(spice.header(process, temp, vdd, seed=seed, **override))
-    return run(bench, process, temp, vdd, header, netlist, folder, seed, tmax_scale)
+    return run(bench, process, temp, vdd, header, netlist, folder, seed, tmax_scale, matrix)
 
 
 def _environment(environ):
