@@ -5,7 +5,7 @@ import re
 import pytest
 
 from abbmatchcells import spice
-from abbmatchcells.bench import compare, stage
+from abbmatchcells.bench import compare, stage, vco
 
 CONDITION = "tt"
 POINT = 4  # VCON at half VDD
@@ -35,12 +35,12 @@ def measure(folder, label, tshare=None, **override):
     return td, tmax
 
 
-def settle(name, reference, other, limit):
+def settle(name, reference, other, limit, figure="Td"):
     change = compare.change(reference, other)
-    print(f"{name}: Td {reference:.4f} ms -> {other:.4f} ms, change {change * 100:.3f} % "
+    print(f"{name}: {figure} {reference:.4f} ms -> {other:.4f} ms, change {change * 100:.3f} % "
           f"(limit {limit * 100:g} %)")
     assert compare.within(reference, other, limit), \
-        f"{name} moves Td by {change * 100:.3f} %, not under {limit * 100:g} %"
+        f"{name} moves {figure} by {change * 100:.3f} %, not under {limit * 100:g} %"
 
 
 def test_timestep(tmp_path):
@@ -69,3 +69,16 @@ def test_gmin(tmp_path):
 
 def test_tolerance(tmp_path):
     option_step(tmp_path, "abstol", 0.5, 0.01)
+
+
+def test_reltol(tmp_path):
+    option_step(tmp_path, "reltol", 0.5, 0.01)
+
+
+def test_reltol_on_the_ring_period(tmp_path):
+    # the ring's period at tt and 0.5 VDD, with reltol as configured and halved
+    configured = float(spice.options()["reltol"])
+    reference = vco.run_condition("mc", "tt", tmp_path / "reference")[0]["period_ms"]
+    halved = vco.run_condition("mc", "tt", tmp_path / "halved", reltol=f"{configured / 2:g}")[0]["period_ms"]
+    assert f"reltol={configured / 2:g}" in (tmp_path / "halved" / "header.spice").read_text()
+    settle(f"reltol {configured:g} halved", reference, halved, 0.01, figure="period")

@@ -168,7 +168,7 @@ def test_cases_open_their_windows_after_the_lead():
 def test_timing_below_the_model_holds_tmax_to_the_shortest_period():
     low = startup.timing("tt", 27, 0.5)
     shortest = min(vco.model_period("tt", 27, v, 0.5)[0] for v in (0.9, 1.8))
-    assert low["tmax"] <= vco.TSHARE * shortest / 1.5 / vco.ESTIMATE_TMAX + 1e-12
+    assert low["tmax"] <= vco.TSHARE * shortest / vco.FAST_RING / vco.ESTIMATE_TMAX + 1e-12
 
 
 def test_supply_steps():

@@ -29,8 +29,8 @@ def bench(tmp_path, text):
 # bench decks
 
 def test_committed_benches():
-    assert vco.bench_params(vco.BENCHES["supply"]) == SUPPLY_PARAMS
-    assert vco.bench_params(vco.BENCHES["temp"]) == TEMP_PARAMS
+    assert vco.bench_params(vco.BENCHES["supply"]) == dict(SUPPLY_PARAMS, measured=2)
+    assert vco.bench_params(vco.BENCHES["temp"]) == dict(TEMP_PARAMS, measured=2)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -62,14 +62,14 @@ def test_takes_points_at_the_limits(tmp_path):
 def test_timing_at_each_supply():
     # 0.9 V and 1.8 V are the model's own, at 1.5 times its period; 1.26 V is
     # estimated, log-interpolated 0.4 of the way from 0.9 V to 1.8 V, at 1.5 x 3
-    # times, with tmax 0.003 x period / 1.5 / 1.5
+    # times, with tmax 0.003 x period / 1.15 / 2.0
     found = vco.timing("tt", 27, 1.8, [0.5] * 3, supplies=[0.9, 1.26, 1.8])
     low, high = period.Stage("tt_0v9").delays(0.5)["period"], period.Stage("tt").delays(0.5)["period"]
     middle = low ** 0.6 * high ** 0.4
     print(f"model {low * 1e3:.2f}, {middle * 1e3:.2f}, {high * 1e3:.2f} ms")
     assert vco.model_period("tt", 27, 1.26, 0.5) == (pytest.approx(middle), False)
     assert [point["bound"] for point in found] == pytest.approx([1.5 * low, 4.5 * middle, 1.5 * high])
-    assert found[1]["tmax"] == pytest.approx(0.003 * middle / 2.25)
+    assert found[1]["tmax"] == pytest.approx(0.003 * middle / 1.15 / 2.0)
     assert low > middle > high
 
 

@@ -45,10 +45,11 @@ def points(frequencies, shares=PARAMS["shares"]):
 # bench decks
 
 def test_committed_benches():
+    # the least count of measured periods that the settling check takes
     sweep = vco.bench_params(vco.BENCHES["sweep"])
-    assert sweep == PARAMS
+    assert sweep == dict(PARAMS, measured=2)
     mc = vco.bench_params(vco.BENCHES["mc"])
-    assert mc == {"shares": [0.5], "settle": 1, "measured": 3}
+    assert mc == {"shares": [0.5], "settle": 1, "measured": 2}
 
 
 @pytest.mark.parametrize("text, message", [
@@ -90,14 +91,14 @@ def test_model_condition_refuses(process, temp, vdd):
 
 def test_timing_worked_from_the_model():
     # the bound is 1.5 times the model's period at the point, 2.3 times more for
-    # mismatch; tmax is 0.3 % of the period over 1.5, and 1.5 times less again for mismatch
+    # mismatch; tmax is 0.3 % of the period over 1.15, or over 2.0 for mismatch
     model = period.Stage("tt").delays(0.5)["period"]
     nominal, mismatch = vco.timing("tt", 27, 1.8, [0.5]), vco.timing("tt", 27, 1.8, [0.5], mismatch=True)
     print(f"model {model * 1e3:.3f} ms, bounds {nominal[0]['bound']:.4f} s and {mismatch[0]['bound']:.4f} s")
     assert nominal[0]["bound"] == pytest.approx(1.5 * model)
     assert mismatch[0]["bound"] == pytest.approx(1.5 * 2.3 * model)
-    assert nominal[0]["tmax"] == pytest.approx(0.003 * model / 1.5)
-    assert mismatch[0]["tmax"] == pytest.approx(0.003 * model / 1.5 / 1.5)
+    assert nominal[0]["tmax"] == pytest.approx(0.003 * model / 1.15)
+    assert mismatch[0]["tmax"] == pytest.approx(0.003 * model / 2.0)
 
 
 def test_low_supply_timing_takes_the_corner_at_09v():
@@ -130,7 +131,7 @@ def test_initial_conditions_need_the_vco():
 
 def test_run_refuses_a_fallback_operating_point(tmp_path, monkeypatch):
     # a log that says ngspice fell back to its transient op fails, whatever it printed
-    def fake_run(deck, folder, name):
+    def fake_run(deck, folder, name, matrix=None):
         (tmp_path / f"{name}.out").write_text("Transient op started\n")
         return figures([0.5])
     monkeypatch.setattr(vco.spice, "run", fake_run)

@@ -170,7 +170,7 @@ def timing(process, temp, vdd):
     if not found["exact"]:
         shortest = min(vco.model_period(process, 27, v, 0.5)[0] for name, (p, t, v) in MODELLED.items()
                        if p == process and t == 27)
-        found["tmax"] = min(found["tmax"], vco.TSHARE * shortest / period.MODEL_ERROR / vco.ESTIMATE_TMAX)
+        found["tmax"] = min(found["tmax"], vco.TSHARE * shortest / vco.FAST_RING / vco.ESTIMATE_TMAX)
     return found
 
 

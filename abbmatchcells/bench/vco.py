@@ -17,15 +17,18 @@ from . import compare, fit, ring, settle
 BENCHES = {name: spice.ROOT / "benches" / f"{name}.sp" for name in ("sweep", "mc", "supply", "temp")}
 SCHEMATIC = spice.ROOT / "cells" / "vco.spice"
 
-# tmax over the shortest period that the model allows
+# tmax over the shortest period that the ring can run
 TSHARE = 0.003
-# a mismatch sample may also run this much faster than the model's error allows: with the
-# sizing loop's sizes one of the 40 samples at tt ran at 1.67 times the model's frequency
-FAST_SAMPLE = 1.5
+# The settled schematic ring ran at most 8.4 % faster than the hand model at the model's
+# own conditions (sf at 0.9 V), and one of 40 mismatch samples at tt ran at 1.66 times the
+# model's frequency, so tmax takes the model's period over these.
+FAST_RING = 1.15
+FAST_SAMPLE = 2.0
 # more room where the period is only estimated: the ring at ss and fs ran up to 2.7
-# times the estimate between 1.26 and 1.44 V, where the period peaks
+# times the estimate between 1.26 and 1.44 V, where the period peaks, and at 1.98 V
+# up to 1.92 times the estimated frequency
 ESTIMATE_BOUND = 3.0
-ESTIMATE_TMAX = 1.5
+ESTIMATE_TMAX = 2.0
 TIMESTEP_LIMIT = 0.02
 # a bench's own supplies and temperatures
 SUPPLY_RANGE = (0.9, 1.98)
@@ -182,10 +185,10 @@ def timing(process, temp, vdd, shares, mismatch=False, supplies=None, temps=None
     point's own supply and temperature where supplies or temps give them.
 
     The bound is the model's period times its error (and the slowest mismatch
-    sample's share for a mismatch run); tmax is TSHARE of the shortest period that
-    the model's error allows, FAST_SAMPLE times less for a mismatch run. Where the
-    period is only estimated, the bound is
-    ESTIMATE_BOUND times longer and tmax ESTIMATE_TMAX times shorter.
+    sample's share for a mismatch run); tmax is TSHARE of the model's period over
+    FAST_RING, or over FAST_SAMPLE for a mismatch run. Where the period is only
+    estimated, the bound is ESTIMATE_BOUND times longer and tmax ESTIMATE_TMAX
+    times shorter.
     """
     supplies = supplies or [vdd] * len(shares)
     temps = temps or [temp] * len(shares)
@@ -195,9 +198,9 @@ def timing(process, temp, vdd, shares, mismatch=False, supplies=None, temps=None
     for share, point_vdd, point_temp in zip(shares, supplies, temps):
         model, exact = model_period(process, point_temp, point_vdd, share)
         longer, shorter = (1, 1) if exact else (ESTIMATE_BOUND, ESTIMATE_TMAX)
-        fast = FAST_SAMPLE if mismatch else 1
+        fast = FAST_SAMPLE if mismatch else FAST_RING
         found.append({"model": model, "bound": period.headroom(model, mismatch) * longer,
-                      "tmax": TSHARE * model / period.MODEL_ERROR / shorter / fast, "exact": exact})
+                      "tmax": TSHARE * model / fast / shorter, "exact": exact})
     return found
 
 

@@ -1,0 +1,93 @@
+# CPU cost of the benches
+
+import pytest
+
+from abbmatchcells.bench import cost
+
+
+def write(folder, seconds):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.cpu").write_text(f"{seconds}\n")
+
+
+def spec_tree(root, benches=("sweep", "mc")):
+    for bench in benches:
+        write(root / bench / "tt", 10.0)
+        write(root / bench / "ff", 30.0)
+    # a startup-like run: sweeps and starts in folders of their own
+    write(root / "mc" / "tt" / "fixed_points" / "coarse_up", 2.5)
+    return root
+
+
+# CPU files
+
+def test_read_cpu(tmp_path):
+    write(tmp_path, 12.5)
+    assert cost.read_cpu(tmp_path / "run.cpu") == 12.5
+
+
+def test_read_cpu_missing(tmp_path):
+    with pytest.raises(cost.CostError, match="no CPU time"):
+        cost.read_cpu(tmp_path / "run.cpu")
+
+
+@pytest.mark.parametrize("text", ["", "fast", "nan", "-1", "1.5 2.5"])
+def test_read_cpu_garbled(tmp_path, text):
+    (tmp_path / "run.cpu").write_text(text)
+    print(f"refuses {text!r}")
+    with pytest.raises(cost.CostError, match="garbled"):
+        cost.read_cpu(tmp_path / "run.cpu")
+
+
+# runs of a signoff spec folder
+
+def test_spec_runs_sum_every_ngspice_run(tmp_path):
+    runs = cost.spec_runs(spec_tree(tmp_path), benches=("sweep", "mc"))
+    print(runs)
+    assert runs == {"sweep": {"ff": 30.0, "tt": 10.0}, "mc": {"ff": 30.0, "tt": 12.5}}
+
+
+def test_spec_runs_missing_bench(tmp_path):
+    with pytest.raises(cost.CostError, match="no runs of temp"):
+        cost.spec_runs(spec_tree(tmp_path), benches=("sweep", "temp"))
+
+
+def test_spec_runs_run_without_cpu(tmp_path):
+    spec_tree(tmp_path)
+    (tmp_path / "sweep" / "ss").mkdir()
+    with pytest.raises(cost.CostError, match="ss: no CPU time"):
+        cost.spec_runs(tmp_path, benches=("sweep",))
+
+
+# time on cores
+
+def test_minutes_worked_by_hand():
+    # 1200 s of CPU on 8 cores is 150 s, 2.5 min; a 200 s run can't end sooner
+    assert cost.minutes_on(1200.0, 8) == pytest.approx(2.5)
+    assert cost.minutes_on(1200.0, 8, longest=200.0) == pytest.approx(200 / 60)
+    assert cost.minutes_on(1200.0, 2, longest=200.0) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("cores", [0, -2, 1.5, True, "8"])
+def test_minutes_refuse_cores(cores):
+    with pytest.raises(cost.CostError, match="cores"):
+        cost.minutes_on(100.0, cores)
+
+
+@pytest.mark.parametrize("seconds", [float("nan"), -1.0, float("inf")])
+def test_minutes_refuse_cpu(seconds):
+    with pytest.raises(cost.CostError, match="finite"):
+        cost.minutes_on(seconds, 8)
+
+
+@pytest.mark.parametrize("order", [("tt", "ff"), ("ff", "tt")])
+def test_table_takes_the_longest_run_in_either_order(order):
+    values = {"tt": 10.0, "ff": 30.0}
+    text = cost.table({"sweep": {name: values[name] for name in order}})
+    print(text)
+    assert "| sweep | 2 | 0.7 | 20.0 | 30.0 |" in text
+
+
+def test_command_fails_on_a_missing_folder(tmp_path, capsys):
+    assert cost.main(["--spec", str(tmp_path / "none")]) == 1
+    assert "no runs of sweep" in capsys.readouterr().err
