@@ -91,3 +91,98 @@ def test_table_takes_the_longest_run_in_either_order(order):
 def test_command_fails_on_a_missing_folder(tmp_path, capsys):
     assert cost.main(["--spec", str(tmp_path / "none")]) == 1
     assert "no runs of sweep" in capsys.readouterr().err
+
+
+# runs that signoff makes
+
+LIMITS = """
+[[spec]]
+name = "linearity"
+figure = "sweep.r2"
+cell = "vco"
+
+[[spec]]
+name = "spread"
+figure = "mc.freq_hz"
+samples = 3
+cell = "vco"
+
+[[spec]]
+name = "ratio"
+figure = "mirror.error_1x_pct"
+cell = "mirror_bank"
+"""
+
+CONFIG = """include = "{limits}"
+
+[[spec]]
+name = "low_linearity"
+figure = "sweep.r2"
+at = {{vdd = 0.9}}
+cell = "vco"
+
+[[spec]]
+name = "curve"
+figure = "supply.freq_hz"
+cell = "vco"
+corners = ["tt", "sf"]
+reason = "short form"
+"""
+
+
+def test_bench_conditions(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG.format(limits=limits))
+    jobs = cost.bench_conditions(config, samples=3)
+    print(jobs)
+    sweeps = sorted(condition for bench, condition, _ in jobs if bench == "sweep")
+    assert sweeps == sorted(["tt", "ff", "ss", "fs", "sf", "tt_0v9", "ff_0v9", "ss_0v9", "fs_0v9", "sf_0v9"])
+    assert [job for job in jobs if job[0] == "mc"] == [("mc", "tt", 1), ("mc", "tt", 2), ("mc", "tt", 3)]
+    assert sorted(condition for bench, condition, _ in jobs if bench == "supply") == ["sf", "tt"]
+    assert not [job for job in jobs if job[0] == "mirror"]
+
+
+def test_committed_configuration_runs():
+    jobs = cost.bench_conditions(samples=40)
+    counts = {}
+    for bench, condition, _ in jobs:
+        label = f"{bench} 0.9 V" if condition.endswith("_0v9") else bench
+        counts[label] = counts.get(label, 0) + 1
+    print(counts)
+    assert counts == {"sweep": 5, "sweep 0.9 V": 5, "mc": 40, "startup": 5, "supply": 3, "temp": 5,
+                      "phases": 3, "phases 0.9 V": 3}
+
+
+def test_bench_conditions_missing_or_garbled_config(tmp_path):
+    with pytest.raises(cost.CostError, match="can't read"):
+        cost.bench_conditions(tmp_path / "none.toml")
+    (tmp_path / "bad.toml").write_text("[[spec]\nname = ")
+    with pytest.raises(cost.CostError, match="can't read"):
+        cost.bench_conditions(tmp_path / "bad.toml")
+
+
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_measured_table_least_and_greatest_in_either_order(order):
+    values = {"tt": 12.0, "ss": 30.0}
+    found = {("sweep", name, None): values[name] for name in order}
+    found[("sweep", "tt_0v9", None)] = 8.0
+    text = cost.measured_table(found)
+    print(text)
+    assert "| sweep | 2 | 21.0 | 12.0 to 30.0 |" in text
+    assert "| sweep at 0.9 V | 1 | 8.0 | 8.0 to 8.0 |" in text
+
+
+# levers
+
+def test_lever_table_changes_worked_by_hand():
+    # each lever against the row before it, the halving tests against the committed settings
+    periods = [300.0, 303.0, 303.0, 300.0, 306.0, 312.12, 299.88]
+    found = {label: (period, 10.0 - index) for index, ((label, *_), period)
+             in enumerate(zip(cost.LEVERS, periods))}
+    text = cost.lever_table(found)
+    print(text)
+    lines = text.splitlines()[2:]
+    changes = [line.split("|")[3].strip() for line in lines]
+    assert changes == ["", "+1.000", "+0.000", "-0.990", "+2.000", "+2.000", "-2.000"]

@@ -4,13 +4,12 @@ import argparse
 import math
 import os
 import pathlib
-import resource
 import sys
 
 from .. import spice
 from ..conditions import MODELLED
 from ..model import period
-from . import ring, settle, vco
+from . import cost, ring, settle, vco
 
 DECK = spice.ROOT / "benches" / "phases.sp"
 STAGES = 3
@@ -105,15 +104,12 @@ def run(process, temp, vdd, header, netlist, folder, seed=None):
     points = vco.timing(process, temp, vdd, params["shares"], mismatch=seed is not None)
     text = deck(header, netlist, points)
 
-    # run ngspice and count its CPU time
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     found = spice.run(text, folder, "phases")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # check the start and take the windows
     ring.refuse_fallback((pathlib.Path(folder) / "phases.out").read_text(), "phases")
     result = collect(found, params)
-    result["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    result["cpu_s"] = cost.read_cpu(pathlib.Path(folder) / "phases.cpu")
     return result
 
 
