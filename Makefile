@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/abbmatchcells.toml
 
 .PHONY: all views cells test check-layout plots signoff clean stage stage-mismatch stage-extracted capacitor budget ring ring-sweep \
-	fits model-check sweep mc fixed-points sizing
+	fits model-check sweep mc fixed-points sizing vco-standin
 
 all: views
 
@@ -26,7 +26,7 @@ cells: | $(PY)
 	$(PY) -m abbmatchcells.views --spice cells
 
 # pytest exits 5 when it collects nothing, which must not pass
-test: $(VENV)/.test-deps
+test: $(VENV)/.test-deps vco-standin
 	$(PY) -m pytest -v; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make test: pytest collected no tests" >&2; exit 1; fi; \
 	exit $$status
@@ -45,6 +45,12 @@ stage-mismatch: | $(PY)
 stage-extracted: views | $(PY)
 	$(SIGNOFF) extract $(CONFIG) delay_stage delay_bias
 	$(PY) -m abbmatchcells.bench.stage --extracted build/extracted
+
+# the VCO with the extracted stage and bias in place of their schematics, for the VCO benches
+# outside signoff and the solver test
+vco-standin: views | $(PY)
+	$(SIGNOFF) extract $(CONFIG) delay_stage delay_bias
+	$(PY) -m abbmatchcells.bench.standin write
 
 capacitor: | $(PY)
 	$(PY) -m abbmatchcells.bench.capacitor

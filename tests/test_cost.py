@@ -31,7 +31,7 @@ def test_read_cpu_missing(tmp_path):
         cost.read_cpu(tmp_path / "run.cpu")
 
 
-@pytest.mark.parametrize("text", ["", "fast", "nan", "-1", "1.5 2.5"])
+@pytest.mark.parametrize("text", ["", "\n", "fast", "nan", "inf", "-1", "1.5 2.5", "1.2s"])
 def test_read_cpu_garbled(tmp_path, text):
     (tmp_path / "run.cpu").write_text(text)
     print(f"refuses {text!r}")
