@@ -178,11 +178,11 @@ def test_measured_table_least_and_greatest_in_either_order(order):
 
 def test_lever_table_changes_worked_by_hand():
     # each lever against the row before it, the halving tests against the committed settings
-    periods = [300.0, 303.0, 303.0, 300.0, 306.0, 312.12, 299.88]
+    periods = [300.0, 303.0, 303.0, 300.0, 306.0, 312.12, 299.88, 306.0]
     found = {label: (period, 10.0 - index) for index, ((label, *_), period)
              in enumerate(zip(cost.LEVERS, periods))}
     text = cost.lever_table(found)
     print(text)
     lines = text.splitlines()[2:]
     changes = [line.split("|")[3].strip() for line in lines]
-    assert changes == ["", "+1.000", "+0.000", "-0.990", "+2.000", "+2.000", "-2.000"]
+    assert changes == ["", "+1.000", "+0.000", "-0.990", "+2.000", "+2.000", "-2.000", "+0.000"]

@@ -175,19 +175,22 @@ def measured_table(found):
 
 # each lever taken in turn on the mismatch bench's deck: the solver, the tmax over the
 # model's period (1.5 before, FAST_RING now), the measured periods and reltol, then the
-# halving tests of tmax and reltol on the settings taken
+# halving tests of tmax and reltol on the settings taken, and the next cut, which is not
+# taken: no settling period
 LEVERS = (
-    ("before: Sparse, reltol 1e-4, tmax over 1.5, 3 measured", "sparse", 1.15 / 1.5, 3, "1e-4"),
-    ("KLU", "klu", 1.15 / 1.5, 3, "1e-4"),
-    ("tmax over 1.15", "klu", 1.0, 3, "1e-4"),
-    ("2 measured periods", "klu", 1.0, 2, "1e-4"),
-    ("reltol 1e-3, as committed", "klu", 1.0, 2, "1e-3"),
-    ("tmax halved", "klu", 0.5, 2, "1e-3"),
-    ("reltol halved", "klu", 1.0, 2, "5e-4"),
+    ("before: Sparse, reltol 1e-4, tmax over 1.5, 3 measured", "sparse", 1.15 / 1.5, 1, 3, "1e-4"),
+    ("KLU", "klu", 1.15 / 1.5, 1, 3, "1e-4"),
+    ("tmax over 1.15", "klu", 1.0, 1, 3, "1e-4"),
+    ("2 measured periods", "klu", 1.0, 1, 2, "1e-4"),
+    ("reltol 1e-3, as committed", "klu", 1.0, 1, 2, "1e-3"),
+    ("tmax halved", "klu", 0.5, 1, 2, "1e-3"),
+    ("reltol halved", "klu", 1.0, 1, 2, "5e-4"),
+    ("next cut: no settling period", "klu", 1.0, 0, 2, "1e-3"),
 )
+COMMITTED = 4
 
 
-def lever_run(netlist, condition, folder, matrix, tmax_scale, measured, reltol):
+def lever_run(netlist, condition, folder, matrix, tmax_scale, settle, measured, reltol):
     """The mismatch bench's period in ms and its CPU seconds with one set of levers."""
     from . import vco
 
@@ -195,11 +198,13 @@ def lever_run(netlist, condition, folder, matrix, tmax_scale, measured, reltol):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     bench = folder / "mc.sp"
-    bench.write_text(vco.BENCHES["mc"].read_text().replace("measured=2", f"measured={measured}"))
+    bench.write_text(vco.BENCHES["mc"].read_text().replace("settle=1 measured=2",
+                                                           f"settle={settle} measured={measured}"))
     (folder / "vco_points.inc").write_text((vco.BENCHES["mc"].parent / "vco_points.inc").read_text())
     params = vco.bench_params(bench)
-    if params["measured"] != measured:
-        raise CostError(f"{bench}: the deck kept {params['measured']} measured periods, not {measured}")
+    if (params["settle"], params["measured"]) != (settle, measured):
+        raise CostError(f"{bench}: the deck kept {params['settle']} settling and {params['measured']} "
+                        f"measured periods, not {settle} and {measured}")
     header = folder / "header.spice"
     header.write_text(spice.header(process, temp, vdd, reltol=reltol))
     points = vco.timing(process, temp, vdd, params["shares"])
@@ -224,10 +229,10 @@ def lever_table(found):
     with the halving tests set against the committed settings."""
     rows = ["| Setting | Period (ms) | Change (%) | CPU (s) |", "|---|---|---|---|"]
     labels = list(found)
-    committed = found[LEVERS[4][0]]
+    committed = found[LEVERS[COMMITTED][0]]
     for index, label in enumerate(labels):
         period, seconds = found[label]
-        reference = committed[0] if index > 4 else found[labels[index - 1]][0] if index else period
+        reference = committed[0] if index > COMMITTED else found[labels[index - 1]][0] if index else period
         change = "" if index == 0 else f"{(period / reference - 1) * 100:+.3f}"
         rows.append(f"| {label} | {period:.3f} | {change} | {seconds:.1f} |")
     return "\n".join(rows)
