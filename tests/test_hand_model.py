@@ -1,5 +1,7 @@
 # Hand model of the period against ngspice
 
+import sys
+
 import pytest
 
 from abbmatchcells import conditions, spice
@@ -17,10 +19,24 @@ def cells():
     return "\n".join(s.text() for s in delay_stage.subcircuits(delay_stage.load()))
 
 
-def test_model_within_factor_of_settled_ring_at_tt(tt, tmp_path):
-    model = tt.delays(0.5)
+def run_settled_ring(folder):
     pair = ("tt", check.POINT)
-    figures = ring.run_points([pair], folder=tmp_path, workers=1, expected={pair: model["period"]})[pair]
+    expected = {pair: period.Stage("tt").delays(0.5)["period"]}
+    print(f"ring: tt point {check.POINT} in {folder}", file=sys.stderr, flush=True)
+    return ring.run_points([pair], folder=folder, workers=1, expected=expected)[pair]
+
+
+BACKGROUND = {"settled_ring": run_settled_ring}
+
+
+@pytest.fixture(scope="module")
+def settled_ring(background, request):
+    return background.future(request)
+
+
+def test_model_within_factor_of_settled_ring_at_tt(tt, settled_ring):
+    model = tt.delays(0.5)
+    figures = settled_ring.result()
     if isinstance(figures, Exception):
         raise figures
     value = check.ratio(model["period"] * 1e3, figures["period_ms"])

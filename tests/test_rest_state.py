@@ -1,6 +1,7 @@
 # Ring of three delay stages from rest
 
 import math
+import sys
 
 import pytest
 
@@ -9,7 +10,6 @@ from abbmatchcells.bench import ring
 from abbmatchcells.blocks import delay_stage
 
 VDD = 1.8
-WORKERS = 3
 
 
 MEASURED = 3
@@ -221,11 +221,17 @@ def test_guard_ends_a_long_run(tmp_path):
         spice.run(text.replace("steps=200000", "steps=300"), tmp_path / "ring")
 
 
+def run_corners(folder):
+    print(f"ring: {len(spice.CORNERS)} corners in {folder}, a thread for each run", file=sys.stderr, flush=True)
+    return ring.run_corners(spice.CORNERS, folder=folder, workers=len(spice.CORNERS))
+
+
+BACKGROUND = {"corners": run_corners}
+
+
 @pytest.fixture(scope="module")
-def corners(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("ring")
-    print(f"\nring: {len(spice.CORNERS)} corners in {folder}, {WORKERS} ngspice processes at most")
-    return ring.run_corners(spice.CORNERS, folder=folder, workers=WORKERS)
+def corners(background, request):
+    return background.result(request)
 
 
 def test_drifting_ring_fails_plainly(tmp_path):

@@ -3,6 +3,7 @@
 import concurrent.futures
 import math
 import os
+import sys
 
 import numpy
 import pytest
@@ -14,6 +15,13 @@ CONDITIONS = ["tt", "ff", "ss", "fs", "sf", "tt_0v9", "ff_0v9", "ss_0v9", "fs_0v
 MIDDLE_BRANCH = "the output switches on each stage's unstable middle branch, which no sweep of IN can reach"
 NO_VALIDATED = {"tt", "ff", "sf"} | {name for name in CONDITIONS if name.endswith("_0v9")}
 UNSOLVED = set()
+# Count 3 period bounds after each start, not the bench's 4. A bound is 1.5 model periods,
+# and the window holds the 3 whole periods that leaves() asks for while the period stays
+# under 3/4 of a bound. It was 0.62 to 0.67 of a bound in every start of these studies at
+# commits 31a36aa and f03943e.
+COUNTED = 3
+# threads for each condition's runs, twice the most candidates a condition has had
+RUNS = 16
 
 
 # deck and counts
@@ -165,6 +173,27 @@ def test_cases_open_their_windows_after_the_lead():
     assert [case[0] for case in with_refused] == ["fixed point 1", "rejected point 2"]
 
 
+def test_cases_take_a_shorter_window():
+    point = {"valid": True, "outputs": [1.49] * 3, "n1": [0.447] * 3, "n2": [1.41] * 3}
+    bound = vco.timing("tt", 27, 1.8, [0.5])[0]["bound"]
+    bench = startup.cases("tt", 27, 1.8, [point], flat=False)
+    for counted in (2, 3, 4):
+        found = startup.cases("tt", 27, 1.8, [point], flat=False, counted=counted)
+        for case, full in zip(found, bench):
+            opens, stop = case[3]
+            print(f"counted {counted}, {case[0]}: window {opens:.4f} to {stop:.4f} s")
+            assert opens == full[3][0]
+            assert stop - opens == pytest.approx(counted * bound)
+            assert case[1]["tstop"] == stop
+
+
+@pytest.mark.parametrize("counted", [1, 5, 3.0, "3", True, None])
+def test_window_count_refuses(counted):
+    # only 2 to the bench's 4 pass, and cases() keeps None for the bench's own count
+    with pytest.raises(startup.StartupError, match="counted must be a whole number from 2 to the bench's 4"):
+        startup.window_count(counted, 4)
+
+
 def test_timing_below_the_model_holds_tmax_to_the_shortest_period():
     low = startup.timing("tt", 27, 0.5)
     shortest = min(vco.model_period("tt", 27, v, 0.5)[0] for v in (0.9, 1.8))
@@ -193,19 +222,22 @@ def test_command_needs_signoff(capsys):
 
 # the ring started from every candidate of the search, at 1.8 V and 0.9 V at the five corners
 
-@pytest.fixture(scope="module")
-def studies(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("startup")
-    cores = len(os.sched_getaffinity(0))
-    workers = max(1, min(len(CONDITIONS), cores))
-    # the slowest conditions sweep eight candidates each, so give each condition a share
-    # of the cores for its candidates and starts as well
-    inner = max(1, cores // 4)
-    print(f"studying {len(CONDITIONS)} conditions on {workers} workers, {inner} runs at once in each")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(startup.study, *vco.MODELLED[name], folder / name, workers=inner)
+def study_all(folder):
+    print(f"startup: studying {len(CONDITIONS)} conditions side by side, {RUNS} runs at once in each, "
+          f"{len(os.sched_getaffinity(0))} ngspice processes at most", file=sys.stderr, flush=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CONDITIONS)) as pool:
+        futures = {name: pool.submit(startup.study, *vco.MODELLED[name], folder / name, workers=RUNS,
+                                     counted=COUNTED)
                    for name in CONDITIONS}
         return {name: future.result() for name, future in futures.items()}
+
+
+BACKGROUND = {"studies": study_all}
+
+
+@pytest.fixture(scope="module")
+def studies(background, request):
+    return background.result(request)
 
 
 def listed(cases, reason):

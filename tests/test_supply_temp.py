@@ -1,5 +1,7 @@
 # VCO supply and temperature benches
 
+import sys
+
 import pytest
 
 from abbmatchcells.bench import vco
@@ -288,14 +290,26 @@ def test_temp_command_prints(tmp_path, monkeypatch, capsys):
 
 # the temperature bench on the schematic against the hand model
 
-def test_drift_against_the_hand_model(tmp_path):
+def run_temp_bench(folder):
+    print(f"temp tt: running in {folder}", file=sys.stderr, flush=True)
+    return vco.run_condition("temp", "tt", folder)
+
+
+BACKGROUND = {"temp_bench": run_temp_bench}
+
+
+@pytest.fixture(scope="module")
+def temp_bench(background, request):
+    return background.future(request)
+
+
+def test_drift_against_the_hand_model(temp_bench):
     # The model's drift at tt, from its own periods at -20, 27 and 85 C. The model
     # is within about 7 % of the ring, so a 15 % band catches a factor of 2 or a
     # wrong sign.
     model = {name: 1 / period.Stage(name).delays(0.5)["period"] for name in ("tt_m20c", "tt", "tt_85c")}
     expected = (model["tt_85c"] - model["tt_m20c"]) / 105 / model["tt"] * 100
-    print(f"temp tt: running in {tmp_path}")
-    points = vco.run_condition("temp", "tt", tmp_path)
+    points = temp_bench.result()
     drift = vco.temp_figures(points)["drift_pct_per_c"]
     shown = ", ".join(f"{point['temp_c']:g} C {point['freq_hz']:.4g} Hz" for point in points)
     print(f"{shown}; drift {drift:.3f} %/C against the model's {expected:.3f} %/C")

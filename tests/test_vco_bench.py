@@ -2,6 +2,7 @@
 
 import copy
 import math
+import sys
 
 import pytest
 
@@ -295,9 +296,38 @@ def test_command_refuses_a_garbled_supply(capsys, tmp_path):
 
 # the ring on the schematic, with the project's settings
 
+def run_reference(folder):
+    print(f"mc tt: running in {folder}", file=sys.stderr, flush=True)
+    return vco.run_condition("mc", "tt", folder)[0]
+
+
+def run_halved(folder):
+    print(f"mc tt with tmax halved: running in {folder}", file=sys.stderr, flush=True)
+    return vco.run_condition("mc", "tt", folder, tmax_scale=0.5)[0]
+
+
+def run_ring_bench(folder):
+    expected = {("tt", 4): period.Stage("tt").delays(0.5)["period"]}
+    print(f"ring: tt point 4 in {folder}", file=sys.stderr, flush=True)
+    return ring.run_points([("tt", 4)], folder=folder, expected=expected)[("tt", 4)]
+
+
+BACKGROUND = {"reference": run_reference, "halved_run": run_halved, "ring_bench": run_ring_bench}
+
+
 @pytest.fixture(scope="module")
-def reference(tmp_path_factory):
-    return vco.run_condition("mc", "tt", tmp_path_factory.mktemp("reference"))[0]
+def reference(background, request):
+    return background.result(request)
+
+
+@pytest.fixture(scope="module")
+def halved_run(background, request):
+    return background.future(request)
+
+
+@pytest.fixture(scope="module")
+def ring_bench(background, request):
+    return background.future(request)
 
 
 def test_repeatability(reference):
@@ -306,8 +336,8 @@ def test_repeatability(reference):
     assert vco.repeats(periods[-3:])
 
 
-def test_timestep(reference, tmp_path):
-    halved = vco.run_condition("mc", "tt", tmp_path, tmax_scale=0.5)[0]
+def test_timestep(reference, halved_run):
+    halved = halved_run.result()
     assert halved["tmax_us"] == pytest.approx(reference["tmax_us"] / 2, rel=1e-4)
     change, within = vco.timestep_change(reference["period_ms"], halved["period_ms"])
     print(f"tmax {reference['tmax_us']:.2f} us: {reference['period_ms']:.4f} ms; "
@@ -315,11 +345,10 @@ def test_timestep(reference, tmp_path):
     assert within
 
 
-def test_period_and_current_against_the_ring_bench(reference, tmp_path):
+def test_period_and_current_against_the_ring_bench(reference, ring_bench):
     # a second simulation: the ring of three stages started from rest, without the
     # buffer and switch, with its own edge search and integrals
-    expected = {("tt", 4): period.Stage("tt").delays(0.5)["period"]}
-    figures = ring.run_points([("tt", 4)], folder=tmp_path, expected=expected)[("tt", 4)]
+    figures = ring_bench.result()
     if isinstance(figures, Exception):
         raise figures
     print(f"period {reference['period_ms']:.3f} ms against {figures['period_ms']:.3f} ms; "

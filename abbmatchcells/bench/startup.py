@@ -174,15 +174,25 @@ def timing(process, temp, vdd):
     return found
 
 
-def cases(process, temp, vdd, points, flat, kick=False, ramp=True, rejected=False, bench=DECK):
+def window_count(counted, most):
+    """A caller's count of period bounds in the window: a whole number from 2 to the bench's own."""
+    if isinstance(counted, bool) or not isinstance(counted, int) or not 2 <= counted <= most:
+        raise StartupError(f"counted must be a whole number from 2 to the bench's {most}, not {counted!r}")
+    return counted
+
+
+def cases(process, temp, vdd, points, flat, kick=False, ramp=True, rejected=False, bench=DECK, counted=None):
     """(name, parameters, .ic lines, window) for the ramp and each fixed point.
 
     Every validated point is started; with rejected, so is each candidate that
     validation refused, as the nearest start that the search gives to a fixed
     point it could not reach. With kick, N1 of stage 1 starts its thermal noise
-    above the point.
+    above the point. counted, where given, shortens the window to fewer period
+    bounds than the bench counts.
     """
     numbers = counts(bench)
+    if counted is not None:
+        numbers["counted"] = window_count(counted, numbers["counted"])
     found_timing = timing(process, temp, vdd)
     bound, tmax = found_timing["bound"], found_timing["tmax"]
     found = []
@@ -204,12 +214,12 @@ def cases(process, temp, vdd, points, flat, kick=False, ramp=True, rejected=Fals
 
 
 def run_cases(header, netlist, process, temp, vdd, points, folder, kick=False, ramp=True, rejected=False,
-              workers=None, log=None):
+              workers=None, log=None, counted=None):
     """Whole periods counted in each case's window: {name: (count, periods)} or the error."""
     log = log or (lambda text: print(f"startup: {text}", file=sys.stderr, flush=True))
     folder = pathlib.Path(folder)
     flat = vco._flat(pathlib.Path(netlist).read_text())
-    chosen = cases(process, temp, vdd, points, flat, kick, ramp, rejected)
+    chosen = cases(process, temp, vdd, points, flat, kick, ramp, rejected, counted=counted)
     places = [folder / re.sub(r"\W+", "_", name) for name, _, _, _ in chosen]
     jobs = [(deck(header, netlist, values, conditions), place)
             for (_, values, conditions, _), place in zip(chosen, places)]
@@ -231,12 +241,13 @@ def run_cases(header, netlist, process, temp, vdd, points, folder, kick=False, r
     return results
 
 
-def study(process, temp, vdd, folder, netlist=vco.SCHEMATIC, kick=True, ramp=False, workers=1):
+def study(process, temp, vdd, folder, netlist=vco.SCHEMATIC, kick=True, ramp=False, workers=1, counted=None):
     """The fixed points of the ring at one condition and the ring started from each,
     the candidates that validation refused included, with a thermal-noise kick:
     {"points": [...], "results": {case: (count, periods) or error}}.
 
-    A search that fails leaves its error in place of the points.
+    A search that fails leaves its error in place of the points. counted shortens
+    the starts' window as in cases().
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -250,7 +261,8 @@ def study(process, temp, vdd, folder, netlist=vco.SCHEMATIC, kick=True, ramp=Fal
     except (fixed_points.FixedPointError, spice.SimulationError) as error:
         log(f"search failed: {error}")
         return {"points": error, "results": {}}
-    results = run_cases(header, netlist, process, temp, vdd, points, folder, kick, ramp, True, workers, log)
+    results = run_cases(header, netlist, process, temp, vdd, points, folder, kick, ramp, True, workers, log,
+                        counted)
     return {"points": points, "results": results}
 
 
