@@ -404,3 +404,38 @@ Case 53 was found when a clean clone of main at commit a3c9307 failed ``.ci/run`
      - blocks (CI, and the layout check's rings)
      - Both readers, ``ring_layers`` in the layout check and ``Flat.region`` in the tests, copy the shapes into a flat region of their own through ``draw.region_of``. The sizing storage test also found ``runuser`` only on PATH and now looks in the usual system folders too.
      - ``tests/test_region_lifetime.py``, which reads 10 regions through each reader, drops their layouts, collects garbage and draws other layouts before it compares every shape. On the code before the fix the layout check's reader held 0 n-well shapes and the test reader an empty box in all 10 reads. ``tests/test_sizing_storage.py::test_tools_are_found_off_path`` and ``test_a_missing_tool_fails_in_one_line``.
+
+Review of the simulation cost
+-----------------------------
+
+Cases 54 and 55 are rows 35 and 39 of the plan's own record (Design review of the plan, section "Fifth review"), which counted the benches' runs on the extracted stage and bias. Their figures were remeasured here on the extracted stand-in of the block (``make vco-standin``). Case 56 was found while the levers were taken. Case 57 is pytest's time, which earlier CI runs had recorded in ``doc/vco.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 54
+     - An RC-extracted ring simulates about ten times slower than the schematic with ngspice's default Sparse solver, because every net becomes a chain of resistor pieces. The mismatch bench's deck at ff took 76.5 s of CPU on the stand-in against 8.0 s on the schematic with the earlier settings (``python -m abbmatchcells.bench.cost --levers ff`` at commit f589b06), so the benches on the extracted block would not fit CI on 2 cores.
+     - blocks (CI limit)
+     - Every transient runs with KLU and every DC sweep or operating point with Sparse, set in ``abbmatchcells.spice.solver`` alone. reltol is 1e-3, tmax is 0.3 % of the model's period over 1.15 (over 2.0 for a mismatch sample), and a point measures two periods after one settling period. The same deck then took 11.2 s on the stand-in, and its period moved by 0.026 %.
+     - ``tests/test_solver.py`` (KLU against Sparse on the stand-in at ff, within 0.1 %), the solver tests of ``tests/test_spice.py``, ``tests/test_sim_settings.py::test_reltol`` and ``test_reltol_on_the_ring_period``, ``tests/test_vco_bench.py::test_timestep``. The lever table in ``doc/vco.md`` (Simulation time).
+   * - 55
+     - The plan's budget of 35 minutes on 2 cores for the benches on the extracted block left out the startup bench and the sweep at 0.9 V. Counted with the project's own bench path and KLU, a whole signoff run came to 98 to 120 minutes of CPU, 49 to 60 minutes on 2 cores before pytest.
+     - blocks (CI limit)
+     - Each bench's runs are counted from the configuration and their CPU measured on both netlists (``python -m abbmatchcells.bench.cost``). The supply and phase benches run in short form at tt, ss and sf. With every lever taken the count is 79.9 minutes of CPU, 10.0 minutes on 8 cores and 40.0 on 2, still 15 minutes over the spec group's 2-core budget. The next cut, measuring from the first period with no settling period, is named and measured but not taken.
+     - ``tests/test_cost.py``, including ``test_committed_configuration_runs``. The counted budget in ``doc/vco.md`` (Simulation time). ``.ci/run`` on a clean clone of commit 5ce65fc: 8 min 1 s on 8 cores and 21 min 41 s on 2, with the VCO still on its schematic.
+   * - 56
+     - The plan took the temperature bench to short form with the supply and phase benches, as a bench that feeds no locked row. It also feeds the locked stretch row temperature_drift, which must hold at every corner.
+     - margin (CI limit)
+     - The temperature bench keeps the five corners, and only the supply and phase rows name tt, ss and sf.
+     - ``tests/test_cost.py::test_committed_configuration_runs`` (five temperature runs, three supply runs).
+   * - 57
+     - pytest took 540 s on 8 cores in ``.ci/run`` at commit 2451082 and 21 min 42 s on 2 cores at commit d7e113b, over its budgets of 5 and 10 minutes. The start-up studies gave each of their ten conditions a fixed share of the cores, so the slowest condition (sf at 0.9 V, eight candidates) ran its sweeps two at a time while other cores stood idle, and the other long fixtures ran one after another.
+     - margin (pytest's budget on 2 cores)
+     - The tests' long simulations start together on one session pool in ``tests/conftest.py`` while the other tests run, each condition's runs side by side, with ``spice.run`` holding ngspice to one process for each core and the tests' own runs served first. The studies count three period bounds after each start instead of the bench's four. pytest then took 212.6 s on 8 cores and 779.3 s on 2. The 2-core run stays 3 minutes over, because 1204 s of the suite's 1566 s of CPU are the fixed-point search's own sweeps, which this release does not change.
+     - ``.ci/run`` on a clean clone of commit 5ce65fc on 8 and 2 cores. ``tests/test_startup.py::test_cases_take_a_shorter_window`` and ``test_window_count_refuses``. Every case and every listed miss still runs.

@@ -246,12 +246,15 @@ A bench takes its stop time from `period.bound(condition)`, the model's longest 
 |---|---|
 | `make views` | draws every library cell into `build/gds/` and writes its schematic, and the delay element's and the VCO's, into `build/spice/` |
 | `make cells` | rewrites the committed schematics in `cells/` |
-| `make test` | creates `.venv` and runs pytest, the ngspice tests of the delay element among them |
+| `make test` | creates `.venv`, writes the VCO's extracted stand-in (`make vco-standin`), and runs pytest, the ngspice tests of the delay element and the VCO among them |
+| `make vco-standin` | `make views`, `signoff extract` of `delay_stage` and `delay_bias`, and `build/standin/vco.spice`, the VCO with those extracted cells in place of their schematics |
 | `make check-layout` | `make views`, then the layout check on every library cell and on `delay_stage` and `delay_bias` |
 | `make plots` | redraws the layout pictures in `doc/` with the PDK's KLayout layer colours, the delay element's plot from `doc/delay_element.csv` and `doc/ring_sweep.csv`, the hand model's from `doc/hand_model.csv`, the sizing study's from `doc/sizing_trials.csv`, and the VCO's tuning, supply and temperature curves from the last signoff run's `spec/values.csv` |
 | `make stage`, `make stage-mismatch`, `make stage-extracted`, `make capacitor`, `make budget`, `make ring`, `make ring-sweep` | the delay element's benches, outside CI (table above) |
 | `make fits`, `make model-check` | the hand model's device fits and capacitance tables, and its comparison with the settled ring, outside CI |
 | `make sweep`, `make mc` | the VCO's sweep and mismatch benches on the schematic through `signoff sim`, outside CI |
+| `python -m abbmatchcells.bench.standin sweep`, `... mc` | the sweep at the five corners and the 40 mismatch samples on the stand-in beside the schematic, outside CI |
+| `python -m abbmatchcells.bench.cost` | the CPU of every bench run that the last signoff run kept; with `--netlist` the CPU of each bench's runs on a netlist, and with `--levers ff` the simulation levers one by one, outside CI |
 | `make sizing` | the sizing loop's study in `build/sizing/`, outside CI (`JOBS=2` for two workers instead of four) |
 | `make fixed-points` | the ring's fixed points searched and started over VDD steps at the five corners, outside CI, with the table in `doc/vco.md` |
 | `make signoff` | `make views`, then `signoff run signoff/abbmatchcells.toml`, then prints `signoff/pending` |
@@ -281,7 +284,7 @@ The check prints the devices, rings, branches and row ends of each cell, then `P
 
 ## Sign-off configuration
 
-`signoff/abbmatchcells.toml` lists the library cells, includes the locked limits in `signoff/abbmatchcells.limits.toml`, and sets the ngspice options that every bench inherits (`gmin=1e-15 abstol=1e-17 chgtol=1e-20 reltol=1e-4 method=gear`). The timing currents are 0.1 to 0.4 pA, so the default gmin and tolerances would swamp them. The limits file is a copy of the locked specification and is never edited. `delay_stage` and `delay_bias` are listed with `parasitics = "rc"`, so their extraction includes wire resistance. The configuration also lists the cell `vco` with no layout yet, so that signoff judges the specification's rows on its schematic, and the VCO's benches, whose commands need `.venv` (`make signoff` makes it). Its own stretch rows record the sweep's frequency at every point (`tuning_curve`, `low_supply_tuning_curve`), the supply and temperature curves and the supply sensitivity, and the current of each phase at 1.8 V and 0.9 V, for `doc/vco.md`.
+`signoff/abbmatchcells.toml` lists the library cells, includes the locked limits in `signoff/abbmatchcells.limits.toml`, and sets the ngspice options that every bench inherits (`gmin=1e-15 abstol=1e-17 chgtol=1e-20 reltol=1e-3 method=gear`). The timing currents are 0.1 to 0.4 pA, so the default gmin and tolerances would swamp them. The limits file is a copy of the locked specification and is never edited. `delay_stage` and `delay_bias` are listed with `parasitics = "rc"`, so their extraction includes wire resistance. The configuration also lists the cell `vco` with no layout yet, so that signoff judges the specification's rows on its schematic, and the VCO's benches, whose commands need `.venv` (`make signoff` makes it). Its own stretch rows record the sweep's frequency at every point (`tuning_curve`, `low_supply_tuning_curve`), the supply and temperature curves and the supply sensitivity, and the current of each phase at 1.8 V and 0.9 V, for `doc/vco.md`.
 
 The planted faults live in `tests/faults/` as patches that signoff applies to a copy of the project, which it then draws again with `make views`. Each must turn a passing check into a failing one.
 

@@ -276,7 +276,7 @@ With those sizes, N1's wiring took most of the delay and gain but left R2 within
 
 ## Simulation settings
 
-Every ngspice run of the project goes through `abbmatchcells/spice.py`. It takes the options from `[spice] options` in `signoff/abbmatchcells.toml` (gmin 1e-15, abstol 1e-17, chgtol 1e-20, reltol 1e-4, method gear), writes the same start-up file as signoff's runs (ngbehavior hsa, ng_nomodcheck, one thread), includes the same model files for the corner, and runs each deck in a folder of its own under `build/runs`. A line that ngspice drops as invalid fails the run.
+Every ngspice run of the project goes through `abbmatchcells/spice.py`. It takes the options from `[spice] options` in `signoff/abbmatchcells.toml` (gmin 1e-15, abstol 1e-17, chgtol 1e-20, reltol 1e-3, method gear), sets the matrix solver (KLU for a deck with a transient, Sparse for the rest, `doc/vco.md` under Simulation time), writes the same start-up file as signoff's runs (ngbehavior hsa, ng_nomodcheck, one thread), includes the same model files for the corner, and runs each deck in a folder of its own under `build/runs`. A line that ngspice drops as invalid fails the run.
 
 The sky130 models must be read with `set ngbehavior=hsa`, which the PDK's own ngspice start-up file sets and so does signoff's. Without it ngspice reads the ff and ss models differently and says nothing. The ring decks that `python -m abbmatchcells.bench.ring` wrote at commit ffbf73e, with the sizes before the sizing loop, were run for twelve period bounds by `ngspice -b` in a folder whose start-up file lacked that line. They gave settled periods of 137.58 ms at ff and 170.28 ms at ss, against 150.23 ms and 147.62 ms with it. tt, fs and sf gave the same periods either way, and in both settings the periods agreed from the second one on. Every deck that `spice.header` writes therefore begins with a control block that ends the run with an error unless ngbehavior is hsa, and `tests/test_spice.py` checks that it stops a run with the line missing or set to ps or hs. The runs without hsa have not been repeated with the new sizes.
 
@@ -284,12 +284,13 @@ The stage bench ends its transients on events, never on a stop time: the output'
 
 | Test | Change | Limit | Td at tt, 0.5 VDD |
 |---|---|---|---|
-| timestep | tmax halved (929 to 465 us) | under 2 % | 102.130 to 102.130 ms, 0.000 % |
-| gmin | gmin ten times lower | under 2 % | 102.130 to 102.743 ms, 0.600 % |
-| tolerance | abstol halved | under 1 % | 102.130 to 102.120 ms, 0.010 % |
+| timestep | tmax halved (930 to 465 us) | under 2 % | 101.656 to 101.688 ms, 0.031 % |
+| gmin | gmin ten times lower | under 2 % | 101.656 to 102.268 ms, 0.602 % |
+| tolerance | abstol halved | under 1 % | 101.656 to 101.803 ms, 0.145 % |
+| relative tolerance | reltol halved | under 1 % | 101.656 to 101.816 ms, 0.157 % |
 | models | an operating point of every device size in `cells/` at the five corners | no model error | no error at any corner |
 
-These are `tests/test_sim_settings.py` and `tests/test_models.py`, run by `make test` in CI. The first three rows come from `.venv/bin/python -m pytest -q tests/test_sim_settings.py -s` at commit e4973ba on 2026-12-25 (11 s). The models row was not run for this update.
+These are `tests/test_sim_settings.py` and `tests/test_models.py`, run by `make test` in CI. The first four rows come from `.venv/bin/python -m pytest -q -s tests/test_sim_settings.py` at commit 5ce65fc, with reltol 1e-3. With reltol 1e-4, at commit e4973ba, Td was 102.130 ms and the same tests moved it by 0.000 %, 0.600 % and 0.010 %. The models row was not run for this update. The same file also halves reltol on the ring's period at tt (314.523 to 314.391 ms, 0.042 %).
 
 ## Running the benches
 

@@ -19,13 +19,13 @@ The output buffer's currents are limited to a few picoamps like the stages', so 
 
 ## Using the cell in a testbench
 
-The timing currents are femtoamps to picoamps, so the simulation must use the project's settings, or the period comes out wrong by large factors (design review cases 1 and 2): gmin 1e-15, abstol 1e-17, chgtol 1e-20, reltol 1e-4 and method=gear, and a `.spiceinit` with `set ngbehavior=hsa`, `set ng_nomodcheck` and `set num_threads=1`. The ring's own operating point can't be found by Newton, so start it in step with `.ic` lines (without `uic`): stage 1 at the start of its timing, stage 2 fired and stage 3 in reset.
+The timing currents are femtoamps to picoamps, so the simulation must use the project's settings, or the period comes out wrong by large factors (design review cases 1 and 2): gmin 1e-15, abstol 1e-17, chgtol 1e-20, reltol 1e-3 and method=gear, the KLU solver for the transient, and a `.spiceinit` with `set ngbehavior=hsa`, `set ng_nomodcheck` and `set num_threads=1`. The ring's own operating point can't be found by Newton, so start it in step with `.ic` lines (without `uic`): stage 1 at the start of its timing, stage 2 fired and stage 3 in reset.
 
 ```
 VCO testbench at tt, VCON 0.5 VDD
 .lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include cells/vco.spice
-.option gmin=1e-15 abstol=1e-17 chgtol=1e-20 reltol=1e-4 method=gear
+.option gmin=1e-15 abstol=1e-17 chgtol=1e-20 reltol=1e-3 method=gear klu
 .param vdd=1.8
 VDD vdd 0 {vdd}
 VCON vcon 0 {0.5*vdd}
@@ -43,7 +43,7 @@ XVCO vdd 0 vcon out sw 0 vco
 .end
 ```
 
-This deck gave a period of 317.3 ms at tt in 21 s, in one run with `ngspice -b` at commit e4973ba, and the same with tmax 0.3 ms. signoff's sweep bench, which reads the kit's models through a header of its own, gives 314.3 ms at the same point. Keep tmax at 0.3 % of the period or less. In xschem, draw a symbol with the six pins in the order of the table, set its `format` to `@name @pinlist vco`, and include `cells/vco.spice` and the `.ic` lines in a code block. The xschem route has not been run in this project.
+This deck gave a period of 317.5 ms at tt in 16 s, in one run with `ngspice -b` at commit 5ce65fc. With reltol 1e-4 and Sparse it gave 317.3 ms in 21 s at commit e4973ba, and the same with tmax 0.3 ms. signoff's sweep bench, which reads the kit's models through a header of its own, gives 314.5 ms at the same point. Keep tmax at 0.3 % of the period or less. In xschem, draw a symbol with the six pins in the order of the table, set its `format` to `@name @pinlist vco`, and include `cells/vco.spice` and the `.ic` lines in a code block. The xschem route has not been run in this project.
 
 The ring's outputs (`ring1` to `ring3`), each stage's timing node (`xstage1.n1`) and the bias lines (`vbn`, `vbp`) can be probed by name inside the instance.
 
@@ -51,20 +51,20 @@ The ring's outputs (`ring1` to `ring3`), each stage's timing node (`xstage1.n1`)
 
 The sweep and mismatch benches are the decks `benches/sweep.sp` and `benches/mc.sp`, which hold the bench's points and counts, and `benches/vco_points.inc`, which holds the circuit and the measurement. signoff runs them as commands (`python -m abbmatchcells.bench.vco sweep` and `mc`), because a bench's stop time comes from the hand model at the corner being run, and signoff tells only a script which corner that is. The script writes the run deck with the corner's header and netlist, runs ngspice in its own folder with one thread, checks the figures, and prints them.
 
-At each VCON point the ring starts in step from the `.ic` lines and runs until OUT has fallen five times: the first fall, one settling period and three measured periods. ngspice stops at the fifth fall (`.option autostop`), or at five times the hand model's period bound for that point, where the count of edges then fails plainly and the point fails. The bound is 1.5 times the model's period at that point and condition (2.3 times more for a mismatch sample), and tmax is 0.3 % of the shortest period that the model allows (the model's period over 1.5). A mismatch sample's tmax is 1.5 times shorter again, because with the sizing loop's sizes the fastest of the 40 samples at tt ran at 1.66 times the nominal frequency (`make signoff` at commit e4973ba). A point's figures are taken only when:
+At each VCON point the ring starts in step from the `.ic` lines and runs until OUT has fallen four times: the first fall, one settling period and two measured periods. Two is the least count that the settling check accepts. ngspice stops at the fourth fall (`.option autostop`), or at four times the hand model's period bound for that point, where the count of edges then fails plainly and the point fails. The bound is 1.5 times the model's period at that point and condition (2.3 times more for a mismatch sample). tmax is 0.3 % of the model's period over 1.15, because the settled ring ran at most 8.4 % faster than the model at the model's own conditions (sf at 0.9 V in `doc/hand_model.csv`). A mismatch sample's tmax is 0.3 % of the model's period over 2.0, because with the sizing loop's sizes the fastest of the 40 samples at tt ran at 1.66 times the model's frequency (`make signoff` at commit e4973ba). A point's figures are taken only when:
 
-- its three measured periods agree pair by pair within 0.5 %, with at most one period before them,
+- its two measured periods agree within 0.5 %, with at most one period before them,
 - in each measured period, each of the ring's outputs falls after OUT falls and before its next fall, in the order ring2, ring1, ring3 (a second fall of one output within the period is not looked for),
 - tmax is at most 0.3 % of the shortest measured period.
 
-The supply current of a point is the average current from VDD plus the magnitude of the average current from VCON, both integrated over the three measured periods. The switch's drain is fed through 30 Mohm from a supply of its own, so its current stays out of that figure. The peak is the largest sum of the magnitudes of the two currents over the same periods. The sweep's frequencies are fitted to a straight line against VCON, and the gain is the line's slope as a share of its value at 0.5 VDD. The centre frequency is the measured one at 0.5 VDD.
+The supply current of a point is the average current from VDD plus the magnitude of the average current from VCON, both integrated over the two measured periods. The switch's drain is fed through 30 Mohm from a supply of its own, so its current stays out of that figure. The peak is the largest sum of the magnitudes of the two currents over the same periods. The sweep's frequencies are fitted to a straight line against VCON, and the gain is the line's slope as a share of its value at 0.5 VDD. The centre frequency is the measured one at 0.5 VDD.
 
 | Bench | Points | Prints |
 |---|---|---|
 | sweep | 0.2 to 0.8 VDD in steps of 0.1 VDD | at each point `freq_hz`, `iavg_na`, `ipeak_na`, then `r2`, `gain_pct_per_v`, `fcenter_hz` |
 | mc | 0.5 VDD, one mismatch sample | `freq_hz` |
 
-The supply and temperature benches run the same include with a point's own supply (`alterparam vdd` and `reset`, so that every `{vdd}` of the deck and the `.ic` lines follow) or temperature (`option temp`) at VCON 0.5 VDD. The hand model holds only VDD 1.8 V and 0.9 V at 27 C, and tt at -20 C and 85 C, so elsewhere a point's period is log-interpolated between those conditions, and its bound is three times longer and its tmax 1.5 times shorter. The supply sensitivity is the change of frequency from 1.62 V to 1.98 V over 0.36 V, as a share of the frequency at 1.8 V, and the drift is the change from -20 C to 85 C over 105 C, as a share of the frequency at 27 C.
+The supply and temperature benches run the same include with a point's own supply (`alterparam vdd` and `reset`, so that every `{vdd}` of the deck and the `.ic` lines follow) or temperature (`option temp`) at VCON 0.5 VDD. The hand model holds only VDD 1.8 V and 0.9 V at 27 C, and tt at -20 C and 85 C, so elsewhere a point's period is log-interpolated between those conditions, and its bound is three times longer and its tmax 2.0 times shorter. The supply bench at tt ran 1.92 times the estimated frequency at 1.98 V (`make signoff` at commit 2451082). The supply sensitivity is the change of frequency from 1.62 V to 1.98 V over 0.36 V, as a share of the frequency at 1.8 V, and the drift is the change from -20 C to 85 C over 105 C, as a share of the frequency at 27 C.
 
 The phases bench (`benches/phases.sp`, `python -m abbmatchcells.bench.phases`) starts the ring in step, lets one period settle and takes the windows of each stage that start inside the next period, once the two periods agree within 0.5 %. A stage times from its input rising through 0.5 VDD until its output falls through 0.5 VDD, resets from its input falling through 0.5 VDD until N1 is back within 50 mV of VDD, and has two edges, its output falling from 90 % to 10 % of VDD and rising from 10 % to 90 %. The average of a phase is the charge drawn from VDD over the window divided by its length, and both edges are taken together. VDD feeds the whole block, so windows of different stages overlap, and a stage's falling edge overlaps the start of the next stage's reset, so a peak inside that overlap shows in both windows.
 
@@ -78,33 +78,31 @@ With the sizes before the sizing loop, a stage's output at tt and 1.8 V fell by 
 
 With the sizing loop's sizes, the search in `make signoff` at commit e4973ba validated a point at 1.8 V only at ss and fs. At tt and ff it refused every candidate because N1 jumped in validation as on a fold, by up to 356 mV at tt and 469 mV at ff. At sf it refused its one candidate because the stage's output stayed at 1.79 V over the whole validation sweep. At tt, ff and sf only the refused points were started.
 
-`.ci/run`, which runs pytest and then `make signoff`, took 11 min 35 s on 8 cores on a clean clone of commit d7e113b with an empty HOME, of which pytest took 428 s and the specification's benches 243 s. On 2 cores (`taskset -c 0,1`) on a clean clone of the same commit it took 37 min 49 s, of which pytest took 21 min 42 s and the benches 943 s. pytest is over the plan's budget of 5 minutes on 8 cores and 10 on 2: most of it is the startup studies fixture of `tests/test_startup.py`, which searches and starts the ring's fixed points at every condition; in the 2-core run pytest's progress stood on the first test that uses it from 5 minutes into the run to at least 16 minutes, as read from the log at those times. It is stated here, not cut, and the whole run keeps within its 60 minutes. Before the startup, supply, temperature and phase benches were added, a whole `make signoff` on commit fe9a5a7 took 2 min 33 s on 8 cores and 8 min 35 s on 2, and in that run one sweep took 57 to 66 s at 1.8 V and 40 to 50 s at 0.9 V, and one mismatch sample 7 to 13 s.
-
 ## Results on the schematic
 
-The figures come from `make signoff` (`signoff run signoff/abbmatchcells.toml`) at commit e4973ba on 2026-12-25, with the sizes of the sizing loop. It judged the rows on the schematic because the block has no layout yet, and its spec group took 324 s (drc 56 s, faults 15 s). The tables are printed by `doc/plot_vco.py --table` from that run's `spec/values.csv`.
+The figures come from `make signoff` (`signoff run signoff/abbmatchcells.toml`) in `.ci/run` on a clean clone of commit 5ce65fc, with the sizes of the sizing loop and the settings of the section on simulation time. It judged the rows on the schematic because the block has no layout yet, and its spec group took 244 s on 8 cores (drc 25 s, faults 5 s). The tables are printed by `doc/plot_vco.py --table` from that run's `spec/values.csv`.
 
 | Row | tt | ff | ss | fs | sf |
 |---|---|---|---|---|---|
-| R2 at 1.8 V | 0.9922 | 0.9902 | 0.9897 | 0.9915 | 0.9920 |
-| Tuning gain at 1.8 V (%/V) | 58.6 | 55.7 | 61.5 | 60.9 | 57.8 |
+| R2 at 1.8 V | 0.9922 | 0.9903 | 0.9896 | 0.9914 | 0.9920 |
+| Tuning gain at 1.8 V (%/V) | 58.7 | 55.8 | 61.6 | 61.1 | 58.0 |
 | Supply current at 1.8 V, highest of 7 points (nA) | 0.0164 | 0.0183 | 0.0169 | 0.0117 | 0.0300 |
 | Frequency spread, sigma/mean of 40 samples | 0.1902 |  |  |  |  |
-| Peak supply current at 1.8 V (nA) | 0.083 | 0.093 | 0.083 | 0.053 | 0.165 |
-| Frequency at 0.5 VDD, 1.8 V (Hz) | 3.182 | 3.517 | 3.307 | 2.194 | 6.195 |
-| R2 at 0.9 V | 0.9733 | 0.9750 | 0.9712 | 0.9810 | 0.9622 |
-| Tuning gain at 0.9 V (%/V) | 134.5 | 134.3 | 134.5 | 135.1 | 130.3 |
+| Peak supply current at 1.8 V (nA) | 0.082 | 0.093 | 0.083 | 0.053 | 0.165 |
+| Frequency at 0.5 VDD, 1.8 V (Hz) | 3.179 | 3.515 | 3.305 | 2.192 | 6.191 |
+| R2 at 0.9 V | 0.9729 | 0.9746 | 0.9706 | 0.9803 | 0.9619 |
+| Tuning gain at 0.9 V (%/V) | 134.7 | 134.7 | 134.7 | 135.5 | 130.4 |
 | Supply current at 0.9 V, highest of 7 points (nA) | 0.0029 | 0.0051 | 0.0018 | 0.0010 | 0.0091 |
 
 | Row | Limit | Worst on the schematic | Status |
 |---|---|---|---|
-| frequency_linearity | R2 at least 0.98 | 0.98975 at ss | met |
-| tuning_gain | at least 15 %/V | 55.7 %/V at ff | met |
+| frequency_linearity | R2 at least 0.98 | 0.98961 at ss | met |
+| tuning_gain | at least 15 %/V | 55.8 %/V at ff | met |
 | supply_current | at most 5 nA | 0.0300 nA at sf | met |
 | frequency_spread | sigma/mean at most 0.25 | 0.1902 at tt | met |
 | peak_supply_current (stretch) | at most 50 nA | 0.165 nA at sf | met |
-| low_supply_linearity (stretch) | R2 at least 0.98 | 0.9622 at sf, 0.9 V | missed |
-| low_supply_gain (stretch) | at least 15 %/V | 130.3 %/V at sf, 0.9 V | met |
+| low_supply_linearity (stretch) | R2 at least 0.98 | 0.9619 at sf, 0.9 V | missed |
+| low_supply_gain (stretch) | at least 15 %/V | 130.4 %/V at sf, 0.9 V | met |
 | low_supply_current (stretch) | at most 5 nA | 0.0091 nA at sf, 0.9 V | met |
 | startup | at least 3 periods | 5 at every corner | met |
 
@@ -114,51 +112,55 @@ The figures come from `make signoff` (`signoff run signoff/abbmatchcells.toml`) 
 |---|---|---|---|---|---|
 | Whole periods, least over the cases | 5 | 5 | 5 | 5 | 5 |
 
-At every corner the ramp and every start from a point of the search gave 5 whole periods in the window. The starts ran from the validated point at ss and fs, from the one refused candidate at tt and sf, and from the eight refused candidates at ff. Every counted run's periods agreed within 0.01 %.
+At every corner the ramp and every start from a point of the search gave 5 whole periods in the window. The starts ran from the validated point at ss and fs, from the one refused candidate at tt and sf, and from the eight refused candidates at ff. Every counted run's consecutive periods agreed within 0.009 %.
 
 ### Supply and temperature
 
-| Supply, VCON 0.5 VDD | tt | ff | ss | fs | sf |
-|---|---|---|---|---|---|
-| Frequency at 0.9 V (Hz) | 2.007 | 3.689 | 1.216 | 0.5565 | 7.872 |
-| Frequency at 1.08 V (Hz) | 1.602 | 2.927 | 0.9785 | 0.4456 | 6.326 |
-| Frequency at 1.26 V (Hz) | 1.370 | 2.469 | 0.8556 | 0.3971 | 5.373 |
-| Frequency at 1.44 V (Hz) | 1.328 | 2.248 | 0.9224 | 0.4776 | 4.832 |
-| Frequency at 1.62 V (Hz) | 1.733 | 2.432 | 1.507 | 0.9179 | 4.885 |
-| Frequency at 1.8 V (Hz) | 3.182 | 3.517 | 3.307 | 2.194 | 6.195 |
-| Frequency at 1.98 V (Hz) | 6.741 | 6.413 | 7.606 | 5.211 | 10.04 |
-| Sensitivity at 1.8 V (%/V) | 437.1 | 314.4 | 512.2 | 543.5 | 231.1 |
+The supply bench runs at tt, ss and sf only (the configuration gives the reason).
+
+| Supply, VCON 0.5 VDD | tt | ss | sf |
+|---|---|---|---|
+| Frequency at 0.9 V (Hz) | 2.006 | 1.215 | 7.868 |
+| Frequency at 1.08 V (Hz) | 1.600 | 0.9772 | 6.316 |
+| Frequency at 1.26 V (Hz) | 1.368 | 0.8546 | 5.361 |
+| Frequency at 1.44 V (Hz) | 1.326 | 0.9212 | 4.823 |
+| Frequency at 1.62 V (Hz) | 1.731 | 1.505 | 4.880 |
+| Frequency at 1.8 V (Hz) | 3.179 | 3.305 | 6.191 |
+| Frequency at 1.98 V (Hz) | 6.735 | 7.600 | 10.03 |
+| Sensitivity at 1.8 V (%/V) | 437.2 | 512.3 | 231.2 |
 
 | Temperature, VCON 0.5 VDD | tt | ff | ss | fs | sf |
 |---|---|---|---|---|---|
-| Frequency at -20 C (Hz) | 1.430 | 1.304 | 1.606 | 1.096 | 1.892 |
-| Frequency at 27 C (Hz) | 3.182 | 3.517 | 3.307 | 2.194 | 6.195 |
-| Frequency at 85 C (Hz) | 28.43 | 43.48 | 21.17 | 13.90 | 81.71 |
+| Frequency at -20 C (Hz) | 1.429 | 1.303 | 1.604 | 1.094 | 1.890 |
+| Frequency at 27 C (Hz) | 3.179 | 3.515 | 3.305 | 2.192 | 6.191 |
+| Frequency at 85 C (Hz) | 28.41 | 43.45 | 21.15 | 13.89 | 81.66 |
 | Drift, -20 to 85 C (%/C) | 8.08 | 11.42 | 5.63 | 5.56 | 12.27 |
 
-The frequency is a leakage rate, so it follows the supply and the temperature far more than it follows VCON. It goes with the bias's reference current over N1's swing from VDD to the trip level. The reference is the leak nfets' channel current plus the leak pfets' gate-induced drain leakage, which grows steeply with VDD (the hand model gives 0.97 pA at 1.8 V and 0.24 pA at 0.9 V at tt, at commit e4973ba), while the swing grows only in proportion to VDD. Of the seven supplies, the frequency is therefore lowest at 1.26 or 1.44 V, and it rises steeply above them, by 231 to 544 %/V around 1.8 V. A reading of VCON through the frequency therefore needs VDD held to about 1 mV for 0.5 % and the die's temperature known, or a reference ring of the same cells at a fixed VCON to divide by. The temperature drift (stretch row temperature_drift) is 5.6 to 12.3 %/C. No low-supply drift is printed, because at 0.9 V and -20 C the ring's period was over 8 s at tt with the sizes before the sizing loop, and the new sizes run 1.74 times slower at 0.9 V and 27 C (2.007 Hz against 3.489 Hz).
+The frequency is a leakage rate, so it follows the supply and the temperature far more than it follows VCON. It goes with the bias's reference current over N1's swing from VDD to the trip level. The reference is the leak nfets' channel current plus the leak pfets' gate-induced drain leakage, which grows steeply with VDD (the hand model gives 0.97 pA at 1.8 V and 0.24 pA at 0.9 V at tt, at commit e4973ba), while the swing grows only in proportion to VDD. Of the seven supplies, the frequency is therefore lowest at 1.26 or 1.44 V, and it rises steeply above them, by 231 to 512 %/V around 1.8 V (544 %/V at fs at commit e4973ba, before the bench ran in short form). A reading of VCON through the frequency therefore needs VDD held to about 1 mV for 0.5 % and the die's temperature known, or a reference ring of the same cells at a fixed VCON to divide by. The temperature drift (stretch row temperature_drift) is 5.6 to 12.3 %/C. No low-supply drift is printed, because at 0.9 V and -20 C the ring's period was over 8 s at tt with the sizes before the sizing loop, and the new sizes run 1.74 times slower at 0.9 V and 27 C (2.006 Hz against 3.489 Hz).
 
-![Frequency against supply and temperature at the five corners](vco_supply.png)
+![Frequency against supply at tt, ss and sf, and against temperature at the five corners](vco_supply.png)
 
 ### Current by phase
 
-| Stage 1 / 2 / 3 (nA) | tt | ff | ss | fs | sf |
-|---|---|---|---|---|---|
-| Timing, average at 1.8 V | 0.0152 / 0.0151 / 0.0147 | 0.0168 / 0.0166 / 0.0163 | 0.0156 / 0.0155 / 0.0149 | 0.0111 / 0.0110 / 0.0106 | 0.0271 / 0.0268 / 0.0264 |
-| Timing, peak at 1.8 V | 0.0422 / 0.0450 / 0.0447 | 0.0466 / 0.0488 / 0.0483 | 0.0435 / 0.0472 / 0.0467 | 0.0286 / 0.0295 / 0.0291 | 0.0815 / 0.0911 / 0.0907 |
-| Reset, average at 1.8 V | 0.0252 / 0.0240 / 0.0243 | 0.0279 / 0.0267 / 0.0268 | 0.0258 / 0.0245 / 0.0249 | 0.0176 / 0.0167 / 0.0170 | 0.0467 / 0.0450 / 0.0449 |
-| Reset, peak at 1.8 V | 0.0658 / 0.0723 / 0.0670 | 0.0743 / 0.0813 / 0.0755 | 0.0662 / 0.0728 / 0.0677 | 0.0412 / 0.0452 / 0.0422 | 0.1329 / 0.1451 / 0.1348 |
-| Edges, average at 1.8 V | 0.0395 / 0.0316 / 0.0308 | 0.0451 / 0.0355 / 0.0346 | 0.0391 / 0.0321 / 0.0315 | 0.0257 / 0.0207 / 0.0204 | 0.0773 / 0.0626 / 0.0619 |
-| Edges, peak at 1.8 V | 0.0662 / 0.0500 / 0.0466 | 0.0813 / 0.0570 / 0.0531 | 0.0618 / 0.0499 / 0.0470 | 0.0404 / 0.0312 / 0.0297 | 0.1372 / 0.1011 / 0.0956 |
-| Timing, average at 0.9 V | 0.0024 / 0.0024 / 0.0025 | 0.0043 / 0.0043 / 0.0044 | 0.0015 / 0.0015 / 0.0015 | 0.0009 / 0.0009 / 0.0009 | 0.0075 / 0.0075 / 0.0075 |
-| Reset, average at 0.9 V | 0.0049 / 0.0048 / 0.0047 | 0.0089 / 0.0087 / 0.0085 | 0.0030 / 0.0029 / 0.0029 | 0.0016 / 0.0015 / 0.0015 | 0.0175 / 0.0170 / 0.0168 |
-| Edges, average at 0.9 V | 0.0071 / 0.0065 / 0.0065 | 0.0129 / 0.0119 / 0.0119 | 0.0043 / 0.0039 / 0.0040 | 0.0021 / 0.0018 / 0.0018 | 0.0243 / 0.0237 / 0.0239 |
+The phases bench also runs at tt, ss and sf only.
 
-Every figure is the whole block's current from VDD in the stage's window. The reset draws 1.6 to 1.7 times the timing phase's average at 1.8 V and 1.8 to 2.4 times at 0.9 V. Each reset's peak lies above the edge peak of the stage before it, so it comes after that stage's output has fallen under 10 % of VDD. The exception is ff, where stage 1's edge and stage 2's reset share one peak (0.0813 nA). The highest, 0.145 nA in stage 2's reset at sf, is the current from VDD alone, while the sweep's peak at the same VCON (0.164 nA) adds VCON's current. Every phase stays far under the 50 nA of peak_supply_current.
+| Stage 1 / 2 / 3 (nA) | tt | ss | sf |
+|---|---|---|---|
+| Timing, average at 1.8 V | 0.0153 / 0.0151 / 0.0147 | 0.0156 / 0.0155 / 0.0149 | 0.0271 / 0.0268 / 0.0264 |
+| Timing, peak at 1.8 V | 0.0422 / 0.0451 / 0.0447 | 0.0436 / 0.0472 / 0.0468 | 0.0816 / 0.0918 / 0.0912 |
+| Reset, average at 1.8 V | 0.0252 / 0.0241 / 0.0243 | 0.0258 / 0.0246 / 0.0249 | 0.0467 / 0.0449 / 0.0448 |
+| Reset, peak at 1.8 V | 0.0659 / 0.0718 / 0.0666 | 0.0660 / 0.0724 / 0.0671 | 0.1330 / 0.1447 / 0.1334 |
+| Edges, average at 1.8 V | 0.0395 / 0.0316 / 0.0309 | 0.0391 / 0.0321 / 0.0315 | 0.0772 / 0.0627 / 0.0619 |
+| Edges, peak at 1.8 V | 0.0672 / 0.0493 / 0.0460 | 0.0619 / 0.0493 / 0.0472 | 0.1366 / 0.1006 / 0.0931 |
+| Timing, average at 0.9 V | 0.0024 / 0.0024 / 0.0024 | 0.0015 / 0.0015 / 0.0015 | 0.0075 / 0.0075 / 0.0075 |
+| Reset, average at 0.9 V | 0.0049 / 0.0048 / 0.0047 | 0.0030 / 0.0029 / 0.0029 | 0.0175 / 0.0170 / 0.0168 |
+| Edges, average at 0.9 V | 0.0071 / 0.0065 / 0.0066 | 0.0043 / 0.0040 / 0.0040 | 0.0243 / 0.0237 / 0.0239 |
 
-In the same run's mc bench, whose log in each sample's folder gives its frequency, the 40 mismatch samples at tt ran from 2.223 to 5.279 Hz, with a sigma of 0.594 Hz about 3.121 Hz. The slowest sample's period is 1.43 times the nominal one, inside the 2.3 times that its stop time allows. The spread has grown from 0.1146 with the sizes before the sizing loop, which shortened the sink and the bias's diodes from 2 um to 1 um (`doc/sizing.md`).
+Every figure is the whole block's current from VDD in the stage's window. The reset draws 1.6 to 1.7 times the timing phase's average at 1.8 V and 2.0 to 2.4 times at 0.9 V. Each reset's peak lies above the edge peak of the stage before it, so it comes after that stage's output has fallen under 10 % of VDD. At commit e4973ba, when the bench still ran at ff, stage 1's edge and stage 2's reset shared one peak there (0.0813 nA). The highest, 0.145 nA in stage 2's reset at sf, is the current from VDD alone, while the sweep's peak at the same VCON (0.163 nA) adds VCON's current. Every phase stays far under the 50 nA of peak_supply_current.
 
-With the sizes before the sizing loop, frequency_linearity missed at ff (0.9784 in the run of commit 9ab96d3), because the reset of N1 also runs through C1 and bends the curve at high VCON (design review case 31). The sizing loop (`doc/sizing.md`) raised it, and the row is now met on the schematic at every corner, from 0.98975 at ss to 0.99221 at tt (0.990191 at ff). It stays open in `signoff/pending` only because the block has no layout, and it will be judged on the extracted block once the block is drawn. low_supply_linearity misses at every corner but fs (0.9810), from 0.9622 at sf to 0.9750 at ff, where before the loop it missed at sf only. It is a stretch row that gates nothing.
+In the same run's mc bench, whose log in each sample's folder gives its frequency, the 40 mismatch samples at tt ran from 2.221 to 5.275 Hz, with a sigma of 0.593 Hz about 3.119 Hz. The slowest sample's period is 1.43 times the nominal one, inside the 2.3 times that its stop time allows. The spread has grown from 0.1146 with the sizes before the sizing loop, which shortened the sink and the bias's diodes from 2 um to 1 um (`doc/sizing.md`).
+
+With the sizes before the sizing loop, frequency_linearity missed at ff (0.9784 in the run of commit 9ab96d3), because the reset of N1 also runs through C1 and bends the curve at high VCON (design review case 31). The sizing loop (`doc/sizing.md`) raised it, and the row is now met on the schematic at every corner, from 0.98961 at ss to 0.99220 at tt (0.99028 at ff). It stays open in `signoff/pending` only because the block has no layout, and it will be judged on the extracted block once the block is drawn. low_supply_linearity misses at every corner but fs (0.9803), from 0.9619 at sf to 0.9746 at ff, where before the loop it missed at sf only. It is a stretch row that gates nothing.
 
 ![Frequency against VCON at the five corners](vco.png)
 
@@ -267,16 +269,95 @@ At 7 steps (tt 1.6 V, ff 1.9 V, ss 1.5 V and 1.7 V, fs 0.9 V, 1.4 V and 1.5 V) t
 
 ## Checks of the benches
 
-`tests/test_vco_bench.py` runs the mismatch bench's deck at tt, VCON 0.5 VDD, without mismatch, in CI. These figures come from one run of that file (`pytest -q -s tests/test_vco_bench.py`, 34 s) at commit e4973ba on 2026-12-25:
+`tests/test_vco_bench.py` runs the mismatch bench's deck at tt, VCON 0.5 VDD, without mismatch, in CI. These figures come from one run of that file with `tests/test_sim_settings.py` (`pytest -q -s`, 17 s) at commit 5ce65fc:
 
 | Check | Limit | Result |
 |---|---|---|
-| Consecutive measured periods | agree within 0.5 % | 314.281, 314.280, 314.280 ms |
-| tmax halved (630.37 us to 315.19 us) | moves the period by less than 2 % | 314.280 to 314.294 ms, 0.004 % |
-| Period against the ring of three stages from rest (`benches/ring.sp`, no buffer or switch) | within 3 % | 314.280 against 313.284 ms, 0.32 % longer |
+| Consecutive periods, the settling one included | agree within 0.5 % | 314.518, 314.524, 314.522 ms |
+| tmax halved (822.22 us to 411.11 us) | moves the period by less than 2 % | 314.523 to 314.564 ms, 0.013 % |
+| reltol halved (1e-3 to 5e-4) | moves the period by less than 1 % | 314.523 to 314.391 ms, 0.042 % |
+| Period against the ring of three stages from rest (`benches/ring.sp`, no buffer or switch) | within 3 % | 314.523 against 313.544 ms, 0.31 % longer |
 | Supply current against the same ring | within 10 % | 0.01554 against 0.01520 nA |
 
 The ring from rest has no output buffer on its first stage's output, which accounts for its slightly shorter period. The same file checks the bench's arithmetic on figures written in the test: the line fit worked by hand, rising and falling tuning curves, R2 and gain just either side of their limits, a missing or repeated VCON point, a non-numeric frequency, a missing edge, outputs out of order, periods just inside and just outside 0.5 %, and tmax just either side of 0.3 % of the period.
+
+## Simulation time
+
+Every transient that the project writes runs with ngspice's KLU matrix solver, and every DC sweep or operating point without a transient runs with Sparse. `abbmatchcells.spice.solver` picks the solver from the deck, `spice.run` writes it as `.option klu` or `.option sparse` after the title line, and a deck that names a solver of its own is refused. A run also fails unless ngspice's log names the chosen solver. The fixed-point search keeps Sparse, because its sweeps lean on gmin and source stepping, where KLU has been seen to find singular matrices. `spice.run` starts at most one ngspice process for each core that the process may use, however many threads ask, and writes each run's CPU seconds into `NAME.cpu` beside its log.
+
+### The extracted stand-in
+
+Until the block is drawn, `make vco-standin` writes `build/standin/vco.spice`. It holds the `vco` subcircuit of `cells/vco.spice` with the `delay_stage` and `delay_bias` that `signoff extract` writes from their layouts (parasitics rc) in place of their schematics. The output buffer, the switch and the wiring between the cells stay as drawn in the schematic. The file is extraction output and is never committed. `make test` builds it first, because `tests/test_solver.py` runs on it.
+
+These figures come from `python -m abbmatchcells.bench.standin sweep --corners tt ff ss fs sf` at commit f03943e and `python -m abbmatchcells.bench.standin mc --samples 40` at commit 21ff146, which run the benches outside signoff on both netlists with the same code and settings. Neither commit changes the benches between the two. R2's change is a difference and the others are in percent.
+
+| Corner | R2 schematic | R2 stand-in | Change | Gain schematic (%/V) | Gain stand-in (%/V) | Change (%) | Highest current schematic (nA) | Highest current stand-in (nA) | Change (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.9922 | 0.9929 | +0.0007 | 58.73 | 49.96 | -14.9 | 0.0164 | 0.0165 | +0.3 |
+| ff | 0.9903 | 0.9882 | -0.0021 | 55.84 | 47.33 | -15.2 | 0.0183 | 0.0183 | +0.3 |
+| ss | 0.9896 | 0.9934 | +0.0038 | 61.61 | 52.61 | -14.6 | 0.0169 | 0.0169 | +0.2 |
+| fs | 0.9914 | 0.9935 | +0.0021 | 61.06 | 51.86 | -15.1 | 0.0117 | 0.0117 | +0.2 |
+| sf | 0.9920 | 0.9922 | +0.0002 | 57.95 | 49.36 | -14.8 | 0.0300 | 0.0302 | +0.7 |
+
+| Mismatch at tt, seeds 1 to 40 | Schematic | Stand-in | Change (%) |
+|---|---|---|---|
+| Mean frequency (Hz) | 3.1185 | 2.6381 | -15.4 |
+| Spread, sample sigma (N - 1) over mean | 0.1902 | 0.1936 | +1.8 |
+
+The wiring capacitance of the extracted stage adds to N1, so the ring runs about 15 % slower at every corner and the gain falls by the same share, still more than three times the limit. R2, the supply current and the spread barely move.
+
+### Levers
+
+Each lever was taken in turn on the mismatch bench's deck at ff and VCON 0.5 VDD, and measured against the period that it moves. The halving tests and the next cut are set against the committed settings. The table comes from `python -m abbmatchcells.bench.cost --netlist NETLIST --levers ff` at commit f589b06, run side by side with other runs on 8 busy cores, which lengthens every CPU time somewhat.
+
+| Setting | Schematic period (ms) | Change (%) | CPU (s) | Stand-in period (ms) | Change (%) | CPU (s) |
+|---|---|---|---|---|---|---|
+| before: Sparse, reltol 1e-4, tmax over 1.5, 3 measured | 284.313 | | 8.0 | 333.774 | | 76.5 |
+| KLU | 284.314 | +0.000 | 7.8 | 333.761 | -0.004 | 29.8 |
+| tmax over 1.15 | 284.313 | -0.000 | 7.6 | 333.763 | +0.000 | 29.8 |
+| 2 measured periods | 284.314 | +0.000 | 5.9 | 333.764 | +0.000 | 23.7 |
+| reltol 1e-3, as committed | 284.524 | +0.074 | 3.0 | 333.862 | +0.029 | 11.2 |
+| tmax halved | 284.552 | +0.010 | 4.0 | 333.923 | +0.018 | 14.9 |
+| reltol halved | 284.429 | -0.033 | 3.8 | 333.830 | -0.010 | 14.0 |
+| next cut: no settling period | 284.528 | +0.002 | 2.3 | 333.873 | +0.003 | 9.3 |
+
+KLU runs the stand-in 2.6 times faster and is no slower on the schematic. tmax is now 0.3 % of the model's period over 1.15, the largest that the plan's 0.3 % of the period allows with room for a ring 8.4 % faster than the model, but ngspice's own step control already held the step under it, so it saved nothing measurable. Two measured periods are the least that the settling check accepts. reltol 1e-3 halves the CPU again. Its halving test moves the period by 0.033 % here and by 0.042 % on the ring at tt (`tests/test_sim_settings.py::test_reltol_on_the_ring_period`), under the 1 % that the setting needs. The halved tmax moves the period by 0.018 %, under the timestep limit of 2 %. In all, the mismatch sample at ff costs 6.8 times less CPU on the stand-in and the period moves by 0.026 %.
+
+The same levers moved the schematic's rows little. Against the whole signoff run at commit 2451082, the spec group of `signoff run --only spec` at commit 21ff146 gave centre frequencies 0.06 to 0.09 % lower, R2 within 0.00015 at 1.8 V and 0.0007 at 0.9 V, gains up to 0.26 % higher, the same five whole start-up periods at every corner, and a spread of 0.19019 against 0.19017.
+
+### Counted budget
+
+The table counts the runs that a whole signoff run makes of each bench once the block is extracted, and gives the CPU of one run on each netlist from `python -m abbmatchcells.bench.cost --netlist NETLIST --samples 4` at commit f03943e (both netlists side by side with other runs on 8 busy cores). Such sharing lengthens CPU times: a mismatch sample took 36.7 s on the stand-in here against 29.3 s on average over the 40 samples above, so the count errs long. `tests/test_cost.py::test_committed_configuration_runs` holds the count to the configuration. The supply and phase benches run in short form at tt, ss and sf (the configuration gives the reason). The temperature bench keeps the five corners, because it also feeds the locked row temperature_drift.
+
+| Bench | Runs | CPU per run, schematic (s) | CPU per run, stand-in (s) | CPU in all, stand-in (min) |
+|---|---|---|---|---|
+| sweep at 1.8 V | 5 | 21.4 | 175.2 | 14.6 |
+| sweep at 0.9 V | 5 | 18.0 | 134.8 | 11.2 |
+| mc | 40 | 4.4 | 36.7 | 24.5 |
+| startup, 17 starts | 5 | 19.3 | 73.1 | 6.1 |
+| startup, fixed-point search | 5 | 73.8 | 73.8 | 6.2 |
+| supply | 3 | 27.0 | 172.7 | 8.6 |
+| temp | 5 | 11.0 | 91.0 | 7.6 |
+| phases at 1.8 V | 3 | 3.1 | 13.1 | 0.7 |
+| phases at 0.9 V | 3 | 2.6 | 9.4 | 0.5 |
+| all | | | | 79.9 |
+
+The startup rows are estimates. The startup command on the schematic (the spec group at commit 21ff146) started the ring 17 times over the five corners, and its starts took 96 s of CPU in all. A start on the stand-in is taken as the ramp case, 21.5 s on average. The search fails on the RC netlist itself (Design review of the plan, section "Fifth review", row 38), and the plan runs it on a copy with the wire resistors merged, which took 209 s against the schematic's 206 s at ff in that review's runs. It is therefore counted at the schematic's 369 s over the five corners, 231 s of them at ff.
+
+That is 79.9 minutes of CPU, which is 10.0 minutes on 8 cores, at the spec group's budget of 10, and 40.0 minutes on 2 cores, 15 minutes over its budget of 25. mc takes the most (24.5 minutes), then the two sweeps (25.8 between them). With pytest, the other checks and the planned fault `cap_gate_open`, which runs the sweep at the five corners on its own extracted block (14.6 minutes of CPU, 7.3 on 2 cores), the whole 2-core run comes to about 61 minutes (13.0 for pytest and under a minute for the installs, views, DRC, LVS and extraction in the 2-core run below, 40.0 for the spec group and 7.4 for the faults), about a minute over the 60 that CI allows. On 8 cores the same count gives about 16 minutes. The next cut is to measure from the first period after the start in step, with no settling period. The first period agreed with the next within 0.063 % over the 146 points of the spec group at commit 21ff146 and within 0.025 % over 260 points on the stand-in, against the 0.5 % that the settling check allows, and the cut saves 17 % of a mismatch sample on the stand-in. It is not taken in this release.
+
+### CI times
+
+`.ci/run` on a clean clone of commit 5ce65fc with an empty HOME, the VCO still judged on its schematic:
+
+| Cores | Whole run | pytest | spec group | drc | faults |
+|---|---|---|---|---|---|
+| 8 | 8 min 1 s | 212.6 s | 244 s | 25 s | 5 s |
+| 2 (`taskset -c 0,1`) | 21 min 41 s | 779.3 s | 497 s | 6 s | 6 s |
+
+pytest is within its budget of 5 minutes on 8 cores, but not within 10 minutes on 2. Its long simulations start together on one session pool (`tests/conftest.py`) while the other tests run, with the tests' own short runs served first, and the start-up studies count three period bounds after each start, not the bench's four, which still holds the three whole periods that the test asks for. In a run of the whole suite on 8 cores with the code of commit 5ce65fc, it used 1566 s of CPU, so 2 cores can't do better than about 13 minutes. The `.cpu` files of that run give 1204 s to the fixed-point search's own sweeps in the start-up studies and 193 s to their starts, and the slowest condition, sf at 0.9 V with eight candidates, took 509 s. The search itself is not changed in this release. Before these changes, at commit 2451082, pytest took 540 s on 8 cores and `.ci/run` 14 min 23 s, and at commit d7e113b pytest took 21 min 42 s on 2 cores.
+
+The spec group's own CPU on the schematic, from `python -m abbmatchcells.bench.cost` on the 8-core run's `spec` folder, was 15.6 minutes: sweep 3.1, mc 2.6, startup 7.5, supply 1.3, temperature 0.9 and phases 0.3. The most CPU in one run, 278.5 s, went to the startup command at ff, whose fixed-point search runs one sweep at a time.
 
 ## Running the benches yourself
 
