@@ -170,6 +170,22 @@ def check_solver(log, chosen, label):
         raise SimulationError(f"{label}: ngspice used {shown} where the deck asks for {SOLVER_NAMES[chosen]}")
 
 
+def read_cpu(path):
+    """CPU seconds of one run from the NAME.cpu file that run() writes beside its log."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SimulationError(f"no CPU time for {path}: {error}") from error
+    try:
+        seconds = float(text)
+    except ValueError:
+        seconds = math.nan
+    if not math.isfinite(seconds) or seconds < 0:
+        raise SimulationError(f"{path}: garbled CPU time {text.strip()!r}")
+    return seconds
+
+
 def cores():
     """The cores this process may use, which taskset can make fewer than the machine's."""
     return len(os.sched_getaffinity(0))

@@ -19,26 +19,6 @@ def spec_tree(root, benches=("sweep", "mc")):
     return root
 
 
-# CPU files
-
-def test_read_cpu(tmp_path):
-    write(tmp_path, 12.5)
-    assert cost.read_cpu(tmp_path / "run.cpu") == 12.5
-
-
-def test_read_cpu_missing(tmp_path):
-    with pytest.raises(cost.CostError, match="no CPU time"):
-        cost.read_cpu(tmp_path / "run.cpu")
-
-
-@pytest.mark.parametrize("text", ["", "\n", "fast", "nan", "inf", "-1", "1.5 2.5", "1.2s"])
-def test_read_cpu_garbled(tmp_path, text):
-    (tmp_path / "run.cpu").write_text(text)
-    print(f"refuses {text!r}")
-    with pytest.raises(cost.CostError, match="garbled"):
-        cost.read_cpu(tmp_path / "run.cpu")
-
-
 # runs of a signoff spec folder
 
 def test_spec_runs_sum_every_ngspice_run(tmp_path):

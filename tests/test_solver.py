@@ -4,7 +4,8 @@ import concurrent.futures
 
 import pytest
 
-from abbmatchcells.bench import compare, cost, standin, vco
+from abbmatchcells import spice
+from abbmatchcells.bench import compare, standin, vco
 
 CONDITION = "ff"
 LIMIT = 0.001
@@ -13,7 +14,7 @@ LIMIT = 0.001
 def run(folder, matrix):
     """Period in ms at VCON 0.5 VDD and CPU seconds of the mc bench with one solver."""
     points = vco.run_condition("mc", CONDITION, folder / matrix, netlist=standin.STANDIN, matrix=matrix)
-    return points[0]["period_ms"], cost.read_cpu(folder / matrix / "mc.cpu")
+    return points[0]["period_ms"], spice.read_cpu(folder / matrix / "mc.cpu")
 
 
 def test_klu_against_sparse(tmp_path):

@@ -212,7 +212,7 @@ def test_solver_not_taken_fails(log, chosen):
 
 def test_run_keeps_its_cpu_time(tmp_path):
     spice.run(CHARGE, tmp_path)
-    seconds = float((tmp_path / "run.cpu").read_text())
+    seconds = spice.read_cpu(tmp_path / "run.cpu")
     print(f"cpu {seconds:.3f} s")
     assert 0 < seconds < 60
 
@@ -227,3 +227,23 @@ def test_solver_chosen_for_a_comparison(tmp_path, matrix):
 def test_unknown_solver_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="no solver 'nosolver'"):
         spice.run(CHARGE, tmp_path, matrix="nosolver")
+
+
+# CPU time of a run
+
+def test_read_cpu(tmp_path):
+    (tmp_path / "run.cpu").write_text("12.5\n")
+    assert spice.read_cpu(tmp_path / "run.cpu") == 12.5
+
+
+def test_read_cpu_missing(tmp_path):
+    with pytest.raises(spice.SimulationError, match="no CPU time"):
+        spice.read_cpu(tmp_path / "run.cpu")
+
+
+@pytest.mark.parametrize("text", ["", "\n", "fast", "nan", "inf", "-1", "1.5 2.5", "1.2s"])
+def test_read_cpu_garbled(tmp_path, text):
+    (tmp_path / "run.cpu").write_text(text)
+    print(f"refuses {text!r}")
+    with pytest.raises(spice.SimulationError, match="garbled"):
+        spice.read_cpu(tmp_path / "run.cpu")

@@ -154,20 +154,6 @@ def test_largest_current_refuses(points):
         standin.largest_current(points)
 
 
-def test_spread_worked_by_hand():
-    # mean 10, sample sigma sqrt((1 + 0 + 1) / 2) = 1; with N it would be 0.8165
-    print("spread of 9, 10 and 11 is 0.1")
-    assert standin.spread([9.0, 10.0, 11.0]) == pytest.approx(0.1, rel=1e-12)
-    assert standin.spread([11.0, 9.0, 10.0]) == pytest.approx(0.1, rel=1e-12)
-
-
-@pytest.mark.parametrize("values", [[10.0], [10.0, 0.0, 11.0], [10.0, -1.0]])
-def test_spread_refuses(values):
-    print(f"refuses a spread of {values}")
-    with pytest.raises(ValueError):
-        standin.spread(values)
-
-
 # Runner, with the benches replaced by a stand-in function
 
 def fake_points(scale, currents):

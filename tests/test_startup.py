@@ -2,12 +2,12 @@
 
 import concurrent.futures
 import math
-import os
 import sys
 
 import numpy
 import pytest
 
+from abbmatchcells import spice
 from abbmatchcells.bench import fixed_points, startup, vco
 
 # conditions of the fixed-point test in CI, with the cases that fail and are listed in signoff/pending
@@ -224,7 +224,7 @@ def test_command_needs_signoff(capsys):
 
 def study_all(folder):
     print(f"startup: studying {len(CONDITIONS)} conditions side by side, {RUNS} runs at once in each, "
-          f"{len(os.sched_getaffinity(0))} ngspice processes at most", file=sys.stderr, flush=True)
+          f"{spice.cores()} ngspice processes at most", file=sys.stderr, flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(CONDITIONS)) as pool:
         futures = {name: pool.submit(startup.study, *vco.MODELLED[name], folder / name, workers=RUNS,
                                      counted=COUNTED)
@@ -274,7 +274,6 @@ def test_ring_leaves_every_point(studies, name):
 def test_fixed_point_against_a_stage_in_a_loop_of_one(studies, tmp_path, name):
     # a second simulation: with three alike stages, the ring's fixed point is the operating
     # point of one stage whose output is tied to its input
-    from abbmatchcells import spice
     from abbmatchcells.bench import ring
     from abbmatchcells.blocks import delay_stage
 

@@ -8,6 +8,7 @@ import sys
 import tomllib
 
 from .. import spice
+from . import phases, startup, vco
 
 # every bench that signoff runs on the vco, in the order of the configuration
 BENCHES = ("sweep", "mc", "startup", "supply", "temp", "phases")
@@ -15,22 +16,6 @@ BENCHES = ("sweep", "mc", "startup", "supply", "temp", "phases")
 
 class CostError(ValueError):
     pass
-
-
-def read_cpu(path):
-    """CPU seconds of one ngspice run from the NAME.cpu file that spice.run writes."""
-    path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CostError(f"no CPU time for {path}: {error}") from error
-    try:
-        seconds = float(text)
-    except ValueError:
-        seconds = math.nan
-    if not math.isfinite(seconds) or seconds < 0:
-        raise CostError(f"{path}: garbled CPU time {text.strip()!r}")
-    return seconds
 
 
 def spec_runs(folder, benches=BENCHES):
@@ -52,7 +37,7 @@ def spec_runs(folder, benches=BENCHES):
             files = sorted(run.rglob("*.cpu"))
             if not files:
                 raise CostError(f"{run}: no CPU time, so no ngspice run kept one")
-            runs[run.name] = sum(read_cpu(path) for path in files)
+            runs[run.name] = sum(spice.read_cpu(path) for path in files)
         if not runs:
             raise CostError(f"{place}: no runs")
         found[bench] = runs
@@ -121,8 +106,6 @@ def measure(job, netlist, folder):
     The startup bench runs its ramp case alone, because its fixed-point search
     belongs to the netlist that signoff hands it.
     """
-    from . import phases, startup, vco
-
     bench, condition, seed = job
     folder = pathlib.Path(folder)
     if bench == "phases":
@@ -137,7 +120,7 @@ def measure(job, netlist, folder):
             raise result["ramp"]
     else:
         vco.run_condition(bench, condition, folder, seed, netlist=netlist)
-    return sum(read_cpu(path) for path in folder.rglob("*.cpu"))
+    return sum(spice.read_cpu(path) for path in folder.rglob("*.cpu"))
 
 
 def measure_all(jobs, netlist, folder):
@@ -192,8 +175,6 @@ COMMITTED = 4
 
 def lever_run(netlist, condition, folder, matrix, tmax_scale, settle, measured, reltol):
     """The mismatch bench's period in ms and its CPU seconds with one set of levers."""
-    from . import vco
-
     process, temp, vdd = vco.MODELLED[condition]
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -212,7 +193,7 @@ def lever_run(netlist, condition, folder, matrix, tmax_scale, settle, measured, 
         point["tmax"] *= tmax_scale
     found = spice.run(vco.deck(bench, header, netlist, points), folder, "mc", matrix=matrix)
     point = vco.collect(found, params)[0]
-    return point["period_ms"], read_cpu(folder / "mc.cpu")
+    return point["period_ms"], spice.read_cpu(folder / "mc.cpu")
 
 
 def levers(netlist, condition, folder):

@@ -9,7 +9,7 @@ import sys
 from .. import spice
 from ..conditions import MODELLED
 from ..model import period
-from . import cost, ring, settle, vco
+from . import ring, settle, vco
 
 DECK = spice.ROOT / "benches" / "phases.sp"
 STAGES = 3
@@ -109,7 +109,7 @@ def run(process, temp, vdd, header, netlist, folder, seed=None):
     # check the start and take the windows
     ring.refuse_fallback((pathlib.Path(folder) / "phases.out").read_text(), "phases")
     result = collect(found, params)
-    result["cpu_s"] = cost.read_cpu(pathlib.Path(folder) / "phases.cpu")
+    result["cpu_s"] = spice.read_cpu(pathlib.Path(folder) / "phases.cpu")
     return result
 
 

@@ -12,7 +12,7 @@ import sys
 from .. import spice
 from ..conditions import MODELLED
 from ..model import period
-from . import cost, stage, vco
+from . import stage, vco
 
 EXTRACTED = spice.ROOT / "build" / "extracted"
 STANDIN = spice.ROOT / "build" / "standin" / "vco.spice"
@@ -54,15 +54,8 @@ def read_netlist(path):
 def standin(schematic, extracted):
     """The stand-in netlist: every subcircuit of the schematic but the extracted cells,
     which come from the folder that signoff extract wrote."""
-    folder = pathlib.Path(extracted)
-
-    # check the files first, so that a missing one names make vco-standin
-    for name in stage.EXTRACTED_CELLS:
-        path = folder / f"{name}.spice"
-        if not path.is_file():
-            raise StandinError(f"{path}: no extracted netlist; {MAKE}")
     try:
-        cells = stage.read_extracted(folder)
+        cells = stage.read_extracted(extracted)
     except ValueError as error:
         raise StandinError(f"{error}; {MAKE}") from error
 
@@ -96,11 +89,6 @@ def largest_current(points):
     return max(values)
 
 
-def spread(values):
-    """Sigma over mean of mismatch samples, with the sample standard deviation (N - 1)."""
-    return stage.spread(values)
-
-
 def sweep_row(points, condition):
     """R2, gain and largest current of one sweep run."""
     vdd = MODELLED[condition][2]
@@ -129,7 +117,7 @@ def run_all(jobs, label):
             netlist, where = key
             name = f"{LABELS[netlist]} " + (f"seed {where}" if isinstance(where, int) else where)
             try:
-                results[key] = (future.result(), cost.read_cpu(folder / f"{bench}.cpu"))
+                results[key] = (future.result(), spice.read_cpu(folder / f"{bench}.cpu"))
                 note = f"{results[key][1]:.1f} CPU s"
             except (ValueError, spice.SimulationError, period.ModelError) as error:
                 results[key] = error
@@ -225,7 +213,7 @@ def mc_table(summary, samples):
         lines.append(f"| {MC_CONDITION} | {samples} | failed on the {' and '.join(failed)} |" + " |" * 5)
         return "\n".join(lines)
     means = [statistics.mean(summary[netlist]["freq_hz"]) for netlist in LABELS]
-    spreads = [spread(summary[netlist]["freq_hz"]) for netlist in LABELS]
+    spreads = [stage.spread(summary[netlist]["freq_hz"]) for netlist in LABELS]
     lines.append("| " + " | ".join([MC_CONDITION, str(samples), f"{means[0]:.4f}", f"{means[1]:.4f}",
                                      _change(*means, "freq_hz"), f"{spreads[0]:.4f}", f"{spreads[1]:.4f}",
                                      _change(*spreads, "spread")]) + " |")
@@ -245,7 +233,7 @@ def mc_cpu_table(results, summary, samples):
             continue
         cpu = summary[netlist]["cpu_s"]
         lines.append(f"{label}: {statistics.mean(cpu):.1f} CPU s a sample on average, "
-                     f"sigma/mean {spread(cpu):.3f} over {len(cpu)} samples")
+                     f"sigma/mean {stage.spread(cpu):.3f} over {len(cpu)} samples")
     return "\n".join(lines)
 
 

@@ -365,7 +365,7 @@ def main(argv=None, environ=None):
                         help="search and start every fixed point from the lowest switching supply to 1.98 V")
     parser.add_argument("--corners", nargs="+", default=list(spice.CORNERS), choices=spice.CORNERS)
     parser.add_argument("--folder", default=str(spice.RUNS / "fixed_point_steps"))
-    parser.add_argument("--workers", type=int, default=max(1, len(os.sched_getaffinity(0)) - 1))
+    parser.add_argument("--workers", type=int, default=max(1, spice.cores() - 1))
     parser.add_argument("--doc", help="with --steps, write the table into this document between its markers")
     options = parser.parse_args(argv)
     if options.steps:
