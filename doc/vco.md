@@ -289,7 +289,7 @@ Every transient that the project writes runs with ngspice's KLU matrix solver, a
 
 Until the block is drawn, `make vco-standin` writes `build/standin/vco.spice`. It holds the `vco` subcircuit of `cells/vco.spice` with the `delay_stage` and `delay_bias` that `signoff extract` writes from their layouts (parasitics rc) in place of their schematics. The output buffer, the switch and the wiring between the cells stay as drawn in the schematic. The file is extraction output and is never committed. `make test` builds it first, because `tests/test_solver.py` runs on it.
 
-These figures come from `python -m abbmatchcells.bench.standin sweep --corners tt ff ss fs sf` at commit f03943e and `python -m abbmatchcells.bench.standin mc --samples 40` at commit 21ff146, which run the benches outside signoff on both netlists with the same code and settings. Neither commit changes the benches between the two. R2's change is a difference and the others are in percent.
+These figures come from `python -m abbmatchcells.bench.standin sweep --corners tt ff ss fs sf` with main at commit f03943e and `python -m abbmatchcells.bench.standin mc --samples 40` with main at commit 21ff146, which run the benches outside signoff on both netlists with the same code and settings. The runner itself ran from the working tree before it was committed in 8f60684, and the committed runner has not been rerun. The benches, decks and settings are the same at both commits. R2's change is a difference and the others are in percent.
 
 | Corner | R2 schematic | R2 stand-in | Change | Gain schematic (%/V) | Gain stand-in (%/V) | Change (%) | Highest current schematic (nA) | Highest current stand-in (nA) | Change (%) |
 |---|---|---|---|---|---|---|---|---|---|
