@@ -173,14 +173,54 @@ def test_gmin_failure_at_the_end_of_the_log_fails():
         "Warning: True gmin stepping failed"]
 
 
-def test_run_refuses_a_log_with_failed_stepping(tmp_path, monkeypatch):
-    def fake_run(deck, folder, name):
-        (folder / f"{name}.out").write_text(UNSOLVED)
+def fake_sweeps(monkeypatch, logs):
+    """spice.run replaced: each solver writes its log and a sweep of three points."""
+    ran = []
+
+    def fake_run(deck, folder, name, matrix=None):
+        chosen = matrix or fixed_points.spice.solver(deck)
+        ran.append((name, chosen))
+        (folder / f"{name}.out").write_text(logs[chosen])
+        (folder / "sweep1").write_text("in a b c\n" + "".join(f"{x} {1.8 - x} 0.1 0.2\n" for x in (0, 0.9, 1.8)))
         return {}
     monkeypatch.setattr(fixed_points.spice, "run", fake_run)
-    with pytest.raises(fixed_points.FixedPointError, match="no solution after stepping: Warning"):
-        fixed_points.run_sweeps(tmp_path, tmp_path / "h", tmp_path / "n", tmp_path / "o", 1.8, 0.5,
-                                {1: (1.8, 0)}, False, [(1, 0, 1.8, 0.9)])
+    return ran
+
+
+def sweep_once(tmp_path, matrix=None, log=None):
+    return fixed_points.run_sweeps(tmp_path, tmp_path / "h", tmp_path / "n", tmp_path / "o", 1.8, 0.5,
+                                   {1: (1.8, 0)}, False, [(1, 0, 1.8, 0.9)], matrix=matrix, log=log)
+
+
+def test_run_refuses_a_log_with_failed_stepping(tmp_path, monkeypatch):
+    ran = fake_sweeps(monkeypatch, {"sparse": UNSOLVED, "klu": UNSOLVED})
+    with pytest.raises(fixed_points.FixedPointError,
+                       match="1 point with no solution after stepping with sparse: Warning.*, and 1 point .* klu"):
+        sweep_once(tmp_path)
+    assert ran == [("sweeps", "sparse"), ("sweeps_klu", "klu")]
+
+
+def test_run_takes_the_fallback_that_solves_every_point(tmp_path, monkeypatch):
+    ran = fake_sweeps(monkeypatch, {"sparse": SOLVED + UNSOLVED, "klu": SOLVED})
+    lines = []
+    rows = sweep_once(tmp_path, log=lines.append)
+    print("\n".join(lines))
+    assert ran == [("sweeps", "sparse"), ("sweeps_klu", "klu")]
+    assert rows[1][:, 1] == pytest.approx([1.8, 0.9, 0.0])
+    assert "running the sweeps again with klu" in lines[0] and "klu solved every point" in lines[1]
+
+
+def test_run_with_a_forced_solver_has_no_fallback(tmp_path, monkeypatch):
+    ran = fake_sweeps(monkeypatch, {"sparse": UNSOLVED, "klu": SOLVED})
+    with pytest.raises(fixed_points.FixedPointError, match="with sparse"):
+        sweep_once(tmp_path, matrix="sparse")
+    assert ran == [("sweeps", "sparse")]
+
+
+def test_run_that_solves_needs_no_fallback(tmp_path, monkeypatch):
+    ran = fake_sweeps(monkeypatch, {"sparse": SOLVED, "klu": UNSOLVED})
+    sweep_once(tmp_path)
+    assert ran == [("sweeps", "sparse")]
 
 
 # sweep files
@@ -258,3 +298,54 @@ def test_open_refuses_a_ring_net_with_no_gate():
     text = FLAT.replace("X2 xstage3_N1 RING2 ", "X2 xstage3_N1 VSS ")
     with pytest.raises(fixed_points.FixedPointError, match="no gate on RING2"):
         fixed_points.open_netlist(text)
+
+
+# candidates of two searches paired
+
+def found(*inputs):
+    return [{"inputs": [float(value) for value in point]} for point in inputs]
+
+
+def test_match_pairs_the_nearest_candidates():
+    reference = found((1.49, 1.48, 1.47), (0.30, 1.70, 0.20))
+    other = found((0.3004, 1.70, 0.2001), (1.4906, 1.48, 1.47))
+    pairs, alone, extra = fixed_points.match(reference, other)
+    print(pairs)
+    assert [(i, j) for i, j, _ in pairs] == [(0, 1), (1, 0)]
+    assert [distance for _, _, distance in pairs] == pytest.approx([0.6e-3, 0.4e-3])
+    assert alone == [] and extra == []
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_match_takes_the_nearer_of_two_in_either_order(order):
+    near, far = (1.4905, 1.48, 1.47), (1.4950, 1.48, 1.47)
+    other = found(near, far) if order == 0 else found(far, near)
+    pairs, alone, extra = fixed_points.match(found((1.49, 1.48, 1.47)), other)
+    assert pairs == [(0, order, pytest.approx(0.5e-3))]
+    assert extra == [1 - order] and alone == []
+
+
+@pytest.mark.parametrize("offset, paired", [(0.0199, True), (0.0201, False)])
+def test_match_window(offset, paired):
+    pairs, alone, extra = fixed_points.match(found((1.0, 1.0, 1.0)), found((1.0, 1.0 + offset, 1.0)))
+    assert bool(pairs) == paired and bool(alone) == (not paired) and bool(extra) == (not paired)
+
+
+@pytest.mark.parametrize("points", [[{"inputs": [1.0, 1.0]}], [{"inputs": [1.0, float("nan"), 1.0]}], [{}],
+                                    [RuntimeError("search failed")]])
+def test_match_refuses_a_garbled_point(points):
+    with pytest.raises(fixed_points.FixedPointError, match="has no 3 inputs"):
+        fixed_points.match(found((1.0, 1.0, 1.0)), points)
+
+
+def test_match_of_no_candidates():
+    assert fixed_points.match([], found((1.0, 1.0, 1.0))) == ([], [], [0])
+
+
+def test_failed_points_are_counted_by_point():
+    text = SOLVED + UNSOLVED + "Note: Transient op started\nNote: Transient op finished successfully\n" + SOLVED \
+        + "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n" + SOLVED
+    points = fixed_points.failed_points(text)
+    print(points)
+    assert len(points) == 2
+    assert points[1] == ["Warning: Dynamic gmin stepping failed"]

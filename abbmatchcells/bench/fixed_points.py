@@ -10,7 +10,7 @@ import sys
 import numpy
 
 from .. import spice
-from . import vco
+from . import vco, wires
 
 STAGES = 3
 # coarse sweep step, and the fine window of each stage around a crossing
@@ -23,9 +23,13 @@ TOLERANCE = 1e-3
 RESOLUTION = 0.5e-3
 VALIDATION_POINTS = 20
 JUMP = 0.01
+# candidates of two searches further apart than this are taken for different points
+MATCH_WINDOW = 0.02
 # Newton settings of the stage sweeps
 VNTOL = 1e-12
 ITERATIONS = 1000
+# solver of a sweep's second run where the first leaves a point unsolved
+FALLBACK = "klu"
 # presets of N1 and N2 at the start of each sweep, as shares of VDD
 PRESETS = {"up": (1.0, 0.0), "down": (0.0, 1.0)}
 
@@ -93,16 +97,21 @@ def open_netlist(text):
 
 
 def write_open(netlist, folder):
-    """Write the netlist's opened vco into a folder; returns its path and whether it is flat."""
+    """Write the netlist with its wire resistors merged, and its opened vco, into a folder.
+
+    Returns the merged netlist's path, the opened vco's path and whether the vco is
+    flat. The stage sweeps run on the merged copy, because on an RC-extracted
+    netlist gmin and source stepping fail at some points with either solver, and
+    Sparse's fallback points are no solutions.
+    """
     try:
-        text = pathlib.Path(netlist).read_text()
-    except OSError as error:
-        raise FixedPointError(f"can't read the netlist: {error}") from error
-    opened_text, flat = open_netlist(text)
+        merged = wires.write_merged(netlist, folder)
+    except wires.WireError as error:
+        raise FixedPointError(str(error)) from None
+    opened_text, flat = open_netlist(merged.read_text())
     opened = pathlib.Path(folder) / "vco_open.spice"
-    opened.write_text(f"* Written by abbmatchcells.bench.fixed_points from {pathlib.Path(netlist).name}\n"
-                      + opened_text)
-    return opened, flat
+    opened.write_text(f"* Written by abbmatchcells.bench.fixed_points from {merged.name}\n" + opened_text)
+    return merged, opened, flat
 
 
 def probes(flat, k):
@@ -111,30 +120,37 @@ def probes(flat, k):
     return f"xdut.xstage{k}{join}n1", f"xdut.xstage{k}{join}n2"
 
 
-def failed_stepping(log):
-    """Log lines of every point whose last fallback failed.
+def failed_points(log):
+    """The logged stepping lines of every point whose last fallback failed, one list a point.
 
     ngspice falls back to gmin stepping, then true gmin stepping, then source
     stepping, where Newton alone does not converge; a point has a solution once one
     of them completes. A failure that no completion follows before the next point's
-    attempt, or the end of the log, leaves a point with no solution.
+    attempt, or the end of the log, leaves a point with no solution. ngspice's last
+    fallback, a transient op of 10 us, is not taken for one: the ring's nodes settle
+    in milliseconds, so the state it leaves need not be a DC solution.
     """
     failed, pending = [], []
     for line in log.splitlines():
         match = STEPPING.search(line)
         if re.search(r"starting dynamic gmin stepping", line, re.IGNORECASE) and pending:
-            failed += pending
+            failed.append(pending)
             pending = []
         if not match:
             continue
         if match.group(2).lower() == "completed":
             pending = []
         elif match.group(1).lower() == "source":
-            failed += pending + [line.strip()]
+            failed.append(pending + [line.strip()])
             pending = []
         else:
             pending.append(line.strip())
-    return failed + pending
+    return failed + ([pending] if pending else [])
+
+
+def failed_stepping(log):
+    """Log lines of every point whose last fallback failed, as failed_points gives them."""
+    return [line for point in failed_points(log) for line in point]
 
 
 def _deck(header, netlist, opened, vdd, share, presets, flat, sweeps, tied=False):
@@ -196,16 +212,38 @@ def _points(start, stop, step):
     return int(round(abs(stop - start) / abs(step))) + 1
 
 
-def run_sweeps(place, header, netlist, opened, vdd, share, presets, flat, sweeps, tied=False):
-    """Run one sweep deck in its own folder; returns {k: rows} of in, out, n1, n2."""
+def _failures(solver, points):
+    shown = "; ".join(line for point in points for line in point[:6])
+    return f"{len(points)} point{'s' if len(points) != 1 else ''} with no solution after stepping with {solver}: " \
+        + shown
+
+
+def run_sweeps(place, header, netlist, opened, vdd, share, presets, flat, sweeps, tied=False, matrix=None,
+               log=None):
+    """Run one sweep deck in its own folder; returns {k: rows} of in, out, n1, n2.
+
+    A deck that the default solver leaves with points of no solution runs once more
+    with FALLBACK, whose sweep is taken where it solves every point. Sparse's
+    gmin and source stepping failed at the first point of a sweep of the merged
+    stand-in at ss, where KLU solved it. A forced matrix has no fallback.
+    """
     place = pathlib.Path(place)
     place.mkdir(parents=True, exist_ok=True)
-    spice.run(_deck(header, netlist, opened, vdd, share, presets, flat, sweeps, tied), place, "sweeps")
-    log = (place / "sweeps.out").read_text()
-    failures = failed_stepping(log)
-    if failures:
-        shown = "; ".join(failures[:6])
-        raise FixedPointError(f"{place}: {len(failures)} points with no solution after stepping: {shown}")
+    deck = _deck(header, netlist, opened, vdd, share, presets, flat, sweeps, tied)
+    spice.run(deck, place, "sweeps", matrix=matrix)
+    failures = failed_points((place / "sweeps.out").read_text())
+    shown = _failures(matrix or spice.solver(deck), failures)
+    if failures and matrix is None and spice.solver(deck) != FALLBACK:
+        if log:
+            log(f"{place.name}: {shown}; running the sweeps again with {FALLBACK}")
+        spice.run(deck, place, f"sweeps_{FALLBACK}", matrix=FALLBACK)
+        again = failed_points((place / f"sweeps_{FALLBACK}.out").read_text())
+        if again:
+            raise FixedPointError(f"{place}: {shown}, and {_failures(FALLBACK, again)}")
+        if log:
+            log(f"{place.name}: {FALLBACK} solved every point")
+    elif failures:
+        raise FixedPointError(f"{place}: {shown}")
     found = {}
     for k, start, stop, step in sweeps:
         count = _points(start, stop, step)
@@ -350,8 +388,11 @@ def _state(branches, inputs):
             for k in range(1, STAGES + 1)}
 
 
-def search(header, netlist, vdd, folder, share=0.5, log=None, workers=1):
+def search(header, netlist, vdd, folder, share=0.5, log=None, workers=1, matrix=None):
     """Every fixed point of the ring in a netlist, each validated stage by stage.
+
+    The sweeps run on a copy of the netlist with its wire resistors merged, written
+    into the folder. matrix forces ngspice's solver, as in spice.run.
 
     Returns a list of dicts: inputs (V at each stage's input), outputs, n1 and n2 of
     each stage, the directions of the curves it lies on, valid and the validation
@@ -362,7 +403,7 @@ def search(header, netlist, vdd, folder, share=0.5, log=None, workers=1):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(vdd)
-    opened, flat = write_open(netlist, folder)
+    netlist, opened, flat = write_open(netlist, folder)
 
     # sweep every stage up and down, each preset to the branch its end holds
     steps = int(round(vdd / COARSE))
@@ -371,7 +412,8 @@ def search(header, netlist, vdd, folder, share=0.5, log=None, workers=1):
         start, stop = (0.0, vdd) if direction == "up" else (vdd, 0.0)
         presets = {k: (n1 * vdd, n2 * vdd) for k in range(1, STAGES + 1)}
         rows = run_sweeps(folder / f"coarse_{direction}", header, netlist, opened, vdd, share, presets, flat,
-                          [(1, start, stop, math.copysign(vdd / steps, stop - start))], tied=True)
+                          [(1, start, stop, math.copysign(vdd / steps, stop - start))], tied=True,
+                          matrix=matrix, log=log)
         for k in range(1, STAGES + 1):
             curves[(k, direction)] = Branch(rows[k], f"stage {k} {direction}")
     found = candidates(curves)
@@ -393,7 +435,8 @@ def search(header, netlist, vdd, folder, share=0.5, log=None, workers=1):
                     edge = min(max(start, branch.low), branch.high)
                     presets[k] = (float(branch.at(edge, 2)), float(branch.at(edge, 3)))
                 rows = run_sweeps(folder / f"point{index}" / ("fine", "validate")[level], header, netlist, opened,
-                                  vdd, share, presets, flat, sweeps)
+                                  vdd, share, presets, flat, sweeps, matrix=matrix,
+                                  log=lambda text: log(f"{label}: {text}"))
                 if level == 1:
                     checks = validate(inputs, rows)
                     state = _state([Branch(rows[k], f"stage {k}") for k in range(1, STAGES + 1)], inputs)
@@ -423,11 +466,41 @@ def search(header, netlist, vdd, folder, share=0.5, log=None, workers=1):
     return [future.result() for future in futures]
 
 
+def match(reference, other, window=MATCH_WINDOW):
+    """Pair the candidates of two searches, nearest first, where every input lies within window.
+
+    reference and other are lists of points as search() returns them. Returns the
+    pairs as (index in reference, index in other, largest input difference in V),
+    and the indices of each list that found no partner.
+    """
+    def inputs(points, name):
+        found = []
+        for index, point in enumerate(points):
+            values = point.get("inputs") if isinstance(point, dict) else None
+            if not isinstance(values, (list, tuple)) or len(values) != STAGES \
+                    or not all(isinstance(value, float) and math.isfinite(value) for value in values):
+                raise FixedPointError(f"{name} point {index + 1} has no {STAGES} inputs: {values!r}")
+            found.append(values)
+        return found
+
+    first, second = inputs(reference, "reference"), inputs(other, "other")
+    distances = sorted((max(abs(a - b) for a, b in zip(x, y)), i, j)
+                       for i, x in enumerate(first) for j, y in enumerate(second))
+    pairs, used_first, used_second = [], set(), set()
+    for distance, i, j in distances:
+        if distance <= window and i not in used_first and j not in used_second:
+            pairs.append((i, j, distance))
+            used_first.add(i)
+            used_second.add(j)
+    return (sorted(pairs), [i for i in range(len(first)) if i not in used_first],
+            [j for j in range(len(second)) if j not in used_second])
+
+
 def switches(header, netlist, vdd, folder, share=0.5):
     """Whether every stage, swept up alone, swings from over 0.9 VDD to under 0.1 VDD."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    opened, flat = write_open(netlist, folder)
+    netlist, opened, flat = write_open(netlist, folder)
     steps = max(2, int(round(vdd / COARSE)))
     presets = {k: (vdd, 0.0) for k in range(1, STAGES + 1)}
     rows = run_sweeps(folder, header, netlist, opened, vdd, share, presets, flat,
