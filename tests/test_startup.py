@@ -8,7 +8,7 @@ import numpy
 import pytest
 
 from abbmatchcells import spice
-from abbmatchcells.bench import fixed_points, startup, vco
+from abbmatchcells.bench import fixed_points, ring, startup, vco, wires
 
 # conditions of the fixed-point test in CI, with the cases that fail and are listed in signoff/pending
 CONDITIONS = ["tt", "ff", "ss", "fs", "sf", "tt_0v9", "ff_0v9", "ss_0v9", "fs_0v9", "sf_0v9"]
@@ -50,14 +50,34 @@ def test_deck_holds_the_case(tmp_path):
     assert "RTOP vdd vcon 10meg" in text and "\n.ic " not in text
 
 
+POINT = {"outputs": [1.49, 1.48, 1.47], "n1": [0.447, 0.446, 0.445], "n2": [1.41, 1.40, 1.39]}
+
+
 def test_fixed_conditions_hold_every_node():
-    point = {"outputs": [1.49, 1.48, 1.47], "n1": [0.447, 0.446, 0.445], "n2": [1.41, 1.40, 1.39]}
-    text = startup.fixed_conditions(point, flat=False, kick=0.4e-3)
+    text = startup.fixed_conditions(POINT, flat=False, kick=0.4e-3)
     print(text)
-    assert ".ic v(xdut.ring1)=1.49 v(xdut.ring2)=1.48 v(xdut.ring3)=1.47" in text
-    assert ".ic v(xdut.xstage1.n1)=0.4474 v(xdut.xstage1.n2)=1.41" in text
-    assert ".ic v(xdut.xstage2.n1)=0.446 " in text
-    assert "v(xdut.xstage3_n1)=0.445" in startup.fixed_conditions(point, flat=True)
+    assert ".ic v(xdut.ring1)=1.49 v(xdut.xstage1.n1)=0.4474 v(xdut.xstage1.n2)=1.41" in text
+    assert ".ic v(xdut.ring2)=1.48 v(xdut.xstage2.n1)=0.446 v(xdut.xstage2.n2)=1.4" in text
+    assert "v(xdut.xstage3_n1)=0.445" in startup.fixed_conditions(POINT, flat=True)
+
+
+def test_fixed_conditions_hold_every_piece():
+    pieces = wires.pieces(vco.SCHEMATIC.read_text())
+    pieces["ring2"] = pieces["xstage2.out__7"] = ("ring2", "xstage2.out__7")
+    pieces["xstage3.n1"] = tuple(f"xstage3.n1__{k}" for k in range(9)) + ("xstage3.n1",)
+    text = startup.fixed_conditions(POINT, flat=False, pieces=pieces)
+    print(text)
+    assert "v(xdut.ring2)=1.48 v(xdut.xstage2.out__7)=1.48 v(xdut.xstage2.n1)=0.446" in text
+    for k in range(9):
+        assert f"v(xdut.xstage3.n1__{k})=0.445" in text
+    assert all(line.count("=") <= startup.IC_WORDS for line in text.splitlines())
+
+
+def test_fixed_conditions_refuse_a_node_the_netlist_lacks():
+    pieces = wires.pieces(vco.SCHEMATIC.read_text())
+    del pieces["xstage2.n2"]
+    with pytest.raises(startup.StartupError, match="no node xstage2.n2"):
+        startup.fixed_conditions(POINT, flat=False, pieces=pieces)
 
 
 # counting whole periods
@@ -282,3 +302,34 @@ def test_fixed_point_against_a_stage_in_a_loop_of_one(studies, tmp_path, name):
     print(f"loop of one {rest['out']:.6f} V, search {[point['inputs'] for point in points]}")
     assert len(points) == 1
     assert points[0]["inputs"] == pytest.approx([rest["out"]] * 3, abs=fixed_points.RESOLUTION)
+
+
+def test_fixed_point_start_holds_every_piece_of_the_standin(tmp_path):
+    # a short transient of the extracted stand-in from .ic lines on every piece, read back at t = 0
+    from abbmatchcells.bench import standin
+
+    try:
+        text = standin.read_netlist(standin.STANDIN)
+    except standin.StandinError as error:
+        pytest.fail(str(error))
+    pieces = wires.pieces(text)
+    point = {"outputs": [1.8, 0.0, 1.8], "n1": [1.6, 0.2, 1.5], "n2": [0.1, 1.7, 0.3]}
+    conditions = startup.fixed_conditions(point, flat=False, pieces=pieces)
+    probes = list(pieces["xstage1.n1"]) + list(pieces["ring2"]) + list(pieces["xstage3.n2"])
+    expected = [1.6] * len(pieces["xstage1.n1"]) + [0.0] * len(pieces["ring2"]) + [0.3] * len(pieces["xstage3.n2"])
+    header = tmp_path / "header.spice"
+    header.write_text(spice.header("tt", 27, 1.8))
+    deck = "\n".join([
+        "stand-in held at a point", f".include {header}", f".include {standin.STANDIN}",
+        "VDD vdd 0 1.8", "RTOP vdd vcon 10meg", "RBOTTOM vcon 0 10meg", "VSW swsupply 0 1.8",
+        "RSW swsupply sw 30meg", "XDUT vdd 0 vcon out sw 0 vco", conditions, ".control", "tran 1n 10n",
+        "set wr_singlescale", "wrdata pieces " + " ".join(f"v(xdut.{name})" for name in probes), ".endc", ".end"])
+    print(f"{len(probes)} pieces of stage 1's N1, RING2 and stage 3's N2 held", flush=True)
+    spice.run(deck, tmp_path, "held")
+    ring.refuse_fallback((tmp_path / "held.out").read_text(), "held")
+    first = spice.read_rows(tmp_path / "pieces", 1 + len(probes))[0][1:]
+    for name, value, wanted in zip(probes, first, expected):
+        print(f"{name}: {value:.6f} V")
+    # with .ic on the named node alone, the other pieces sat 0.4 nV to 70 nV off at tt
+    assert first == pytest.approx(expected, abs=1e-11)
+    assert len(pieces["xstage1.n1"]) > 1 and len(pieces["ring2"]) > 1

@@ -13,7 +13,7 @@ import numpy
 from .. import spice
 from ..conditions import MODELLED
 from ..model import period
-from . import compare, fixed_points, ring, vco
+from . import compare, fixed_points, ring, vco, wires
 
 DECK = spice.ROOT / "benches" / "startup.sp"
 # a fast ramp: this share of the model's period
@@ -24,6 +24,8 @@ SLOPE = 1.5
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 REPEAT_LIMIT = 0.005
+# node values on each .ic line
+IC_WORDS = 8
 
 
 class StartupError(RuntimeError):
@@ -86,15 +88,27 @@ def growth(process, temp, vdd, n1, vcon):
     return tau, math.sqrt(BOLTZMANN * kelvin / capacitance)
 
 
-def fixed_conditions(point, flat, kick=0.0):
-    """.ic lines that hold the ring at a fixed point, with N1 of stage 1 raised by kick in V."""
+def fixed_conditions(point, flat, kick=0.0, pieces=None):
+    """.ic lines that hold the ring at a fixed point, with N1 of stage 1 raised by kick in V.
+
+    pieces, from wires.pieces of an extracted netlist, gives every piece of each
+    net its value, so that a net cut by wire resistors starts whole.
+    """
+    def held(name, value):
+        name = name.lower()
+        if pieces is None:
+            return [f"v(xdut.{name})={value:.12g}"]
+        if name not in pieces:
+            raise StartupError(f"the netlist has no node {name} under the vco to hold")
+        return [f"v(xdut.{piece})={value:.12g}" for piece in pieces[name]]
+
     lines = ["* a fixed point of the ring, found stage by stage"]
-    rings = " ".join(f"v(xdut.ring{k})={point['outputs'][k - 1]:.12g}" for k in range(1, fixed_points.STAGES + 1))
-    lines.append(f".ic {rings}")
     for k in range(1, fixed_points.STAGES + 1):
-        n1, n2 = fixed_points.probes(flat, k)
-        lines.append(f".ic v({n1})={point['n1'][k - 1] + (kick if k == 1 else 0.0):.12g} "
-                     f"v({n2})={point['n2'][k - 1]:.12g}")
+        n1, n2 = (probe.removeprefix("xdut.") for probe in fixed_points.probes(flat, k))
+        values = held(f"ring{k}", point["outputs"][k - 1]) \
+            + held(n1, point["n1"][k - 1] + (kick if k == 1 else 0.0)) + held(n2, point["n2"][k - 1])
+        for start in range(0, len(values), IC_WORDS):
+            lines.append(".ic " + " ".join(values[start:start + IC_WORDS]))
     return "\n".join(lines)
 
 
@@ -181,14 +195,15 @@ def window_count(counted, most):
     return counted
 
 
-def cases(process, temp, vdd, points, flat, kick=False, ramp=True, rejected=False, bench=DECK, counted=None):
+def cases(process, temp, vdd, points, flat, kick=False, ramp=True, rejected=False, bench=DECK, counted=None,
+          pieces=None):
     """(name, parameters, .ic lines, window) for the ramp and each fixed point.
 
     Every validated point is started; with rejected, so is each candidate that
     validation refused, as the nearest start that the search gives to a fixed
     point it could not reach. With kick, N1 of stage 1 starts its thermal noise
     above the point. counted, where given, shortens the window to fewer period
-    bounds than the bench counts.
+    bounds than the bench counts. pieces is passed on to fixed_conditions.
     """
     numbers = counts(bench)
     if counted is not None:
@@ -209,7 +224,7 @@ def cases(process, temp, vdd, points, flat, kick=False, ramp=True, rejected=Fals
         stop = opens + numbers["counted"] * bound
         name = f"{'fixed' if point['valid'] else 'rejected'} point {index}"
         found.append((name, {"vstart": vdd, "tramp": 1e-9, "tstop": stop, "tmax": tmax},
-                      fixed_conditions(point, flat, noise if kick else 0.0), (opens, stop)))
+                      fixed_conditions(point, flat, noise if kick else 0.0, pieces), (opens, stop)))
     return found
 
 
@@ -218,8 +233,13 @@ def run_cases(header, netlist, process, temp, vdd, points, folder, kick=False, r
     """Whole periods counted in each case's window: {name: (count, periods)} or the error."""
     log = log or (lambda text: print(f"startup: {text}", file=sys.stderr, flush=True))
     folder = pathlib.Path(folder)
-    flat = vco._flat(pathlib.Path(netlist).read_text())
-    chosen = cases(process, temp, vdd, points, flat, kick, ramp, rejected, counted=counted)
+    text = pathlib.Path(netlist).read_text()
+    try:
+        pieces = wires.pieces(text)
+    except wires.WireError as error:
+        raise StartupError(f"{pathlib.Path(netlist).name}: {error}") from None
+    chosen = cases(process, temp, vdd, points, vco._flat(text), kick, ramp, rejected, counted=counted,
+                   pieces=pieces)
     places = [folder / re.sub(r"\W+", "_", name) for name, _, _, _ in chosen]
     jobs = [(deck(header, netlist, values, conditions), place)
             for (_, values, conditions, _), place in zip(chosen, places)]
@@ -378,7 +398,7 @@ def main(argv=None, environ=None):
         run_at = vco._environment(os.environ if environ is None else environ)
         folder = pathlib.Path(run_at["folder"])
         print(f"startup: {run_at['corner']}, {run_at['vdd']:g} V, {run_at['temp']:g} C: "
-              "searching the fixed points", file=sys.stderr, flush=True)
+              "searching the fixed points on a copy with every wire resistor merged", file=sys.stderr, flush=True)
         points = fixed_points.search(run_at["header"], run_at["netlist"], run_at["vdd"], folder / "fixed_points")
         if not any(point["valid"] for point in points):
             print("startup: no validated fixed point; the ramp and the refused candidates run",
