@@ -5,7 +5,7 @@ import math
 import pytest
 
 from abbmatchcells import spice
-from abbmatchcells.bench import standin, vco
+from abbmatchcells.bench import fixed_points, standin, vco
 
 VCO = (".subckt vco VDD VSS VCON OUT SW SWS\n"
        "Xbias VDD VSS VBN VBP delay_bias\n"
@@ -225,3 +225,63 @@ def test_a_failed_run_fails_the_command(tmp_path, monkeypatch, capsys, bench, ar
     print(captured.err)
     assert "failed on the stand-in" in captured.out
     assert "timestep too small" in captured.err
+
+
+# Fixed-point search and startup bench tables
+
+def points(*inputs, valid=True):
+    return [{"inputs": [float(value) for value in point], "valid": valid} for point in inputs]
+
+
+def test_search_table_compares_the_candidates():
+    schematic = points((1.49, 1.48, 1.47), (0.3, 1.7, 0.2))
+    results = {("ff", "schematic"): (schematic, 200.0),
+               ("ff", "standin"): (points((0.3008, 1.7, 0.2), (1.4902, 1.48, 1.47)), 210.0),
+               ("ff", "standin_klu"): (points((1.4902, 1.48, 1.47)), 190.0)}
+    text = standin.search_table(results, ["ff"])
+    print(text)
+    cells = [cell.strip() for cell in text.splitlines()[-1].strip("|").split("|")]
+    assert cells == ["ff", "2, 2, 1", "2, 2, 1", "0.8000", "0, 0", "0.0000", "1, 0", "200, 210, 190", "none"]
+
+
+def test_search_table_names_a_failed_search():
+    error = fixed_points.FixedPointError("candidate 3 (up/up/down): 2 points with no solution after stepping")
+    results = {("tt_0v9", "schematic"): (points((0.45, 0.45, 0.45)), 100.0),
+               ("tt_0v9", "standin"): (error, 80.0), ("tt_0v9", "standin_klu"): (points((0.45, 0.45, 0.45)), 90.0)}
+    row = standin.search_table(results, ["tt_0v9"]).splitlines()[-1]
+    print(row)
+    assert "| 1, failed, 1 |" in row and "standin: candidate 3 (up/up/down): 2 points" in row
+
+
+BENCH_OUTPUT = """startup: ff, 1.8 V, 27 C: searching the fixed points
+fixed points: 1.8 V: 8 crossings of the coarse curves
+startup: ramp: {ramp} whole periods in 0.01 to 0.06 s: 9.1, 9.2 ms
+startup: rejected point 1: {point} whole periods in 0.02 to 0.07 s: 9.1, 9.2 ms
+periods = {least}
+"""
+
+
+@pytest.mark.parametrize("ramp, point", [(5, 4), (4, 5)])
+def test_startup_row_takes_the_least_count_in_either_order(ramp, point):
+    row = standin.startup_row({"output": BENCH_OUTPUT.format(ramp=ramp, point=point, least=4), "status": 0})
+    assert row == {"candidates": 8, "started": {"ramp": ramp, "rejected point 1": point}, "failed": [], "least": 4}
+
+
+@pytest.mark.parametrize("output, status, message", [
+    (BENCH_OUTPUT.format(ramp=5, point=4, least=4).replace("8 crossings of the coarse curves", ""), 0,
+     "no count of candidates"),
+    (BENCH_OUTPUT.format(ramp=5, point=4, least=4).replace("periods = 4\n", ""), 0, "without printing periods"),
+    (BENCH_OUTPUT.format(ramp=5, point=4, least=5), 0, "printed periods = 5"),
+    ("", 1, "no count of candidates"),
+])
+def test_startup_row_refuses(output, status, message):
+    with pytest.raises(standin.StandinError, match=message):
+        standin.startup_row({"output": output, "status": status})
+
+
+def test_startup_table_shows_a_failed_case():
+    output = BENCH_OUTPUT.format(ramp=5, point=4, least=4).replace(
+        "periods = 4\n", "startup: fixed point 2: failed: timestep too small\nstartup: fixed point 2 failed\n")
+    text = standin.startup_table({"tt": {"output": output, "status": 1, "wall": 600.0, "cpu": 1200.0}}, ["tt"])
+    print(text)
+    assert text.splitlines()[-1] == "| tt | 8 | 3 | none | fixed point 2 | 10.0 | 15 | 20.0 |"

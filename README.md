@@ -223,7 +223,7 @@ signoff runs the VCO's benches as commands, which take each point's stop time fr
 
 `make sweep` and `make mc` (`CORNER=ff` for one corner) run the first two through `signoff sim`, and `signoff sim signoff/abbmatchcells.toml startup --schematic` runs any of the others.
 
-The fixed-point search, `python -m abbmatchcells.bench.fixed_points --process ss --vdd 0.9`, sweeps each stage's input alone, up and down, composes the three curves into the ring's fixed points, and validates each by sweeping every stage over its input +/- 0.5 mV. `make fixed-points` runs it with a start from every point found, over VDD steps from the lowest supply at which the stages switch up to 1.98 V at the five corners, and writes the table in `doc/vco.md`.
+The fixed-point search, `python -m abbmatchcells.bench.fixed_points --process ss --vdd 0.9`, sweeps each stage's input alone, up and down, composes the three curves into the ring's fixed points, and validates each by sweeping every stage over its input +/- 0.5 mV. It sweeps a copy of the netlist with every wire resistor merged (`abbmatchcells.bench.wires`), written into its run folder, because on an RC-extracted netlist ngspice finds no solution at some sweep points, and the startup bench then starts the ring on the netlist itself with `.ic` lines on every piece of each held net. `make fixed-points` runs it with a start from every point found, over VDD steps from the lowest supply at which the stages switch up to 1.98 V at the five corners, and writes the table in `doc/vco.md`.
 
 ## Hand model
 
@@ -254,6 +254,7 @@ A bench takes its stop time from `period.bound(condition)`, the model's longest 
 | `make fits`, `make model-check` | the hand model's device fits and capacitance tables, and its comparison with the settled ring, outside CI |
 | `make sweep`, `make mc` | the VCO's sweep and mismatch benches on the schematic through `signoff sim`, outside CI |
 | `python -m abbmatchcells.bench.standin sweep`, `... mc` | the sweep at the five corners and the 40 mismatch samples on the stand-in beside the schematic, outside CI |
+| `python -m abbmatchcells.bench.standin search`, `... startup` | the fixed-point search at the five corners at 1.8 V and 0.9 V on the schematic and on the merged stand-in with each solver, and the startup bench on the stand-in as signoff runs it, outside CI |
 | `python -m abbmatchcells.bench.cost` | the CPU of every bench run that the last signoff run kept; with `--netlist` the CPU of each bench's runs on a netlist, and with `--levers ff` the simulation levers one by one, outside CI |
 | `make sizing` | the sizing loop's study in `build/sizing/`, outside CI (`JOBS=2` for two workers instead of four) |
 | `make fixed-points` | the ring's fixed points searched and started over VDD steps at the five corners, outside CI, with the table in `doc/vco.md` |
