@@ -399,7 +399,9 @@ def main(argv=None, environ=None):
         folder = pathlib.Path(run_at["folder"])
         print(f"startup: {run_at['corner']}, {run_at['vdd']:g} V, {run_at['temp']:g} C: "
               "searching the fixed points on a copy with every wire resistor merged", file=sys.stderr, flush=True)
-        points = fixed_points.search(run_at["header"], run_at["netlist"], run_at["vdd"], folder / "fixed_points")
+        # examine the candidates side by side, as the starts run, to keep ff's eight within the bench's minutes
+        points = fixed_points.search(run_at["header"], run_at["netlist"], run_at["vdd"], folder / "fixed_points",
+                                     workers=spice.cores())
         if not any(point["valid"] for point in points):
             print("startup: no validated fixed point; the ramp and the refused candidates run",
                   file=sys.stderr)
