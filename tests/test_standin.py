@@ -1,6 +1,7 @@
 # VCO stand-in: the writer, the runner's figures and its CPU times
 
 import math
+import pathlib
 
 import pytest
 
@@ -285,3 +286,28 @@ def test_startup_table_shows_a_failed_case():
     text = standin.startup_table({"tt": {"output": output, "status": 1, "wall": 600.0, "cpu": 1200.0}}, ["tt"])
     print(text)
     assert text.splitlines()[-1] == "| tt | 8 | 3 | none | fixed point 2 | 10.0 | 15 | 20.0 |"
+
+
+def test_search_command_with_the_search_replaced(tmp_path, monkeypatch, capsys):
+    schematic, extracted = write_cells(tmp_path)
+    netlist = standin.write(schematic, extracted, tmp_path / "standin.spice")
+    called = []
+
+    def fake_search(header, path, vdd, folder, log=None, matrix=None):
+        called.append((pathlib.Path(path).name, vdd, matrix))
+        folder.mkdir(parents=True)
+        (folder / "sweeps.cpu").write_text("12.5\n")
+        if matrix == "klu" and vdd < 1:
+            raise fixed_points.FixedPointError("coarse_up: 1 point with no solution after stepping with klu")
+        return points((1.49, 1.48, 1.47))
+    monkeypatch.setattr(fixed_points, "search", fake_search)
+    print("runs the search command at tt and tt 0.9 V with the search replaced")
+    assert standin.main(["search", "--netlist", str(netlist), "--conditions", "tt", "tt_0v9",
+                         "--runs", str(tmp_path / "runs")]) == 1
+    out = capsys.readouterr().out
+    print(out)
+    assert sorted(called, key=str) == sorted([("standin.spice", 1.8, None), ("standin.spice", 1.8, "klu"),
+                                              ("vco.spice", 1.8, None), ("standin.spice", 0.9, None),
+                                              ("standin.spice", 0.9, "klu"), ("vco.spice", 0.9, None)], key=str)
+    assert "| tt | 1, 1, 1 | 1, 1, 1 | 0.0000 | 0, 0 | 0.0000 | 0, 0 | 12, 12, 12 | none |" in out
+    assert "standin_klu: coarse_up: 1 point with no solution" in out
