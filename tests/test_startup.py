@@ -217,7 +217,19 @@ def test_window_count_refuses(counted):
 def test_timing_below_the_model_holds_tmax_to_the_shortest_period():
     low = startup.timing("tt", 27, 0.5)
     shortest = min(vco.model_period("tt", 27, v, 0.5)[0] for v in (0.9, 1.8))
-    assert low["tmax"] <= vco.TSHARE * shortest / vco.FAST_RING / vco.ESTIMATE_TMAX + 1e-12
+    assert low["tmax"] <= vco.TSHARE * shortest / vco.FAST_RING / vco.ESTIMATE_TMAX / startup.BELOW_MODEL + 1e-12
+
+
+@pytest.mark.parametrize("vdd, cut", [(0.89, True), (0.9, False), (1.2, False)])
+def test_timing_cuts_tmax_below_the_lowest_modelled_supply(vdd, cut):
+    # ff at 0.4 V ran 115.6 ms, 2.47 times faster than its extrapolated period, in make fixed-points
+    found = startup.timing("ff", 27, vdd)
+    own = vco.timing("ff", 27, vdd, [0.5])[0]["tmax"]
+    shortest = min(vco.model_period("ff", 27, v, 0.5)[0] for v in (0.9, 1.8))
+    held = own if found["exact"] else min(own, vco.TSHARE * shortest / vco.FAST_RING / vco.ESTIMATE_TMAX)
+    print(f"ff {vdd} V: tmax {found['tmax'] * 1e6:.1f} us against {held * 1e6:.1f} us")
+    assert found["tmax"] == pytest.approx(held / startup.BELOW_MODEL if cut else held)
+    assert (found["tmax"] < 0.003 * 115.6e-3) == (vdd < 0.9)
 
 
 def test_supply_steps():
@@ -333,3 +345,20 @@ def test_fixed_point_start_holds_every_piece_of_the_standin(tmp_path):
     # with .ic on the named node alone, the other pieces sat 0.4 nV to 70 nV off at tt
     assert first == pytest.approx(expected, abs=1e-11)
     assert len(pieces["xstage1.n1"]) > 1 and len(pieces["ring2"]) > 1
+
+
+@pytest.mark.parametrize("text, found", [("ff:0.4", ("ff", 0.4)), ("sf:1.98", ("sf", 1.98))])
+def test_step(text, found):
+    assert startup.step(text) == found
+
+
+@pytest.mark.parametrize("text", ["nokit:0.4", "ff:", "ff:0", "ff:1.99", "ff0.4", "ff:high"])
+def test_step_refuses(text):
+    with pytest.raises(startup.argparse.ArgumentTypeError, match="a step is a corner"):
+        startup.step(text)
+
+
+def test_steps_at_refuse_a_document(capsys):
+    with pytest.raises(SystemExit):
+        startup.main(["--steps", "--at", "ff:0.4", "--doc", "doc/vco.md"])
+    assert "--at goes with --steps and without --doc" in capsys.readouterr().err

@@ -26,6 +26,8 @@ CHARGE = 1.602176634e-19
 REPEAT_LIMIT = 0.005
 # node values on each .ic line
 IC_WORDS = 8
+# a further cut of tmax below the hand model's lowest supply
+BELOW_MODEL = 2.0
 
 
 class StartupError(RuntimeError):
@@ -176,15 +178,19 @@ def whole_periods(edges, tmax, label):
 def timing(process, temp, vdd):
     """Period bound and tmax in s at a condition.
 
-    Away from the hand model's own conditions the period is only estimated, and below
-    0.9 V the estimate is an extrapolation, so tmax is also held to the shortest
-    period that the model gives the process at 27 C.
+    Away from the hand model's own conditions the period is only estimated, so tmax
+    is also held to the shortest period that the model gives the process at 27 C.
+    Below the model's lowest supply the estimate is an extrapolation, and the ring
+    ran up to 3.3 times faster than it there (tt at 0.4 V in make fixed-points), so
+    tmax is cut by BELOW_MODEL once more.
     """
     found = vco.timing(process, temp, vdd, [0.5])[0]
     if not found["exact"]:
-        shortest = min(vco.model_period(process, 27, v, 0.5)[0] for name, (p, t, v) in MODELLED.items()
-                       if p == process and t == 27)
+        modelled = [v for name, (p, t, v) in MODELLED.items() if p == process and t == 27]
+        shortest = min(vco.model_period(process, 27, v, 0.5)[0] for v in modelled)
         found["tmax"] = min(found["tmax"], vco.TSHARE * shortest / vco.FAST_RING / vco.ESTIMATE_TMAX)
+        if vdd < min(modelled):
+            found["tmax"] /= BELOW_MODEL
     return found
 
 
@@ -356,10 +362,22 @@ def write_table(path, text):
     path.write_text(parts[0] + MARK + "\n" + text + "\n" + MARK + parts[2])
 
 
+def step(text):
+    """A supply step CORNER:VDD, as --at takes it."""
+    process, _, vdd = text.partition(":")
+    try:
+        value = float(vdd)
+    except ValueError:
+        value = math.nan
+    if process not in spice.CORNERS or not 0 < value <= 1.98:
+        raise argparse.ArgumentTypeError(f"a step is a corner and a supply up to 1.98 V, as ff:0.4, not {text!r}")
+    return process, value
+
+
 def steps_main(options):
     folder = pathlib.Path(options.folder)
-    jobs = []
-    for process in options.corners:
+    jobs = list(options.at or [])
+    for process in ([] if jobs else options.corners):
         lowest, _ = lowest_supply(process, folder / process)
         jobs += [(process, vdd) for vdd in supply_steps(lowest)]
     print(f"startup: {len(jobs)} conditions to study", file=sys.stderr, flush=True)
@@ -387,7 +405,11 @@ def main(argv=None, environ=None):
     parser.add_argument("--folder", default=str(spice.RUNS / "fixed_point_steps"))
     parser.add_argument("--workers", type=int, default=max(1, spice.cores() - 1))
     parser.add_argument("--doc", help="with --steps, write the table into this document between its markers")
+    parser.add_argument("--at", nargs="+", type=step, metavar="CORNER:VDD",
+                        help="with --steps, study these steps alone (ff:0.4) and print their rows")
     options = parser.parse_args(argv)
+    if options.at and (options.doc or not options.steps):
+        parser.error("--at goes with --steps and without --doc, because its rows are not the whole table")
     if options.steps:
         try:
             return steps_main(options)
