@@ -439,3 +439,58 @@ Cases 54 and 55 are rows 35 and 39 of the plan's own record (Design review of th
      - margin (pytest's budget on 2 cores)
      - The tests' long simulations start together on one session pool in ``tests/conftest.py`` while the other tests run, each condition's runs side by side, with ``spice.run`` holding ngspice to one process for each core and the tests' own runs served first. The studies count three period bounds after each start instead of the bench's four. pytest then took 212.6 s on 8 cores and 779.3 s on 2. The 2-core run stays 3 minutes over, because 1204 s of the suite's 1566 s of CPU are the fixed-point search's own sweeps, which this release does not change.
      - ``.ci/run`` on a clean clone of commit 5ce65fc on 8 and 2 cores. ``tests/test_startup.py::test_cases_take_a_shorter_window`` and ``test_window_count_refuses``. Every case and every listed miss still runs.
+
+Review of start-up on the extracted netlist
+-------------------------------------------
+
+Case 58 is row 38 of the plan's own record (Design review of the plan, section "Fifth review"). Cases 59 to 62 were found when the search and the startup bench ran on the extracted stand-in of the block (``make vco-standin``), with the runs named in ``doc/vco.md`` (Start-up on the stand-in). Cases 63 to 65 were found by ``make fixed-points`` with the sizing loop's sizes (``doc/vco.md``, Fixed points over the supply).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 58
+     - The startup bench's fixed-point search fails on the RC-extracted netlist with either solver. gmin, true gmin and source stepping all failed at points of the coarse sweep with Sparse, and in 7 of 8 candidates' fine windows at ff with KLU, and Sparse's fallback points were no solutions (OUT 0.958 V where the schematic gives 1.792 V at IN 1.490 V and ff). The extracted netlist holds 1765 wire resistors, up to 4.46 Gohm.
+     - blocks (startup row after extraction)
+     - The search sweeps a copy of the netlist with every wire resistor merged, written into its run folder, and the startup bench starts the ring on the extracted netlist itself with ``.ic`` lines on every piece of each ring net and of N1 and N2.
+     - ``tests/test_wires.py`` (a net cut into three pieces, a netlist with no resistor unchanged, a garbled resistor line failing with its line number, the merged stand-in holding the schematic's nets). ``tests/test_startup.py::test_fixed_point_start_holds_every_piece_of_the_standin``. The search on the merged stand-in at every corner at 1.8 V and 0.9 V, with its candidates against the schematic's and KLU's against Sparse's, in ``doc/vco.md``.
+   * - 59
+     - On the merged stand-in at ss, Sparse left the first point of the coarse down sweep (IN at VDD, the stages preset fired) with no solution after gmin, true gmin and source stepping. ngspice then took its transient op of 10 us, whose state matched KLU's solution within 3 uV here but need not be a DC solution, because the ring's nodes settle in milliseconds.
+     - blocks (startup row at ss after extraction)
+     - A sweep deck that Sparse leaves with a point unsolved runs once more with KLU, and the search takes KLU's sweep only where it solves every point. The transient op is never taken for a solution.
+     - ``tests/test_fixed_points.py::test_run_takes_the_fallback_that_solves_every_point``, ``test_run_refuses_a_log_with_failed_stepping``, ``test_run_with_a_forced_solver_has_no_fallback`` and ``test_failed_points_are_counted_by_point``. The search at ss on the merged stand-in in ``doc/vco.md``.
+   * - 60
+     - The merged stand-in's candidates should lie within 1 mV of the schematic's wherever both searches find them. At sf and 0.9 V they lie up to 6.6 mV apart. Every candidate there is a refused fold point on the jump of a stage's curve, and the two netlists put the crossings of the same choice of curves on different edges of the stage's hysteresis (0.4981 to 0.5047 V).
+     - margin (the search's comparison)
+     - None. A fold point is no fixed point, and its place along a jump is set by the sweep's steps, not by the circuit. Both searches refused every candidate there, and the startup bench starts each of them. Where the search validates a point (ss and fs at 1.8 V) the two netlists agree within 0.3 uV.
+     - The search table in ``doc/vco.md``, where the miss stays recorded.
+   * - 61
+     - The startup bench examined its candidates one at a time. On the stand-in at ff, with its eight candidates and all five corners sharing 2 cores, it took 15.8 minutes, over the 15 minutes that the configuration gives the bench.
+     - blocks (startup row after extraction, in CI on 2 cores)
+     - The bench examines the candidates side by side on the cores that the run may use, as its starts already ran.
+     - ``python -m abbmatchcells.bench.standin startup`` on 2 cores in ``doc/vco.md``.
+   * - 62
+     - The counted budget of the benches on the extracted block took the startup bench at 12.3 minutes of CPU, from the schematic's search and 21.5 s for each start. Measured on the stand-in it took about twice that, 25.7 minutes, 12.5 of them in the search and 13.2 in seventeen starts of 46.7 s each, so the count of a whole run rose from 79.9 to 93.3 minutes of CPU and the 2-core CI run on the extracted block to about 68 minutes.
+     - blocks (CI limit on 2 cores)
+     - None in this release. The counted budget in ``doc/vco.md`` now carries the measured figures, and the cut that the block's extracted run will need is left to the VCO block layout, where the whole run is timed.
+     - The counted budget in ``doc/vco.md`` (Simulation time).
+   * - 63
+     - At tt and 0.3 V, the lowest supply at which the stages switch, the search validated 4 fixed points (every stage's output low, or one of the three high), and the ring started from each of them counted no period in 13.4 s. A supply held there would leave the ring at rest.
+     - margin (below every specified supply)
+     - None in the design, because the rest state does not survive a rising supply. Started from each of the 4 points with VDD ramped from 0.3 V to 0.5 V over 10 s, the ring left every point at 0.304 to 0.309 V and ran at 245.272 ms at 0.5 V. The rest state stays in the open item of the VCO in ``signoff/pending``.
+     - The table of ``make fixed-points`` in ``doc/vco.md``, and the one-off ramp run described there.
+   * - 64
+     - Below the hand model's lowest supply the ring ran up to 3.3 times faster than the extrapolated period, so the start's tmax came out over 0.3 % of the period at ff at 0.35 V and 0.4 V, and all 9 starts there were refused although they oscillated.
+     - margin (the stepped study outside CI)
+     - The start's tmax is cut by a further factor of 2 below the lowest modelled supply. Both steps then counted 42 to 44 whole periods in every start.
+     - ``tests/test_startup.py::test_timing_cuts_tmax_below_the_lowest_modelled_supply`` at 0.89, 0.9 and 1.2 V, and ``python -m abbmatchcells.bench.startup --steps --at ff:0.35 ff:0.4 sf:1.2`` in ``doc/vco.md``.
+   * - 65
+     - At sf and 1.2 V the search fails: its first candidate's crossing leaves the fine windows of +/- 10 mV around the coarse crossing, so no start runs and the step shows nothing about a rest state.
+     - margin (the stepped study outside CI)
+     - None in this release. The step is named in the open item of the VCO in ``signoff/pending``.
+     - The table of ``make fixed-points`` and the rerun of the step in ``doc/vco.md``.

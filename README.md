@@ -257,7 +257,7 @@ A bench takes its stop time from `period.bound(condition)`, the model's longest 
 | `python -m abbmatchcells.bench.standin search`, `... startup` | the fixed-point search at the five corners at 1.8 V and 0.9 V on the schematic and on the merged stand-in with each solver, and the startup bench on the stand-in as signoff runs it, outside CI |
 | `python -m abbmatchcells.bench.cost` | the CPU of every bench run that the last signoff run kept; with `--netlist` the CPU of each bench's runs on a netlist, and with `--levers ff` the simulation levers one by one, outside CI |
 | `make sizing` | the sizing loop's study in `build/sizing/`, outside CI (`JOBS=2` for two workers instead of four) |
-| `make fixed-points` | the ring's fixed points searched and started over VDD steps at the five corners, outside CI, with the table in `doc/vco.md` |
+| `make fixed-points` | the ring's fixed points searched and started over VDD steps at the five corners, outside CI, with the table in `doc/vco.md`; `python -m abbmatchcells.bench.startup --steps --at ff:0.4` studies chosen steps alone |
 | `make signoff` | `make views`, then `signoff run signoff/abbmatchcells.toml`, then prints `signoff/pending` |
 | `make clean` | removes `build/` |
 

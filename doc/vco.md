@@ -72,7 +72,9 @@ The startup bench (`benches/startup.sp`, `python -m abbmatchcells.bench.startup`
 
 ### Fixed-point search
 
-`abbmatchcells.bench.fixed_points` opens the ring: every gate on a ring net is moved to a port of its own, so that each stage's input can be driven alone while its output is loaded by its own drains only. At the corner being run, each stage is swept alone from 0 V to VDD and back in 10 mV steps, with vntol 1e-12 and N1 and N2 preset by `.nodeset` to the branch that each end of the sweep holds. The three curves are composed, piecewise linear between samples, over the eight choices of up or down curve for the three stages, and every crossing of RING3 to stage 1 to stage 2 to stage 3 to RING3 is a candidate. Each candidate is swept again in 0.5 mV steps over +/- 10 mV around each stage's input and composed once more. It is then validated by sweeping each stage alone over its input +/- 0.5 mV in 20 steps: the output must pass within 1 mV of the next stage's input while N1 moves less than 10 mV from step to step. A sweep point where every fallback of ngspice (gmin stepping, true gmin stepping, source stepping) failed fails the search with the lines it logged.
+`abbmatchcells.bench.fixed_points` opens the ring: every gate on a ring net is moved to a port of its own, so that each stage's input can be driven alone while its output is loaded by its own drains only. At the corner being run, each stage is swept alone from 0 V to VDD and back in 10 mV steps, with vntol 1e-12 and N1 and N2 preset by `.nodeset` to the branch that each end of the sweep holds. The three curves are composed, piecewise linear between samples, over the eight choices of up or down curve for the three stages, and every crossing of RING3 to stage 1 to stage 2 to stage 3 to RING3 is a candidate. Each candidate is swept again in 0.5 mV steps over +/- 10 mV around each stage's input and composed once more. It is then validated by sweeping each stage alone over its input +/- 0.5 mV in 20 steps: the output must pass within 1 mV of the next stage's input while N1 moves less than 10 mV from step to step. A sweep deck that leaves a point with no solution after every fallback of ngspice (gmin stepping, true gmin stepping, source stepping) runs once more with KLU, and fails the search with the lines that both runs logged if KLU leaves a point unsolved too. ngspice's own last fallback, a transient op of 10 us, is never taken for a solution, because the ring's nodes settle in milliseconds.
+
+On an RC-extracted netlist every net is a chain of pieces joined by wire resistors, 1765 of them in the extracted stand-in of the block, from 0.49 ohm to 4.46 Gohm. Swept there, gmin and source stepping fail at some points with either solver, and Sparse's fallback points are no solutions (design review case 58). The search therefore sweeps a copy of the netlist with every wire resistor merged (`abbmatchcells.bench.wires`), which it writes as `merged.spice` into its run folder. Each group of pieces that resistors join becomes one node, named after the cell's port or after the net that the pieces belong to (N1 for N1__a_93_3260t4), and a capacitor left with both ends on one node is dropped. Merged, the extracted stage holds exactly the 17 nets of its schematic and the bias its 4, which `tests/test_wires.py` checks on the stand-in. The startup bench then starts the ring on the extracted netlist itself, with `.ic` lines on every piece of each ring net and of N1 and N2 in each stage, found by following the wire resistors and ports through the hierarchy. In `tests/test_startup.py::test_fixed_point_start_holds_every_piece_of_the_standin` every piece starts at its value at tt. In a one-off run of the same deck with `.ic` on the named nodes alone, the other pieces started 0.4 to 70 nV off.
 
 With the sizes before the sizing loop, a stage's output at tt and 1.8 V fell by 0.2 V for 0.5 nV more input near the crossing, which no single solve can resolve to 1 mV, so a point is valid when its stage passes through the next input somewhere within 0.5 mV of its own. The symmetric fixed point found at tt then lay within 0.5 mV of the operating point of one stage with its output tied to its input, which `tests/test_startup.py` checks. At ff and 1.8 V, and at every corner at 0.9 V, a stage's output switches on its unstable middle branch, inside a hysteresis of a few millivolts, which a sweep of the input can't follow. The composed curves then cross only on the jump of a fold, and validation refused the point because N1 jumped by 0.25 to 0.3 V. The fixed point itself is not found there (design review case 41), and only the refused fold points are started.
 
@@ -168,103 +170,117 @@ With the sizes before the sizing loop, frequency_linearity missed at ff (0.9784 
 
 ## Fixed points over the supply
 
-`make fixed-points` runs the search and the starts of the startup bench at every corner in 0.1 V steps of VDD, from the lowest supply at which a stage's output switches (0.35 V at tt, ff and ss, 0.25 V at fs, 0.45 V at sf) up to 1.98 V, and writes the table below. The run of 2026-12-25 on commit 9ab96d3 took 34 minutes on 6 cores. It was run with the sizes before the sizing loop and has not been repeated with the new sizes. Of its 90 steps, 83 ran clean and started the ring 125 times, from the 17 points that validation passed and from every refused candidate, and every start oscillated, with at least 4 whole periods in the counting window. Under about 1.7 V most steps validate no point, because the stages switch inside their hysteresis, and only the refused fold points were started there.
+`make fixed-points` runs the search and the starts of the startup bench at every corner in 0.1 V steps of VDD, from the lowest supply at which a stage's output switches up to 1.98 V, and writes the table below. With the sizing loop's sizes the lowest switching supply is 0.3 V at tt and ss, 0.35 V at ff, 0.2 V at fs and 0.45 V at sf. The table comes from its run of 2026-12-26 on commit 2f97ff7 (the make target's command with `taskset -c 3-7`, so 4 workers), which took 108.7 minutes beside the stand-in runs above. That commit's search ran Sparse alone and had no merge, which changes nothing on the schematic. No search there failed on stepping, so the later KLU fallback would not have run.
 
-At 7 steps (tt 1.6 V, ff 1.9 V, ss 1.5 V and 1.7 V, fs 0.9 V, 1.4 V and 1.5 V) the search failed, because ngspice found no solution at 3 to 6 points of a sweep after every fallback, so no start ran at those steps. The table gives the sweep and its first logged lines. Whether the ring can rest at those supplies is therefore not shown by this run, and the open item of the VCO in `signoff/pending` says so.
+Of the 90 steps, 89 searched clean. They gave 402 candidates, of which validation passed 14, and the ring was started from every one of them. 388 starts oscillated with at least 5 whole periods in the counting window. Below 1.7 V no step but tt at 0.3 V validates a point, because the stages switch inside their hysteresis, and only the refused fold points were started there. Three steps are not clean:
+
+- sf at 1.2 V: the search failed, because its first candidate's crossing left the fine windows of +/- 10 mV around the coarse crossing. No start ran, so the step shows nothing about a rest state.
+- ff at 0.35 V and 0.4 V: all 9 starts oscillated (periods of 115.6 to 119.3 ms), but each count was refused because tmax was over 0.3 % of the period. Below the hand model's lowest supply the ring ran up to 3.3 times faster than the extrapolated period, so the start's tmax is now cut by a further factor of 2 there (commit e92ea4b), and the two steps were run again.
+- tt at 0.3 V: the search validated 4 fixed points, with every stage's output low or one of the three high, and the ring started from each of them, and from the refused candidate, counted no period in 13.4 s. The ring can rest there.
+
+`python -m abbmatchcells.bench.startup --steps --at ff:0.35 ff:0.4 sf:1.2` ran the three steps again at commit e92ea4b, with the search's KLU fallback and the cut tmax, and took 8.1 minutes on 4 cores. Both ff steps now count their periods, and sf at 1.2 V fails its search in the same way.
+
+| Corner | VDD (V) | Candidates | Validated | Whole periods after each start | Search |
+|---|---|---|---|---|---|
+| ff | 0.35 | 1 | 0 | rejected point 1: 42 | clean |
+| ff | 0.4 | 8 | 0 | rejected point 1: 44; rejected point 2: 43; rejected point 3: 44; rejected point 4: 43; rejected point 5: 44; rejected point 6: 43; rejected point 7: 44; rejected point 8: 44 | clean |
+| sf | 1.2 | | | | failed: candidate 1 (up/up/up): the crossing left the fine windows |
+
+The rest state at tt and 0.3 V sits at the lowest supply at which the stages switch, and it does not survive a rising supply. In a one-off run of the startup deck on the schematic, started from each of the 4 validated points at 0.3 V with VDD ramped to 0.5 V over 10 s, the ring left every point within 0.19 to 0.43 s, at 0.304 to 0.309 V, and ran at 245.272 ms at 0.5 V. Apart from sf at 1.2 V, which was not searched, the ring left every point that was started at every step from 0.35 V up.
 
 <!-- fixed-point table: written by make fixed-points (python -m abbmatchcells.bench.startup --steps) -->
 | Corner | VDD (V) | Candidates | Validated | Whole periods after each start | Search |
 |---|---|---|---|---|---|
-| tt | 0.35 | 8 | 0 | rejected point 1: 47; rejected point 2: 47; rejected point 3: 47; rejected point 4: 47; rejected point 5: 47; rejected point 6: 48; rejected point 7: 47; rejected point 8: 47 | clean |
-| tt | 0.4 | 8 | 0 | rejected point 1: 54; rejected point 2: 54; rejected point 3: 55; rejected point 4: 54; rejected point 5: 54; rejected point 6: 54; rejected point 7: 55; rejected point 8: 55 | clean |
-| tt | 0.5 | 1 | 0 | rejected point 1: 47 | clean |
-| tt | 0.6 | 1 | 0 | rejected point 1: 37 | clean |
-| tt | 0.7 | 1 | 0 | rejected point 1: 27 | clean |
-| tt | 0.8 | 1 | 0 | rejected point 1: 22 | clean |
-| tt | 0.9 | 1 | 0 | rejected point 1: 5 | clean |
-| tt | 1 | 1 | 0 | rejected point 1: 14 | clean |
-| tt | 1.1 | 1 | 0 | rejected point 1: 12 | clean |
-| tt | 1.2 | 1 | 0 | rejected point 1: 10 | clean |
-| tt | 1.3 | 1 | 0 | rejected point 1: 8 | clean |
-| tt | 1.4 | 1 | 0 | rejected point 1: 8 | clean |
+| tt | 0.3 | 5 | 4 | rejected point 1: 0; fixed point 2: 0; fixed point 3: 0; fixed point 4: 0; fixed point 5: 0 | clean |
+| tt | 0.4 | 8 | 0 | rejected point 1: 59; rejected point 2: 59; rejected point 3: 59; rejected point 4: 59; rejected point 5: 58; rejected point 6: 58; rejected point 7: 59; rejected point 8: 59 | clean |
+| tt | 0.5 | 8 | 0 | rejected point 1: 48; rejected point 2: 47; rejected point 3: 48; rejected point 4: 48; rejected point 5: 48; rejected point 6: 48; rejected point 7: 47; rejected point 8: 48 | clean |
+| tt | 0.6 | 8 | 0 | rejected point 1: 38; rejected point 2: 38; rejected point 3: 38; rejected point 4: 37; rejected point 5: 38; rejected point 6: 38; rejected point 7: 38; rejected point 8: 38 | clean |
+| tt | 0.7 | 8 | 0 | rejected point 1: 29; rejected point 2: 29; rejected point 3: 30; rejected point 4: 30; rejected point 5: 30; rejected point 6: 29; rejected point 7: 29; rejected point 8: 30 | clean |
+| tt | 0.8 | 8 | 0 | rejected point 1: 23; rejected point 2: 23; rejected point 3: 23; rejected point 4: 23; rejected point 5: 22; rejected point 6: 23; rejected point 7: 22; rejected point 8: 23 | clean |
+| tt | 0.9 | 8 | 0 | rejected point 1: 5; rejected point 2: 5; rejected point 3: 6; rejected point 4: 6; rejected point 5: 5; rejected point 6: 5; rejected point 7: 5; rejected point 8: 5 | clean |
+| tt | 1 | 8 | 0 | rejected point 1: 15; rejected point 2: 15; rejected point 3: 14; rejected point 4: 15; rejected point 5: 15; rejected point 6: 15; rejected point 7: 15; rejected point 8: 15 | clean |
+| tt | 1.1 | 8 | 0 | rejected point 1: 12; rejected point 2: 13; rejected point 3: 12; rejected point 4: 12; rejected point 5: 12; rejected point 6: 13; rejected point 7: 12; rejected point 8: 12 | clean |
+| tt | 1.2 | 8 | 0 | rejected point 1: 11; rejected point 2: 10; rejected point 3: 11; rejected point 4: 10; rejected point 5: 11; rejected point 6: 10; rejected point 7: 11; rejected point 8: 11 | clean |
+| tt | 1.3 | 8 | 0 | rejected point 1: 9; rejected point 2: 9; rejected point 3: 9; rejected point 4: 9; rejected point 5: 9; rejected point 6: 9; rejected point 7: 9; rejected point 8: 9 | clean |
+| tt | 1.4 | 8 | 0 | rejected point 1: 8; rejected point 2: 9; rejected point 3: 8; rejected point 4: 8; rejected point 5: 8; rejected point 6: 9; rejected point 7: 8; rejected point 8: 8 | clean |
 | tt | 1.5 | 1 | 0 | rejected point 1: 8 | clean |
-| tt | 1.6 | | | | failed: /work/main/build/runs/fixed_point_steps/tt/1.6/fixed_points/coarse_down: 3 points with no solution after stepping: Warning: Dynamic gmin stepping failed; Warnin |
-| tt | 1.7 | 1 | 1 | fixed point 1: 12 | clean |
-| tt | 1.8 | 1 | 1 | fixed point 1: 4 | clean |
+| tt | 1.6 | 1 | 0 | rejected point 1: 9 | clean |
+| tt | 1.7 | 1 | 0 | rejected point 1: 12 | clean |
+| tt | 1.8 | 1 | 0 | rejected point 1: 5 | clean |
 | tt | 1.9 | 1 | 1 | fixed point 1: 24 | clean |
-| tt | 1.98 | 1 | 1 | fixed point 1: 32 | clean |
-| ff | 0.35 | 8 | 0 | rejected point 1: 32; rejected point 2: 32; rejected point 3: 32; rejected point 4: 32; rejected point 5: 31; rejected point 6: 32; rejected point 7: 31; rejected point 8: 32 | clean |
-| ff | 0.4 | 8 | 0 | rejected point 1: 40; rejected point 2: 40; rejected point 3: 40; rejected point 4: 40; rejected point 5: 41; rejected point 6: 40; rejected point 7: 40; rejected point 8: 40 | clean |
-| ff | 0.5 | 1 | 0 | rejected point 1: 36 | clean |
-| ff | 0.6 | 1 | 0 | rejected point 1: 31 | clean |
-| ff | 0.7 | 1 | 0 | rejected point 1: 25 | clean |
-| ff | 0.8 | 1 | 0 | rejected point 1: 20 | clean |
-| ff | 0.9 | 1 | 0 | rejected point 1: 5 | clean |
-| ff | 1 | 1 | 0 | rejected point 1: 15 | clean |
-| ff | 1.1 | 1 | 0 | rejected point 1: 13 | clean |
+| tt | 1.98 | 1 | 1 | fixed point 1: 33 | clean |
+| ff | 0.35 | 1 | 0 | rejected point 1: failed | clean |
+| ff | 0.4 | 8 | 0 | rejected point 1: failed; rejected point 2: failed; rejected point 3: failed; rejected point 4: failed; rejected point 5: failed; rejected point 6: failed; rejected point 7: failed; rejected point 8: failed | clean |
+| ff | 0.5 | 8 | 0 | rejected point 1: 38; rejected point 2: 37; rejected point 3: 38; rejected point 4: 38; rejected point 5: 38; rejected point 6: 38; rejected point 7: 38; rejected point 8: 38 | clean |
+| ff | 0.6 | 8 | 0 | rejected point 1: 31; rejected point 2: 32; rejected point 3: 31; rejected point 4: 31; rejected point 5: 32; rejected point 6: 31; rejected point 7: 32; rejected point 8: 31 | clean |
+| ff | 0.7 | 8 | 0 | rejected point 1: 26; rejected point 2: 26; rejected point 3: 26; rejected point 4: 27; rejected point 5: 26; rejected point 6: 26; rejected point 7: 26; rejected point 8: 27 | clean |
+| ff | 0.8 | 8 | 0 | rejected point 1: 22; rejected point 2: 21; rejected point 3: 21; rejected point 4: 21; rejected point 5: 22; rejected point 6: 21; rejected point 7: 22; rejected point 8: 21 | clean |
+| ff | 0.9 | 8 | 0 | rejected point 1: 5; rejected point 2: 5; rejected point 3: 6; rejected point 4: 6; rejected point 5: 5; rejected point 6: 5; rejected point 7: 5; rejected point 8: 5 | clean |
+| ff | 1 | 8 | 0 | rejected point 1: 16; rejected point 2: 16; rejected point 3: 15; rejected point 4: 16; rejected point 5: 15; rejected point 6: 16; rejected point 7: 15; rejected point 8: 16 | clean |
+| ff | 1.1 | 8 | 0 | rejected point 1: 14; rejected point 2: 14; rejected point 3: 14; rejected point 4: 13; rejected point 5: 14; rejected point 6: 14; rejected point 7: 14; rejected point 8: 14 | clean |
 | ff | 1.2 | 1 | 0 | rejected point 1: 12 | clean |
-| ff | 1.3 | 1 | 0 | rejected point 1: 11 | clean |
-| ff | 1.4 | 1 | 0 | rejected point 1: 10 | clean |
-| ff | 1.5 | 1 | 0 | rejected point 1: 10 | clean |
-| ff | 1.6 | 1 | 0 | rejected point 1: 11 | clean |
-| ff | 1.7 | 1 | 0 | rejected point 1: 12 | clean |
-| ff | 1.8 | 1 | 0 | rejected point 1: 5 | clean |
-| ff | 1.9 | | | | failed: /work/main/build/runs/fixed_point_steps/ff/1.9/fixed_points/coarse_down: 3 points with no solution after stepping: Warning: Dynamic gmin stepping failed; Warnin |
+| ff | 1.3 | 1 | 0 | rejected point 1: 12 | clean |
+| ff | 1.4 | 8 | 0 | rejected point 1: 11; rejected point 2: 11; rejected point 3: 10; rejected point 4: 10; rejected point 5: 11; rejected point 6: 11; rejected point 7: 11; rejected point 8: 11 | clean |
+| ff | 1.5 | 8 | 0 | rejected point 1: 11; rejected point 2: 11; rejected point 3: 10; rejected point 4: 10; rejected point 5: 11; rejected point 6: 11; rejected point 7: 11; rejected point 8: 11 | clean |
+| ff | 1.6 | 1 | 0 | rejected point 1: 12 | clean |
+| ff | 1.7 | 8 | 0 | rejected point 1: 13; rejected point 2: 13; rejected point 3: 14; rejected point 4: 14; rejected point 5: 13; rejected point 6: 13; rejected point 7: 13; rejected point 8: 13 | clean |
+| ff | 1.8 | 8 | 0 | rejected point 1: 5; rejected point 2: 5; rejected point 3: 5; rejected point 4: 5; rejected point 5: 5; rejected point 6: 5; rejected point 7: 5; rejected point 8: 5 | clean |
+| ff | 1.9 | 1 | 0 | rejected point 1: 23 | clean |
 | ff | 1.98 | 1 | 1 | fixed point 1: 32 | clean |
-| ss | 0.35 | 1 | 0 | rejected point 1: 68 | clean |
-| ss | 0.4 | 1 | 0 | rejected point 1: 74 | clean |
-| ss | 0.5 | 1 | 0 | rejected point 1: 59 | clean |
-| ss | 0.6 | 1 | 0 | rejected point 1: 44 | clean |
-| ss | 0.7 | 1 | 0 | rejected point 1: 32 | clean |
-| ss | 0.8 | 1 | 0 | rejected point 1: 23 | clean |
-| ss | 0.9 | 1 | 0 | rejected point 1: 5 | clean |
-| ss | 1 | 1 | 0 | rejected point 1: 13 | clean |
-| ss | 1.1 | 1 | 0 | rejected point 1: 10 | clean |
-| ss | 1.2 | 1 | 0 | rejected point 1: 9 | clean |
-| ss | 1.3 | 1 | 0 | rejected point 1: 7 | clean |
+| ss | 0.3 | 8 | 0 | rejected point 1: 58; rejected point 2: 59; rejected point 3: 58; rejected point 4: 58; rejected point 5: 58; rejected point 6: 58; rejected point 7: 58; rejected point 8: 58 | clean |
+| ss | 0.4 | 1 | 0 | rejected point 1: 80 | clean |
+| ss | 0.5 | 8 | 0 | rejected point 1: 61; rejected point 2: 61; rejected point 3: 61; rejected point 4: 61; rejected point 5: 61; rejected point 6: 61; rejected point 7: 61; rejected point 8: 61 | clean |
+| ss | 0.6 | 8 | 0 | rejected point 1: 46; rejected point 2: 46; rejected point 3: 45; rejected point 4: 46; rejected point 5: 46; rejected point 6: 45; rejected point 7: 46; rejected point 8: 46 | clean |
+| ss | 0.7 | 8 | 0 | rejected point 1: 33; rejected point 2: 33; rejected point 3: 34; rejected point 4: 34; rejected point 5: 33; rejected point 6: 33; rejected point 7: 33; rejected point 8: 34 | clean |
+| ss | 0.8 | 8 | 0 | rejected point 1: 24; rejected point 2: 24; rejected point 3: 24; rejected point 4: 24; rejected point 5: 25; rejected point 6: 24; rejected point 7: 24; rejected point 8: 24 | clean |
+| ss | 0.9 | 8 | 0 | rejected point 1: 5; rejected point 2: 5; rejected point 3: 6; rejected point 4: 6; rejected point 5: 5; rejected point 6: 5; rejected point 7: 5; rejected point 8: 5 | clean |
+| ss | 1 | 8 | 0 | rejected point 1: 14; rejected point 2: 14; rejected point 3: 14; rejected point 4: 14; rejected point 5: 14; rejected point 6: 14; rejected point 7: 14; rejected point 8: 14 | clean |
+| ss | 1.1 | 8 | 0 | rejected point 1: 11; rejected point 2: 11; rejected point 3: 11; rejected point 4: 11; rejected point 5: 11; rejected point 6: 11; rejected point 7: 11; rejected point 8: 11 | clean |
+| ss | 1.2 | 8 | 0 | rejected point 1: 8; rejected point 2: 8; rejected point 3: 9; rejected point 4: 9; rejected point 5: 9; rejected point 6: 9; rejected point 7: 8; rejected point 8: 9 | clean |
+| ss | 1.3 | 2 | 0 | rejected point 1: 8; rejected point 2: 8 | clean |
 | ss | 1.4 | 1 | 0 | rejected point 1: 6 | clean |
-| ss | 1.5 | | | | failed: /work/main/build/runs/fixed_point_steps/ss/1.5/fixed_points/coarse_down: 3 points with no solution after stepping: Warning: Dynamic gmin stepping failed; Warnin |
-| ss | 1.6 | 1 | 1 | fixed point 1: 9 | clean |
-| ss | 1.7 | | | | failed: /work/main/build/runs/fixed_point_steps/ss/1.7/fixed_points/coarse_down: 3 points with no solution after stepping: Warning: Dynamic gmin stepping failed; Warnin |
-| ss | 1.8 | 1 | 1 | fixed point 1: 4 | clean |
+| ss | 1.5 | 1 | 0 | rejected point 1: 7 | clean |
+| ss | 1.6 | 1 | 0 | rejected point 1: 8 | clean |
+| ss | 1.7 | 1 | 0 | rejected point 1: 12 | clean |
+| ss | 1.8 | 1 | 1 | fixed point 1: 5 | clean |
 | ss | 1.9 | 1 | 1 | fixed point 1: 24 | clean |
 | ss | 1.98 | 1 | 1 | fixed point 1: 32 | clean |
-| fs | 0.25 | 1 | 0 | rejected point 1: 147 | clean |
-| fs | 0.3 | 1 | 0 | rejected point 1: 164 | clean |
-| fs | 0.4 | 1 | 0 | rejected point 1: 121 | clean |
-| fs | 0.5 | 1 | 0 | rejected point 1: 80 | clean |
-| fs | 0.6 | 1 | 0 | rejected point 1: 51 | clean |
-| fs | 0.7 | 1 | 0 | rejected point 1: 34 | clean |
+| fs | 0.2 | 8 | 0 | rejected point 1: 133; rejected point 2: 133; rejected point 3: 133; rejected point 4: 133; rejected point 5: 133; rejected point 6: 133; rejected point 7: 133; rejected point 8: 133 | clean |
+| fs | 0.3 | 1 | 0 | rejected point 1: 183 | clean |
+| fs | 0.4 | 1 | 0 | rejected point 1: 127 | clean |
+| fs | 0.5 | 1 | 0 | rejected point 1: 85 | clean |
+| fs | 0.6 | 1 | 0 | rejected point 1: 55 | clean |
+| fs | 0.7 | 1 | 0 | rejected point 1: 35 | clean |
 | fs | 0.8 | 1 | 0 | rejected point 1: 24 | clean |
-| fs | 0.9 | | | | failed: candidate 4 (down/down/up): /work/main/build/runs/fixed_point_steps/fs/0.9/fixed_points/point4/validate: 3 points with no solution after stepping: Warning: Dyna |
-| fs | 1 | 8 | 0 | rejected point 1: 12; rejected point 2: 12; rejected point 3: 13; rejected point 4: 13; rejected point 5: 12; rejected point 6: 12; rejected point 7: 12; rejected point 8: 13 | clean |
-| fs | 1.1 | 1 | 0 | rejected point 1: 9 | clean |
-| fs | 1.2 | 1 | 0 | rejected point 1: 7 | clean |
+| fs | 0.9 | 1 | 0 | rejected point 1: 5 | clean |
+| fs | 1 | 1 | 0 | rejected point 1: 13 | clean |
+| fs | 1.1 | 1 | 0 | rejected point 1: 10 | clean |
+| fs | 1.2 | 1 | 0 | rejected point 1: 8 | clean |
 | fs | 1.3 | 1 | 0 | rejected point 1: 6 | clean |
-| fs | 1.4 | | | | failed: candidate 1 (up/up/up): /work/main/build/runs/fixed_point_steps/fs/1.4/fixed_points/point1/fine: 6 points with no solution after stepping: Warning: Dynamic gmin |
-| fs | 1.5 | | | | failed: /work/main/build/runs/fixed_point_steps/fs/1.5/fixed_points/coarse_up: 3 points with no solution after stepping: Warning: Dynamic gmin stepping failed; Warning: |
-| fs | 1.6 | 1 | 1 | fixed point 1: 9 | clean |
+| fs | 1.4 | 1 | 0 | rejected point 1: 6 | clean |
+| fs | 1.5 | 1 | 0 | rejected point 1: 7 | clean |
+| fs | 1.6 | 1 | 0 | rejected point 1: 8 | clean |
 | fs | 1.7 | 1 | 1 | fixed point 1: 12 | clean |
-| fs | 1.8 | 1 | 1 | fixed point 1: 4 | clean |
-| fs | 1.9 | 1 | 1 | fixed point 1: 24 | clean |
-| fs | 1.98 | 1 | 1 | fixed point 1: 30 | clean |
-| sf | 0.45 | 8 | 0 | rejected point 1: 20; rejected point 2: 20; rejected point 3: 19; rejected point 4: 19; rejected point 5: 19; rejected point 6: 20; rejected point 7: 19; rejected point 8: 20 | clean |
-| sf | 0.5 | 1 | 0 | rejected point 1: 25 | clean |
-| sf | 0.6 | 1 | 0 | rejected point 1: 24 | clean |
-| sf | 0.7 | 1 | 0 | rejected point 1: 23 | clean |
-| sf | 0.8 | 1 | 0 | rejected point 1: 20 | clean |
-| sf | 0.9 | 1 | 0 | rejected point 1: 5 | clean |
-| sf | 1 | 1 | 0 | rejected point 1: 16 | clean |
-| sf | 1.1 | 1 | 0 | rejected point 1: 14 | clean |
-| sf | 1.2 | 1 | 0 | rejected point 1: 13 | clean |
-| sf | 1.3 | 1 | 0 | rejected point 1: 12 | clean |
-| sf | 1.4 | 1 | 0 | rejected point 1: 12 | clean |
-| sf | 1.5 | 1 | 0 | rejected point 1: 12 | clean |
-| sf | 1.6 | 1 | 0 | rejected point 1: 13 | clean |
-| sf | 1.7 | 1 | 0 | rejected point 1: 13 | clean |
-| sf | 1.8 | 1 | 1 | fixed point 1: 5 | clean |
-| sf | 1.9 | 1 | 1 | fixed point 1: 22 | clean |
-| sf | 1.98 | 1 | 1 | fixed point 1: 29 | clean |
+| fs | 1.8 | 1 | 1 | fixed point 1: 5 | clean |
+| fs | 1.9 | 1 | 1 | fixed point 1: 23 | clean |
+| fs | 1.98 | 1 | 1 | fixed point 1: 31 | clean |
+| sf | 0.45 | 1 | 0 | rejected point 1: 25 | clean |
+| sf | 0.5 | 8 | 0 | rejected point 1: 27; rejected point 2: 27; rejected point 3: 27; rejected point 4: 27; rejected point 5: 27; rejected point 6: 27; rejected point 7: 27; rejected point 8: 27 | clean |
+| sf | 0.6 | 8 | 0 | rejected point 1: 25; rejected point 2: 25; rejected point 3: 26; rejected point 4: 25; rejected point 5: 25; rejected point 6: 25; rejected point 7: 26; rejected point 8: 25 | clean |
+| sf | 0.7 | 8 | 0 | rejected point 1: 23; rejected point 2: 23; rejected point 3: 23; rejected point 4: 23; rejected point 5: 23; rejected point 6: 23; rejected point 7: 23; rejected point 8: 22 | clean |
+| sf | 0.8 | 8 | 0 | rejected point 1: 21; rejected point 2: 21; rejected point 3: 21; rejected point 4: 21; rejected point 5: 21; rejected point 6: 21; rejected point 7: 21; rejected point 8: 21 | clean |
+| sf | 0.9 | 8 | 0 | rejected point 1: 5; rejected point 2: 5; rejected point 3: 6; rejected point 4: 6; rejected point 5: 5; rejected point 6: 5; rejected point 7: 5; rejected point 8: 6 | clean |
+| sf | 1 | 8 | 0 | rejected point 1: 16; rejected point 2: 16; rejected point 3: 17; rejected point 4: 17; rejected point 5: 16; rejected point 6: 16; rejected point 7: 16; rejected point 8: 16 | clean |
+| sf | 1.1 | 8 | 0 | rejected point 1: 15; rejected point 2: 15; rejected point 3: 15; rejected point 4: 15; rejected point 5: 15; rejected point 6: 15; rejected point 7: 15; rejected point 8: 15 | clean |
+| sf | 1.2 | | | | failed: candidate 1 (up/up/up): the crossing left the fine windows |
+| sf | 1.3 | 8 | 0 | rejected point 1: 13; rejected point 2: 13; rejected point 3: 13; rejected point 4: 13; rejected point 5: 13; rejected point 6: 13; rejected point 7: 13; rejected point 8: 13 | clean |
+| sf | 1.4 | 8 | 0 | rejected point 1: 12; rejected point 2: 13; rejected point 3: 12; rejected point 4: 13; rejected point 5: 12; rejected point 6: 13; rejected point 7: 12; rejected point 8: 12 | clean |
+| sf | 1.5 | 8 | 0 | rejected point 1: 12; rejected point 2: 13; rejected point 3: 12; rejected point 4: 12; rejected point 5: 12; rejected point 6: 13; rejected point 7: 12; rejected point 8: 12 | clean |
+| sf | 1.6 | 8 | 0 | rejected point 1: 12; rejected point 2: 12; rejected point 3: 13; rejected point 4: 13; rejected point 5: 13; rejected point 6: 12; rejected point 7: 13; rejected point 8: 12 | clean |
+| sf | 1.7 | 1 | 0 | rejected point 1: 14 | clean |
+| sf | 1.8 | 1 | 0 | rejected point 1: 5 | clean |
+| sf | 1.9 | 1 | 0 | rejected point 1: 23 | clean |
+| sf | 1.98 | 1 | 0 | rejected point 1: 30 | clean |
 <!-- fixed-point table: written by make fixed-points (python -m abbmatchcells.bench.startup --steps) -->
 
 ## Checks of the benches
@@ -283,7 +299,7 @@ The ring from rest has no output buffer on its first stage's output, which accou
 
 ## Simulation time
 
-Every transient that the project writes runs with ngspice's KLU matrix solver, and every DC sweep or operating point without a transient runs with Sparse. `abbmatchcells.spice.solver` picks the solver from the deck, `spice.run` writes it as `.option klu` or `.option sparse` after the title line, and a deck that names a solver of its own is refused. A run also fails unless ngspice's log names the chosen solver. The fixed-point search keeps Sparse, because its sweeps lean on gmin and source stepping, where KLU has been seen to find singular matrices. `spice.run` starts at most one ngspice process for each core that the process may use, however many threads ask, and writes each run's CPU seconds into `NAME.cpu` beside its log.
+Every transient that the project writes runs with ngspice's KLU matrix solver, and every DC sweep or operating point without a transient runs with Sparse. `abbmatchcells.spice.solver` picks the solver from the deck, `spice.run` writes it as `.option klu` or `.option sparse` after the title line, and a deck that names a solver of its own is refused. A run also fails unless ngspice's log names the chosen solver. The fixed-point search runs Sparse first and KLU only on a sweep deck that Sparse leaves with a point unsolved, because the schematic's searches in CI have only been run with Sparse. `spice.run` starts at most one ngspice process for each core that the process may use, however many threads ask, and writes each run's CPU seconds into `NAME.cpu` beside its log.
 
 ### The extracted stand-in
 
@@ -305,6 +321,39 @@ These figures come from `python -m abbmatchcells.bench.standin sweep --corners t
 | Spread, sample sigma (N - 1) over mean | 0.1902 | 0.1936 | +1.8 |
 
 The wiring capacitance of the extracted stage adds to N1, so the ring runs about 15 % slower at every corner and the gain falls by the same share, still more than three times the limit. R2, the supply current and the spread barely move.
+
+### Start-up on the stand-in
+
+`python -m abbmatchcells.bench.standin search` runs the fixed-point search at the five corners at 1.8 V and 0.9 V on the schematic and on the merged stand-in, each with the search's own solver, and on the merged stand-in once more with KLU forced. The candidates of two searches are paired nearest first where every input lies within 20 mV, and every candidate found a partner in every row. The table comes from that command run on 2026-12-26 from the working tree that was committed in 53112ae and 994706f, on 3 cores beside `make fixed-points` on the other five. In that run the search's own solver was Sparse with no fallback, and it failed at ss, where gmin, true gmin and source stepping all failed at the first point of the stand-in's coarse down sweep (IN at VDD). The ss row is therefore from `... search --conditions ss` after the KLU fallback was added, in which KLU solved that sweep.
+
+| Condition | Candidates (schematic, stand-in, stand-in with KLU) | Validated | Stand-in against schematic (mV) | KLU against the search's own solver (mV) | CPU (s), schematic, stand-in, KLU |
+|---|---|---|---|---|---|
+| tt, 1.8 V | 1, 1, 1 | 0, 0, 0 | 0.4960 | 0.4959 | 39, 51, 35 |
+| ff, 1.8 V | 8, 8, 8 | 0, 0, 0 | 0.0017 | 0.0005 | 345, 460, 329 |
+| ss, 1.8 V | 1, 1, 1 | 1, 1, 1 | 0.0003 | 0.0000 | 62, 105, 44 |
+| fs, 1.8 V | 1, 1, 1 | 1, 1, 1 | 0.0003 | 0.0000 | 55, 42, 35 |
+| sf, 1.8 V | 1, 1, 1 | 0, 0, 0 | 0.0000 | 0.0000 | 40, 33, 23 |
+| tt, 0.9 V | 8, 8, 8 | 0, 0, 0 | 0.0039 | 0.0003 | 180, 164, 156 |
+| ff, 0.9 V | 8, 8, 8 | 0, 0, 0 | 0.0011 | 0.0000 | 175, 175, 152 |
+| ss, 0.9 V | 8, 8, 8 | 0, 0, 0 | 0.5000 | 0.0001 | 188, 180, 161 |
+| fs, 0.9 V | 1, 1, 1 | 0, 0, 0 | 0.5036 | 0.0000 | 32, 32, 23 |
+| sf, 0.9 V | 8, 8, 8 | 0, 0, 0 | 6.6067 | 0.0001 | 743, 147, 139 |
+
+Where the search validates its point (ss and fs at 1.8 V), the stand-in's point lies 0.3 uV from the schematic's, and KLU's on the stand-in within 0.1 uV of Sparse's. Everywhere else every candidate is a refused fold point, where the composed curves cross on the jump of a stage's curve. Its place along the jump is only fixed to a step of the fine sweep, so it moved by one step (0.5 mV) between the netlists at tt, ss at 0.9 V and fs at 0.9 V. At sf and 0.9 V the stage's hysteresis spans 0.4981 to 0.5047 V, and the two netlists put the crossings of the same choice of curves on different edges of it, 6.6 mV apart, which misses the 1 mV that the comparison asks for. No candidate there is a fixed point, and the startup bench starts every one of them. KLU and Sparse on the stand-in agree within 0.5 mV at every condition, and KLU took 5 to 31 % less CPU everywhere but ss, where the stand-in's own search ran its coarse down sweep twice.
+
+`python -m abbmatchcells.bench.standin startup` runs the startup bench as signoff runs it (`python -m abbmatchcells.bench.startup` with the `SIGNOFF_` variables set), once for each corner on the stand-in, all five at once. The table comes from its run on 2 cores (`taskset -c 1,2`) with the code of commit bb98af0, which examines the search's candidates side by side on the cores that the run may use, and every case is a start that counted its periods.
+
+| Corner | Candidates | Cases started | Least whole periods | Minutes | Bench's minutes | CPU minutes, search and starts |
+|---|---|---|---|---|---|---|
+| tt | 1 | 2 | 4 | 7.5 | 15 | 0.9 and 2.1 |
+| ff | 8 | 9 | 4 | 13.5 | 15 | 8.2 and 5.7 |
+| ss | 1 | 2 | 4 | 8.3 | 15 | 1.8 and 1.5 |
+| fs | 1 | 2 | 4 | 7.4 | 15 | 0.9 and 1.9 |
+| sf | 1 | 2 | 4 | 6.8 | 15 | 0.6 and 2.1 |
+
+The search validated a point at ss and fs and refused every candidate elsewhere, as on the schematic, and at ss its coarse down sweep ran again with KLU. ff is the slowest corner, at 90 % of the bench's minutes with all five corners on 2 cores and nothing else running, so the margin is thin once other benches share the cores.
+
+The ring left every point that it was started from. Before commit bb98af0 the bench examined the candidates one at a time, and the same run took 15.8 minutes at ff, over the bench's 15, with 13.5 minutes of CPU (search 476 s, nine starts 335 s). At ff alone on 2 cores the bench with the candidates side by side took 7.0 minutes and 12.0 minutes of CPU (`... startup --corners ff`).
 
 ### Levers
 
@@ -334,30 +383,17 @@ The table counts the runs that a whole signoff run makes of each bench once the 
 | sweep at 1.8 V | 5 | 21.4 | 175.2 | 14.6 |
 | sweep at 0.9 V | 5 | 18.0 | 134.8 | 11.2 |
 | mc | 40 | 4.4 | 36.7 | 24.5 |
-| startup, 17 starts | 5 | 19.3 | 73.1 | 6.1 |
-| startup, fixed-point search | 5 | 73.8 | 73.8 | 6.2 |
+| startup, 17 starts | 5 | 19.3 | 158.7 | 13.2 |
+| startup, fixed-point search | 5 | 73.8 | 149.8 | 12.5 |
 | supply | 3 | 27.0 | 172.7 | 8.6 |
 | temp | 5 | 11.0 | 91.0 | 7.6 |
 | phases at 1.8 V | 3 | 3.1 | 13.1 | 0.7 |
 | phases at 0.9 V | 3 | 2.6 | 9.4 | 0.5 |
-| all | | | | 79.9 |
+| all | | | | 93.3 |
 
-The startup rows are estimates. The startup command on the schematic (the spec group at commit 21ff146) started the ring 17 times over the five corners, and its starts took 96 s of CPU in all. A start on the stand-in is taken as the ramp case, 21.5 s on average. The search fails on the RC netlist itself (Design review of the plan, section "Fifth review", row 38), and the plan runs it on a copy with the wire resistors merged, which took 209 s against the schematic's 206 s at ff in that review's runs. It is therefore counted at the schematic's 369 s over the five corners, 231 s of them at ff.
+The startup rows on the schematic come from the spec group at commit 21ff146, which started the ring 17 times over the five corners. The stand-in's startup rows are measured, from the run of `python -m abbmatchcells.bench.standin startup` in the section above (commit bb98af0, all five corners on 2 cores), whose search ran on the merged stand-in. They are about twice the earlier estimate of 12.3 minutes, which took a start at the ramp case's 21.5 s and the search at the schematic's 369 s (design review case 62). A start on the stand-in took 46.7 s on average and the search 749 s over the five corners, 494 s of them at ff.
 
-That is 79.9 minutes of CPU, which is 10.0 minutes on 8 cores, at the spec group's budget of 10, and 40.0 minutes on 2 cores, 15 minutes over its budget of 25. mc takes the most (24.5 minutes), then the two sweeps (25.8 between them). With pytest, the other checks and the planned fault `cap_gate_open`, which runs the sweep at the five corners on its own extracted block (14.6 minutes of CPU, 7.3 on 2 cores), the whole 2-core run comes to about 61 minutes (13.0 for pytest and under a minute for the installs, views, DRC, LVS and extraction in the 2-core run below, 40.0 for the spec group and 7.4 for the faults), about a minute over the 60 that CI allows. On 8 cores the same count gives about 16 minutes. The next cut is to measure from the first period after the start in step, with no settling period. The first period agreed with the next within 0.063 % over the 146 points of the spec group at commit 21ff146 and within 0.025 % over 260 points on the stand-in, against the 0.5 % that the settling check allows, and the cut saves 17 % of a mismatch sample on the stand-in. It is not taken in this release.
-
-### CI times
-
-`.ci/run` on a clean clone of commit 5ce65fc with an empty HOME, the VCO still judged on its schematic:
-
-| Cores | Whole run | pytest | spec group | drc | faults |
-|---|---|---|---|---|---|
-| 8 | 8 min 1 s | 212.6 s | 244 s | 25 s | 5 s |
-| 2 (`taskset -c 0,1`) | 21 min 41 s | 779.3 s | 497 s | 6 s | 6 s |
-
-pytest is within its budget of 5 minutes on 8 cores, but not within 10 minutes on 2. Its long simulations start together on one session pool (`tests/conftest.py`) while the other tests run, with the tests' own short runs served first, and the start-up studies count three period bounds after each start, not the bench's four, which still holds the three whole periods that the test asks for. In a run of the whole suite on 8 cores with the code of commit 5ce65fc, it used 1566 s of CPU, so 2 cores can't do better than about 13 minutes. The `.cpu` files of that run give 1204 s to the fixed-point search's own sweeps in the start-up studies and 193 s to their starts, and the slowest condition, sf at 0.9 V with eight candidates, took 509 s. The search itself is not changed in this release. Before these changes, at commit 2451082, pytest took 540 s on 8 cores and `.ci/run` 14 min 23 s, and at commit d7e113b pytest took 21 min 42 s on 2 cores.
-
-The spec group's own CPU on the schematic, from `python -m abbmatchcells.bench.cost` on the 8-core run's `spec` folder, was 15.6 minutes: sweep 3.1, mc 2.6, startup 7.5, supply 1.3, temperature 0.9 and phases 0.3. The most CPU in one run, 278.5 s, went to the startup command at ff, whose fixed-point search runs one sweep at a time.
+That is 93.3 minutes of CPU, which is 11.7 minutes on 8 cores, over the spec group's budget of 10, and 46.7 minutes on 2 cores, 21.7 minutes over its budget of 25. mc takes the most (24.5 minutes), then the two sweeps (25.8 between them) and the startup bench (25.7). With pytest, the other checks and the planned fault `cap_gate_open`, which runs the sweep at the five corners on its own extracted block (14.6 minutes of CPU, 7.3 on 2 cores), the whole 2-core run comes to about 68 minutes (13.0 for pytest and under a minute for the installs, views, DRC, LVS and extraction in the 2-core run below, 46.7 for the spec group and 7.4 for the faults), about 8 minutes over the 60 that CI allows. On 8 cores the same count gives about 18 minutes. The next cut is to measure from the first period after the start in step, with no settling period. The first period agreed with the next within 0.063 % over the 146 points of the spec group at commit 21ff146 and within 0.025 % over 260 points on the stand-in, against the 0.5 % that the settling check allows, and the cut saves 17 % of a mismatch sample on the stand-in. It is not taken in this release.
 
 ## Running the benches yourself
 
