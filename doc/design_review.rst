@@ -467,7 +467,7 @@ Case 58 is row 38 of the plan's own record (Design review of the plan, section "
    * - 60
      - The merged stand-in's candidates should lie within 1 mV of the schematic's wherever both searches find them. At sf and 0.9 V they lie up to 6.6 mV apart. Every candidate there is a refused fold point on the jump of a stage's curve, and the two netlists put the crossings of the same choice of curves on different edges of the stage's hysteresis (0.4981 to 0.5047 V).
      - margin (the search's comparison)
-     - None. A fold point is no fixed point, and its place along a jump is set by the sweep's steps, not by the circuit. Both searches refused every candidate there, and the startup bench starts each of them. Where the search validates a point (ss and fs at 1.8 V) the two netlists agree within 0.3 uV.
+     - None. A fold point is no fixed point, and its place along a jump is set by the solver's path and the sweep's steps, not by the circuit: the schematic searched with KLU put every candidate where the stand-in's lie. Both searches refused every candidate there, and the startup bench starts each of them. Where the search validates a point (ss and fs at 1.8 V) the two netlists agree within 0.3 uV.
      - The search table in ``doc/vco.md``, where the miss stays recorded.
    * - 61
      - The startup bench examined its candidates one at a time. On the stand-in at ff, with its eight candidates and all five corners sharing 2 cores, it took 15.8 minutes, over the 15 minutes that the configuration gives the bench.

@@ -299,7 +299,7 @@ The ring from rest has no output buffer on its first stage's output, which accou
 
 ## Simulation time
 
-Every transient that the project writes runs with ngspice's KLU matrix solver, and every DC sweep or operating point without a transient runs with Sparse. `abbmatchcells.spice.solver` picks the solver from the deck, `spice.run` writes it as `.option klu` or `.option sparse` after the title line, and a deck that names a solver of its own is refused. A run also fails unless ngspice's log names the chosen solver. The fixed-point search runs Sparse first and KLU only on a sweep deck that Sparse leaves with a point unsolved, because the schematic's searches in CI have only been run with Sparse. `spice.run` starts at most one ngspice process for each core that the process may use, however many threads ask, and writes each run's CPU seconds into `NAME.cpu` beside its log.
+Every transient that the project writes runs with ngspice's KLU matrix solver, and every DC sweep or operating point without a transient runs with Sparse. `abbmatchcells.spice.solver` picks the solver from the deck, `spice.run` writes it as `.option klu` or `.option sparse` after the title line, and a deck that names a solver of its own is refused. A run also fails unless ngspice's log names the chosen solver. The fixed-point search runs Sparse first and KLU only on a sweep deck that Sparse leaves with a point unsolved, because KLU is no faster on the schematic. In a one-off comparison of the search on the schematic at the ten conditions of the start-up studies (8 cores, 2026-12-26, commit de0b915), KLU took 0.24 to 3.0 times Sparse's CPU at 0.9 V (137 against 575 s at sf, 78 against 26 s at fs), and at 1.8 V its coarse sweeps fell back to source stepping at most points and had each used over 6 minutes of CPU, without finishing, when the comparison was stopped. Sparse's whole search took 29 to 248 s at 1.8 V. `spice.run` starts at most one ngspice process for each core that the process may use, however many threads ask, and writes each run's CPU seconds into `NAME.cpu` beside its log.
 
 ### The extracted stand-in
 
@@ -339,7 +339,7 @@ The wiring capacitance of the extracted stage adds to N1, so the ring runs about
 | fs, 0.9 V | 1, 1, 1 | 0, 0, 0 | 0.5036 | 0.0000 | 32, 32, 23 |
 | sf, 0.9 V | 8, 8, 8 | 0, 0, 0 | 6.6067 | 0.0001 | 743, 147, 139 |
 
-Where the search validates its point (ss and fs at 1.8 V), the stand-in's point lies 0.3 uV from the schematic's, and KLU's on the stand-in within 0.1 uV of Sparse's. Everywhere else every candidate is a refused fold point, where the composed curves cross on the jump of a stage's curve. Its place along the jump is only fixed to a step of the fine sweep, so it moved by one step (0.5 mV) between the netlists at tt, ss at 0.9 V and fs at 0.9 V. At sf and 0.9 V the stage's hysteresis spans 0.4981 to 0.5047 V, and the two netlists put the crossings of the same choice of curves on different edges of it, 6.6 mV apart, which misses the 1 mV that the comparison asks for. No candidate there is a fixed point, and the startup bench starts every one of them. KLU and Sparse on the stand-in agree within 0.5 mV at every condition, and KLU took 5 to 31 % less CPU everywhere but ss, where the stand-in's own search ran its coarse down sweep twice.
+Where the search validates its point (ss and fs at 1.8 V), the stand-in's point lies 0.3 uV from the schematic's, and KLU's on the stand-in within 0.1 uV of Sparse's. Everywhere else every candidate is a refused fold point, where the composed curves cross on the jump of a stage's curve. Its place along the jump is only fixed to a step of the fine sweep, so it moved by one step (0.5 mV) between the netlists at tt, ss at 0.9 V and fs at 0.9 V. At sf and 0.9 V the stage's hysteresis spans 0.4981 to 0.5047 V, and the schematic's and the stand-in's candidates lie on different edges of it, 6.6 mV apart, which misses the 1 mV that the comparison asks for. The solver, not the netlist, moves them: the same search on the schematic with KLU forced, in a one-off run on 4 cores with the code of de0b915, put every candidate where the stand-in's lie (0.504598 V on every input for up/up/up, against 0.498101, 0.504601 and 0.498105 V with Sparse). No candidate there is a fixed point, and the startup bench starts every one of them. KLU and Sparse on the stand-in agree within 0.5 mV at every condition, and KLU took 5 to 31 % less CPU everywhere but ss, where the stand-in's own search ran its coarse down sweep twice.
 
 `python -m abbmatchcells.bench.standin startup` runs the startup bench as signoff runs it (`python -m abbmatchcells.bench.startup` with the `SIGNOFF_` variables set), once for each corner on the stand-in, all five at once. The table comes from its run on 2 cores (`taskset -c 1,2`) with the code of commit bb98af0, which examines the search's candidates side by side on the cores that the run may use, and every case is a start that counted its periods.
 
@@ -394,6 +394,19 @@ The table counts the runs that a whole signoff run makes of each bench once the 
 The startup rows on the schematic come from the spec group at commit 21ff146, which started the ring 17 times over the five corners. The stand-in's startup rows are measured, from the run of `python -m abbmatchcells.bench.standin startup` in the section above (commit bb98af0, all five corners on 2 cores), whose search ran on the merged stand-in. They are about twice the earlier estimate of 12.3 minutes, which took a start at the ramp case's 21.5 s and the search at the schematic's 369 s (design review case 62). A start on the stand-in took 46.7 s on average and the search 749 s over the five corners, 494 s of them at ff.
 
 That is 93.3 minutes of CPU, which is 11.7 minutes on 8 cores, over the spec group's budget of 10, and 46.7 minutes on 2 cores, 21.7 minutes over its budget of 25. mc takes the most (24.5 minutes), then the two sweeps (25.8 between them) and the startup bench (25.7). With pytest, the other checks and the planned fault `cap_gate_open`, which runs the sweep at the five corners on its own extracted block (14.6 minutes of CPU, 7.3 on 2 cores), the whole 2-core run comes to about 68 minutes (13.0 for pytest and under a minute for the installs, views, DRC, LVS and extraction in the 2-core run below, 46.7 for the spec group and 7.4 for the faults), about 8 minutes over the 60 that CI allows. On 8 cores the same count gives about 18 minutes. The next cut is to measure from the first period after the start in step, with no settling period. The first period agreed with the next within 0.063 % over the 146 points of the spec group at commit 21ff146 and within 0.025 % over 260 points on the stand-in, against the 0.5 % that the settling check allows, and the cut saves 17 % of a mismatch sample on the stand-in. It is not taken in this release.
+
+### CI times
+
+`.ci/run` on a clean clone with an empty HOME, the VCO still judged on its schematic:
+
+| Commit | Cores | Whole run | pytest | spec group | drc | faults |
+|---|---|---|---|---|---|---|
+| 5ce65fc | 8 | 8 min 1 s | 212.6 s | 244 s | 25 s | 5 s |
+| 5ce65fc | 2 (`taskset -c 0,1`) | 21 min 41 s | 779.3 s | 497 s | 6 s | 6 s |
+| de0b915 | 8 | 9 min 20 s | 330.6 s | 194 s | 34 s | 7 s |
+| de0b915 | 2 (`taskset -c 0,1`) | 26 min 59 s | 997.1 s | 583 s | 34 s | 7 s |
+
+pytest is over its budgets at de0b915, 5 minutes on 8 cores and 10 on 2. A second run of the suite on the same clone with nothing else running took 300.1 s on 8 cores. Its long simulations start together on one session pool (`tests/conftest.py`) while the other tests run, with the tests' own short runs served first, and the start-up studies count three period bounds after each start, not the bench's four. In that second run the `.cpu` files gave 1662 s to the fixed-point search's own sweeps in the start-up studies and 262 s to their starts, and sf at 0.9 V alone took 670 s of search. The search has not grown. The same search at sf and 0.9 V on the schematic took 603 s of CPU with the code of commit 2f97ff7 and 629 s with the code of de0b915, side by side on 4 cores each. The machine itself ran slower than at 5ce65fc, where the same sweeps took 1204 s. The benches, whose decks did not change, also took about 40 % more CPU (sweep 4.4 against 3.1 minutes, mc 3.8 against 2.6, from `python -m abbmatchcells.bench.cost` on the 8-core run's `spec` folder). The spec group still ran faster, because the startup bench now examines its candidates side by side: the startup command at ff took 387.7 s of CPU in its longest run, and the spec group 22.0 minutes of CPU in all.
 
 ## Running the benches yourself
 
