@@ -186,6 +186,11 @@ def read_cpu(path):
     return seconds
 
 
+def folder_cpu(folder):
+    """CPU seconds of every run under a folder, from the NAME.cpu files that run() writes."""
+    return sum(read_cpu(path) for path in pathlib.Path(folder).rglob("*.cpu"))
+
+
 def cores():
     """The cores this process may use, which taskset can make fewer than the machine's."""
     return len(os.sched_getaffinity(0))

@@ -349,3 +349,11 @@ def test_failed_points_are_counted_by_point():
     print(points)
     assert len(points) == 2
     assert points[1] == ["Warning: Dynamic gmin stepping failed"]
+
+
+def test_a_long_failure_shows_six_lines():
+    points = fixed_points.failed_points(UNSOLVED * 5)
+    text = fixed_points._failures("sparse", points)
+    print(text)
+    assert text.startswith("5 points with no solution after stepping with sparse: ")
+    assert text.count("Warning") == 6

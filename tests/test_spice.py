@@ -247,3 +247,16 @@ def test_read_cpu_garbled(tmp_path, text):
     print(f"refuses {text!r}")
     with pytest.raises(spice.SimulationError, match="garbled"):
         spice.read_cpu(tmp_path / "run.cpu")
+
+
+def test_folder_cpu_sums_every_run(tmp_path):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "a" / "run.cpu").write_text("1.5\n")
+    (tmp_path / "sweeps.cpu").write_text("2.25\n")
+    assert spice.folder_cpu(tmp_path) == pytest.approx(3.75)
+
+
+def test_folder_cpu_refuses_a_garbled_file(tmp_path):
+    (tmp_path / "run.cpu").write_text("fast\n")
+    with pytest.raises(spice.SimulationError, match="garbled CPU time"):
+        spice.folder_cpu(tmp_path)

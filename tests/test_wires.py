@@ -143,3 +143,10 @@ def test_merged_standin_has_the_schematic_nets(cell):
     print(f"{cell}: {wires.resistors(text)} resistors in the stand-in, nets {' '.join(sorted(found))}")
     assert wires.resistors(merged) == 0
     assert found == drawn
+
+
+def test_a_port_joined_to_ground_fails():
+    # the port would otherwise keep its name on the .subckt line while its pieces became ground
+    text = ".subckt cell A VSS\nX1 A VSS__1 A A model\nR1 VSS__1 VSS 5\nR2 VSS 0 5\n.ends\n"
+    with pytest.raises(wires.WireError, match="ports VSS and 0 are joined"):
+        wires.merge(text)

@@ -120,7 +120,7 @@ def measure(job, netlist, folder):
             raise result["ramp"]
     else:
         vco.run_condition(bench, condition, folder, seed, netlist=netlist)
-    return sum(spice.read_cpu(path) for path in folder.rglob("*.cpu"))
+    return spice.folder_cpu(folder)
 
 
 def measure_all(jobs, netlist, folder):

@@ -213,7 +213,7 @@ def _points(start, stop, step):
 
 
 def _failures(solver, points):
-    shown = "; ".join(line for point in points for line in point[:6])
+    shown = "; ".join([line for point in points for line in point][:6])
     return f"{len(points)} point{'s' if len(points) != 1 else ''} with no solution after stepping with {solver}: " \
         + shown
 

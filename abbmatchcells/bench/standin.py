@@ -166,11 +166,6 @@ def failures(results):
     return [(key, value) for key, value in results.items() if isinstance(value, Exception)]
 
 
-def folder_cpu(folder):
-    """CPU seconds of every ngspice run under a folder."""
-    return sum(spice.read_cpu(path) for path in pathlib.Path(folder).rglob("*.cpu"))
-
-
 def fresh(folder):
     folder = pathlib.Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
@@ -191,7 +186,7 @@ def search_one(condition, kind, netlist, runs):
     except (fixed_points.FixedPointError, spice.SimulationError) as error:
         log(f"failed: {error}")
         points = error
-    return points, folder_cpu(folder)
+    return points, spice.folder_cpu(folder)
 
 
 def search(path, conditions, runs=None):
@@ -256,7 +251,8 @@ def startup_one(corner, netlist, runs):
                               env=environment, stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT)
     wall = time.monotonic() - began
     print(f"standin startup {corner}: exit {done.returncode} after {wall / 60:.1f} min", file=sys.stderr, flush=True)
-    return {"output": log.read_text(), "status": done.returncode, "wall": wall, "cpu": folder_cpu(folder)}
+    return {"output": log.read_text(), "status": done.returncode, "wall": wall,
+            "cpu": spice.folder_cpu(folder)}
 
 
 def startup_runs(path, corners, runs=None):

@@ -127,9 +127,7 @@ class Union:
 
 def _name(scope, members, spelling):
     """The name a group of pieces takes: ground, a port, a name that is no piece, then the shortest."""
-    if "0" in members:
-        return "0"
-    ports = [port for port in scope.ports if port.lower() in members]
+    ports = [port for port in scope.ports if port.lower() in members] + (["0"] if "0" in members else [])
     if len(ports) > 1:
         raise WireError(f"subcircuit {scope.name}: ports {' and '.join(ports)} are joined by wire resistors "
                         f"(line {scope.first.number})")
@@ -173,23 +171,29 @@ def _merge_scope(scope):
     return kept, len(resistors)
 
 
-def merge(text):
-    """The netlist with every wire resistor merged, so each net is one node again.
-
-    A group of pieces takes the name of a port, or the name that is no piece
-    (NET beside NET__3), or else its shortest name. Capacitors that fall on one
-    node are dropped. A netlist with no resistor comes back unchanged.
-    """
+def _merged(text):
+    """The merged netlist and the count of resistors merged."""
     scopes = parse(text)
     merged = [_merge_scope(scope) for scope in scopes]
-    if not any(count for _, count in merged):
-        return text
+    count = sum(found for _, found in merged)
+    if not count:
+        return text, 0
     lines = []
     for scope, (kept, _) in zip(scopes, merged):
         if scope.first is not None:
             lines.append(scope.first.text)
         lines += kept
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", count
+
+
+def merge(text):
+    """The netlist with every wire resistor merged, so each net is one node again.
+
+    A group of pieces takes the name of a port (or ground), or the name that is no
+    piece (NET beside NET__3), or else its shortest name. Capacitors that fall on
+    one node are dropped. A netlist with no resistor comes back unchanged.
+    """
+    return _merged(text)[0]
 
 
 def resistors(text):
@@ -205,12 +209,12 @@ def write_merged(netlist, folder):
     except OSError as error:
         raise WireError(f"can't read the netlist: {error}") from error
     try:
-        merged = merge(text)
+        merged, count = _merged(text)
     except WireError as error:
         raise WireError(f"{netlist.name}: {error}") from None
     path = pathlib.Path(folder) / "merged.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"* Written by abbmatchcells.bench.wires from {netlist.name}, {resistors(text)} wire "
+    path.write_text(f"* Written by abbmatchcells.bench.wires from {netlist.name}, {count} wire "
                     "resistors merged\n" + merged)
     return path
 
