@@ -74,7 +74,7 @@ The startup bench (`benches/startup.sp`, `python -m abbmatchcells.bench.startup`
 
 `abbmatchcells.bench.fixed_points` opens the ring: every gate on a ring net is moved to a port of its own, so that each stage's input can be driven alone while its output is loaded by its own drains only. At the corner being run, each stage is swept alone from 0 V to VDD and back in 10 mV steps, with vntol 1e-12 and N1 and N2 preset by `.nodeset` to the branch that each end of the sweep holds. The three curves are composed, piecewise linear between samples, over the eight choices of up or down curve for the three stages, and every crossing of RING3 to stage 1 to stage 2 to stage 3 to RING3 is a candidate. Each candidate is swept again in 0.5 mV steps over +/- 10 mV around each stage's input and composed once more. It is then validated by sweeping each stage alone over its input +/- 0.5 mV in 20 steps: the output must pass within 1 mV of the next stage's input while N1 moves less than 10 mV from step to step. A sweep deck that leaves a point with no solution after every fallback of ngspice (gmin stepping, true gmin stepping, source stepping) runs once more with KLU, and fails the search with the lines that both runs logged if KLU leaves a point unsolved too. ngspice's own last fallback, a transient op of 10 us, is never taken for a solution, because the ring's nodes settle in milliseconds.
 
-On an RC-extracted netlist every net is a chain of pieces joined by wire resistors, 1765 of them in the extracted stand-in of the block, from 0.49 ohm to 4.46 Gohm. Swept there, gmin and source stepping fail at some points with either solver, and Sparse's fallback points are no solutions (design review case 58). The search therefore sweeps a copy of the netlist with every wire resistor merged (`abbmatchcells.bench.wires`), which it writes as `merged.spice` into its run folder. Each group of pieces that resistors join becomes one node, named after the cell's port or after the net that the pieces belong to (N1 for N1__a_93_3260t4), and a capacitor left with both ends on one node is dropped. Merged, the extracted stage holds exactly the 17 nets of its schematic and the bias its 4, which `tests/test_wires.py` checks on the stand-in. The startup bench then starts the ring on the extracted netlist itself, with `.ic` lines on every piece of each ring net and of N1 and N2 in each stage, found by following the wire resistors and ports through the hierarchy. In `tests/test_startup.py::test_fixed_point_start_holds_every_piece_of_the_standin` every piece starts at its value at tt. In a one-off run of the same deck with `.ic` on the named nodes alone, the other pieces started 0.4 to 70 nV off.
+On an RC-extracted netlist every net is a chain of pieces joined by wire resistors, 1765 of them in the extracted stand-in of the block, from 0.49 ohm to 4.46 Gohm. Swept there, gmin and source stepping fail at some points with either solver, and Sparse's fallback points are no solutions (design review case 58). The search therefore sweeps a copy of the netlist with every wire resistor merged (`abbmatchcells.bench.wires`), which it writes as `merged.spice` into its run folder. Each group of pieces that resistors join becomes one node, named after the cell's port or after the net that the pieces belong to (N1 for N1__a_93_3260t4), and a capacitor left with both ends on one node is dropped. Merged, the extracted stage holds exactly the 17 nets of its schematic and the bias its 4, which `tests/test_wires.py` checks on the stand-in. The startup bench then starts the ring on the extracted netlist itself, with `.ic` lines on every piece of each ring net and of N1 and N2 in each stage, found by following the wire resistors and ports through the hierarchy. In `tests/test_startup.py::test_fixed_point_start_holds_every_piece_of_the_standin` every piece starts at its value at tt. In a one-off run of the same deck with `.ic` on the named nodes alone (2026-12-26, with the code that was committed as 8c65b8d), the other pieces started 0.4 to 70 nV off.
 
 With the sizes before the sizing loop, a stage's output at tt and 1.8 V fell by 0.2 V for 0.5 nV more input near the crossing, which no single solve can resolve to 1 mV, so a point is valid when its stage passes through the next input somewhere within 0.5 mV of its own. The symmetric fixed point found at tt then lay within 0.5 mV of the operating point of one stage with its output tied to its input, which `tests/test_startup.py` checks. At ff and 1.8 V, and at every corner at 0.9 V, a stage's output switches on its unstable middle branch, inside a hysteresis of a few millivolts, which a sweep of the input can't follow. The composed curves then cross only on the jump of a fold, and validation refused the point because N1 jumped by 0.25 to 0.3 V. The fixed point itself is not found there (design review case 41), and only the refused fold points are started.
 
@@ -186,7 +186,7 @@ Of the 90 steps, 89 searched clean. They gave 402 candidates, of which validatio
 | ff | 0.4 | 8 | 0 | rejected point 1: 44; rejected point 2: 43; rejected point 3: 44; rejected point 4: 43; rejected point 5: 44; rejected point 6: 43; rejected point 7: 44; rejected point 8: 44 | clean |
 | sf | 1.2 | | | | failed: candidate 1 (up/up/up): the crossing left the fine windows |
 
-The rest state at tt and 0.3 V sits at the lowest supply at which the stages switch, and it does not survive a rising supply. In a one-off run of the startup deck on the schematic, started from each of the 4 validated points at 0.3 V with VDD ramped to 0.5 V over 10 s, the ring left every point within 0.19 to 0.43 s, at 0.304 to 0.309 V, and ran at 245.272 ms at 0.5 V. Apart from sf at 1.2 V, which was not searched, the ring left every point that was started at every step from 0.35 V up.
+The rest state at tt and 0.3 V sits at the lowest supply at which the stages switch, and it does not survive a rising supply. In a one-off run of the startup deck on the schematic (2026-12-26, code of e92ea4b), started from each of the 4 validated points at 0.3 V with VDD ramped to 0.5 V over 10 s, the ring left every point within 0.19 to 0.43 s, at 0.304 to 0.309 V, and ran at 245.272 ms at 0.5 V. Apart from sf at 1.2 V, which was not searched, the ring left every point that was started at every step from 0.35 V up.
 
 <!-- fixed-point table: written by make fixed-points (python -m abbmatchcells.bench.startup --steps) -->
 | Corner | VDD (V) | Candidates | Validated | Whole periods after each start | Search |
@@ -324,7 +324,7 @@ The wiring capacitance of the extracted stage adds to N1, so the ring runs about
 
 ### Start-up on the stand-in
 
-`python -m abbmatchcells.bench.standin search` runs the fixed-point search at the five corners at 1.8 V and 0.9 V on the schematic and on the merged stand-in, each with the search's own solver, and on the merged stand-in once more with KLU forced. The candidates of two searches are paired nearest first where every input lies within 20 mV, and every candidate found a partner in every row. The table comes from that command run on 2026-12-26 from the working tree that was committed in 53112ae and 994706f, on 3 cores beside `make fixed-points` on the other five. In that run the search's own solver was Sparse with no fallback, and it failed at ss, where gmin, true gmin and source stepping all failed at the first point of the stand-in's coarse down sweep (IN at VDD). The ss row is therefore from `... search --conditions ss` after the KLU fallback was added, in which KLU solved that sweep.
+`python -m abbmatchcells.bench.standin search` runs the fixed-point search at the five corners at 1.8 V and 0.9 V on the schematic and on the merged stand-in, each with the search's own solver, and on the merged stand-in once more with KLU forced. The candidates of two searches are paired nearest first where every input lies within 20 mV, and every candidate found a partner in every row. The table comes from that command run on 2026-12-26 from the working tree that was committed in 53112ae and 994706f, on 3 cores beside `make fixed-points` on the other five. In that run the search's own solver was Sparse with no fallback, and it failed at ss, where gmin, true gmin and source stepping all failed at the first point of the stand-in's coarse down sweep (IN at VDD). The ss row is therefore from `... search --conditions ss` with the code of commit 994706f, which has the KLU fallback, and KLU solved that sweep.
 
 | Condition | Candidates (schematic, stand-in, stand-in with KLU) | Validated | Stand-in against schematic (mV) | KLU against the search's own solver (mV) | CPU (s), schematic, stand-in, KLU |
 |---|---|---|---|---|---|
@@ -341,7 +341,7 @@ The wiring capacitance of the extracted stage adds to N1, so the ring runs about
 
 Where the search validates its point (ss and fs at 1.8 V), the stand-in's point lies 0.3 uV from the schematic's, and KLU's on the stand-in within 0.1 uV of Sparse's. Everywhere else every candidate is a refused fold point, where the composed curves cross on the jump of a stage's curve. Its place along the jump is only fixed to a step of the fine sweep, so it moved by one step (0.5 mV) between the netlists at tt, ss at 0.9 V and fs at 0.9 V. At sf and 0.9 V the stage's hysteresis spans 0.4981 to 0.5047 V, and the schematic's and the stand-in's candidates lie on different edges of it, 6.6 mV apart, which misses the 1 mV that the comparison asks for. The solver, not the netlist, moves them: the same search on the schematic with KLU forced, in a one-off run on 4 cores with the code of de0b915, put every candidate where the stand-in's lie (0.504598 V on every input for up/up/up, against 0.498101, 0.504601 and 0.498105 V with Sparse). No candidate there is a fixed point, and the startup bench starts every one of them. KLU and Sparse on the stand-in agree within 0.5 mV at every condition, and KLU took 5 to 31 % less CPU everywhere but ss, where the stand-in's own search ran its coarse down sweep twice.
 
-`python -m abbmatchcells.bench.standin startup` runs the startup bench as signoff runs it (`python -m abbmatchcells.bench.startup` with the `SIGNOFF_` variables set), once for each corner on the stand-in, all five at once. The table comes from its run on 2 cores (`taskset -c 1,2`) with the code of commit bb98af0, which examines the search's candidates side by side on the cores that the run may use, and every case is a start that counted its periods.
+`python -m abbmatchcells.bench.standin startup` runs the startup bench's command as signoff would (`python -m abbmatchcells.bench.startup` with the `SIGNOFF_` variables set), once for each corner on the stand-in, all five at once. signoff itself does not run it, because signoff runs the bench on the `vco` cell and its own extraction, and the block has no layout yet. The runner writes the header with `abbmatchcells.spice.header`, not signoff's. The table comes from its run on 2 cores (`taskset -c 1,2`) with the code of commit bb98af0, which examines the search's candidates side by side on the cores that the run may use, and every case is a start that counted its periods.
 
 | Corner | Candidates | Cases started | Least whole periods | Minutes | Bench's minutes | CPU minutes, search and starts |
 |---|---|---|---|---|---|---|
