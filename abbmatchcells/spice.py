@@ -26,7 +26,8 @@ SPICEINIT = (
 )
 
 # Without ngbehavior=hsa ngspice reads the sky130 models differently and goes on
-# without a word, so a deck copied away from its start-up file stops here instead.
+# without a word, so every deck that run() writes stops here without it, also when
+# copied away from its start-up file or given a header that signoff wrote.
 GUARD = (
     ".control",
     "if $?ngbehavior = 0",
@@ -64,6 +65,7 @@ CONTINUOUS = (
 SOLVERS = {"transient": "klu", "dc": "sparse"}
 SOLVER_NAMES = {"klu": "KLU", "sparse": "SPARSE"}
 TRANSIENT = re.compile(r"^\s*\.?tran\s", re.MULTILINE | re.IGNORECASE)
+INCLUDE = re.compile(r"^[ \t]*\.inc(?:lude)?[ \t]+(\"[^\"\n]+\"|'[^'\n]+'|\S+)", re.MULTILINE | re.IGNORECASE)
 OWN_SOLVER = re.compile(r"^\s*\.?options?\b[^\n]*\b(klu|sparse)\b", re.MULTILINE | re.IGNORECASE)
 SOLVER_USED = re.compile(r"^Using (\S+) .*as Direct Linear Solver", re.MULTILINE)
 
@@ -129,7 +131,6 @@ def header(process="tt", temp=27, vdd=1.8, seed=None, **override):
     lines += [f".option seed={1 if seed is None else seed} {line}",
               f".temp {temp:g}",
               f".param vdd={vdd:g}"]
-    lines += GUARD
     return "\n".join(lines) + "\n"
 
 
@@ -143,23 +144,64 @@ def figures(text):
     return found
 
 
-def solver(deck):
-    """The matrix solver for a deck: KLU where it runs a transient, Sparse otherwise.
+def included(deck, folder):
+    """The project's text that a deck run in folder reads, as (path, text) pairs, the
+    deck itself first with path None.
 
-    A deck that names a solver itself is refused, so that this stays the one place
-    that sets it.
+    ngspice 45 looks for a relative .include first from the folder it runs in and then
+    beside the file that names it, and so does this. Files under PDK_ROOT hold the kit's
+    models, not analyses, so they are only checked to exist. A file that can't be found
+    or read raises SimulationError naming it.
     """
-    own = OWN_SOLVER.search(deck)
-    if own:
-        raise SimulationError(f"the deck sets the solver itself ({own.group(0).strip()!r}); "
-                              "spice.solver chooses it")
-    return SOLVERS["transient" if TRANSIENT.search(deck) else "dc"]
+    folder = pathlib.Path(folder).resolve()
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
+    found, seen = [(None, deck)], set()
+    queue = [(folder, deck, "the deck")]
+    while queue:
+        beside, text, label = queue.pop(0)
+        for match in INCLUDE.finditer(text):
+            name = os.path.expanduser(match.group(1).strip("\"'"))
+            places = [pathlib.Path(name)] if os.path.isabs(name) else [folder / name, beside / name]
+            path = next((place.resolve() for place in places if place.is_file()), None)
+            if path is None:
+                raise SimulationError(f"{label} includes {name}, which is not a file "
+                                      f"(looked for {', '.join(str(place) for place in places)})")
+            if path in seen or path.is_relative_to(kit):
+                seen.add(path)
+                continue
+            seen.add(path)
+            try:
+                content = path.read_text(errors="replace")
+            except OSError as error:
+                raise SimulationError(f"{label} includes {path}, which can't be read: {error}") from error
+            found.append((path, content))
+            queue.append((path.parent, content, str(path)))
+    return found
 
 
-def with_solver(deck, chosen):
-    """The deck with the solver's .option line after the title."""
+def solver(deck, folder):
+    """The matrix solver for a deck run in folder: KLU where it or a file that it
+    includes runs a transient, Sparse otherwise.
+
+    A deck or included file that names a solver itself is refused, so that this stays
+    the one place that sets it.
+    """
+    transient = False
+    for path, text in included(deck, folder):
+        own = OWN_SOLVER.search(text)
+        if own:
+            where = "the deck" if path is None else str(path)
+            raise SimulationError(f"{where} sets the solver itself ({own.group(0).strip()!r}); "
+                                  "spice.solver chooses it")
+        transient = transient or bool(TRANSIENT.search(text))
+    return SOLVERS["transient" if transient else "dc"]
+
+
+def prepared(deck, chosen):
+    """The deck as run() writes it: the solver's .option line and the start-up guard
+    after the title."""
     title, _, body = deck.partition("\n")
-    return f"{title}\n.option {chosen}\n{body}"
+    return "\n".join([title, f".option {chosen}", *GUARD, body])
 
 
 def check_solver(log, chosen, label):
@@ -211,13 +253,13 @@ def run(deck, folder, name="run", init=SPICEINIT, matrix=None):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    chosen = solver(deck)
+    chosen = solver(deck, folder)
     if matrix is not None:
         if matrix not in SOLVER_NAMES:
             raise SimulationError(f"no solver {matrix!r}: the choices are {', '.join(SOLVER_NAMES)}")
         chosen = matrix
     path = folder / f"{name}.sp"
-    path.write_text(with_solver(deck, chosen))
+    path.write_text(prepared(deck, chosen))
     environment = dict(os.environ, HOME=str(folder), OMP_NUM_THREADS="1")
 
     # reap the child with wait4, which gives its own CPU time even with other runs going

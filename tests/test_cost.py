@@ -2,7 +2,8 @@
 
 import pytest
 
-from abbmatchcells.bench import cost
+from abbmatchcells import spice
+from abbmatchcells.bench import cost, vco
 
 
 def write(folder, seconds):
@@ -166,3 +167,14 @@ def test_lever_table_changes_worked_by_hand():
     lines = text.splitlines()[2:]
     changes = [line.split("|")[3].strip() for line in lines]
     assert changes == ["", "+1.000", "+0.000", "-0.990", "+2.000", "+2.000", "-2.000", "+0.000"]
+
+
+def test_committed_lever_takes_the_benches_own_solver(tmp_path):
+    # the rows before it forced KLU, which must be what spice.solver picks for the deck
+    label, matrix, *settings = cost.LEVERS[cost.COMMITTED]
+    assert matrix is None and "as committed" in label
+    deck, _ = cost.lever_deck(vco.SCHEMATIC, "ff", tmp_path, *settings)
+    chosen = spice.solver(deck, tmp_path)
+    forced = {row[1] for row in cost.LEVERS[1:cost.COMMITTED]}
+    print(f"spice.solver picks {chosen}; the levers before the committed row force {forced}")
+    assert forced == {chosen} == {"klu"}

@@ -178,7 +178,7 @@ def fake_sweeps(monkeypatch, logs):
     ran = []
 
     def fake_run(deck, folder, name, matrix=None):
-        chosen = matrix or fixed_points.spice.solver(deck)
+        chosen = matrix or fixed_points.spice.solver(deck, folder)
         ran.append((name, chosen))
         (folder / f"{name}.out").write_text(logs[chosen])
         (folder / "sweep1").write_text("in a b c\n" + "".join(f"{x} {1.8 - x} 0.1 0.2\n" for x in (0, 0.9, 1.8)))
@@ -188,6 +188,8 @@ def fake_sweeps(monkeypatch, logs):
 
 
 def sweep_once(tmp_path, matrix=None, log=None):
+    for name in "hno":
+        (tmp_path / name).write_text("* empty\n")
     return fixed_points.run_sweeps(tmp_path, tmp_path / "h", tmp_path / "n", tmp_path / "o", 1.8, 0.5,
                                    {1: (1.8, 0)}, False, [(1, 0, 1.8, 0.9)], matrix=matrix, log=log)
 

@@ -1,8 +1,5 @@
 # Settings and runs of ngspice
 
-import os
-import subprocess
-
 import pytest
 
 from abbmatchcells import spice
@@ -94,20 +91,21 @@ def test_run_dropped_line(tmp_path):
 
 
 def guarded(folder, init):
-    """The resistor deck behind the start-up guard, run by ngspice with the given .spiceinit lines."""
-    folder.mkdir()
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    deck = RESISTOR.format(extra="").replace("R1 a 0 1k\n", "R1 a 0 1k\n" + "\n".join(spice.GUARD) + "\n")
-    (folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, HOME=str(folder))
-    return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True)
+    """The resistor deck, which has no header and so no guard of its own, run through
+    spice.run with the given .spiceinit lines."""
+    return spice.run(RESISTOR.format(extra=""), folder, init=init)
 
 
 def test_guard_passes_the_start_up_settings(tmp_path):
-    result = guarded(tmp_path / "hsa", spice.SPICEINIT)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert spice.figures(result.stdout)["current"] == pytest.approx(1e-3)
+    found = guarded(tmp_path, spice.SPICEINIT)
+    assert found["current"] == pytest.approx(1e-3)
+
+
+def test_run_writes_the_guard_after_the_solver(tmp_path):
+    guarded(tmp_path, spice.SPICEINIT)
+    lines = (tmp_path / "run.sp").read_text().splitlines()
+    assert lines[1] == ".option sparse"
+    assert tuple(lines[2:2 + len(spice.GUARD)]) == spice.GUARD
 
 
 @pytest.mark.parametrize("behaviour, message", [
@@ -119,18 +117,15 @@ def test_guard_stops_a_run_without_hsa(tmp_path, behaviour, message):
     init = [line for line in spice.SPICEINIT if "ngbehavior" not in line]
     if behaviour:
         init.append(f"set ngbehavior={behaviour}")
-    result = guarded(tmp_path / "run", init)
-    log = result.stdout + result.stderr
+    with pytest.raises(spice.SimulationError, match=message):
+        guarded(tmp_path, init)
+    log = (tmp_path / "run.out").read_text()
     print(log.strip().splitlines()[-3:])
-    assert result.returncode != 0
-    assert message in log
     assert "current =" not in log
 
 
-def test_header_carries_the_guard():
-    lines = spice.header("tt").splitlines()
-    start = lines.index(".control")
-    assert tuple(lines[start:start + len(spice.GUARD)]) == spice.GUARD
+def test_header_leaves_the_guard_to_run():
+    assert ".control" not in spice.header("tt").splitlines()
 
 
 # wrdata rows
@@ -177,7 +172,7 @@ echo final = $&final
                          ids=["operating point", "transient"])
 def test_solver_by_analysis(tmp_path, deck, chosen):
     print(f"expects {chosen}")
-    assert spice.solver(deck) == chosen
+    assert spice.solver(deck, tmp_path) == chosen
     spice.run(deck, tmp_path)
     log = (tmp_path / "run.out").read_text()
     assert f"Using {spice.SOLVER_NAMES[chosen]}" in log
@@ -197,6 +192,83 @@ def test_deck_that_sets_its_own_solver_fails(tmp_path, line):
     print(f"refuses {line!r}")
     with pytest.raises(spice.SimulationError, match="sets the solver itself"):
         spice.run(deck, tmp_path)
+
+
+# the solver from what ngspice reads: a transient in an included file counts
+
+CHARGE_CIRCUIT = "V1 a 0 pulse(0 1 0 1n 1n 1 2)\nR1 a b 1k\nC1 b 0 1n\n"
+# meas, because an echo of a vector's value came back empty from an included .control
+CHARGE_CONTROL = ".control\ntran 0.1u 5u\nmeas tran final find v(b) at=5u\n.endc\n"
+
+
+def test_transient_in_an_included_file_runs_klu(tmp_path):
+    (tmp_path / "points.inc").write_text(CHARGE_CONTROL)
+    deck = "charging, analysis included\n" + CHARGE_CIRCUIT + ".include points.inc\n.end\n"
+    assert spice.solver(deck, tmp_path) == "klu"
+    found = spice.run(deck, tmp_path)
+    log = (tmp_path / "run.out").read_text()
+    print(f"final {found['final']:.5f} V, {spice.SOLVER_USED.findall(log)}")
+    assert found["final"] == pytest.approx(1 - 2.718281828 ** -5, rel=1e-3)
+    assert spice.SOLVER_USED.findall(log) == ["KLU"]
+
+
+def test_include_with_only_dc_runs_sparse(tmp_path):
+    (tmp_path / "load.inc").write_text("R2 a 0 1k\n")
+    deck = RESISTOR.format(extra="").replace("R1 a 0 1k\n", "R1 a 0 1k\n.include load.inc\n")
+    assert spice.solver(deck, tmp_path) == "sparse"
+    found = spice.run(deck, tmp_path)
+    assert found["current"] == pytest.approx(2e-3)
+    assert spice.SOLVER_USED.findall((tmp_path / "run.out").read_text()) == ["SPARSE"]
+
+
+@pytest.mark.parametrize("line", [".include none.inc", ".inc 'none.inc'", '.INCLUDE "sub/none.inc"'])
+def test_missing_include_fails_before_ngspice(tmp_path, line):
+    deck = CHARGE.replace("C1 b 0 1n", f"C1 b 0 1n\n{line}")
+    with pytest.raises(spice.SimulationError, match=r"the deck includes (sub/)?none\.inc, which is not a file"):
+        spice.run(deck, tmp_path)
+    assert not (tmp_path / "run.out").exists()
+
+
+def test_missing_nested_include_names_its_includer(tmp_path):
+    (tmp_path / "outer.inc").write_text(".include inner.inc\n")
+    deck = RESISTOR.format(extra="").replace("R1 a 0 1k\n", "R1 a 0 1k\n.include outer.inc\n")
+    with pytest.raises(spice.SimulationError, match=r"outer\.inc includes inner\.inc, which is not a file"):
+        spice.solver(deck, tmp_path)
+
+
+def test_nested_include_found_as_ngspice_finds_it(tmp_path):
+    # ngspice 45 looks first from the folder it runs in, then beside the including file:
+    # the run's folder holds a load.inc with a transient and 2 kohm, sub/ one with 4 kohm
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "outer.inc").write_text(".include load.inc\n.include deep.inc\n")
+    (tmp_path / "sub" / "load.inc").write_text("R2 a 0 4k\n")
+    (tmp_path / "sub" / "deep.inc").write_text("R3 a 0 1meg\n")
+    (tmp_path / "load.inc").write_text("R2 a 0 2k\n.control\ntran 1u 2u\n.endc\n")
+    deck = RESISTOR.format(extra="").replace("R1 a 0 1k\n", "R1 a 0 1k\n.include sub/outer.inc\n")
+    read = [path for path, _ in spice.included(deck, tmp_path)]
+    print(f"read {read}")
+    assert read == [None, tmp_path / "sub" / "outer.inc", tmp_path / "load.inc", tmp_path / "sub" / "deep.inc"]
+    assert spice.solver(deck, tmp_path) == "klu"
+    found = spice.run(deck, tmp_path)
+    assert found["current"] == pytest.approx(1e-3 + 0.5e-3 + 1e-6)
+
+
+def test_included_file_that_sets_its_own_solver_fails(tmp_path):
+    (tmp_path / "points.inc").write_text(".option sparse\n" + CHARGE_CONTROL)
+    deck = "charging\n" + CHARGE_CIRCUIT + ".include points.inc\n.end\n"
+    with pytest.raises(spice.SimulationError, match=r"points\.inc sets the solver itself"):
+        spice.solver(deck, tmp_path)
+
+
+def test_kit_files_are_checked_not_read(tmp_path, monkeypatch):
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    (kit / "models.spice").write_text("* a kit file is not read for analyses\n.control\ntran 1u 2u\n.endc\n")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    deck = RESISTOR.format(extra="").replace("R1 a 0 1k\n", f"R1 a 0 1k\n.include {kit / 'models.spice'}\n")
+    assert spice.solver(deck, tmp_path) == "sparse"
+    with pytest.raises(spice.SimulationError, match="not a file"):
+        spice.solver(deck.replace("models.spice", "gone.spice"), tmp_path)
 
 
 @pytest.mark.parametrize("log, chosen", [

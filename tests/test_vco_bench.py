@@ -6,6 +6,7 @@ import sys
 
 import pytest
 
+from abbmatchcells import spice
 from abbmatchcells.bench import ring, vco
 from abbmatchcells.model import period
 
@@ -298,7 +299,8 @@ def test_command_refuses_a_garbled_supply(capsys, tmp_path):
 
 def run_reference(folder):
     print(f"mc tt: running in {folder}", file=sys.stderr, flush=True)
-    return vco.run_condition("mc", "tt", folder)[0]
+    point = vco.run_condition("mc", "tt", folder)[0]
+    return dict(point, solvers=spice.SOLVER_USED.findall((folder / "mc.out").read_text()))
 
 
 def run_halved(folder):
@@ -328,6 +330,12 @@ def halved_run(background, request):
 @pytest.fixture(scope="module")
 def ring_bench(background, request):
     return background.future(request)
+
+
+def test_mc_bench_runs_klu(reference):
+    # read from ngspice's log: the bench's transient is in an included file
+    print(f"ngspice used {reference['solvers']}")
+    assert reference["solvers"] and set(reference["solvers"]) == {"KLU"}
 
 
 def test_repeatability(reference):

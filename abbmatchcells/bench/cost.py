@@ -159,22 +159,24 @@ def measured_table(found):
 # each lever taken in turn on the mismatch bench's deck: the solver, the tmax over the
 # model's period (1.5 before, FAST_RING now), the measured periods and reltol, then the
 # halving tests of tmax and reltol on the settings taken, and the next cut, which is not
-# taken: no settling period
+# taken: no settling period. From the committed row on, the solver is the one that
+# spice.solver picks (None), as in the benches' own runs.
 LEVERS = (
     ("before: Sparse, reltol 1e-4, tmax over 1.5, 3 measured", "sparse", 1.15 / 1.5, 1, 3, "1e-4"),
     ("KLU", "klu", 1.15 / 1.5, 1, 3, "1e-4"),
     ("tmax over 1.15", "klu", 1.0, 1, 3, "1e-4"),
     ("2 measured periods", "klu", 1.0, 1, 2, "1e-4"),
-    ("reltol 1e-3, as committed", "klu", 1.0, 1, 2, "1e-3"),
-    ("tmax halved", "klu", 0.5, 1, 2, "1e-3"),
-    ("reltol halved", "klu", 1.0, 1, 2, "5e-4"),
-    ("next cut: no settling period", "klu", 1.0, 0, 2, "1e-3"),
+    ("reltol 1e-3, as committed", None, 1.0, 1, 2, "1e-3"),
+    ("tmax halved", None, 0.5, 1, 2, "1e-3"),
+    ("reltol halved", None, 1.0, 1, 2, "5e-4"),
+    ("next cut: no settling period", None, 1.0, 0, 2, "1e-3"),
 )
 COMMITTED = 4
 
 
-def lever_run(netlist, condition, folder, matrix, tmax_scale, settle, measured, reltol):
-    """The mismatch bench's period in ms and its CPU seconds with one set of levers."""
+def lever_deck(netlist, condition, folder, tmax_scale, settle, measured, reltol):
+    """The mismatch bench's run deck with one set of levers, written beside its bench
+    and header in folder, and the bench's parameters."""
     process, temp, vdd = vco.MODELLED[condition]
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -191,9 +193,15 @@ def lever_run(netlist, condition, folder, matrix, tmax_scale, settle, measured, 
     points = vco.timing(process, temp, vdd, params["shares"])
     for point in points:
         point["tmax"] *= tmax_scale
-    found = spice.run(vco.deck(bench, header, netlist, points), folder, "mc", matrix=matrix)
+    return vco.deck(bench, header, netlist, points), params
+
+
+def lever_run(netlist, condition, folder, matrix, tmax_scale, settle, measured, reltol):
+    """The mismatch bench's period in ms and its CPU seconds with one set of levers."""
+    deck, params = lever_deck(netlist, condition, folder, tmax_scale, settle, measured, reltol)
+    found = spice.run(deck, folder, "mc", matrix=matrix)
     point = vco.collect(found, params)[0]
-    return point["period_ms"], spice.read_cpu(folder / "mc.cpu")
+    return point["period_ms"], spice.read_cpu(pathlib.Path(folder) / "mc.cpu")
 
 
 def levers(netlist, condition, folder):

@@ -232,8 +232,8 @@ def run_sweeps(place, header, netlist, opened, vdd, share, presets, flat, sweeps
     deck = _deck(header, netlist, opened, vdd, share, presets, flat, sweeps, tied)
     spice.run(deck, place, "sweeps", matrix=matrix)
     failures = failed_points((place / "sweeps.out").read_text())
-    shown = _failures(matrix or spice.solver(deck), failures)
-    if failures and matrix is None and spice.solver(deck) != FALLBACK:
+    shown = _failures(matrix or spice.solver(deck, place), failures)
+    if failures and matrix is None and spice.solver(deck, place) != FALLBACK:
         if log:
             log(f"{place.name}: {shown}; running the sweeps again with {FALLBACK}")
         spice.run(deck, place, f"sweeps_{FALLBACK}", matrix=FALLBACK)
