@@ -21,12 +21,12 @@ Plan review
      - ngspice's default gmin puts 1e-12 S across every junction, which swamps the timing leakage. A 0.42/0.5 um nfet read 1.92 pA at 1.8 V with the default and 0.12 pA with gmin 1e-15, and the ring period and its mismatch spread both came out wrong.
      - blocks
      - gmin of 1e-15 or lower in every simulation.
-     - ``tests/test_sim_settings.py::test_gmin`` runs one delay stage at tt, VCON 0.5 VDD: gmin cut from 1e-15 to 1e-16 moves Td from 51.489 to 52.131 ms, 1.247 % against the 2 % limit. Every project run takes gmin from ``[spice] options`` through ``abbmatchcells/spice.py``. The test on the ring's period is not built yet.
+     - ``tests/test_sim_settings.py::test_gmin`` runs one delay stage at tt, VCON 0.5 VDD: gmin cut from 1e-15 to 1e-16 moves Td from 101.656 to 102.268 ms, 0.602 % against the 2 % limit (``pytest -q -s tests/test_sim_settings.py tests/test_vco_bench.py`` at commit 8701555, with the sizing loop's sizes; before the sizing loop it gave 51.489 to 52.131 ms). Every project run takes gmin from ``[spice] options`` through ``abbmatchcells/spice.py``. No test cuts gmin on the ring's period.
    * - 2
      - The default abstol and chgtol are as large as the timing current and charge, so consecutive periods scattered from 0.80 to 2.34 ms and the period followed tmax.
      - blocks
      - abstol near 1e-17, chgtol near 1e-20, tmax at most 0.3 % of the period.
-     - ``tests/test_sim_settings.py`` at stage level: halving tmax moves Td by 0.592 % (limit 2 %) and halving abstol by 0.010 % (limit 1 %). ``tests/test_vco_bench.py`` on the VCO at tt, 0.5 VDD: halving tmax from 310.42 to 155.21 us moves the period from 159.515 to 159.524 ms (0.006 %, limit 2 %), and the three measured periods agree to 159.515 ms (limit 0.5 %). The sweep and mc benches set tmax to 0.3 % of the shortest period that the hand model allows, and fail a point whose measured period is shorter than tmax allows. The tolerance test on the ring is not built yet.
+     - ``tests/test_sim_settings.py`` at stage level: halving tmax moves Td by 0.031 % (limit 2 %) and halving abstol by 0.145 % (limit 1 %). ``tests/test_vco_bench.py`` on the VCO at tt, 0.5 VDD, through the mismatch bench's deck: halving tmax from 822.22 to 411.11 us moves the period from 314.505 to 314.564 ms (0.019 %, limit 2 %), and the three periods, the settling one included, are 314.507, 314.500 and 314.509 ms (limit 0.5 %). ``tests/test_sim_settings.py::test_reltol_on_the_ring_period`` halves reltol on the same deck: 314.505 to 314.392 ms (0.036 %, limit 1 %). These figures are from ``pytest -q -s tests/test_sim_settings.py tests/test_vco_bench.py`` at commit 8701555, the first at which the mismatch bench's deck runs with KLU. The sweep and mc benches set tmax to 0.3 % of the shortest period that the hand model allows, and fail a point whose measured period is shorter than tmax allows. No test halves abstol on the ring's period.
    * - 3
      - The period equation with a threshold voltage as the swing overestimates the stage delay by about 2 times, because the pair regenerates once its loop gain reaches one with N2 near 0.1 V.
      - blocks
@@ -197,8 +197,8 @@ The delay element was built with another topology than the plan's, one timed nod
    * - 30
      - The ring deck reported the period over the last three of the first seven falling edges from rest. The same decks run for twelve period bounds gave 137.58 ms at ff (reported 150.23 ms) and 170.28 ms at ss (reported 147.62 ms), as if the ring were still growing out of rest, so the ring would run 6.7 % faster and 18.6 % slower than 3 Td of the stage bench.
      - blocks every ring figure, as filed
-     - Every ring figure is taken only from a settled ring. Run again with the project's settings, the ring had settled from its first period at every corner, and the filed periods came back exactly only from the same decks run without ``set ngbehavior=hsa``, which changes how ngspice reads the ff and ss models. Every deck written through ``abbmatchcells/spice.py`` now stops unless ngbehavior is hsa. The ring's period is 1.84 % to 2.82 % over 3 Td, almost all of it the falling-edge delay Tf, which the stage bench now reports. 3 (Td + Tf) lies within 1.25 % of the settled period, and its implied R2 at ff, 0.9782, shows the miss of case 31 that 3 Td alone had hidden.
-     - ``tests/test_settle.py`` (the settling check), which the sweep and mc benches apply to every point. ``tests/test_rest_state.py`` runs the ring at the five corners and asserts settled periods, a tt run with VCON ramped that must fail as not settled, and the stage bench's Td within 5 % of a third of the settled period. ``tests/test_spice.py`` runs the start-up guard. ``make ring`` and ``make ring-sweep`` give the figures in ``doc/delay_element.md``.
+     - Every ring figure is taken only from a settled ring. Run again with the project's settings, the ring had settled from its first period at every corner, and the filed periods came back exactly only from the same decks run without ``set ngbehavior=hsa``, which changes how ngspice reads the ff and ss models. Every deck that ``abbmatchcells/spice.py`` runs now stops unless ngbehavior is hsa: ``spice.run`` writes the guard into the deck after the title, since commit 8701555 (case 67). The ring's period is 1.84 % to 2.82 % over 3 Td, almost all of it the falling-edge delay Tf, which the stage bench now reports. 3 (Td + Tf) lies within 1.25 % of the settled period, and its implied R2 at ff, 0.9782, shows the miss of case 31 that 3 Td alone had hidden.
+     - ``tests/test_settle.py`` (the settling check), which the sweep and mc benches apply to every point. ``tests/test_rest_state.py`` runs the ring at the five corners and asserts settled periods, a tt run with VCON ramped that must fail as not settled, and the stage bench's Td within 5 % of a third of the settled period. ``tests/test_spice.py`` runs a deck with no header and no guard of its own through ``spice.run`` with hsa, without ngbehavior, and with ps and hs. ``make ring`` and ``make ring-sweep`` give the figures in ``doc/delay_element.md``.
    * - 31
      - frequency_linearity has almost no margin on the schematic at ff. A settled ring sweep at ff gave R2 within 0.001 of the limit of 0.98, where the stage bench implied 0.9863, because the reset of N1 runs through C1 too. 5 fF more on every N1 lowered R2 by about 0.0005 and the gain by 8 %.
      - margin
@@ -422,13 +422,13 @@ Cases 54 and 55 are rows 35 and 39 of the plan's own record (Design review of th
    * - 54
      - An RC-extracted ring simulates about ten times slower than the schematic with ngspice's default Sparse solver, because every net becomes a chain of resistor pieces. The mismatch bench's deck at ff took 76.5 s of CPU on the stand-in against 8.0 s on the schematic with the earlier settings (``python -m abbmatchcells.bench.cost --levers ff`` at commit f589b06), so the benches on the extracted block would not fit CI on 2 cores.
      - blocks (CI limit)
-     - Every transient runs with KLU and every DC sweep or operating point with Sparse, set in ``abbmatchcells.spice.solver`` alone. reltol is 1e-3, tmax is 0.3 % of the model's period over 1.15 (over 2.0 for a mismatch sample), and a point measures two periods after one settling period. The same deck then took 11.2 s on the stand-in, and its period moved by 0.026 %.
+     - Every transient runs with KLU and every DC sweep or operating point with Sparse, set in ``abbmatchcells.spice.solver`` alone. Until commit 8701555 the solver was picked from the deck's own text, so the sweep, mc, supply and temperature benches, whose transient is in an included file, ran with Sparse (case 66). The lever table forced KLU, so its figures stand for the deck as it now runs. reltol is 1e-3, tmax is 0.3 % of the model's period over 1.15 (over 2.0 for a mismatch sample), and a point measures two periods after one settling period. The same deck then took 11.2 s on the stand-in, and its period moved by 0.026 %.
      - ``tests/test_solver.py`` (KLU against Sparse on the stand-in at ff, within 0.1 %), the solver tests of ``tests/test_spice.py``, ``tests/test_sim_settings.py::test_reltol`` and ``test_reltol_on_the_ring_period``, ``tests/test_vco_bench.py::test_timestep``. The lever table in ``doc/vco.md`` (Simulation time).
    * - 55
-     - The plan's budget of 35 minutes on 2 cores for the benches on the extracted block left out the startup bench and the sweep at 0.9 V. Counted with the project's own bench path and KLU, a whole signoff run came to 98 to 120 minutes of CPU, 49 to 60 minutes on 2 cores before pytest.
+     - The plan's budget of 35 minutes on 2 cores for the benches on the extracted block left out the startup bench and the sweep at 0.9 V. Counted with the project's own bench path, a whole signoff run came to 98 to 120 minutes of CPU, 49 to 60 minutes on 2 cores before pytest. That path ran the sweep, mc, supply and temperature benches with Sparse, not KLU as this row first said (case 66).
      - blocks (CI limit)
-     - Each bench's runs are counted from the configuration and their CPU measured on both netlists (``python -m abbmatchcells.bench.cost``). The supply and phase benches run in short form at tt, ss and sf. With every lever taken the count is 79.9 minutes of CPU, 10.0 minutes on 8 cores and 40.0 on 2, still 15 minutes over the spec group's 2-core budget. The next cut, measuring from the first period with no settling period, is named and measured but not taken.
-     - ``tests/test_cost.py``, including ``test_committed_configuration_runs``. The counted budget in ``doc/vco.md`` (Simulation time). ``.ci/run`` on a clean clone of commit 5ce65fc: 8 min 1 s on 8 cores and 21 min 41 s on 2, with the VCO still on its schematic.
+     - Each bench's runs are counted from the configuration and their CPU measured on both netlists (``python -m abbmatchcells.bench.cost``). The supply and phase benches run in short form at tt, ss and sf. With every lever taken the count is 79.9 minutes of CPU, 10.0 minutes on 8 cores and 40.0 on 2, still 15 minutes over the spec group's 2-core budget. The next cut, measuring from the first period with no settling period, is named and measured but not taken. Counted again at commit 8701555, with those four benches on KLU and the startup bench measured on the stand-in (case 62), the benches take 56.3 minutes of CPU, 7.0 on 8 cores and 28.1 on 2, 3.1 minutes over the spec group's 2-core budget, and the whole 2-core run comes to about 47 minutes.
+     - ``tests/test_cost.py``, including ``test_committed_configuration_runs``. The counted budget in ``doc/vco.md`` (Simulation time), from ``python -m abbmatchcells.bench.cost --netlist NETLIST --samples 4`` at commit 8701555. ``.ci/run`` on a clean clone of commit 5ce65fc: 8 min 1 s on 8 cores and 21 min 41 s on 2, with the VCO still on its schematic.
    * - 56
      - The plan took the temperature bench to short form with the supply and phase benches, as a bench that feeds no locked row. It also feeds the locked stretch row temperature_drift, which must hold at every corner.
      - margin (CI limit)
@@ -477,7 +477,7 @@ Case 58 is row 38 of the plan's own record (Design review of the plan, section "
    * - 62
      - The counted budget of the benches on the extracted block took the startup bench at 12.3 minutes of CPU, from the schematic's search and 21.5 s for each start. Measured on the stand-in it took about twice that, 25.7 minutes, 12.5 of them in the search and 13.2 in seventeen starts of 46.7 s each, so the count of a whole run rose from 79.9 to 93.3 minutes of CPU and the 2-core CI run on the extracted block to about 68 minutes.
      - blocks (CI limit on 2 cores)
-     - None in this release. The counted budget in ``doc/vco.md`` now carries the measured figures, and the cut that the block's extracted run will need is left to the VCO block layout, where the whole run is timed.
+     - None in this release. The counted budget in ``doc/vco.md`` now carries the measured figures, and the cut that the block's extracted run will need is left to the VCO block layout, where the whole run is timed. With the sweep, mc, supply and temperature benches on KLU (case 66) the count fell to 56.3 minutes of CPU and the 2-core run to about 47 minutes, within CI's 60, while the spec group stays 3.1 minutes over its own 2-core budget of 25. The startup bench is now the largest part (25.7 minutes).
      - The counted budget in ``doc/vco.md`` (Simulation time).
    * - 63
      - At tt and 0.3 V, the lowest supply at which the stages switch, the search validated 4 fixed points (every stage's output low, or one of the three high), and the ring started from each of them counted no period in 13.4 s. A supply held there would leave the ring at rest.
@@ -494,3 +494,13 @@ Case 58 is row 38 of the plan's own record (Design review of the plan, section "
      - margin (the stepped study outside CI)
      - None in this release. The step is named in the open item of the VCO in ``signoff/pending``.
      - The table of ``make fixed-points`` and the rerun of the step in ``doc/vco.md``.
+   * - 66
+     - ``abbmatchcells.spice.solver`` picked KLU only where the deck's own text held a transient. The sweep, mc, supply and temperature decks keep theirs in ``benches/vco_points.inc``, which they include, so in a clean clone's ``.ci/run`` at commit 56fb702 ngspice's log named Sparse in every run of those four benches (58 runs) and KLU only in phases and the startup bench's starts. ``doc/vco.md`` said that every transient ran with KLU, and the counted budget of case 55 measured those four benches with Sparse while the lever table forced KLU.
+     - blocks (CI limit on 2 cores once the block is extracted)
+     - ``spice.solver`` reads every project file that the deck includes, found as ngspice 45 finds it (from the run's folder first, then beside the including file), and picks KLU where any of them runs a transient. Files under PDK_ROOT are only checked to exist. An include that is not there fails the run before ngspice starts, with a message that names it and the file that includes it. The lever table's committed row takes the solver that ``spice.solver`` picks.
+     - ``tests/test_spice.py`` (a transient only in an included file runs KLU, read from ngspice's log; an include with only DC runs Sparse; a missing include, quoted or not, and a missing nested include fail; nested includes found in ngspice's order, checked against the current that ngspice computes; an included file that sets its own solver fails; kit files checked, not read). ``tests/test_bench_solvers.py`` (the deck that each bench writes gets its solver). ``tests/test_vco_bench.py::test_mc_bench_runs_klu`` reads KLU from the mismatch bench's log on the schematic. ``tests/test_cost.py::test_committed_lever_takes_the_benches_own_solver``. After ``make signoff`` at commit 8701555, every one of the 81 transient runs under ``build/signoff`` named KLU in its log, and the 34 sweeps of the fixed-point search named Sparse.
+   * - 67
+     - The README and the fix of case 30 said that every deck written through ``spice.py`` stops unless ngbehavior is hsa. The guard sat in ``spice.header``, and the headers that signoff writes for the benches that it starts as commands carry none (none of the 69 ``header.spice`` files of the spec group at commit 56fb702), so a sign-off deck run outside its folder would read the ff and ss models the old way without a word. The runs themselves had hsa from the start-up file that ``spice.run`` writes.
+     - margin (a deck rerun by hand)
+     - ``spice.run`` writes the guard into every deck after the title and the solver's line, whatever header the deck includes, and ``spice.header`` no longer carries it.
+     - ``tests/test_spice.py::test_guard_stops_a_run_without_hsa`` (a deck with no header run through ``spice.run`` without ngbehavior, with ps and with hs, fails with the guard's message and prints no figure), ``test_run_writes_the_guard_after_the_solver`` and ``test_header_leaves_the_guard_to_run``. The 115 decks of the spec group of ``make signoff`` at commit 8701555 each carry the guard.

@@ -192,7 +192,7 @@ deck = "\n".join(["my bench", spice.header("ss", temp=27, vdd=1.8),
 figures = spice.run(deck, "build/runs/mine")   # every 'name = number' line it printed
 ```
 
-A run fails with `SimulationError` when ngspice exits with an error or drops a line as invalid. The header also carries a control block that stops the run unless ngbehavior is hsa, because without it ngspice reads the ff and ss models differently and gives no warning, so a deck copied out of its run folder can't be run without the start-up file.
+A run fails with `SimulationError` when ngspice exits with an error or drops a line as invalid, or when the deck includes a file that is not there. `spice.run` writes the deck into its folder with two things after the title: the matrix solver, KLU where the deck or any project file that it includes runs a transient and Sparse otherwise (`spice.solver`, which finds an include as ngspice does, from the run's folder first and then beside the including file), and a control block that stops the run unless ngbehavior is hsa, because without it ngspice reads the ff and ss models differently and gives no warning. The guard is in the written deck, not in the header, so it also holds for the benches that signoff starts with a header of its own, which carries none, and a deck copied out of its run folder can't be run without the start-up file.
 
 A ring figure is taken only from a settled ring: `abbmatchcells.bench.settle` finds the last run of periods in which each agrees with the one before within 0.5 %, and a run that has not settled within its count of periods fails with the periods it saw. The ring deck states its counts (at most three periods to settle, three measured) and why.
 
@@ -234,7 +234,7 @@ The fixed-point search, `python -m abbmatchcells.bench.fixed_points --process ss
 make model-check                                 # the model against the settled ring at 84 points, and doc/hand_model.csv
 ```
 
-A bench takes its stop time from `period.bound(condition)`, the model's longest period times 1.5, with `mismatch=True` for a mismatch run. A run at VDD 0.9 V takes its corner's own condition, such as `fs_0v9`.
+A VCO bench takes its stop time from the hand model at each of its own points (`abbmatchcells.bench.vco.timing`): the model's period at the point's share of VDD, supply and temperature, times 1.5 (`period.headroom`), and times 2.3 more for a mismatch run. Where the model only estimates the period, away from the conditions that it was fitted at, the bound is 3 times longer and tmax 2 times shorter. The transient stops at the falling edge of OUT that completes the count of periods, or at the count times the bound. `period.bound(condition)`, the longest period over the seven VCON points times 1.5, is what `python -m abbmatchcells.model` prints; no bench calls it. A run at VDD 0.9 V takes its corner's own condition, such as `fs_0v9`.
 
 ## Sizing loop
 

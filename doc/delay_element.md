@@ -278,7 +278,7 @@ With those sizes, N1's wiring took most of the delay and gain but left R2 within
 
 Every ngspice run of the project goes through `abbmatchcells/spice.py`. It takes the options from `[spice] options` in `signoff/abbmatchcells.toml` (gmin 1e-15, abstol 1e-17, chgtol 1e-20, reltol 1e-3, method gear), sets the matrix solver (KLU for a deck with a transient, Sparse for the rest, `doc/vco.md` under Simulation time), writes the same start-up file as signoff's runs (ngbehavior hsa, ng_nomodcheck, one thread), includes the same model files for the corner, and runs each deck in a folder of its own under `build/runs`. A line that ngspice drops as invalid fails the run.
 
-The sky130 models must be read with `set ngbehavior=hsa`, which the PDK's own ngspice start-up file sets and so does signoff's. Without it ngspice reads the ff and ss models differently and says nothing. The ring decks that `python -m abbmatchcells.bench.ring` wrote at commit ffbf73e, with the sizes before the sizing loop, were run for twelve period bounds by `ngspice -b` in a folder whose start-up file lacked that line. They gave settled periods of 137.58 ms at ff and 170.28 ms at ss, against 150.23 ms and 147.62 ms with it. tt, fs and sf gave the same periods either way, and in both settings the periods agreed from the second one on. Every deck that `spice.header` writes therefore begins with a control block that ends the run with an error unless ngbehavior is hsa, and `tests/test_spice.py` checks that it stops a run with the line missing or set to ps or hs. The runs without hsa have not been repeated with the new sizes.
+The sky130 models must be read with `set ngbehavior=hsa`, which the PDK's own ngspice start-up file sets and so does signoff's. Without it ngspice reads the ff and ss models differently and says nothing. The ring decks that `python -m abbmatchcells.bench.ring` wrote at commit ffbf73e, with the sizes before the sizing loop, were run for twelve period bounds by `ngspice -b` in a folder whose start-up file lacked that line. They gave settled periods of 137.58 ms at ff and 170.28 ms at ss, against 150.23 ms and 147.62 ms with it. tt, fs and sf gave the same periods either way, and in both settings the periods agreed from the second one on. Every deck that `spice.run` writes therefore carries, after its title and solver line, a control block that ends the run with an error unless ngbehavior is hsa, whatever header the deck includes, and `tests/test_spice.py` checks that it stops a run of a deck with no header of its own with the line missing or set to ps or hs. Until commit 8701555 the block sat in `spice.header`, so the decks that ran on signoff's own headers, which carry none, were guarded only by their start-up file (design review case 67). The runs without hsa have not been repeated with the new sizes.
 
 The stage bench ends its transients on events, never on a stop time: the output's fall, and hold and reset windows measured in Td, with a count of 400,000 time points as a guard. A first race with 1 ms steps sizes tmax, which is then 0.9 % of that Td, or 0.3 % of the ring's period.
 
@@ -290,7 +290,7 @@ The stage bench ends its transients on events, never on a stop time: the output'
 | relative tolerance | reltol halved | under 1 % | 101.656 to 101.816 ms, 0.157 % |
 | models | an operating point of every device size in `cells/` at the five corners | no model error | no error at any corner |
 
-These are `tests/test_sim_settings.py` and `tests/test_models.py`, run by `make test` in CI. The first four rows come from `.venv/bin/python -m pytest -q -s tests/test_sim_settings.py` at commit 5ce65fc, with reltol 1e-3. With reltol 1e-4, at commit e4973ba, Td was 102.130 ms and the same tests moved it by 0.000 %, 0.600 % and 0.010 %. The models row was not run for this update. The same file also halves reltol on the ring's period at tt (314.523 to 314.391 ms, 0.042 %).
+These are `tests/test_sim_settings.py` and `tests/test_models.py`, run by `make test` in CI. The first four rows come from `.venv/bin/python -m pytest -q -s tests/test_sim_settings.py` at commit 5ce65fc, with reltol 1e-3, and the same command with `tests/test_vco_bench.py` at commit 8701555 gave the same figures. With reltol 1e-4, at commit e4973ba, Td was 102.130 ms and the same tests moved it by 0.000 %, 0.600 % and 0.010 %. The models row was not run for this update. The same file also halves reltol on the ring's period at tt, on the mismatch bench's deck: 314.505 to 314.392 ms, 0.036 %, at commit 8701555, the first commit at which that deck runs with KLU (314.523 to 314.391 ms, 0.042 %, at commit 5ce65fc with Sparse).
 
 ## Running the benches
 

@@ -108,6 +108,8 @@ The figures come from `make signoff` (`signoff run signoff/abbmatchcells.toml`) 
 | low_supply_current (stretch) | at most 5 nA | 0.0091 nA at sf, 0.9 V | met |
 | startup | at least 3 periods | 5 at every corner | met |
 
+These tables ran the sweep, mc, supply and temperature benches with Sparse (design review case 66). The spec group of `make signoff` at commit 8701555 (8 cores, 180 s), the first in which they run with KLU, printed the same rows within one step of the last place shown, the most being R2 at 0.9 V, which moved by 0.0002 at tt (0.9727) and by 0.0001 at ss (0.9705). The other changes were the peak supply current at sf (0.164 nA), the frequency at 0.5 VDD at tt, fs and sf (3.180, 2.193 and 6.192 Hz), the tuning gain at 0.9 V at fs (135.4 %/V), and eight frequencies of the supply and temperature tables below, each by one step of the last place. Every worst figure of a locked row is unchanged, and so is the spread (0.19019).
+
 ### Start-up
 
 | Start-up | tt | ff | ss | fs | sf |
@@ -285,40 +287,42 @@ The rest state at tt and 0.3 V sits at the lowest supply at which the stages swi
 
 ## Checks of the benches
 
-`tests/test_vco_bench.py` runs the mismatch bench's deck at tt, VCON 0.5 VDD, without mismatch, in CI. These figures come from one run of that file with `tests/test_sim_settings.py` (`pytest -q -s`, 17 s) at commit 5ce65fc:
+`tests/test_vco_bench.py` runs the mismatch bench's deck at tt, VCON 0.5 VDD, without mismatch, in CI, and reads from ngspice's log that the run used KLU. These figures come from one run of that file with `tests/test_sim_settings.py` (`pytest -q -s`, 38 s beside a sign-off run) at commit 8701555, the first commit at which the deck runs with KLU. At commit 5ce65fc, with Sparse, the periods were 314.518 to 314.524 ms.
 
 | Check | Limit | Result |
 |---|---|---|
-| Consecutive periods, the settling one included | agree within 0.5 % | 314.518, 314.524, 314.522 ms |
-| tmax halved (822.22 us to 411.11 us) | moves the period by less than 2 % | 314.523 to 314.564 ms, 0.013 % |
-| reltol halved (1e-3 to 5e-4) | moves the period by less than 1 % | 314.523 to 314.391 ms, 0.042 % |
-| Period against the ring of three stages from rest (`benches/ring.sp`, no buffer or switch) | within 3 % | 314.523 against 313.544 ms, 0.31 % longer |
-| Supply current against the same ring | within 10 % | 0.01554 against 0.01520 nA |
+| Consecutive periods, the settling one included | agree within 0.5 % | 314.507, 314.500, 314.509 ms |
+| tmax halved (822.22 us to 411.11 us) | moves the period by less than 2 % | 314.505 to 314.564 ms, 0.019 % |
+| reltol halved (1e-3 to 5e-4) | moves the period by less than 1 % | 314.505 to 314.392 ms, 0.036 % |
+| Period against the ring of three stages from rest (`benches/ring.sp`, no buffer or switch) | within 3 % | 314.505 against 313.544 ms, 0.31 % longer |
+| Supply current against the same ring | within 10 % | 0.01557 against 0.01520 nA |
 
 The ring from rest has no output buffer on its first stage's output, which accounts for its slightly shorter period. The same file checks the bench's arithmetic on figures written in the test: the line fit worked by hand, rising and falling tuning curves, R2 and gain just either side of their limits, a missing or repeated VCON point, a non-numeric frequency, a missing edge, outputs out of order, periods just inside and just outside 0.5 %, and tmax just either side of 0.3 % of the period.
 
 ## Simulation time
 
-Every transient that the project writes runs with ngspice's KLU matrix solver, and every DC sweep or operating point without a transient runs with Sparse. `abbmatchcells.spice.solver` picks the solver from the deck, `spice.run` writes it as `.option klu` or `.option sparse` after the title line, and a deck that names a solver of its own is refused. A run also fails unless ngspice's log names the chosen solver. The fixed-point search runs Sparse first and KLU only on a sweep deck that Sparse leaves with a point unsolved, because KLU is no faster on the schematic. In a one-off comparison of the search on the schematic at the ten conditions of the start-up studies (8 cores, 2026-12-26, commit de0b915), KLU took 0.24 to 3.0 times Sparse's CPU at 0.9 V (137 against 575 s at sf, 78 against 26 s at fs), and at 1.8 V its coarse sweeps fell back to source stepping at most points and had each used over 6 minutes of CPU, without finishing, when the comparison was stopped. Sparse's whole search took 29 to 248 s at 1.8 V. `spice.run` starts at most one ngspice process for each core that the process may use, however many threads ask, and writes each run's CPU seconds into `NAME.cpu` beside its log.
+Every transient that the project writes runs with ngspice's KLU matrix solver, and every DC sweep or operating point without a transient runs with Sparse. `abbmatchcells.spice.solver` picks the solver from what ngspice will read: the deck and every project file that it includes, found as ngspice 45 finds an include (from the run's folder first, then beside the including file). The kit's model files are only checked to exist, and an include that is not there fails the run before ngspice starts. `spice.run` writes the solver as `.option klu` or `.option sparse` after the title line, a deck or included file that names a solver of its own is refused, and a run fails unless ngspice's log names the chosen solver. Before commit 8701555 the solver was picked from the deck's own text alone, so the sweep, mc, supply and temperature benches, whose transient is in the included `benches/vco_points.inc`, ran with Sparse (design review case 66). After `make signoff` at commit 8701555 (8 cores), the log of every one of the 81 transient runs under `build/signoff` named KLU (sweep 10, mc 40, supply 3, temp 5, phases 6, startup starts 17), and the 34 sweeps of the startup bench's fixed-point search named Sparse. The count was made by a one-off script that reads each run's deck with `spice.included` and its log with `spice.SOLVER_USED`. The fixed-point search runs Sparse first and KLU only on a sweep deck that Sparse leaves with a point unsolved, because KLU is no faster on the schematic. In a one-off comparison of the search on the schematic at the ten conditions of the start-up studies (8 cores, 2026-12-26, commit de0b915), KLU took 0.24 to 3.0 times Sparse's CPU at 0.9 V (137 against 575 s at sf, 78 against 26 s at fs), and at 1.8 V its coarse sweeps fell back to source stepping at most points and had each used over 6 minutes of CPU, without finishing, when the comparison was stopped. Sparse's whole search took 29 to 248 s at 1.8 V. `spice.run` starts at most one ngspice process for each core that the process may use, however many threads ask, and writes each run's CPU seconds into `NAME.cpu` beside its log.
 
 ### The extracted stand-in
 
 Until the block is drawn, `make vco-standin` writes `build/standin/vco.spice`. It holds the `vco` subcircuit of `cells/vco.spice` with the `delay_stage` and `delay_bias` that `signoff extract` writes from their layouts (parasitics rc) in place of their schematics. The output buffer, the switch and the wiring between the cells stay as drawn in the schematic. The file is extraction output and is never committed. `make test` builds it first, because `tests/test_solver.py` runs on it.
 
-These figures come from `python -m abbmatchcells.bench.standin sweep --corners tt ff ss fs sf` with main at commit f03943e and `python -m abbmatchcells.bench.standin mc --samples 40` with main at commit 21ff146, which run the benches outside signoff on both netlists with the same code and settings. The runner itself ran from the working tree before it was committed in 8f60684, and the committed runner has not been rerun. The benches, decks and settings are the same at both commits. R2's change is a difference and the others are in percent.
+These figures come from `python -m abbmatchcells.bench.standin sweep --corners tt ff ss fs sf` (2 min 48 s on cores 0 to 3) and `python -m abbmatchcells.bench.standin mc --samples 40` (3 min 16 s on cores 4 to 7, beside it), both at commit 8701555, which run the benches outside signoff on both netlists with the same code and settings, every transient with KLU. R2's change is a difference and the others are in percent.
 
 | Corner | R2 schematic | R2 stand-in | Change | Gain schematic (%/V) | Gain stand-in (%/V) | Change (%) | Highest current schematic (nA) | Highest current stand-in (nA) | Change (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.9922 | 0.9929 | +0.0007 | 58.73 | 49.96 | -14.9 | 0.0164 | 0.0165 | +0.3 |
-| ff | 0.9903 | 0.9882 | -0.0021 | 55.84 | 47.33 | -15.2 | 0.0183 | 0.0183 | +0.3 |
+| tt | 0.9922 | 0.9929 | +0.0007 | 58.73 | 49.95 | -15.0 | 0.0164 | 0.0165 | +0.4 |
+| ff | 0.9903 | 0.9882 | -0.0021 | 55.84 | 47.32 | -15.3 | 0.0183 | 0.0183 | +0.0 |
 | ss | 0.9896 | 0.9934 | +0.0038 | 61.61 | 52.61 | -14.6 | 0.0169 | 0.0169 | +0.2 |
-| fs | 0.9914 | 0.9935 | +0.0021 | 61.06 | 51.86 | -15.1 | 0.0117 | 0.0117 | +0.2 |
+| fs | 0.9914 | 0.9935 | +0.0021 | 61.06 | 51.85 | -15.1 | 0.0117 | 0.0117 | +0.2 |
 | sf | 0.9920 | 0.9922 | +0.0002 | 57.95 | 49.36 | -14.8 | 0.0300 | 0.0302 | +0.7 |
 
 | Mismatch at tt, seeds 1 to 40 | Schematic | Stand-in | Change (%) |
 |---|---|---|---|
-| Mean frequency (Hz) | 3.1185 | 2.6381 | -15.4 |
+| Mean frequency (Hz) | 3.1185 | 2.6376 | -15.4 |
 | Spread, sample sigma (N - 1) over mean | 0.1902 | 0.1936 | +1.8 |
+
+The same commands ran with Sparse before commit 8701555: the sweep with main at commit f03943e and the mismatch run with main at 21ff146, the runner taken from the working tree that was committed in 8f60684. Against them, KLU left every R2 and every highest current the same to the four places printed, on both netlists, and moved the stand-in's gain by at most 0.01 %/V (49.96 to 49.95 at tt, 47.33 to 47.32 at ff, 51.86 to 51.85 at fs) and the schematic's not at all. The stand-in's mean frequency moved from 2.6381 to 2.6376 Hz and neither spread moved. The stand-in's sweep took 77.5 to 91.3 s of CPU a corner and a mismatch sample 15.2 s on average, against 175.2 s a sweep in the counted budget of commit f03943e (on busy cores) and 29.3 s a sample in the 40-sample run of commit 21ff146, both with Sparse. The schematic took 21.0 to 25.5 s a sweep and 3.8 s a sample.
 
 The wiring capacitance of the extracted stage adds to N1, so the ring runs about 15 % slower at every corner and the gain falls by the same share, still more than three times the limit. R2, the supply current and the spread barely move.
 
@@ -357,43 +361,43 @@ The ring left every point that it was started from. Before commit bb98af0 the be
 
 ### Levers
 
-Each lever was taken in turn on the mismatch bench's deck at ff and VCON 0.5 VDD, and measured against the period that it moves. The halving tests and the next cut are set against the committed settings. The table comes from `python -m abbmatchcells.bench.cost --netlist NETLIST --levers ff` at commit f589b06, run side by side with other runs on 8 busy cores, which lengthens every CPU time somewhat.
+Each lever was taken in turn on the mismatch bench's deck at ff and VCON 0.5 VDD, and measured against the period that it moves. The halving tests and the next cut are set against the committed settings. The rows before the committed one force their solver. The committed row and those after it take the solver that `spice.solver` picks for the deck, as the benches do, and `tests/test_cost.py::test_committed_lever_takes_the_benches_own_solver` checks that it picks KLU, the solver that the rows before force. The table comes from `python -m abbmatchcells.bench.cost --netlist NETLIST --levers ff` at commit 8701555, the stand-in and then the schematic, each with its eight runs side by side on 8 cores and nothing else running (1 min 59 s for both). Each run's log names the solver of its row.
 
 | Setting | Schematic period (ms) | Change (%) | CPU (s) | Stand-in period (ms) | Change (%) | CPU (s) |
 |---|---|---|---|---|---|---|
-| before: Sparse, reltol 1e-4, tmax over 1.5, 3 measured | 284.313 | | 8.0 | 333.774 | | 76.5 |
-| KLU | 284.314 | +0.000 | 7.8 | 333.761 | -0.004 | 29.8 |
-| tmax over 1.15 | 284.313 | -0.000 | 7.6 | 333.763 | +0.000 | 29.8 |
-| 2 measured periods | 284.314 | +0.000 | 5.9 | 333.764 | +0.000 | 23.7 |
-| reltol 1e-3, as committed | 284.524 | +0.074 | 3.0 | 333.862 | +0.029 | 11.2 |
-| tmax halved | 284.552 | +0.010 | 4.0 | 333.923 | +0.018 | 14.9 |
-| reltol halved | 284.429 | -0.033 | 3.8 | 333.830 | -0.010 | 14.0 |
-| next cut: no settling period | 284.528 | +0.002 | 2.3 | 333.873 | +0.003 | 9.3 |
+| before: Sparse, reltol 1e-4, tmax over 1.5, 3 measured | 284.313 | | 9.6 | 333.774 | | 116.3 |
+| KLU | 284.314 | +0.000 | 9.7 | 333.761 | -0.004 | 33.7 |
+| tmax over 1.15 | 284.313 | -0.000 | 8.3 | 333.763 | +0.000 | 36.8 |
+| 2 measured periods | 284.314 | +0.000 | 7.7 | 333.764 | +0.000 | 25.8 |
+| reltol 1e-3, as committed | 284.524 | +0.074 | 3.8 | 333.862 | +0.029 | 18.5 |
+| tmax halved | 284.552 | +0.010 | 5.7 | 333.923 | +0.018 | 19.8 |
+| reltol halved | 284.429 | -0.033 | 6.2 | 333.830 | -0.010 | 18.2 |
+| next cut: no settling period | 284.528 | +0.002 | 2.7 | 333.873 | +0.003 | 9.9 |
 
-KLU runs the stand-in 2.6 times faster and is no slower on the schematic. tmax is now 0.3 % of the model's period over 1.15, the largest that the plan's 0.3 % of the period allows with room for a ring 8.4 % faster than the model, but ngspice's own step control already held the step under it, so it saved nothing measurable. Two measured periods are the least that the settling check accepts. reltol 1e-3 halves the CPU again. Its halving test moves the period by 0.033 % here and by 0.042 % on the ring at tt (`tests/test_sim_settings.py::test_reltol_on_the_ring_period`), under the 1 % that the setting needs. The halved tmax moves the period by 0.018 %, under the timestep limit of 2 %. In all, the mismatch sample at ff costs 6.8 times less CPU on the stand-in and the period moves by 0.026 %.
+Every period is the same to the last place as in the run of the same command at commit f589b06, whose committed row forced KLU, so the committed row measures what the benches run. The CPU times are not the same: that run, on 8 busy cores, gave the stand-in 76.5 s before the levers and 11.2 s as committed, and one run's CPU varies by this much from run to run on this machine. KLU runs the stand-in 3.5 times faster and is no slower on the schematic. tmax is now 0.3 % of the model's period over 1.15, the largest that the plan's 0.3 % of the period allows with room for a ring 8.4 % faster than the model, but ngspice's own step control already held the step under it, so it saved nothing measurable. Two measured periods are the least that the settling check accepts. reltol 1e-3 cuts the CPU again. Its halving test moves the period by 0.033 % here and by 0.036 % on the ring at tt (`tests/test_sim_settings.py::test_reltol_on_the_ring_period`), under the 1 % that the setting needs. The halved tmax moves the period by 0.018 %, under the timestep limit of 2 %. In all, the mismatch sample at ff costs 6.3 times less CPU on the stand-in and the period moves by 0.026 %.
 
 The same levers moved the schematic's rows little. Against the whole signoff run at commit 2451082, the spec group of `signoff run --only spec` at commit 21ff146 gave centre frequencies 0.06 to 0.09 % lower, R2 within 0.00015 at 1.8 V and 0.0007 at 0.9 V, gains up to 0.26 % higher, the same five whole start-up periods at every corner, and a spread of 0.19019 against 0.19017.
 
 ### Counted budget
 
-The table counts the runs that a whole signoff run makes of each bench once the block is extracted, and gives the CPU of one run on each netlist from `python -m abbmatchcells.bench.cost --netlist NETLIST --samples 4` at commit f03943e (both netlists side by side with other runs on 8 busy cores). Such sharing lengthens CPU times: a mismatch sample took 36.7 s on the stand-in here against 29.3 s on average over the 40 samples above, so the count errs long. `tests/test_cost.py::test_committed_configuration_runs` holds the count to the configuration. The supply and phase benches run in short form at tt, ss and sf (the configuration gives the reason). The temperature bench keeps the five corners, because it also feeds the locked row temperature_drift.
+The table counts the runs that a whole signoff run makes of each bench once the block is extracted, and gives the CPU of one run on each netlist from `python -m abbmatchcells.bench.cost --netlist NETLIST --samples 4` at commit 8701555, where every transient runs with KLU: the stand-in on cores 0 to 3 (6 min 28 s) and the schematic on cores 4 and 5 (3 min 48 s), side by side with the lever runs on cores 6 and 7. `tests/test_cost.py::test_committed_configuration_runs` holds the count to the configuration. The supply and phase benches run in short form at tt, ss and sf (the configuration gives the reason). The temperature bench keeps the five corners, because it also feeds the locked row temperature_drift. The last column gives the same count from the run at commit f03943e, which ran the sweep, mc, supply and temperature benches with Sparse (design review case 66) on 8 busy cores.
 
-| Bench | Runs | CPU per run, schematic (s) | CPU per run, stand-in (s) | CPU in all, stand-in (min) |
-|---|---|---|---|---|
-| sweep at 1.8 V | 5 | 21.4 | 175.2 | 14.6 |
-| sweep at 0.9 V | 5 | 18.0 | 134.8 | 11.2 |
-| mc | 40 | 4.4 | 36.7 | 24.5 |
-| startup, 17 starts | 5 | 19.3 | 158.7 | 13.2 |
-| startup, fixed-point search | 5 | 73.8 | 149.8 | 12.5 |
-| supply | 3 | 27.0 | 172.7 | 8.6 |
-| temp | 5 | 11.0 | 91.0 | 7.6 |
-| phases at 1.8 V | 3 | 3.1 | 13.1 | 0.7 |
-| phases at 0.9 V | 3 | 2.6 | 9.4 | 0.5 |
-| all | | | | 93.3 |
+| Bench | Runs | CPU per run, schematic (s) | CPU per run, stand-in (s) | CPU in all, stand-in (min) | Before, with Sparse (min) |
+|---|---|---|---|---|---|
+| sweep at 1.8 V | 5 | 21.9 | 77.8 | 6.5 | 14.6 |
+| sweep at 0.9 V | 5 | 19.4 | 58.0 | 4.8 | 11.2 |
+| mc | 40 | 5.5 | 15.7 | 10.5 | 24.5 |
+| startup, 17 starts | 5 | 19.3 | 158.7 | 13.2 | 13.2 |
+| startup, fixed-point search | 5 | 73.8 | 149.8 | 12.5 | 12.5 |
+| supply | 3 | 27.4 | 82.4 | 4.1 | 8.6 |
+| temp | 5 | 10.7 | 42.6 | 3.6 | 7.6 |
+| phases at 1.8 V | 3 | 3.5 | 14.3 | 0.7 | 0.7 |
+| phases at 0.9 V | 3 | 2.7 | 8.4 | 0.4 | 0.5 |
+| all | | | | 56.3 | 93.3 |
 
-The startup rows on the schematic come from the spec group at commit 21ff146, which started the ring 17 times over the five corners. The stand-in's startup rows are measured, from the run of `python -m abbmatchcells.bench.standin startup` in the section above (commit bb98af0, all five corners on 2 cores), whose search ran on the merged stand-in. They are about twice the earlier estimate of 12.3 minutes, which took a start at the ramp case's 21.5 s and the search at the schematic's 369 s (design review case 62). A start on the stand-in took 46.7 s on average and the search 749 s over the five corners, 494 s of them at ff.
+The startup rows are not from this run. The startup bench's starts already ran with KLU and its search runs Sparse by design, so they keep the figures measured before: on the schematic from the spec group at commit 21ff146, which started the ring 17 times over the five corners, and on the stand-in from the run of `python -m abbmatchcells.bench.standin startup` in the section above (commit bb98af0, all five corners on 2 cores), whose search ran on the merged stand-in. A start on the stand-in took 46.7 s on average and the search 749 s over the five corners, 494 s of them at ff. The ramp case that `cost` runs alone took 19.4 s a corner on the stand-in here. The spec group of `make signoff` at commit 8701555 on 8 cores gave the schematic's startup bench 10.0 minutes of CPU over the five corners, search and starts together (`python -m abbmatchcells.bench.cost` on its `spec` folder).
 
-That is 93.3 minutes of CPU, which is 11.7 minutes on 8 cores, over the spec group's budget of 10, and 46.7 minutes on 2 cores, 21.7 minutes over its budget of 25. mc takes the most (24.5 minutes), then the two sweeps (25.8 between them) and the startup bench (25.7). With pytest, the other checks and the planned fault `cap_gate_open`, which runs the sweep at the five corners on its own extracted block (14.6 minutes of CPU, 7.3 on 2 cores), the whole 2-core run comes to about 68 minutes (13.0 for pytest and under a minute for the installs, views, DRC, LVS and extraction in the 2-core run below, 46.7 for the spec group and 7.4 for the faults), about 8 minutes over the 60 that CI allows. On 8 cores the same count gives about 18 minutes. The next cut is to measure from the first period after the start in step, with no settling period. The first period agreed with the next within 0.063 % over the 146 points of the spec group at commit 21ff146 and within 0.025 % over 260 points on the stand-in, against the 0.5 % that the settling check allows, and the cut saves 17 % of a mismatch sample on the stand-in. It is not taken in this release.
+That is 56.3 minutes of CPU, which is 7.0 minutes on 8 cores, within the spec group's budget of 10, and 28.1 minutes on 2 cores, 3.1 minutes over its budget of 25. The startup bench now takes the most (25.7 minutes), then the two sweeps (11.3 between them) and mc (10.5). With pytest, the other checks and the planned fault `cap_gate_open`, which runs the sweep at the five corners on its own extracted block (6.5 minutes of CPU, 3.2 on 2 cores), the whole 2-core run comes to about 47 minutes (14.7 for pytest in the 2-core run of commit 56fb702, about a minute for the installs, views, DRC, LVS and extraction, 28.1 for the spec group and 3.3 for the faults), within the 60 that CI allows. On 8 cores the same count gives about 13 minutes. The next cut is to measure from the first period after the start in step, with no settling period. The first period agreed with the next within 0.063 % over the 146 points of the spec group at commit 21ff146 and within 0.025 % over 260 points on the stand-in, against the 0.5 % that the settling check allows, and the cut saved 17 % of a mismatch sample's CPU on the stand-in at commit f589b06 and 46 % in the lever table above, which gives its size only roughly. It is not taken in this release.
 
 ### CI times
 
