@@ -65,7 +65,10 @@ CONTINUOUS = (
 SOLVERS = {"transient": "klu", "dc": "sparse"}
 SOLVER_NAMES = {"klu": "KLU", "sparse": "SPARSE"}
 TRANSIENT = re.compile(r"^\s*\.?tran\s", re.MULTILINE | re.IGNORECASE)
-INCLUDE = re.compile(r"^[ \t]*\.inc(?:lude)?[ \t]+(\"[^\"\n]+\"|'[^'\n]+'|\S+)", re.MULTILINE | re.IGNORECASE)
+# .include FILE, and .lib FILE SECTION, whose file is read whole; a .lib with one word
+# opens a section inside a library file
+INCLUDE = re.compile(r"^[ \t]*\.(?:inc(?:lude)?|lib(?=[ \t]+\S+[ \t]+\S))[ \t]+(\"[^\"\n]+\"|'[^'\n]+'|\S+)",
+                     re.MULTILINE | re.IGNORECASE)
 OWN_SOLVER = re.compile(r"^\s*\.?options?\b[^\n]*\b(klu|sparse)\b", re.MULTILINE | re.IGNORECASE)
 SOLVER_USED = re.compile(r"^Using (\S+) .*as Direct Linear Solver", re.MULTILINE)
 
@@ -148,8 +151,9 @@ def included(deck, folder):
     """The project's text that a deck run in folder reads, as (path, text) pairs, the
     deck itself first with path None.
 
-    ngspice 45 looks for a relative .include first from the folder it runs in and then
-    beside the file that names it, and so does this. Files under PDK_ROOT hold the kit's
+    ngspice 45 looks for the file of a relative .include or .lib first from the folder it
+    runs in and then beside the file that names it, and so does this. A .lib's file is
+    read whole, not only its section. Files under PDK_ROOT hold the kit's
     models, not analyses, so they are only checked to exist. A file that can't be found
     or read raises SimulationError naming it.
     """

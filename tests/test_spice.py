@@ -253,6 +253,20 @@ def test_nested_include_found_as_ngspice_finds_it(tmp_path):
     assert found["current"] == pytest.approx(1e-3 + 0.5e-3 + 1e-6)
 
 
+def test_library_section_file_is_followed(tmp_path):
+    # a .lib FILE SECTION is followed like an include; a one-word .lib opens a section
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "points.lib").write_text(".lib run\n" + CHARGE_CONTROL + ".endl run\n")
+    (tmp_path / "sub" / "outer.inc").write_text(".lib points.lib run\n")
+    deck = "charging\n" + CHARGE_CIRCUIT + ".include sub/outer.inc\n.end\n"
+    assert spice.solver(deck, tmp_path) == "klu"
+    found = spice.run(deck, tmp_path)
+    assert found["final"] == pytest.approx(1 - 2.718281828 ** -5, rel=1e-3)
+    with pytest.raises(spice.SimulationError, match=r"outer\.inc includes gone\.lib, which is not a file"):
+        (tmp_path / "sub" / "outer.inc").write_text(".lib gone.lib run\n")
+        spice.solver(deck, tmp_path)
+
+
 def test_included_file_that_sets_its_own_solver_fails(tmp_path):
     (tmp_path / "points.inc").write_text(".option sparse\n" + CHARGE_CONTROL)
     deck = "charging\n" + CHARGE_CIRCUIT + ".include points.inc\n.end\n"
@@ -267,6 +281,8 @@ def test_kit_files_are_checked_not_read(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(kit))
     deck = RESISTOR.format(extra="").replace("R1 a 0 1k\n", f"R1 a 0 1k\n.include {kit / 'models.spice'}\n")
     assert spice.solver(deck, tmp_path) == "sparse"
+    assert spice.solver(deck.replace(".include", ".lib").replace("models.spice", "models.spice tt"), tmp_path) \
+        == "sparse"
     with pytest.raises(spice.SimulationError, match="not a file"):
         spice.solver(deck.replace("models.spice", "gone.spice"), tmp_path)
 
