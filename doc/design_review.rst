@@ -497,8 +497,8 @@ Case 58 is row 38 of the plan's own record (Design review of the plan, section "
    * - 66
      - ``abbmatchcells.spice.solver`` picked KLU only where the deck's own text held a transient. The sweep, mc, supply and temperature decks keep theirs in ``benches/vco_points.inc``, which they include, so in a clean clone's ``.ci/run`` at commit 56fb702 ngspice's log named Sparse in every run of those four benches (58 runs) and KLU only in phases and the startup bench's starts. ``doc/vco.md`` said that every transient ran with KLU, and the counted budget of case 55 measured those four benches with Sparse while the lever table forced KLU.
      - blocks (CI limit on 2 cores once the block is extracted)
-     - ``spice.solver`` reads every project file that the deck includes, found as ngspice 45 finds it (from the run's folder first, then beside the including file), and picks KLU where any of them runs a transient. Files under PDK_ROOT are only checked to exist. An include that is not there fails the run before ngspice starts, with a message that names it and the file that includes it. The lever table's committed row takes the solver that ``spice.solver`` picks.
-     - ``tests/test_spice.py`` (a transient only in an included file runs KLU, read from ngspice's log; an include with only DC runs Sparse; a missing include, quoted or not, and a missing nested include fail; nested includes found in ngspice's order, checked against the current that ngspice computes; an included file that sets its own solver fails; kit files checked, not read). ``tests/test_bench_solvers.py`` (the deck that each bench writes gets its solver). ``tests/test_vco_bench.py::test_mc_bench_runs_klu`` reads KLU from the mismatch bench's log on the schematic. ``tests/test_cost.py::test_committed_lever_takes_the_benches_own_solver``. After ``make signoff`` at commit 8701555, every one of the 81 transient runs under ``build/signoff`` named KLU in its log, and the 34 sweeps of the fixed-point search named Sparse.
+     - ``spice.solver`` reads every project file that the deck includes with ``.include``, or with ``.lib`` and a section, found as ngspice 45 finds it (from the run's folder first, then beside the including file), and picks KLU where any of them runs a transient. Files under PDK_ROOT are only checked to exist. An include that is not there fails the run before ngspice starts, with a message that names it and the file that includes it. The lever table's committed row takes the solver that ``spice.solver`` picks.
+     - ``tests/test_spice.py`` (a transient only in an included file runs KLU, read from ngspice's log; an include with only DC runs Sparse; a missing include, quoted or not, and a missing nested include fail; the file of a ``.lib`` with a section followed; nested includes found in ngspice's order, checked against the current that ngspice computes; an included file that sets its own solver fails; kit files checked, not read). ``tests/test_bench_solvers.py`` (the deck that each bench writes gets its solver). ``tests/test_vco_bench.py::test_mc_bench_runs_klu`` reads KLU from the mismatch bench's log on the schematic. ``tests/test_cost.py::test_committed_lever_takes_the_benches_own_solver``. After ``make signoff`` at commit 8701555, every one of the 81 transient runs under ``build/signoff`` named KLU in its log, and the 34 sweeps of the fixed-point search named Sparse.
    * - 67
      - The README and the fix of case 30 said that every deck written through ``spice.py`` stops unless ngbehavior is hsa. The guard sat in ``spice.header``, and the headers that signoff writes for the benches that it starts as commands carry none (none of the 69 ``header.spice`` files of the spec group at commit 56fb702), so a sign-off deck run outside its folder would read the ff and ss models the old way without a word. The runs themselves had hsa from the start-up file that ``spice.run`` writes.
      - margin (a deck rerun by hand)
