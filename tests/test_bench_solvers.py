@@ -26,7 +26,7 @@ def recorded(monkeypatch):
 @pytest.mark.parametrize("bench", ["sweep", "mc", "supply", "temp"])
 def test_vco_benches_run_klu(tmp_path, recorded, bench):
     # the transient of these four is in benches/vco_points.inc, which the deck includes
-    assert "tran" not in vco.BENCHES[bench].read_text().replace("transient", "")
+    assert not spice.TRANSIENT.search(vco.BENCHES[bench].read_text())
     with pytest.raises(Written):
         vco.run_condition(bench, "tt", tmp_path)
     print(f"{bench}: {recorded}")
