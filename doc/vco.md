@@ -409,6 +409,11 @@ That is 56.3 minutes of CPU, which is 7.0 minutes on 8 cores, within the spec gr
 | 5ce65fc | 2 (`taskset -c 0,1`) | 21 min 41 s | 779.3 s | 497 s | 6 s | 6 s |
 | de0b915 | 8 | 9 min 20 s | 330.6 s | 194 s | 34 s | 7 s |
 | de0b915 | 2 (`taskset -c 0,1`) | 26 min 59 s | 997.1 s | 583 s | 34 s | 7 s |
+| 865e366 | 8 | 7 min 30 s | 242.9 s | 169 s | 7 s | 7 s |
+| 9b1d3c2 | 2 (`taskset -c 0,1`) | 25 min 36 s | 952.6 s | 548 s | 28 s | 8 s |
+| ec92805 | 8 | 7 min 50 s | 271.4 s | 164 s | 28 s | 6 s |
+
+From commit 8701555 on, every transient runs with KLU (design review case 66). On the schematic that changes little: the spec group took 164 to 169 s on 8 cores and 548 s on 2 at the commits above, against 167 s and 574 s in the runs of commit 56fb702, whose sweep, mc, supply and temperature benches ran with Sparse (8 cores 7 min 38 s in all, with pytest 254.4 s; 2 cores 24 min 52 s, with pytest 879.6 s). pytest on 2 cores stays over its budget of 10 minutes, at 952.6 s. The commits between 56fb702 and 9b1d3c2 added 22 short tests (1246 passed against 1224), and the rest of the difference is the spread between runs on this machine, which the section on levers shows for single runs as well.
 
 pytest is over its budgets at de0b915, 5 minutes on 8 cores and 10 on 2. A second run of the suite on the same clone with nothing else running took 300.1 s on 8 cores. Its long simulations start together on one session pool (`tests/conftest.py`) while the other tests run, with the tests' own short runs served first, and the start-up studies count three period bounds after each start, not the bench's four. In that second run the `.cpu` files gave 1662 s to the fixed-point search's own sweeps in the start-up studies and 262 s to their starts, and sf at 0.9 V alone took 670 s of search. The search has not grown. The same search at sf and 0.9 V on the schematic took 603 s of CPU with the code of commit 2f97ff7 and 629 s with the code of de0b915, side by side on 4 cores each. The machine itself ran slower than at 5ce65fc, where the same sweeps took 1204 s. The benches, whose decks did not change, also took about 40 % more CPU (sweep 4.4 against 3.1 minutes, mc 3.8 against 2.6, from `python -m abbmatchcells.bench.cost` on the 8-core run's `spec` folder). The spec group still ran faster, because the startup bench now examines its candidates side by side: the startup command at ff took 387.7 s of CPU in its longest run, and the spec group 22.0 minutes of CPU in all.
 
