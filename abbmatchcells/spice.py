@@ -165,13 +165,15 @@ def included(deck, folder):
         beside, text, label = queue.pop(0)
         for match in INCLUDE.finditer(text):
             name = os.path.expanduser(match.group(1).strip("\"'"))
-            places = [pathlib.Path(name)] if os.path.isabs(name) else [folder / name, beside / name]
+            if os.path.isabs(name):
+                places = [pathlib.Path(name)]
+            else:
+                places = list(dict.fromkeys([folder / name, beside / name]))
             path = next((place.resolve() for place in places if place.is_file()), None)
             if path is None:
                 raise SimulationError(f"{label} includes {name}, which is not a file "
                                       f"(looked for {', '.join(str(place) for place in places)})")
             if path in seen or path.is_relative_to(kit):
-                seen.add(path)
                 continue
             seen.add(path)
             try:

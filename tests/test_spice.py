@@ -224,9 +224,11 @@ def test_include_with_only_dc_runs_sparse(tmp_path):
 @pytest.mark.parametrize("line", [".include none.inc", ".inc 'none.inc'", '.INCLUDE "sub/none.inc"'])
 def test_missing_include_fails_before_ngspice(tmp_path, line):
     deck = CHARGE.replace("C1 b 0 1n", f"C1 b 0 1n\n{line}")
-    with pytest.raises(spice.SimulationError, match=r"the deck includes (sub/)?none\.inc, which is not a file"):
+    with pytest.raises(spice.SimulationError, match=r"the deck includes (sub/)?none\.inc, which is not a file") as error:
         spice.run(deck, tmp_path)
     assert not (tmp_path / "run.out").exists()
+    # the run's folder is also beside the deck, so it is named once
+    assert str(error.value).count(str(tmp_path)) == 1
 
 
 def test_missing_nested_include_names_its_includer(tmp_path):

@@ -232,8 +232,9 @@ def run_sweeps(place, header, netlist, opened, vdd, share, presets, flat, sweeps
     deck = _deck(header, netlist, opened, vdd, share, presets, flat, sweeps, tied)
     spice.run(deck, place, "sweeps", matrix=matrix)
     failures = failed_points((place / "sweeps.out").read_text())
-    shown = _failures(matrix or spice.solver(deck, place), failures)
-    if failures and matrix is None and spice.solver(deck, place) != FALLBACK:
+    chosen = matrix or spice.solver(deck, place)
+    shown = _failures(chosen, failures)
+    if failures and matrix is None and chosen != FALLBACK:
         if log:
             log(f"{place.name}: {shown}; running the sweeps again with {FALLBACK}")
         spice.run(deck, place, f"sweeps_{FALLBACK}", matrix=FALLBACK)
