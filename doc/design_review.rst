@@ -427,7 +427,7 @@ Cases 54 and 55 are rows 35 and 39 of the plan's own record (Design review of th
    * - 55
      - The plan's budget of 35 minutes on 2 cores for the benches on the extracted block left out the startup bench and the sweep at 0.9 V. Counted with the project's own bench path, a whole signoff run came to 98 to 120 minutes of CPU, 49 to 60 minutes on 2 cores before pytest. That path ran the sweep, mc, supply and temperature benches with Sparse, not KLU as this row first said (case 66).
      - blocks (CI limit)
-     - Each bench's runs are counted from the configuration and their CPU measured on both netlists (``python -m abbmatchcells.bench.cost``). The supply and phase benches run in short form at tt, ss and sf. With every lever taken the count is 79.9 minutes of CPU, 10.0 minutes on 8 cores and 40.0 on 2, still 15 minutes over the spec group's 2-core budget. The next cut, measuring from the first period with no settling period, is named and measured but not taken. Counted again at commit 8701555, with those four benches on KLU and the startup bench measured on the stand-in (case 62), the benches take 56.3 minutes of CPU, 7.0 on 8 cores and 28.1 on 2, 3.1 minutes over the spec group's 2-core budget, and the whole 2-core run comes to about 47 minutes.
+     - Each bench's runs are counted from the configuration and their CPU measured on both netlists (``python -m abbmatchcells.bench.cost``). The supply and phase benches run in short form at tt, ss and sf. With every lever taken the count is 79.9 minutes of CPU, 10.0 minutes on 8 cores and 40.0 on 2, still 15 minutes over the spec group's 2-core budget. The next cut, measuring from the first period with no settling period, is named and measured but not taken. Counted again at commit 8701555, with those four benches on KLU and the startup bench measured on the stand-in (case 62), the benches take 56.3 minutes of CPU, 7.0 on 8 cores and 28.1 on 2, 3.1 minutes over the spec group's 2-core budget, and the whole 2-core run comes to about 48 minutes with pytest at its 2-core time of commit 9b1d3c2.
      - ``tests/test_cost.py``, including ``test_committed_configuration_runs``. The counted budget in ``doc/vco.md`` (Simulation time), from ``python -m abbmatchcells.bench.cost --netlist NETLIST --samples 4`` at commit 8701555. ``.ci/run`` on a clean clone of commit 5ce65fc: 8 min 1 s on 8 cores and 21 min 41 s on 2, with the VCO still on its schematic.
    * - 56
      - The plan took the temperature bench to short form with the supply and phase benches, as a bench that feeds no locked row. It also feeds the locked stretch row temperature_drift, which must hold at every corner.
@@ -477,7 +477,7 @@ Case 58 is row 38 of the plan's own record (Design review of the plan, section "
    * - 62
      - The counted budget of the benches on the extracted block took the startup bench at 12.3 minutes of CPU, from the schematic's search and 21.5 s for each start. Measured on the stand-in it took about twice that, 25.7 minutes, 12.5 of them in the search and 13.2 in seventeen starts of 46.7 s each, so the count of a whole run rose from 79.9 to 93.3 minutes of CPU and the 2-core CI run on the extracted block to about 68 minutes.
      - blocks (CI limit on 2 cores)
-     - None in this release. The counted budget in ``doc/vco.md`` now carries the measured figures, and the cut that the block's extracted run will need is left to the VCO block layout, where the whole run is timed. With the sweep, mc, supply and temperature benches on KLU (case 66) the count fell to 56.3 minutes of CPU and the 2-core run to about 47 minutes, within CI's 60, while the spec group stays 3.1 minutes over its own 2-core budget of 25. The startup bench is now the largest part (25.7 minutes).
+     - None in this release. The counted budget in ``doc/vco.md`` now carries the measured figures, and the cut that the block's extracted run will need is left to the VCO block layout, where the whole run is timed. With the sweep, mc, supply and temperature benches on KLU (case 66) the count fell to 56.3 minutes of CPU and the 2-core run to about 48 minutes, within CI's 60, while the spec group stays 3.1 minutes over its own 2-core budget of 25. The startup bench is now the largest part (25.7 minutes).
      - The counted budget in ``doc/vco.md`` (Simulation time).
    * - 63
      - At tt and 0.3 V, the lowest supply at which the stages switch, the search validated 4 fixed points (every stage's output low, or one of the three high), and the ring started from each of them counted no period in 13.4 s. A supply held there would leave the ring at rest.
@@ -495,12 +495,12 @@ Case 58 is row 38 of the plan's own record (Design review of the plan, section "
      - None in this release. The step is named in the open item of the VCO in ``signoff/pending``.
      - The table of ``make fixed-points`` and the rerun of the step in ``doc/vco.md``.
    * - 66
-     - ``abbmatchcells.spice.solver`` picked KLU only where the deck's own text held a transient. The sweep, mc, supply and temperature decks keep theirs in ``benches/vco_points.inc``, which they include, so in a clean clone's ``.ci/run`` at commit 56fb702 ngspice's log named Sparse in every run of those four benches (58 runs) and KLU only in phases and the startup bench's starts. ``doc/vco.md`` said that every transient ran with KLU, and the counted budget of case 55 measured those four benches with Sparse while the lever table forced KLU.
+     - ``abbmatchcells.spice.solver`` picked KLU only where the deck's own text held a transient. The sweep, mc, supply and temperature decks keep theirs in ``benches/vco_points.inc``, which they include, so in ``signoff run signoff/abbmatchcells.toml --only spec`` on a clone of commit 56fb702 ngspice's log named Sparse in every run of those four benches (58 runs) and KLU only in phases (6) and the startup bench's starts (17). ``doc/vco.md`` said that every transient ran with KLU, and the counted budget of case 55 measured those four benches with Sparse while the lever table forced KLU.
      - blocks (CI limit on 2 cores once the block is extracted)
      - ``spice.solver`` reads every project file that the deck includes with ``.include``, or with ``.lib`` and a section, found as ngspice 45 finds it (from the run's folder first, then beside the including file), and picks KLU where any of them runs a transient. Files under PDK_ROOT are only checked to exist. An include that is not there fails the run before ngspice starts, with a message that names it and the file that includes it. The lever table's committed row takes the solver that ``spice.solver`` picks.
      - ``tests/test_spice.py`` (a transient only in an included file runs KLU, read from ngspice's log; an include with only DC runs Sparse; a missing include, quoted or not, and a missing nested include fail; the file of a ``.lib`` with a section followed; nested includes found in ngspice's order, checked against the current that ngspice computes; an included file that sets its own solver fails; kit files checked, not read). ``tests/test_bench_solvers.py`` (the deck that each bench writes gets its solver). ``tests/test_vco_bench.py::test_mc_bench_runs_klu`` reads KLU from the mismatch bench's log on the schematic. ``tests/test_cost.py::test_committed_lever_takes_the_benches_own_solver``. After ``make signoff`` at commit 8701555, every one of the 81 transient runs under ``build/signoff`` named KLU in its log, and the 34 sweeps of the fixed-point search named Sparse.
    * - 67
-     - The README and the fix of case 30 said that every deck written through ``spice.py`` stops unless ngbehavior is hsa. The guard sat in ``spice.header``, and the headers that signoff writes for the benches that it starts as commands carry none (none of the 69 ``header.spice`` files of the spec group at commit 56fb702), so a sign-off deck run outside its folder would read the ff and ss models the old way without a word. The runs themselves had hsa from the start-up file that ``spice.run`` writes.
-     - margin (a deck rerun by hand)
+     - The README and the fix of case 30 said that every deck written through ``spice.py`` stops unless ngbehavior is hsa. The guard sat in ``spice.header``, and the headers that signoff writes for the benches that it starts as commands carry none (none of the 69 ``header.spice`` files of the same spec group run at commit 56fb702), so a sign-off deck run outside its folder would read the ff and ss models the old way without a word. The runs themselves had hsa from the start-up file that ``spice.run`` writes.
+     - margin (a deck run outside its folder)
      - ``spice.run`` writes the guard into every deck after the title and the solver's line, whatever header the deck includes, and ``spice.header`` no longer carries it.
      - ``tests/test_spice.py::test_guard_stops_a_run_without_hsa`` (a deck with no header run through ``spice.run`` without ngbehavior, with ps and with hs, fails with the guard's message and prints no figure), ``test_run_writes_the_guard_after_the_solver`` and ``test_header_leaves_the_guard_to_run``. The 115 decks of the spec group of ``make signoff`` at commit 8701555 each carry the guard.

@@ -397,7 +397,7 @@ The table counts the runs that a whole signoff run makes of each bench once the 
 
 The startup rows are not from this run. The startup bench's starts already ran with KLU and its search runs Sparse by design, so they keep the figures measured before: on the schematic from the spec group at commit 21ff146, which started the ring 17 times over the five corners, and on the stand-in from the run of `python -m abbmatchcells.bench.standin startup` in the section above (commit bb98af0, all five corners on 2 cores), whose search ran on the merged stand-in. A start on the stand-in took 46.7 s on average and the search 749 s over the five corners, 494 s of them at ff. The ramp case that `cost` runs alone took 19.4 s a corner on the stand-in here. The spec group of `make signoff` at commit 8701555 on 8 cores gave the schematic's startup bench 10.0 minutes of CPU over the five corners, search and starts together (`python -m abbmatchcells.bench.cost` on its `spec` folder).
 
-That is 56.3 minutes of CPU, which is 7.0 minutes on 8 cores, within the spec group's budget of 10, and 28.1 minutes on 2 cores, 3.1 minutes over its budget of 25. The startup bench now takes the most (25.7 minutes), then the two sweeps (11.3 between them) and mc (10.5). With pytest, the other checks and the planned fault `cap_gate_open`, which runs the sweep at the five corners on its own extracted block (6.5 minutes of CPU, 3.2 on 2 cores), the whole 2-core run comes to about 47 minutes (14.7 for pytest in the 2-core run of commit 56fb702, about a minute for the installs, views, DRC, LVS and extraction, 28.1 for the spec group and 3.3 for the faults), within the 60 that CI allows. On 8 cores the same count gives about 13 minutes. The next cut is to measure from the first period after the start in step, with no settling period. The first period agreed with the next within 0.063 % over the 146 points of the spec group at commit 21ff146 and within 0.025 % over 260 points on the stand-in, against the 0.5 % that the settling check allows, and the cut saved 17 % of a mismatch sample's CPU on the stand-in at commit f589b06 and 46 % in the lever table above, which gives its size only roughly. It is not taken in this release.
+That is 56.3 minutes of CPU, which is 7.0 minutes on 8 cores, within the spec group's budget of 10, and 28.1 minutes on 2 cores, 3.1 minutes over its budget of 25. The startup bench now takes the most (25.7 minutes), then the two sweeps (11.3 between them) and mc (10.5). With pytest, the other checks and the planned fault `cap_gate_open`, which runs the sweep at the five corners on its own extracted block (6.5 minutes of CPU, 3.2 on 2 cores), the whole 2-core run comes to about 48 minutes (15.9 for pytest in the 2-core run of commit 9b1d3c2 below, about a minute for the installs, views, DRC, LVS and extraction, 28.1 for the spec group and 3.3 for the faults), within the 60 that CI allows. On 8 cores the same count gives about 13 minutes. The next cut is to measure from the first period after the start in step, with no settling period. The first period agreed with the next within 0.063 % over the 146 points of the spec group at commit 21ff146 and within 0.025 % over 260 points on the stand-in, against the 0.5 % that the settling check allows, and the cut saved 17 % of a mismatch sample's CPU on the stand-in at commit f589b06 and 46 % in the lever table above, which gives its size only roughly. It is not taken in this release.
 
 ### CI times
 
