@@ -80,6 +80,7 @@ RULES = {
     "m2.4": 0.055,         # met2 enclosure of via
     "m2.5": 0.085,         # met2 enclosure of via, one of two adjacent sides
     "m2.6": 0.0676,        # met2 area, um2
+    "LU.2": 15.0,          # n+ diff to the nearest p-tap contact, largest
     "LU.3": 15.0,          # p+ diff to the nearest n-tap contact, largest
 }
 

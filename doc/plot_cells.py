@@ -36,7 +36,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python doc/plot_cells.py")
     parser.add_argument("--out", default="doc", help="folder for the pictures")
     parser.add_argument("cells", nargs="*",
-                        default=["nfet_mirror_114", "nfet_cc_pair", "delay_stage", "delay_bias"])
+                        default=["nfet_mirror_114", "nfet_cc_pair", "delay_stage", "delay_bias", "vco_end",
+                                 "delay_stage_least", "delay_stage_most"])
     options = parser.parse_args(argv)
     properties = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LAYER_PROPERTIES
     if not properties.is_file():

@@ -106,3 +106,32 @@ def test_refuses_a_garbled_file(tmp_path):
         delay_stage.load(path)
     with pytest.raises(ValueError, match="can't read"):
         delay_stage.load(tmp_path / "missing.toml")
+
+
+# End cell and the range cells
+def test_end_cell_holds_the_bias_and_the_buffer(sizes):
+    from abbmatchcells.blocks import vco
+    sizes = vco.load()
+    end = devices(vco.end(sizes))
+    bias = devices(delay_stage.bias(sizes))
+    whole = vco.vco(sizes)
+    whole.lines = [line for line in whole.lines if line.startswith(("Xoutput", "Xswitch"))]
+    ring = devices(whole)
+    print(f"vco_end: {len(end)} lines, bias {len(bias)}, buffer and switch {len(ring)}")
+    assert {name: value for name, value in end.items() if name in bias} == bias
+    buffer = {name: value for name, value in end.items() if name not in bias}
+
+    # the buffer of the end cell is the ring's, driven from its own IN instead of RING1
+    assert set(buffer) == set(ring)
+    for name, value in ring.items():
+        assert buffer[name] == tuple("IN" if net == "RING1" else net for net in value), name
+
+
+@pytest.mark.parametrize("name", ["vco_end", "delay_stage_least", "delay_stage_most"])
+def test_committed_cell_schematic_is_the_generated_one(name):
+    from abbmatchcells import views
+    from abbmatchcells.blocks import vco
+    committed = (ROOT / "cells" / f"{name}.spice").read_text()
+    for subcircuit in views.SCHEMATICS[name](vco.load()):
+        print(f"checking {subcircuit.name}")
+        assert subcircuit.text() in committed

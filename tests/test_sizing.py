@@ -94,14 +94,16 @@ def test_an_unknown_figure_fails():
 
 
 def test_block_area_worked_by_hand():
-    # three 837.84 um2 stages and a 288.37 um2 bias make a 2801.89 um2 core, whose square
-    # has a side of 52.93 um, and its rings take 2.5 um of 4 sides: 529.3 um2
-    assert score.block_area(837.84, 288.37) == pytest.approx(3331.2, abs=0.05)
+    # a 532.40 um2 stage, two more that add 510.67 um2 each and a 363.50 um2 end cell make
+    # a 1917.24 um2 core, whose square has a side of 43.786 um, and its rings take 2.5 um
+    # of 4 sides: 437.86 um2
+    assert score.block_area(532.40, 510.67, 363.50) == pytest.approx(2355.10, abs=0.01)
 
 
-def test_block_area_refuses_a_garbled_area():
+@pytest.mark.parametrize("areas", [(math.nan, 510.67, 363.50), (532.40, None, 363.50), (532.40, 510.67, "363.5")])
+def test_block_area_refuses_a_garbled_area(areas):
     with pytest.raises(score.ScoreError):
-        score.block_area(math.nan, 288.37)
+        score.block_area(*areas)
 
 
 # Model bins
@@ -196,8 +198,16 @@ def test_a_refused_size_fails_the_sizes(base, table):
 
 def test_drawn_areas_match_the_floor_report(base, tmp_path):
     found = steps.drawn(base, tmp_path, extract=False)
-    assert found["stage_um2"] == pytest.approx(837.8352, abs=1e-3)
-    assert found["bias_um2"] == pytest.approx(288.3744, abs=1e-3)
+    stage = delay_stage.stage_floor(base)
+    end = vco.end_floor(base)
+    um2 = 1e-6
+    print(f"sizes before the loop: {found}")
+    assert found["stage_um2"] == pytest.approx(stage.drawing.cell.bbox().area() * um2, abs=1e-6)
+    assert found["added_um2"] == pytest.approx(stage.added_area() * um2, abs=1e-6)
+    assert found["end_um2"] == pytest.approx(end.drawing.cell.bbox().area() * um2, abs=1e-6)
+    assert found["stage_um2"] == pytest.approx(784.7999, abs=1e-3)
+    assert found["block_um2"] == pytest.approx(
+        score.block_area(found["stage_um2"], found["added_um2"], found["end_um2"]), abs=1e-9)
 
 
 def test_sizes_file_round_trips(base, tmp_path):
@@ -261,3 +271,17 @@ def test_report_picks_the_best_finished_trial_over_a_failed_one():
     # 0.96797 is 0.01703 under the target, which leaves 0.015 to 1
     assert "-0.5000" in row and "-1.1353" in row
     assert study.finished(made, optuna) == [made.trials[0], made.trials[1]]
+
+
+# The stage at the ends of the range
+@pytest.mark.parametrize("end, pick", [("least", min), ("most", max)])
+def test_range_ends_are_the_ends_of_the_choices(base, table, end, pick):
+    found = space.params_of(space.extreme(base, end))
+    choices = space.choices(table, base)
+    print(f"{end}: {found}")
+    assert found == {name: pick(values) for name, values in choices.items()}
+
+
+def test_an_unknown_range_end_is_refused(base):
+    with pytest.raises(ValueError, match="least or most"):
+        space.extreme(base, "middle")

@@ -7,12 +7,13 @@ import klayout.db as kdb
 import pytest
 
 from abbmatchcells import draw, tech
-from abbmatchcells.blocks import channels, delay_stage
+from abbmatchcells.blocks import channels, delay_stage, vco
 from abbmatchcells.checks import layout_check
 from abbmatchcells.primitives import mos
 
-CELLS = {"delay_stage": delay_stage.stage_layout, "delay_bias": delay_stage.bias_layout}
-SECTIONS = {"stage": "delay_stage", "bias": "delay_bias"}
+CELLS = {"delay_stage": delay_stage.stage_layout, "delay_bias": delay_stage.bias_layout, "vco_end": vco.end_layout}
+FLOORS = {"delay_stage": delay_stage.stage_floor, "delay_bias": delay_stage.bias_floor, "vco_end": vco.end_floor}
+SECTIONS = {"stage": "delay_stage", "bias": "delay_bias", "buffer": "vco_end"}
 
 # met4, met5 and the vias up to them, in any datatype
 ABOVE_MET3 = {(70, 44), (71, 20), (71, 44), (72, 20)}
@@ -20,7 +21,7 @@ ABOVE_MET3 = {(70, 44), (71, 20), (71, 44), (72, 20)}
 
 @pytest.fixture(scope="module")
 def sizes():
-    return delay_stage.load()
+    return vco.load()
 
 
 def written(sizes, name, folder):
@@ -42,7 +43,8 @@ def schematic_lines(primitive):
     return [line for line in primitive.subcircuit.lines if line.startswith("X")]
 
 
-DUMMIES = {"delay_stage": delay_stage.stage_dummies, "delay_bias": delay_stage.bias_dummies}
+DUMMIES = {"delay_stage": delay_stage.stage_dummies, "delay_bias": delay_stage.bias_dummies,
+           "vco_end": delay_stage.bias_dummies}
 
 
 # Device counts
@@ -63,6 +65,7 @@ def test_drawn_devices_match_the_schematic(sizes, name, tmp_path):
     ("stage", "reset_p_limit", 5),
     ("bias", "leak_n", 6),
     ("bias", "leak_p", 2),
+    ("buffer", "output_p_limit", 12),
 ])
 def test_drawing_follows_the_unit_count(sizes, section, role, units, tmp_path):
     name = SECTIONS[section]
@@ -89,7 +92,7 @@ def test_capacitor_too_wide_names_c1(sizes):
         delay_stage.stage_layout(changed)
 
 
-@pytest.mark.parametrize("section, role", [("stage", "thyristor_n"), ("bias", "diode_p")])
+@pytest.mark.parametrize("section, role", [("stage", "thyristor_n"), ("bias", "diode_p"), ("buffer", "switch_n")])
 def test_narrow_device_names_its_role(sizes, section, role):
     print(f"{section} {role} w = 0.4 um")
     changed = copy.deepcopy(sizes)
@@ -190,7 +193,7 @@ def test_plan_places_every_unit_once(sizes):
     print("stage row plan as drawn")
     found = stage_parts(sizes)
     rows = delay_stage.floor_rows(found, delay_stage.STAGE_ROWS, delay_stage.STAGE_KNOWN)
-    placed = [part.name for region in rows.values() for row in region for part in row]
+    placed = [part.name for region in rows.values() for row in region for part in row.parts]
     assert sorted(placed) == sorted(part.name for units in found.values() for part in units)
 
 
@@ -210,7 +213,7 @@ def test_bad_row_plan_is_refused(sizes, change, message):
     print(f"row plan changed by {change.__name__}")
     found = stage_parts(sizes)
     plan = copy.deepcopy(delay_stage.STAGE_ROWS)
-    change(plan["nfet"][0])
+    change(plan["nfet"][1][1])
     with pytest.raises(ValueError, match=message):
         delay_stage.floor_rows(found, plan, delay_stage.STAGE_KNOWN)
 
@@ -231,7 +234,7 @@ def test_role_at_zero_units_is_left_out(sizes, section, role):
 # Floor bands
 @pytest.mark.parametrize("name", CELLS)
 def test_bands_fill_the_height(sizes, name):
-    floor = delay_stage.FLOORS[name](sizes)
+    floor = FLOORS[name](sizes)
     cell = floor.drawing.cell.bbox()
     bands = floor.bands()
     print(f"{name}: {len(bands)} bands over {cell.height()} dbu")
@@ -251,11 +254,13 @@ def test_row_band_is_the_units_height(sizes):
         assert found[name] >= tallest
 
 
-def test_rows_beside_the_capacitor_start_past_it(sizes):
-    widths = delay_stage.stage_floor(sizes).row_widths()
-    print(f"capacitor to {widths['capacitor'][1]}, nfet row 1 from {widths['nfet row 1'][0]} dbu")
-    assert widths["nfet row 1"][0] >= widths["capacitor"][1]
-    assert widths["nfet row 0"][0] == 0
+def test_capacitor_band_lies_under_the_nfet_rows(sizes):
+    floor = delay_stage.stage_floor(sizes)
+    bands = [name for name, _, _ in floor.bands()]
+    lowest = floor.row_box("nfet", 0)
+    print(f"bands {bands[:3]}, capacitor {floor.capacitor_box}, nfet row 0 {lowest}")
+    assert bands[1] == "capacitor band"
+    assert lowest.bottom - floor.capacitor_box.top >= channels.CAPACITOR_GAP
 
 
 def test_floor_report_names_every_band(sizes):
@@ -283,7 +288,8 @@ def test_floor_command_refuses_an_unknown_cell():
 
 
 # Copies of the reference size
-REFERENCES = {"delay_stage": ["sink_1"], "delay_bias": ["diode_n_1", "mirror_n_1", "diode_p_1"]}
+REFERENCES = {"delay_stage": ["sink_1"], "delay_bias": ["diode_n_1", "mirror_n_1", "diode_p_1"],
+              "vco_end": ["diode_n_1", "mirror_n_1", "diode_p_1"]}
 
 
 def surroundings(floor, name):
@@ -310,7 +316,7 @@ def surroundings(floor, name):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_reference_copies_sit_between_equal_dummies(sizes, name):
-    floor = delay_stage.FLOORS[name](sizes)
+    floor = FLOORS[name](sizes)
     for unit in REFERENCES[name]:
         found = surroundings(floor, unit)
         print(f"{name} {unit}: flip {found['flip']}, gaps {found['gaps']} dbu, neighbours {found['neighbours']}")
@@ -322,7 +328,7 @@ def test_reference_copies_sit_between_equal_dummies(sizes, name):
 def test_reference_copies_share_one_size(sizes):
     kinds = {}
     for name in CELLS:
-        floor = delay_stage.FLOORS[name](sizes)
+        floor = FLOORS[name](sizes)
         for unit in REFERENCES[name]:
             device, w, l, fingers, flip = surroundings(floor, unit)["kind"]
             kinds.setdefault(device, set()).add((w, l, fingers, flip))
@@ -334,7 +340,7 @@ def test_reference_copies_share_one_size(sizes):
 def test_sink_at_the_row_end_is_refused(sizes, monkeypatch):
     print("a row plan with the sink last leaves it one dummy")
     plan = copy.deepcopy(delay_stage.STAGE_ROWS)
-    plan["nfet"][1] = ["dummy_n", "dummy_n", "thyristor_n", "trip_n", "sink"]
+    plan["nfet"][0] = ("up", ["dummy_n", "dummy_n", "thyristor_n", "trip_shift", "sink"])
     monkeypatch.setattr(delay_stage, "STAGE_ROWS", plan)
     floor = delay_stage.stage_floor(sizes)
     with pytest.raises(ValueError, match="end of its row"):
@@ -344,7 +350,7 @@ def test_sink_at_the_row_end_is_refused(sizes, monkeypatch):
 def test_sink_beside_an_active_unit_is_refused(sizes, monkeypatch):
     print("a row plan with the sink next to thyristor_n")
     plan = copy.deepcopy(delay_stage.STAGE_ROWS)
-    plan["nfet"][1] = ["dummy_n", "dummy_n", "sink", "thyristor_n", "trip_n"]
+    plan["nfet"][0] = ("up", ["dummy_n", "dummy_n", "sink", "thyristor_n", "trip_shift"])
     monkeypatch.setattr(delay_stage, "STAGE_ROWS", plan)
     found = surroundings(delay_stage.stage_floor(sizes), "sink_1")
     assert found["neighbours"][1][0] is False
@@ -364,3 +370,36 @@ def test_bias_unit_boxes_counted_by_hand(sizes):
     found = delay_stage.bias_floor(sizes).box_areas()
     print(f"unit boxes {found['units']} dbu2 against {expected} by hand")
     assert found == {"units": expected, "capacitor": 0}
+
+
+def test_unknown_orientation_is_refused(sizes):
+    plan = copy.deepcopy(delay_stage.STAGE_ROWS)
+    plan["pfet"][1] = ("sideways", plan["pfet"][1][1])
+    print(f"pfet row 1 {plan['pfet'][1]}")
+    with pytest.raises(ValueError, match="sideways"):
+        delay_stage.floor_rows(stage_parts(sizes), plan, delay_stage.STAGE_KNOWN)
+
+
+def test_sink_is_the_active_unit_nearest_c1(sizes):
+    floor = delay_stage.stage_floor(sizes)
+    gaps = {}
+    for (region, index), placed in floor.placed.items():
+        for part, unit, dx in placed:
+            if part.name.startswith("dummy"):
+                continue
+            box = unit.cell.bbox().moved(dx, floor.row_y[(region, index)] + floor.unit_y[(region, index, dx)])
+            gaps[part.name] = max(box.bottom - floor.capacitor_box.top, floor.capacitor_box.bottom - box.top, 0)
+    print(f"sink {gaps['sink_1']} dbu from C1, nearest other {min(v for k, v in gaps.items() if k != 'sink_1')}")
+    assert gaps["sink_1"] == min(gaps.values())
+
+
+def test_targets_report_worked_by_hand(sizes):
+    stage = delay_stage.stage_floor(sizes)
+    end = vco.end_floor(sizes)
+    report = delay_stage.targets_report(stage, end)
+    print(report)
+    um2 = 1e-6
+    core = (stage.drawing.cell.bbox().area() + 2 * stage.added_area() + end.drawing.cell.bbox().area()) * um2
+    block = core + 2.5 * 4 * core ** 0.5
+    assert f"| block | {block:.2f} | 2700 |" in report
+    assert f"| delay_stage | {stage.drawing.cell.bbox().area() * um2:.2f} | 560 |" in report

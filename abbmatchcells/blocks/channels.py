@@ -1,6 +1,6 @@
-# Rows of MOS units routed in channels
+# Rows of MOS units routed in shared channels
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import klayout.db as kdb
 
@@ -23,6 +23,11 @@ TRUNK_PITCH = 700
 TRUNK_STEP = 50
 STUB = VIA + 2 * 55
 STUB_END = VIA // 2 + 85
+# A stub rising from the row below a channel and one falling from the row above
+# that lie closer than this must reach tracks in that order.
+STUB_CLEAR = STUB + um(tech.rule("m1.2"))
+# A switching net's track beside a quiet one ends at least this far short of it
+QUIET_CLEAR = 1000
 DRAIN_STRIP = um(tech.rule("m1.4")) + um(tech.rule("ct.1")) // 2
 
 # Clearance from the nfet rows to the n-well ring's well, and from a capacitor's
@@ -31,6 +36,13 @@ WELL_GAP = 600
 CAPACITOR_GAP = 600
 WELL_SPACE = um(tech.rule("nwell.2a"))
 WELL_ENCLOSURE = um(tech.rule("difftap.10"))
+
+# Magic grows the tap contacts by a little under 15 um in its latch-up checks, and a
+# contact lies 0.12 um inside its tap, so every nfet diffusion is kept this far from
+# the inner edge of a substrate tap. Past it a tap rung is drawn across the cell
+# above the nfet rows, spaced from the n-well by difftap.11.
+LATCHUP = um(tech.rule("LU.2") - 0.2) - um(tech.rule("licon.7"))
+RUNG_GAP = um(tech.rule("difftap.11"))
 
 REGIONS = ("nfet", "pfet")
 SIDES = ("below", "above")
@@ -52,8 +64,27 @@ class Part:
 
 
 @dataclass
+class Row:
+    """One row of units, all drawn gate up, or all gate down with flip."""
+
+    parts: list
+    flip: bool = False
+
+
+def oriented(parts, flip):
+    """A row of the parts, each turned to the row's orientation."""
+    return Row([replace(part, flip=flip) for part in parts], flip)
+
+
+@dataclass
 class Capacitor:
-    """A MOS-capacitor array beside the nfet rows, its gate on a trunk, its ring on a rail."""
+    """A MOS-capacitor array beside the nfet rows, its gate on a trunk, its ring on a rail.
+
+    beside names the nfet rows that sit beside the array (None: all of them), and
+    align lines the array up with their "top" or "bottom". With none beside, the array
+    is a band of its own, "below" or "above" the nfet rows, and its plate is reached
+    by a stub from the rail in the nfet channel next to it.
+    """
 
     array: object
     gate: str
@@ -80,50 +111,92 @@ class Track:
 
 
 class Channel:
-    """The tracks on one side of one row; slot 0 lies nearest the row."""
+    """The tracks between two rows of a region, or below its first row or above its
+    last; slot 0 lies lowest."""
 
     def __init__(self, key):
         self.key = key
         self.tracks = {}
         self.rails = []
-        self.edge = None
+        self.edges = []
+        self.stubs = []
         self.slots = 0
 
-    def add(self, net, x):
+    def add(self, net, x, rising):
         self.tracks.setdefault(net, Track(net)).xs.append(x)
+        self.stubs.append((net, x, rising))
 
-    def pack(self, quiet=()):
-        """A quiet net first, with an empty slot beyond it, then rails one slot each,
-        the edge pair, and the rest by left edge."""
-        slot = 0
-        for net in quiet:
-            if net in self.tracks and net not in self.rails and not self.tracks[net].edge:
-                self.tracks[net].slot = slot
-                slot += 2
-        for net in self.rails:
-            self.tracks[net].slot = slot
-            slot += 1
-        if self.edge:
-            left, right = (self.tracks[net] for net in self.edge)
+    def order(self):
+        """Pairs (low, high) of nets whose tracks must lie in that order: a stub of low
+        rises from the row below where a stub of high falls from the row above."""
+        rising = [(net, x) for net, x, up in self.stubs if up]
+        falling = [(net, x) for net, x, up in self.stubs if not up]
+        return {(low, high) for low, x in rising for high, other in falling
+                if low != high and abs(x - other) < STUB_CLEAR}
+
+    def pack(self, quiet=(), calm=()):
+        """Fill the slots from the bottom, each with the nets whose lower neighbours
+        are placed, by left edge. A rail takes a slot of its own and an edge pair
+        shares one. A quiet net takes a slot alone, and the slots beside it hold only
+        calm nets, or nets that end QUIET_CLEAR short of it."""
+        groups = {net: (net,) for net in self.tracks}
+        for pair in self.edges:
+            left, right = (self.tracks[net] for net in pair)
             if left.span()[1] + TRACK_SPACE > right.span()[0]:
                 raise ValueError(f"{left.net} and {right.net} can't share one track: "
                                  f"{left.net} reaches past the start of {right.net}")
-            left.slot = right.slot = slot
+            for net in pair:
+                groups[net] = tuple(pair)
+        items = sorted(set(groups.values()))
+        below = {item: set() for item in items}
+        for low, high in self.order():
+            if groups[low] == groups[high]:
+                raise ValueError(f"channel {self.key}: an edge pair's stubs cross")
+            below[groups[high]].add(groups[low])
+
+        def left_edge(item):
+            return (min(self.tracks[net].span()[0] for net in item), item)
+
+        def harmless(item, quiet_item):
+            if set(item) <= set(calm):
+                return True
+            low, high = self.tracks[quiet_item[0]].span()
+            return all(end + QUIET_CLEAR <= low or start >= high + QUIET_CLEAR
+                       for start, end in (self.tracks[net].span() for net in item))
+
+        slot, placed, top, hush = 0, {}, 0, None
+        while len(placed) < len(items):
+            ready = sorted((item for item in items if item not in placed and below[item] <= set(placed)),
+                           key=left_edge)
+            if not ready:
+                stuck = sorted(net for item in items if item not in placed for net in item)
+                raise ValueError(f"channel {self.key}: nets {', '.join(stuck)} each need a track "
+                                 f"under another's; reorder the units of the rows beside it")
+            waiting = [item for item in ready if item[0] in quiet]
+            if waiting:
+                if any(value == slot - 1 and not harmless(item, waiting[0]) for item, value in placed.items()):
+                    slot += 1
+                placed[waiting[0]] = slot
+                top = slot
+                slot += 1
+                hush = waiting[0]
+                continue
+            if hush:
+                ready = [item for item in ready if harmless(item, hush)]
+                hush = None
+            taken = []
+            for item in ready:
+                spans = [self.tracks[net].span() for net in item]
+                if all(low > end + TRACK_SPACE or high + TRACK_SPACE < start
+                       for low, high in spans for start, end in taken):
+                    taken += spans
+                    placed[item] = slot
+                    top = slot
             slot += 1
-        fixed = set(self.rails) | set(self.edge or ()) | {net for net in quiet if net in self.tracks}
-        ends = []
-        for track in sorted((t for t in self.tracks.values() if t.net not in fixed),
-                            key=lambda t: (t.span()[0], t.net)):
-            low, high = track.span()
-            for index, end in enumerate(ends):
-                if end + TRACK_SPACE <= low:
-                    track.slot = slot + index
-                    ends[index] = high
-                    break
-            else:
-                track.slot = slot + len(ends)
-                ends.append(high)
-        self.slots = slot + len(ends)
+        for item, value in placed.items():
+            for net in item:
+                self.tracks[net].slot = value
+        self.slots = top + 1 if placed else 0
 
 
 def _count(number, noun):
@@ -136,16 +209,26 @@ def _stub_x(box):
 
 
 class Floor:
-    """Rows of units with their channels, rings, trunks and rails, drawn into one cell."""
+    """Rows of units with their channels, rings, trunks and rails, drawn into one cell.
 
-    def __init__(self, layout, name, rows, rails, edge=None, capacitor=None, ring_nets=None, quiet=()):
+    rows maps each region to its Rows from the bottom up. Neighbouring rows share the
+    channel between them, so rows that face each other with their pads, or with their
+    gates, share the tracks of the nets they have in common. rails maps a net to the
+    channel (region, row, "below" or "above") of its track across the cell, and edges
+    lists (channel, left, right): two nets that reach the left and right edges on
+    one track, or one net, with None for the other.
+    """
+
+    def __init__(self, layout, name, rows, rails, edges=(), capacitor=None, ring_nets=None, quiet=(),
+                 calm=()):
         self.layout = layout
         self.drawing = draw.Drawing(layout, name)
         self.rows = rows
         self.rails = rails
-        self.edge = edge
+        self.edge = list(edges)
         self.capacitor = capacitor
         self.quiet = tuple(quiet)
+        self.calm = tuple(calm)
         self.ring_nets = ring_nets or {"substrate": "VSS", "nwell": "VDD"}
         self.units = {}
         self.channels = {}
@@ -158,7 +241,7 @@ class Floor:
             if not self.rows.get(region):
                 raise ValueError(f"a floor needs at least one {region} row")
             for row in self.rows[region]:
-                if not row:
+                if not isinstance(row, Row) or not row.parts:
                     raise ValueError(f"an empty {region} row")
         for net, (region, row, side) in self.rails.items():
             if region not in REGIONS or side not in SIDES or not 0 <= row < len(self.rows[region]):
@@ -176,7 +259,8 @@ class Floor:
         return self.units[key]
 
     def channel(self, region, row, side):
-        key = (region, row, side)
+        """The channel below or above a row; neighbouring rows share one."""
+        key = (region, row + (side == "above"))
         if key not in self.channels:
             self.channels[key] = Channel(key)
         return self.channels[key]
@@ -186,11 +270,38 @@ class Floor:
         self._collect()
         self._assign_trunks()
         for channel in self.channels.values():
-            channel.pack(self.quiet)
+            channel.pack(self.quiet, self.calm)
+        self.rung = None
         self._place_y()
         self._rings()
+        if self.latchup() > LATCHUP:
+            self.rung = True
+            self._place_y()
+            self._rings()
+            if self.latchup() > LATCHUP:
+                raise ValueError(f"an nfet diffusion lies {self.latchup() * tech.DBU:.2f} um from the "
+                                 f"substrate taps, beyond {LATCHUP * tech.DBU:g} um, even with a tap rung")
         self._draw()
         return self
+
+    def latchup(self):
+        """The largest distance in dbu from a point of nfet diffusion to the inner edge
+        of the nearest substrate tap: the ring's sides and the rung.
+
+        The distance to the nearest side is the lesser of the distances across and
+        along the cell, so it is largest where each of them is, found apart.
+        """
+        ring = self.outer_inner
+        bottom, top = ring.bottom, self.rung.bottom if self.rung else ring.top
+        worst = 0
+        for index in range(len(self.rows["nfet"])):
+            for _, unit, dx in self.placed[("nfet", index)]:
+                box = unit.cell.bbox(self._diff).moved(
+                    kdb.Vector(dx, self.row_y[("nfet", index)] + self.unit_y[("nfet", index, dx)]))
+                x = min(max((ring.left + ring.right) // 2, box.left), box.right)
+                y = min(max((bottom + top) // 2, box.bottom), box.top)
+                worst = max(worst, min(x - ring.left, ring.right - x, y - bottom, top - y))
+        return worst
 
     # place each row's units left to right
     def _place_x(self):
@@ -204,10 +315,10 @@ class Floor:
         self.core = kdb.Box()
         beside = self._beside()
         for region in REGIONS:
-            for index, parts in enumerate(self.rows[region]):
+            for index, row in enumerate(self.rows[region]):
                 x = left if region == "nfet" and index in beside else 0
                 placed = []
-                for part in parts:
+                for part in row.parts:
                     unit = self.unit(part)
                     box = unit.cell.bbox()
                     placed.append((part, unit, x - box.left))
@@ -229,20 +340,34 @@ class Floor:
                     pad = unit.ports[port].moved(kdb.Vector(dx, 0))
                     # the drain stub sits on the first drain strip
                     x = pad.left + DRAIN_STRIP if port == "D" else _stub_x(pad)
-                    channel.add(net, x)
-                    self.stubs.append((channel.key, port, net, x, pad, dx))
+                    rising = channel is above
+                    channel.add(net, x, rising)
+                    self.stubs.append((channel.key, (region, index), rising, net, x, pad, dx))
 
-        # rails and the edge pair
+        # the plate of a capacitor band reaches into the nfet channel next to it
+        if self.capacitor and not self._beside():
+            below = self.capacitor.align == "below"
+            channel = self.channel("nfet", 0 if below else len(self.rows["nfet"]) - 1,
+                                   "below" if below else "above")
+            if self.capacitor.plate not in [net for net, (region, row, side) in self.rails.items()
+                                            if self.channel(region, row, side) is channel]:
+                raise ValueError(f"the capacitor's plate {self.capacitor.plate} needs a rail in the "
+                                 f"nfet channel next to the capacitor band")
+            self.plate_x = self._plate_x(channel, below)
+            channel.add(self.capacitor.plate, self.plate_x, below)
+
+        # rails and the edge pairs
         for net, key in self.rails.items():
             channel = self.channel(*key)
             channel.tracks.setdefault(net, Track(net))
             channel.rails.append(net)
-        if self.edge:
-            key, left, right = self.edge
+        for key, left, right in self.edge:
             channel = self.channel(*key)
             for net, side in ((left, "left"), (right, "right")):
-                channel.tracks.setdefault(net, Track(net)).edge = side
-            channel.edge = (left, right)
+                if net:
+                    channel.tracks.setdefault(net, Track(net)).edge = side
+            if left and right:
+                channel.edges.append((left, right))
 
     # one met3 trunk for every net in more than one channel
     def _assign_trunks(self):
@@ -257,7 +382,7 @@ class Floor:
         self.trunks = dict(fixed)
         low = self.core.left + TRUNK // 2
         high = self.core.right - TRUNK // 2
-        for net in sorted(places, key=lambda n: (-len(places[n]), n)):
+        for net in sorted(places, key=lambda n: (n not in self.quiet, -len(places[n]), n)):
             if net in fixed:
                 continue
             if len(places[net]) < 2:
@@ -268,6 +393,12 @@ class Floor:
             free = [x for x in options if all(abs(x - other) >= TRUNK_PITCH for other in taken)]
             if not free:
                 raise ValueError(f"no room for a trunk of {net} in {self.core.width() * tech.DBU:g} um")
+
+            # keep a switching net's trunk off a quiet net's where the width allows
+            if net not in self.calm and net not in self.quiet:
+                quiet = [self.trunks[name] for name in self.quiet if name in self.trunks]
+                clear = [x for x in free if all(abs(x - other) >= TRUNK_PITCH + QUIET_CLEAR for other in quiet)]
+                free = clear or free
             x = min(free, key=lambda value: (abs(value - want), value))
             self.trunks[net] = x
             taken.append(x)
@@ -290,6 +421,23 @@ class Floor:
                 if track.edge == "right":
                     track.right = 10 ** 9
 
+    def _plate_side(self):
+        """The array's ring side next to the rows, as placed."""
+        side = self._capacitor_trans() * self.capacitor.array.ports["SD"]
+        if self.capacitor.align != "below":
+            return side
+        box = self._capacitor_trans() * self.capacitor.array.cell.bbox()
+        return kdb.Box(side.left, box.top - (side.top - box.bottom), side.right, box.top - (side.bottom - box.bottom))
+
+    def _plate_x(self, channel, below):
+        """Place of the plate stub on the array's ring side, clear of the row's stubs
+        that face it where it can be."""
+        side = self._capacitor_trans(0) * self.capacitor.array.ports["SD"]
+        low, high = draw.snap_up(side.left + STUB), draw.snap_down(side.right - STUB)
+        rising = [x for net, x, up in channel.stubs if up != below and net != self.capacitor.plate]
+        places = range(low, high + 1, TRUNK_STEP)
+        return max(places, key=lambda x: (min([abs(x - other) for other in rising] or [high]), -x))
+
     def _beside(self):
         """The nfet rows that sit beside the capacitor; the others may run under it."""
         if not self.capacitor:
@@ -298,63 +446,114 @@ class Floor:
             return tuple(range(len(self.rows["nfet"])))
         return tuple(self.capacitor.beside)
 
-    def _capacitor_trans(self):
-        return kdb.Trans(kdb.Trans.M90, self.capacitor_dx, getattr(self, "capacitor_dy", 0))
+    def _capacitor_trans(self, dy=None):
+        return kdb.Trans(kdb.Trans.M90, self.capacitor_dx, getattr(self, "capacitor_dy", 0) if dy is None else dy)
 
     def _capacitor_spine_x(self):
         return _stub_x(self._capacitor_trans() * self.capacitor.array.ports["GATE"])
 
     # stack rows and channels from the bottom up
     def _place_y(self):
+        self._diff = self.layout.layer(*tech.layer("diff"))
+        self.padding = {}
+        self._stack()
+
+        # raise the rows beside the capacitor until it clears the rows under it
+        if self.capacitor and self._beside():
+            lowest = min(self._beside())
+            under = [self.row_box("nfet", index) for index in range(lowest)]
+            if under:
+                clear = max(box.top for box in under) + CAPACITOR_GAP
+                short = clear - self.capacitor_dy - self.capacitor.array.cell.bbox().bottom
+                if short > 0:
+                    self.padding[("nfet", lowest)] = draw.snap_up(short)
+                    self._stack()
+
+    def _stack(self):
         y = 0
         self.row_y = {}
         self.unit_y = {}
-        self._diff = self.layout.layer(*tech.layer("diff"))
         self.region_y = {}
         self.spans = []
+        if self.capacitor and not self._beside() and self.capacitor.align == "below":
+            box = self.capacitor.array.cell.bbox()
+            self.capacitor_dy = -box.bottom
+            self.spans.append(("capacitor band", 0, box.height()))
+            y = box.height()
         for region in REGIONS:
             if region == "pfet":
                 y = self._well_bottom(y)
             start = y
-            for index in range(len(self.rows[region])):
-                below = self.channels.get((region, index, "below"))
-                above = self.channels.get((region, index, "above"))
+            rows = len(self.rows[region])
+            for gap in range(rows + 1):
+                channel = self.channels.get((region, gap))
+                count = channel.slots if channel else 0
                 first = y
-                count = below.slots if below else 0
+                y += self.padding.get((region, gap), 0)
                 if count:
                     y += TRACK_GAP
-                    for track in below.tracks.values():
-                        track.y = y + (count - 1 - track.slot) * TRACK_PITCH + TRACK // 2
-                    y += (count - 1) * TRACK_PITCH + TRACK
-                y += TRACK_GAP
-                self.spans.append((f"{region} row {index}, channel below ({_count(count, 'track')})", first, y))
+                    for track in channel.tracks.values():
+                        track.y = y + track.slot * TRACK_PITCH + TRACK // 2
+                    y += (count - 1) * TRACK_PITCH + TRACK + TRACK_GAP
+                else:
+                    y += TRACK_GAP if gap in (0, rows) else 2 * TRACK_GAP
+                self.spans.append((self._channel_name(region, gap, rows, count), first, y))
+                if gap == rows:
+                    break
+
+                # keep the first nfet row clear of a capacitor band below it
+                if region == "nfet" and gap == 0 and self.spans[0][0] == "capacitor band":
+                    short = self.spans[0][2] + CAPACITOR_GAP - y
+                    if short > 0:
+                        self.padding[("nfet", 0)] = self.padding.get(("nfet", 0), 0) + draw.snap_up(short)
+                        return self._stack()
 
                 # line up every unit's diffusion bottom on the row
-                placed = self.placed[(region, index)]
+                placed = self.placed[(region, gap)]
                 for _, unit, dx in placed:
-                    self.unit_y[(region, index, dx)] = -unit.cell.bbox(self._diff).bottom
-                bottom = min(unit.cell.bbox().bottom + self.unit_y[(region, index, dx)] for _, unit, dx in placed)
-                top = max(unit.cell.bbox().top + self.unit_y[(region, index, dx)] for _, unit, dx in placed)
-                self.row_y[(region, index)] = y - bottom
-                self.spans.append((f"{region} row {index} ({_count(len(placed), 'unit')})", y, y + top - bottom))
-                y += top - bottom + TRACK_GAP
-                count = above.slots if above else 0
-                for track in (above.tracks.values() if above else []):
-                    track.y = y + track.slot * TRACK_PITCH + TRACK // 2
-                if count:
-                    y += (count - 1) * TRACK_PITCH + TRACK + TRACK_GAP
-                self.spans.append((f"{region} row {index}, channel above ({_count(count, 'track')})",
-                                   self.spans[-1][2], y))
+                    self.unit_y[(region, gap, dx)] = -unit.cell.bbox(self._diff).bottom
+                bottom = min(unit.cell.bbox().bottom + self.unit_y[(region, gap, dx)] for _, unit, dx in placed)
+                top = max(unit.cell.bbox().top + self.unit_y[(region, gap, dx)] for _, unit, dx in placed)
+                self.row_y[(region, gap)] = y - bottom
+                self.spans.append((f"{region} row {gap} ({_count(len(placed), 'unit')})", y, y + top - bottom))
+                y += top - bottom
             self.region_y[region] = (start, y)
+
+    @staticmethod
+    def _channel_name(region, gap, rows, count):
+        tracks = _count(count, "track")
+        if gap == 0:
+            return f"{region} row 0, channel below ({tracks})"
+        if gap == rows:
+            return f"{region} row {rows - 1}, channel above ({tracks})"
+        return f"{region} rows {gap - 1} and {gap}, shared channel ({tracks})"
+
+    def row_box(self, region, index):
+        """Box of a placed row's units, in dbu."""
+        box = kdb.Box()
+        for _, unit, dx in self.placed[(region, index)]:
+            box += unit.cell.bbox().moved(kdb.Vector(dx, self.row_y[(region, index)]
+                                                     + self.unit_y[(region, index, dx)]))
+        return box
 
     def _well_bottom(self, nfet_top):
         """Bottom of the pfet rows' content, clear of the nfet rows and any capacitor well."""
         ring = ring_width()
         outside = RING_MARGIN + ring + WELL_ENCLOSURE
         bottom = nfet_top + WELL_GAP + outside
+        if self.rung:
+            tap = draw.snap_up(nfet_top + RING_MARGIN)
+            self.rung = kdb.Box(0, tap, 0, tap + ring)
+            bottom = max(bottom, self.rung.top + RUNG_GAP + outside)
         if self.capacitor:
             box = self.capacitor.array.cell.bbox()
-            if self.capacitor.align == "top":
+            if not self._beside() and self.capacitor.align == "below":
+                return bottom
+            if not self._beside():
+                # a band of its own: clear of the top row, over the top channel's edge
+                row = self.row_box("nfet", len(self.rows["nfet"]) - 1)
+                self.capacitor_dy = max(nfet_top, row.top + CAPACITOR_GAP) - box.bottom
+            elif self.capacitor.align == "top":
                 self.capacitor_dy = nfet_top - box.top
             else:
                 self.capacitor_dy = -box.bottom
@@ -394,6 +593,14 @@ class Floor:
         self.outer_inner = self._snap(whole.enlarged(RING_MARGIN, RING_MARGIN))
         self.outer_ring = guard_ring(self.layout, "substrate", self.outer_inner, labels=False)
         self.edges = self.outer_inner.enlarged(ring_width(), ring_width())
+
+    def pitch(self):
+        """Step in dbu between cells in a row that overlap by one substrate ring band."""
+        return self.edges.width() - ring_width()
+
+    def added_area(self):
+        """Area in dbu2 that one more cell adds to such a row."""
+        return self.pitch() * self.drawing.cell.bbox().height()
 
     def bands(self):
         """Horizontal bands of the drawn cell from the bottom up: (what, bottom, top) in dbu.
@@ -436,15 +643,17 @@ class Floor:
                 drawing.place(unit.cell, dx, self.row_y[(region, index)] + self.unit_y[(region, index, dx)])
         drawing.place(self.well_ring.cell)
         drawing.place(self.outer_ring.cell)
+        if self.rung:
+            self._draw_rung()
         if self.capacitor:
             drawing.cell.insert(kdb.CellInstArray(self.capacitor.array.cell.cell_index(),
                                                   self._capacitor_trans()))
 
         # stubs from the pads to their tracks, with a via on the track
-        for (region, index, side), port, net, x, pad, dx in self.stubs:
-            track = self.channels[(region, index, side)].tracks[net]
+        for key, (region, index), rising, net, x, pad, dx in self.stubs:
+            track = self.channels[key].tracks[net]
             pad = pad.moved(kdb.Vector(0, self.row_y[(region, index)] + self.unit_y[(region, index, dx)]))
-            if side == "above":
+            if rising:
                 bottom, top = pad.bottom, track.y + STUB_END
             else:
                 bottom, top = track.y - STUB_END, pad.top
@@ -479,6 +688,19 @@ class Floor:
                 track = channel.tracks[net]
                 if net not in landings:
                     continue
+                if landings[net] is None and not self._beside():
+                    side = self._plate_side()
+                    x = self.plate_x
+                    if self.capacitor.align == "below":
+                        if track.y < side.top:
+                            raise ValueError(f"the plate rail {net} runs over the capacitor band")
+                        drawing.box("met1", x - STUB // 2, side.bottom, x + STUB // 2, track.y + STUB_END)
+                    else:
+                        if track.y > side.bottom:
+                            raise ValueError(f"the plate rail {net} runs over the capacitor band")
+                        drawing.box("met1", x - STUB // 2, track.y - STUB_END, x + STUB // 2, side.top)
+                    drawing.box("via", x - VIA // 2, track.y - VIA // 2, x + VIA // 2, track.y + VIA // 2)
+                    continue
                 if landings[net] is None:
                     xs = [self._capacitor_ring_x(track.y)]
                 else:
@@ -503,6 +725,26 @@ class Floor:
                     continue
                 self.ports[net] = box
                 drawing.pin("met2", net, box.left, box.bottom, box.right, box.top)
+
+    def _draw_rung(self):
+        """A contacted substrate tap bar between the ring's sides, joined to them."""
+        drawing = self.drawing
+        cut = um(tech.rule("licon.1"))
+        enclosure = um(tech.rule("licon.7"))
+        metal = um(tech.rule("m1.4"))
+        implant = um(tech.rule("nsd.5a"))
+        left, right = self.outer_inner.left - ring_width(), self.outer_inner.right + ring_width()
+        bottom, top = self.rung.bottom, self.rung.top
+        drawing.box("tap", left, bottom, right, top)
+        drawing.box("psdm", left, bottom - implant, right, top + implant)
+        inner_left, inner_right = self.outer_inner.left + enclosure + cut, self.outer_inner.right - enclosure - cut
+        for layer, size, space in (("licon", cut, um(tech.rule("licon.2"))),
+                                   ("mcon", um(tech.rule("ct.1")), um(tech.rule("ct.2")))):
+            drawing.cuts(layer, inner_left, bottom + enclosure, inner_right, bottom + enclosure + size,
+                         size, space)
+        drawing.box("li", left + enclosure, bottom + enclosure, right - enclosure, bottom + enclosure + cut)
+        drawing.box("met1", left + enclosure - metal, bottom + enclosure - metal,
+                    right - enclosure + metal, bottom + enclosure + cut + metal)
 
     def _capacitor_gate(self, x, ys):
         """Drop a via pair on the capacitor's gate spine, clear of every track; returns the via2's y."""

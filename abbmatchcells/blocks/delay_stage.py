@@ -167,13 +167,13 @@ def bias(sizes):
 WIRED = ("N1", "N2", "OUT")
 
 
-def stage(sizes, wiring=None):
+def stage(sizes, wiring=None, name="delay_stage"):
     """Thyristor delay element: the rising edge of IN is delayed, the falling one passed.
 
     wiring, {net: F}, adds a capacitor to VSS on N1, N2 or OUT for a study of the
     extracted wiring; a signed-off cell never has one.
     """
-    sub = netlist.Subcircuit("delay_stage", ["IN", "OUT", "VDD", "VSS", "VCON", "VBN", "VBP"])
+    sub = netlist.Subcircuit(name, ["IN", "OUT", "VDD", "VSS", "VCON", "VBN", "VBP"])
     for role in stage_roles(sizes):
         add_devices(sub, *role)
     for net, farads in (wiring or {}).items():
@@ -191,41 +191,46 @@ def subcircuits(sizes=None, wiring=None):
 # Layout
 
 # Fingers on one gate at most; longer limits are split into equal units.
-MAX_FINGERS = 4
+MAX_FINGERS = 8
 
 DEVICES = {"nfet": "nfet_01v8", "pfet": "pfet_01v8"}
+ORIENTATIONS = ("up", "down")
 
-# Row contents from the bottom up, by role. An entry places one unit of its role,
-# and the last entry of a role places all that are left.
-# The sink, the bias's diode and mirror nfets and its diode pfet each sit between
-# two dummies of their own size and orientation, so every copy of the reference
-# sees the same neighbours. The sink is the first active unit from C1, and every
-# unit on N1 sits in the rows next to C1's gate spine, so N1 stays short.
+# Row contents from the bottom up: each row's orientation and its roles. An entry
+# places one unit of its role, and the last entry of a role places all that are left.
+# Rows alternate, so that neighbouring rows face each other with their pads or with
+# their gates and share the channel between them.
+# The sink, the bias's diode and mirror nfets and its diode pfet each sit gate up
+# between two dummies of their own size, so every copy of the reference sees the
+# same neighbours. C1 is a band under the nfet rows, and the sink is the first
+# active unit above it.
 STAGE_ROWS = {
-    "nfet": [["output_n_limit", "output_n", "thyristor_n_limit", "trip_shift"],
-             ["dummy_n", "sink", "dummy_n", "thyristor_n", "trip_n"]],
-    "pfet": [["thyristor_p", "reset_p", "reset_p_limit"],
-             ["reset_p_limit", "thyristor_p_limit"],
-             ["output_p", "output_p_limit"]],
+    "nfet": [("up", ["dummy_n", "sink", "dummy_n", "thyristor_n", "trip_shift"]),
+             ("down", ["output_n_limit", "thyristor_n_limit"]),
+             ("up", ["output_n", "trip_n"])],
+    "pfet": [("up", ["reset_p", "reset_p_limit"]),
+             ("down", ["thyristor_p_limit", "thyristor_p"]),
+             ("up", ["output_p_limit", "output_p"])],
 }
 STAGE_RAILS = {
     "VSS": ("nfet", 0, "below"),
+    "VCON": ("nfet", 0, "below"),
     "VBN": ("nfet", 0, "above"),
-    "VCON": ("nfet", 1, "above"),
     "VDD": ("pfet", 0, "below"),
     "VBP": ("pfet", 2, "above"),
 }
+STAGE_BESIDE = ()
 STAGE_KNOWN = set(STAGE_ROLES) | {"dummy_n"}
 BIAS_KNOWN = set(BIAS_ROLES) | {"dummy_n", "dummy_p"}
+# N1's tracks have only DC nets or empty slots beside them
 QUIET = ("N1",)
+CALM = ("VSS", "VDD", "VBN", "VBP", "VCON")
 
-# trip_n is drawn gate down, so that its gates meet the drains on N1 in one channel
-FLIPPED = ("trip_n",)
-STAGE_EDGE = (("pfet", 0, "above"), "IN", "OUT")
+STAGE_EDGES = [(("pfet", 0, "above"), "IN", "OUT")]
 
 BIAS_ROWS = {
-    "nfet": [["dummy_n", "diode_n", "dummy_n", "mirror_n", "dummy_n", "leak_n"]],
-    "pfet": [["dummy_p", "diode_p", "dummy_p", "leak_p"]],
+    "nfet": [("up", ["dummy_n", "diode_n", "dummy_n", "mirror_n", "dummy_n", "leak_n"])],
+    "pfet": [("up", ["dummy_p", "diode_p", "dummy_p", "leak_p"])],
 }
 BIAS_RAILS = {
     "VSS": ("nfet", 0, "below"),
@@ -247,13 +252,13 @@ def parts(roles):
                 for k in range(stack):
                     name = f"{role}_{unit}" + (f"_{k + 1}" if stack > 1 else "")
                     drawn.append(channels.Part(name, DEVICES[kind], entry["w"], entry["l"], 1,
-                                               nodes[k], gate, nodes[k + 1], role in FLIPPED))
+                                               nodes[k], gate, nodes[k + 1]))
         else:
             count = -(-units // MAX_FINGERS)
             for index in range(count):
                 fingers = units // count + (index < units % count)
                 drawn.append(channels.Part(f"{role}_{index + 1}", DEVICES[kind], entry["w"], entry["l"],
-                                           fingers, drain, gate, source, role in FLIPPED))
+                                           fingers, drain, gate, source))
         found[role] = drawn
     return found
 
@@ -261,13 +266,17 @@ def parts(roles):
 def floor_rows(found, plan, known):
     """Fill the rows of a plan with the units of each role; every unit is placed once.
 
-    A role of the sizes file that has no units (a leak or trip_shift at 0) is left out.
+    A plan row is its orientation, "up" or "down" (gates below), and its roles. A role
+    of the sizes file that has no units (a leak or trip_shift at 0) is left out.
     """
     rows = {}
     left = {role: list(units) for role, units in found.items()}
     last = {}
     for region, region_rows in plan.items():
-        for index, row in enumerate(region_rows):
+        for index, (orientation, row) in enumerate(region_rows):
+            if orientation not in ORIENTATIONS:
+                raise ValueError(f"layout: {region} row {index} is {orientation!r}; "
+                                 f"allowed {', '.join(ORIENTATIONS)}")
             for position, role in enumerate(row):
                 if role not in known:
                     raise ValueError(f"layout: the rows name {role}, which is no role of the cell")
@@ -278,7 +287,7 @@ def floor_rows(found, plan, known):
             raise ValueError(f"layout: role {role} has no place in the rows")
     for region, region_rows in plan.items():
         rows[region] = []
-        for index, row in enumerate(region_rows):
+        for index, (orientation, row) in enumerate(region_rows):
             placed = []
             for position, role in enumerate(row):
                 if role not in last:
@@ -290,7 +299,7 @@ def floor_rows(found, plan, known):
                     left[role] = []
                 else:
                     placed.append(left[role].pop(0))
-            rows[region].append(placed)
+            rows[region].append(channels.oriented(placed, orientation == "down"))
     return rows
 
 
@@ -304,7 +313,7 @@ def check_units(found):
                 raise ValueError(f"layout: {role}: {error}") from error
 
 
-def stage_floor(sizes, layout=None):
+def stage_floor(sizes, layout=None, name="delay_stage"):
     """Place and route the delay stage from the sizes file; returns the built Floor."""
     check(sizes)
     layout = layout or draw.new_layout()
@@ -318,18 +327,19 @@ def stage_floor(sizes, layout=None):
     check_units(found)
     try:
         array = moscap_array(layout, c1["w"], c1["l"], 1, c1["units"], labels=False,
-                             name="delay_stage_c1")
+                             name=f"{name}_c1")
     except ValueError as error:
         raise ValueError(f"layout: c1: {error}") from error
-    capacitor = channels.Capacitor(array, "N1", "VCON", "top", (len(STAGE_ROWS["nfet"]) - 1,))
-    return channels.Floor(layout, "delay_stage", floor_rows(found, STAGE_ROWS, STAGE_KNOWN), STAGE_RAILS,
-                          edge=STAGE_EDGE, capacitor=capacitor, quiet=QUIET).build()
+    capacitor = channels.Capacitor(array, "N1", "VCON", "below", STAGE_BESIDE)
+    return channels.Floor(layout, name, floor_rows(found, STAGE_ROWS, STAGE_KNOWN), STAGE_RAILS,
+                          edges=STAGE_EDGES, capacitor=capacitor, quiet=QUIET,
+                          calm=CALM).build()
 
 
-def stage_layout(sizes, layout=None):
-    """Draw the delay stage from the sizes file; returns a Primitive."""
-    floor = stage_floor(sizes, layout)
-    return Primitive(floor.layout, floor.drawing.cell, stage(sizes), floor.ports,
+def stage_layout(sizes, layout=None, name="delay_stage", floor=None):
+    """Draw the delay stage from the sizes file, or take its built floor; returns a Primitive."""
+    floor = floor or stage_floor(sizes, layout, name)
+    return Primitive(floor.layout, floor.drawing.cell, stage(sizes, name=name), floor.ports,
                      metals={port: "met2" for port in floor.ports})
 
 
@@ -353,11 +363,14 @@ FLOORS = {"delay_stage": stage_floor, "delay_bias": bias_floor}
 
 
 def floor_report(floor):
-    """The cell's size and area, and the height of every band from the bottom up."""
+    """The cell's size and area, the area it adds to a row of cells, and the height of
+    every band from the bottom up."""
     cell = floor.drawing.cell.bbox()
     um = tech.DBU
     lines = [f"{floor.drawing.cell.name}: {cell.width() * um:.2f} by {cell.height() * um:.2f} um, "
-             f"{cell.area() * um * um:.2f} um2",
+             f"{cell.area() * um * um:.2f} um2; in a row of cells that overlap by one ring band, "
+             f"each further cell adds {floor.pitch() * um:.2f} by {cell.height() * um:.2f} um, "
+             f"{floor.added_area() * um * um:.2f} um2",
              "| Band, bottom up | Height (um) | Share of the height (%) |", "|---|---|---|"]
     for name, bottom, top in floor.bands():
         lines.append(f"| {name} | {(top - bottom) * um:.2f} | {100 * (top - bottom) / cell.height():.1f} |")
@@ -368,23 +381,51 @@ def floor_report(floor):
     lines += ["", f"unit boxes, dummies included: {boxes['units'] * um * um:.2f} um2 "
               f"({100 * boxes['units'] / cell.area():.1f} %); capacitor array: "
               f"{boxes['capacitor'] * um * um:.2f} um2 ({100 * boxes['capacitor'] / cell.area():.1f} %)"]
+    if floor.rung:
+        lines.append("a substrate tap rung runs above the nfet rows, to keep them within the latch-up distance")
+    return "\n".join(lines)
+
+
+# Area targets of the compacted cells and of the block's estimate, in um2
+TARGETS = {"delay_stage": 560, "vco_end": 370, "block": 2700}
+
+
+def targets_report(stage_floor, end_floor):
+    """The stage, the end cell and the block's estimate against their targets."""
+    from ..sizing.score import block_area
+    um2 = tech.DBU * tech.DBU
+    stage_um2 = stage_floor.drawing.cell.bbox().area() * um2
+    end_um2 = end_floor.drawing.cell.bbox().area() * um2
+    block_um2 = block_area(stage_um2, stage_floor.added_area() * um2, end_um2)
+    lines = ["| Area | um2 | Target (um2) | Margin (um2) |", "|---|---|---|---|"]
+    for name, value in (("delay_stage", stage_um2), ("vco_end", end_um2), ("block", block_um2)):
+        lines.append(f"| {name} | {value:.2f} | {TARGETS[name]} | {TARGETS[name] - value:+.2f} |")
+    lines.append("block: the first stage whole, two stages as each adds to the row, the end cell, "
+                 "and rings of 2.5 um on the four sides of a square of that area")
     return "\n".join(lines)
 
 
 def main(argv=None):
+    # the end cell is drawn by the VCO's module, which imports this one
+    from . import vco
+    floors = {**FLOORS, "vco_end": vco.end_floor}
     parser = argparse.ArgumentParser(prog="python -m abbmatchcells.blocks.delay_stage",
-                                     description="print how the rows, channels and rings of each cell use its area")
-    parser.add_argument("cells", nargs="*", help=f"cells: {', '.join(FLOORS)} (default: both)")
+                                     description="print how the rows, channels and rings of each cell use "
+                                                 "its area, and the areas against their targets")
+    parser.add_argument("cells", nargs="*", help=f"cells: {', '.join(floors)} (default: all, with the targets)")
     parser.add_argument("--sizes", default=str(SIZES), help="sizes file")
     options = parser.parse_args(argv)
-    unknown = [name for name in options.cells if name not in FLOORS]
+    unknown = [name for name in options.cells if name not in floors]
     if unknown:
-        parser.error(f"unknown cell {', '.join(unknown)}; allowed: {', '.join(FLOORS)}")
+        parser.error(f"unknown cell {', '.join(unknown)}; allowed: {', '.join(floors)}")
     try:
-        sizes = load(options.sizes)
-        for name in options.cells or FLOORS:
-            print(floor_report(FLOORS[name](sizes)))
+        sizes = vco.load(options.sizes)
+        built = {name: floors[name](sizes) for name in options.cells or floors}
+        for floor in built.values():
+            print(floor_report(floor))
             print()
+        if not options.cells:
+            print(targets_report(built["delay_stage"], built["vco_end"]))
     except ValueError as error:
         print(f"delay_stage: {error}", file=sys.stderr)
         return 2

@@ -47,10 +47,13 @@ def _number(name, value):
     return float(value)
 
 
-def block_area(stage_um2, bias_um2):
-    """Estimated block area: three stages and the bias in a near-square core, and its
-    rings at RING_WIDTH times the core's perimeter."""
-    core = 3 * _number("stage area", stage_um2) + _number("bias area", bias_um2)
+def block_area(stage_um2, added_um2, end_um2):
+    """Estimated block area: a row of three stages that overlap by one ring band (the
+    first stage whole, and what each further stage adds to the row), the end cell with
+    the bias, buffer and switch, in a near-square core, and the block's rings at
+    RING_WIDTH times the core's perimeter."""
+    core = (_number("stage area", stage_um2) + 2 * _number("added area", added_um2)
+            + _number("end cell area", end_um2))
     if core <= 0:
         raise ScoreError(f"the core's area must be positive, not {core:g} um2")
     return core + RING_WIDTH * 4 * math.sqrt(core)

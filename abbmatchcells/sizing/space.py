@@ -128,3 +128,17 @@ def on_bins(table, sizes, refused=()):
             bins.bin_of(table, device, entry["w"], entry["l"])
             if (device, entry["w"], entry["l"]) in refused:
                 raise bins.BinError(f"{role} {entry['w']:g}/{entry['l']:g} um is refused by the models")
+
+
+def extreme(base, end):
+    """The base's sizes with every sized device and every count at the "least" or
+    "most" that the search allows, for drawing the stage at the ends of its range."""
+    if end not in ("least", "most"):
+        raise ValueError(f"extreme: {end!r} is not least or most")
+    pick = min if end == "least" else max
+    params = {}
+    for name, (_, widths, lengths) in SIZED.items():
+        params[f"{name}_w"], params[f"{name}_l"] = pick(widths), pick(lengths)
+    for name, values in COUNTS.items():
+        params[name] = pick(values)
+    return sizes_from(params, base)

@@ -8,7 +8,7 @@ import tomllib
 
 from .. import draw, netlist, spice, tech
 from ..bench import budget, ring, stage
-from ..blocks import delay_stage
+from ..blocks import delay_stage, vco
 from ..model import capacitance, fit, period
 from .score import FailedCorner, ScoreError, block_area
 
@@ -31,18 +31,21 @@ parasitics = "c"
 
 
 def drawn(sizes, folder, extract=True):
-    """The areas of the trial's drawn stage and bias, the block's estimate, and with
-    extract the stage's wiring capacitance in F on N1, N2 and OUT from signoff extract."""
+    """The areas of the trial's drawn stage and end cell, the area that a stage adds to
+    a row of stages, the block's estimate, and with extract the stage's wiring
+    capacitance in F on N1, N2 and OUT from signoff extract."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     um2 = tech.DBU * tech.DBU
     try:
-        primitive = delay_stage.stage_layout(sizes)
-        bias = delay_stage.bias_floor(sizes)
+        floor = delay_stage.stage_floor(sizes)
+        end = vco.end_floor(sizes)
     except ValueError as error:
         raise ScoreError(f"the layout can't be drawn: {error}") from error
-    found = {"stage_um2": primitive.cell.bbox().area() * um2, "bias_um2": bias.drawing.cell.bbox().area() * um2}
-    found["block_um2"] = block_area(found["stage_um2"], found["bias_um2"])
+    primitive = delay_stage.stage_layout(sizes, floor=floor)
+    found = {"stage_um2": floor.drawing.cell.bbox().area() * um2, "added_um2": floor.added_area() * um2,
+             "end_um2": end.drawing.cell.bbox().area() * um2}
+    found["block_um2"] = block_area(found["stage_um2"], found["added_um2"], found["end_um2"])
     if not extract:
         return found
     draw.write_gds(primitive.layout, primitive.cell, folder / "delay_stage.gds")

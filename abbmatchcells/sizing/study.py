@@ -92,7 +92,7 @@ class Objective:
 
         # draw the trial's cells and extract its stage's wiring
         found = steps.drawn(sizes, folder / "layout", extract=last > 0)
-        for name in ("stage_um2", "bias_um2", "block_um2"):
+        for name in ("stage_um2", "added_um2", "end_um2", "block_um2"):
             trial.set_user_attr(name, found[name])
         figures = {("area",): found["block_um2"]}
         value = self._step(trial, figures, [("area",)], 0)
