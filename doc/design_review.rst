@@ -504,3 +504,53 @@ Case 58 is row 38 of the plan's own record (Design review of the plan, section "
      - margin (a deck run outside its folder)
      - ``spice.run`` writes the guard into every deck after the title and the solver's line, whatever header the deck includes, and ``spice.header`` no longer carries it.
      - ``tests/test_spice.py::test_guard_stops_a_run_without_hsa`` (a deck with no header run through ``spice.run`` without ngbehavior, with ps and with hs, fails with the guard's message and prints no figure), ``test_run_writes_the_guard_after_the_solver`` and ``test_header_leaves_the_guard_to_run``. The 115 decks of the spec group of ``make signoff`` at commit 8701555 each carry the guard.
+
+Review of the compact cells
+---------------------------
+
+Cases 68 to 70 are rows 37, 40 and 41 of the plan's own record (Design review of the plan, section "Fifth review"). Cases 71 to 74 were found while the stage was compacted and drawn at the ends of the sizing loop's range. Figures come from the floor report and the runs at commits 30dcc44 and 7b8400f named in ``doc/delay_element.md`` (Layout), unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 68
+     - The first drawn stage is 879.04 um2 (29.04 by 30.27 um) and the bias 226.03 um2, so three stages, the bias and the block's rings come to about 3400 um2 before the buffer and the switch, over vco_area. The rows fill 33 % to 91 % of the stage's width, the channels take 56 % of its height, and the units with the capacitor cover 19 % of its area.
+     - blocks (vco_area)
+     - Neighbouring rows are drawn in opposite orientations and share the channel between them, with the stubs' order in a shared channel kept by the router. C1 is a band under the nfet rows, a limit of eight units is one unit of eight fingers, and the rows are balanced to one width. Switching nets may lie beside N1 where they end 1 um short of it. The stage is 532.40 um2 (16.17 by 32.92 um), and each further stage adds 510.67 um2 to a row.
+     - The floor report, ``python -m abbmatchcells.blocks.delay_stage``, with the areas against their targets. ``tests/test_stage_layout.py::test_targets_report_worked_by_hand`` and ``tests/test_sizing.py::test_block_area_worked_by_hand``. vco_area itself is judged once the block is drawn, and its row stays in ``signoff/pending`` until then.
+   * - 69
+     - Tap bands shared between abutted stages in place of a ring each fail the project's layout check, which judges ``delay_stage`` alone and reports every device outside a closed substrate ring and every pfet n-well without a closed n-well ring.
+     - blocks (CI, as first planned)
+     - Each cell keeps its own closed substrate ring and n-well ring. The substrate ring is the cell's outermost tap, and the rails and IN and OUT run to its outer edge, so stages at a pitch of the ring's outer width less one band (15.51 um) overlap by exactly one band and join by abutment.
+     - ``make check-layout`` on all 15 cells at commit 30dcc44. ``tests/test_channels.py::test_stages_at_the_pitch_share_one_band_and_their_tracks`` and ``test_pitch_from_the_drawn_ring``. The check on the block waits for the block.
+   * - 70
+     - The first targets gave the bias and the switch 200 um2 and left out the output buffer, and counted 36 transistors of 0.42/2 um a stage from before the sizing loop. The bias, the buffer and the switch hold 27 transistors.
+     - margin (vco_area)
+     - Targets of 560 um2 for a stage with its rings, 370 um2 for the bias, buffer and switch, and 2700 um2 for the block's estimate. ``vco_end`` draws the bias, the buffer and the switch in one cell of 363.50 um2, and the estimate is 2355.09 um2.
+     - The floor report's table of targets. ``tests/test_delay_stage.py::test_end_cell_holds_the_bias_and_the_buffer`` and signoff's drc, lvs and pex on ``vco_end``.
+   * - 71
+     - With reset_p last in its pfet row, IN's track reached past the start of OUT's at both ends of the sizing loop's range, so the two could not share their track, and the stage could not be drawn with those sizes. A sizing trial with such sizes would have failed its area step.
+     - blocks (the generator over its range)
+     - reset_p is first in its row, so IN runs from the left edge to the row's first unit.
+     - ``make views`` draws ``delay_stage_least`` and ``delay_stage_most`` in every CI run, and signoff runs drc, lvs and pex on them.
+   * - 72
+     - In ``delay_stage_most`` (146 um wide, with C1's four-unit band under the nfet rows) Magic's drc reported 16 places of nfet diffusion beyond 15 um from a substrate tap contact (LU.2). The committed stage's farthest nfet diffusion lies 7.55 um from a tap.
+     - blocks (drc of the generator at large sizes)
+     - The router measures the distance of every nfet unit from the ring's sides and draws a substrate tap rung across the cell above the nfet rows where a point lies more than 14.68 um from a tap's inner edge. A drawing still too far with the rung is refused.
+     - signoff drc on ``delay_stage_most``. ``tests/test_channels.py``: the measured distance against the drawn taps grown by it, the rung 1 nm past the limit and not at it, the layout check on a stage with the rung, and a drawing refused when even the rung is too far.
+   * - 73
+     - In the first compact drawing, the trunks of T1 and S2 ran 0.7 um from N1's trunk and coupled 0.79 and 0.70 fF into N1, where the first drawing had 0.14 and 0.21 fF. Both nets move when the stage fires.
+     - margin (N1's timing)
+     - A switching net's trunk keeps 1 um more than the trunk pitch from N1's where the width allows. The couplings are now 0.46 and 0.53 fF. The 0.87 fF between N1 and N2 (0.31 fF in the first drawing) has not been traced.
+     - ``tests/test_channels.py::test_switching_trunks_keep_clear_of_n1`` and ``test_calm_trunks_may_sit_beside_n1``. ``make stage-extracted`` at commit 30dcc44.
+   * - 74
+     - The generator keeps the plan's rows at every size and folds no long row, so ``delay_stage_most`` is 146.04 by 35.55 um, its lowest pfet row holding the four eight-finger units of reset_p_limit. The sizing loop's area step therefore counts large unit counts at more area than a folded drawing would take.
+     - margin (the sizing loop's area score at large counts)
+     - None yet. The chosen sizes fill the plan's rows to one width. Folding a row would need the rails and edge tracks, which name rows by index, to follow the inserted rows.
+     - The floor of ``delay_stage_most`` in ``doc/delay_element.md`` (Range of the generator).

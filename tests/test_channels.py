@@ -91,6 +91,14 @@ def test_edge_pair_that_overlaps_is_refused():
         channel.pack()
 
 
+def test_plate_rail_away_from_the_band_is_refused(sizes, monkeypatch):
+    rails = dict(delay_stage.STAGE_RAILS, VCON=("nfet", 1, "above"))
+    monkeypatch.setattr(delay_stage, "STAGE_RAILS", rails)
+    print(f"VCON's rail moved to {rails['VCON']}")
+    with pytest.raises(ValueError, match="needs a rail in the nfet channel above the capacitor band"):
+        delay_stage.stage_floor(sizes)
+
+
 # Latch-up distance and the tap rung
 def region(layout, cell, *names):
     found = kdb.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(names[0]))))
@@ -182,3 +190,23 @@ def test_stages_at_the_pitch_share_one_band_and_their_tracks(sizes):
         pin = ports[net]
         assert joined.interacting(kdb.Region(kdb.Box(pin.left, pin.bottom, pin.left + 10, pin.top).moved(
             floor_pitch, 0))).count() == 1, net
+
+
+# Trunks beside the quiet net
+def test_switching_trunks_keep_clear_of_n1(sizes):
+    floor = delay_stage.stage_floor(sizes)
+    quiet = floor.trunks["N1"]
+    gaps = {net: abs(x - quiet) for net, x in floor.trunks.items()
+            if net not in delay_stage.CALM and net not in delay_stage.QUIET}
+    print(f"N1's trunk at {quiet} dbu, switching trunks off it by {gaps}")
+    assert gaps and min(gaps.values()) >= channels.TRUNK_PITCH + channels.QUIET_CLEAR
+
+
+def test_calm_trunks_may_sit_beside_n1(sizes, monkeypatch):
+    # with every net counted calm, the trunks keep only the trunk pitch
+    monkeypatch.setattr(delay_stage, "CALM", tuple(delay_stage.CALM) + ("S2", "T1", "N2", "OUT"))
+    floor = delay_stage.stage_floor(sizes)
+    quiet = floor.trunks["N1"]
+    nearest = min(abs(x - quiet) for net, x in floor.trunks.items() if net != "N1")
+    print(f"nearest trunk {nearest} dbu from N1's")
+    assert channels.TRUNK_PITCH <= nearest < channels.TRUNK_PITCH + channels.QUIET_CLEAR

@@ -30,11 +30,10 @@ STUB_CLEAR = STUB + um(tech.rule("m1.2"))
 QUIET_CLEAR = 1000
 DRAIN_STRIP = um(tech.rule("m1.4")) + um(tech.rule("ct.1")) // 2
 
-# Clearance from the nfet rows to the n-well ring's well, and from a capacitor's
-# well to the rows beside it: n+ diffusion keeps 0.34 um from any n-well.
+# Clearance from the nfet rows to the n-well ring's well, and from the capacitor's
+# well to the rows above it: n+ diffusion keeps 0.34 um from any n-well.
 WELL_GAP = 600
 CAPACITOR_GAP = 600
-WELL_SPACE = um(tech.rule("nwell.2a"))
 WELL_ENCLOSURE = um(tech.rule("difftap.10"))
 
 # Magic grows the tap contacts by a little under 15 um in its latch-up checks, and a
@@ -78,19 +77,12 @@ def oriented(parts, flip):
 
 @dataclass
 class Capacitor:
-    """A MOS-capacitor array beside the nfet rows, its gate on a trunk, its ring on a rail.
-
-    beside names the nfet rows that sit beside the array (None: all of them), and
-    align lines the array up with their "top" or "bottom". With none beside, the array
-    is a band of its own, "below" or "above" the nfet rows, and its plate is reached
-    by a stub from the rail in the nfet channel next to it.
-    """
+    """A MOS-capacitor array in a band under the nfet rows, its gate on a trunk, its
+    ring reached by a stub from the plate's rail in the channel above it."""
 
     array: object
     gate: str
     plate: str
-    align: str = "bottom"
-    beside: tuple = None
 
 
 @dataclass
@@ -150,8 +142,6 @@ class Channel:
         items = sorted(set(groups.values()))
         below = {item: set() for item in items}
         for low, high in self.order():
-            if groups[low] == groups[high]:
-                raise ValueError(f"channel {self.key}: an edge pair's stubs cross")
             below[groups[high]].add(groups[low])
 
         def left_edge(item):
@@ -305,18 +295,14 @@ class Floor:
 
     # place each row's units left to right
     def _place_x(self):
-        left = 0
         if self.capacitor:
-            # mirror the array so that its gate spine faces the rows
-            box = self.capacitor.array.cell.bbox()
-            self.capacitor_dx = box.right
-            left = box.width() + CAPACITOR_GAP
+            # mirror the array so that its gate spine lies on the right
+            self.capacitor_dx = self.capacitor.array.cell.bbox().right
         self.placed = {}
         self.core = kdb.Box()
-        beside = self._beside()
         for region in REGIONS:
             for index, row in enumerate(self.rows[region]):
-                x = left if region == "nfet" and index in beside else 0
+                x = 0
                 placed = []
                 for part in row.parts:
                     unit = self.unit(part)
@@ -344,17 +330,15 @@ class Floor:
                     channel.add(net, x, rising)
                     self.stubs.append((channel.key, (region, index), rising, net, x, pad, dx))
 
-        # the plate of a capacitor band reaches into the nfet channel next to it
-        if self.capacitor and not self._beside():
-            below = self.capacitor.align == "below"
-            channel = self.channel("nfet", 0 if below else len(self.rows["nfet"]) - 1,
-                                   "below" if below else "above")
+        # the plate of the capacitor band rises into the channel under the nfet rows
+        if self.capacitor:
+            channel = self.channel("nfet", 0, "below")
             if self.capacitor.plate not in [net for net, (region, row, side) in self.rails.items()
                                             if self.channel(region, row, side) is channel]:
                 raise ValueError(f"the capacitor's plate {self.capacitor.plate} needs a rail in the "
-                                 f"nfet channel next to the capacitor band")
-            self.plate_x = self._plate_x(channel, below)
-            channel.add(self.capacitor.plate, self.plate_x, below)
+                                 f"nfet channel above the capacitor band")
+            self.plate_x = self._plate_x(channel)
+            channel.add(self.capacitor.plate, self.plate_x, True)
 
         # rails and the edge pairs
         for net, key in self.rails.items():
@@ -422,32 +406,23 @@ class Floor:
                     track.right = 10 ** 9
 
     def _plate_side(self):
-        """The array's ring side next to the rows, as placed."""
+        """The array's upper ring side as placed; the SD port is its lower side, and the
+        ring lies evenly in the array's box."""
         side = self._capacitor_trans() * self.capacitor.array.ports["SD"]
-        if self.capacitor.align != "below":
-            return side
         box = self._capacitor_trans() * self.capacitor.array.cell.bbox()
         return kdb.Box(side.left, box.top - (side.top - box.bottom), side.right, box.top - (side.bottom - box.bottom))
 
-    def _plate_x(self, channel, below):
-        """Place of the plate stub on the array's ring side, clear of the row's stubs
-        that face it where it can be."""
-        side = self._capacitor_trans(0) * self.capacitor.array.ports["SD"]
+    def _plate_x(self, channel):
+        """Place of the plate stub on the array's ring side, as far from the stubs that
+        fall from the row above as it can be."""
+        side = self._capacitor_trans() * self.capacitor.array.ports["SD"]
         low, high = draw.snap_up(side.left + STUB), draw.snap_down(side.right - STUB)
-        rising = [x for net, x, up in channel.stubs if up != below and net != self.capacitor.plate]
+        falling = [x for net, x, up in channel.stubs if not up and net != self.capacitor.plate]
         places = range(low, high + 1, TRUNK_STEP)
-        return max(places, key=lambda x: (min([abs(x - other) for other in rising] or [high]), -x))
+        return max(places, key=lambda x: (min([abs(x - other) for other in falling] or [high]), -x))
 
-    def _beside(self):
-        """The nfet rows that sit beside the capacitor; the others may run under it."""
-        if not self.capacitor:
-            return ()
-        if self.capacitor.beside is None:
-            return tuple(range(len(self.rows["nfet"])))
-        return tuple(self.capacitor.beside)
-
-    def _capacitor_trans(self, dy=None):
-        return kdb.Trans(kdb.Trans.M90, self.capacitor_dx, getattr(self, "capacitor_dy", 0) if dy is None else dy)
+    def _capacitor_trans(self):
+        return kdb.Trans(kdb.Trans.M90, self.capacitor_dx, getattr(self, "capacitor_dy", 0))
 
     def _capacitor_spine_x(self):
         return _stub_x(self._capacitor_trans() * self.capacitor.array.ports["GATE"])
@@ -458,24 +433,13 @@ class Floor:
         self.padding = {}
         self._stack()
 
-        # raise the rows beside the capacitor until it clears the rows under it
-        if self.capacitor and self._beside():
-            lowest = min(self._beside())
-            under = [self.row_box("nfet", index) for index in range(lowest)]
-            if under:
-                clear = max(box.top for box in under) + CAPACITOR_GAP
-                short = clear - self.capacitor_dy - self.capacitor.array.cell.bbox().bottom
-                if short > 0:
-                    self.padding[("nfet", lowest)] = draw.snap_up(short)
-                    self._stack()
-
     def _stack(self):
         y = 0
         self.row_y = {}
         self.unit_y = {}
         self.region_y = {}
         self.spans = []
-        if self.capacitor and not self._beside() and self.capacitor.align == "below":
+        if self.capacitor:
             box = self.capacitor.array.cell.bbox()
             self.capacitor_dy = -box.bottom
             self.spans.append(("capacitor band", 0, box.height()))
@@ -537,7 +501,7 @@ class Floor:
         return box
 
     def _well_bottom(self, nfet_top):
-        """Bottom of the pfet rows' content, clear of the nfet rows and any capacitor well."""
+        """Bottom of the pfet rows' content, clear of the nfet rows."""
         ring = ring_width()
         outside = RING_MARGIN + ring + WELL_ENCLOSURE
         bottom = nfet_top + WELL_GAP + outside
@@ -545,19 +509,6 @@ class Floor:
             tap = draw.snap_up(nfet_top + RING_MARGIN)
             self.rung = kdb.Box(0, tap, 0, tap + ring)
             bottom = max(bottom, self.rung.top + RUNG_GAP + outside)
-        if self.capacitor:
-            box = self.capacitor.array.cell.bbox()
-            if not self._beside() and self.capacitor.align == "below":
-                return bottom
-            if not self._beside():
-                # a band of its own: clear of the top row, over the top channel's edge
-                row = self.row_box("nfet", len(self.rows["nfet"]) - 1)
-                self.capacitor_dy = max(nfet_top, row.top + CAPACITOR_GAP) - box.bottom
-            elif self.capacitor.align == "top":
-                self.capacitor_dy = nfet_top - box.top
-            else:
-                self.capacitor_dy = -box.bottom
-            bottom = max(bottom, self.capacitor_dy + box.top + WELL_SPACE + outside)
         return bottom
 
     # rings: an n-well ring round the pfet rows, a substrate ring round everything
@@ -578,16 +529,6 @@ class Floor:
         if self.capacitor:
             self.capacitor_box = self._capacitor_trans() * self.capacitor.array.cell.bbox()
             whole += self.capacitor_box
-            clear = self.capacitor_box.enlarged(CAPACITOR_GAP, CAPACITOR_GAP)
-            for index in range(len(self.rows["nfet"])):
-                if index in self._beside():
-                    continue
-                for _, unit, dx in self.placed[("nfet", index)]:
-                    box = unit.cell.bbox().moved(
-                        kdb.Vector(dx, self.row_y[("nfet", index)] + self.unit_y[("nfet", index, dx)]))
-                    if box.overlaps(clear):
-                        raise ValueError(f"nfet row {index} runs into the capacitor; "
-                                         f"seat it beside the capacitor")
         for x in self.trunks.values():
             whole += kdb.Box(x - TRUNK // 2, whole.bottom, x + TRUNK // 2, whole.top)
         self.outer_inner = self._snap(whole.enlarged(RING_MARGIN, RING_MARGIN))
@@ -617,7 +558,7 @@ class Floor:
         return bands
 
     def row_widths(self):
-        """Width in dbu of each row's units, and of the capacitor beside the nfet rows."""
+        """Width in dbu of each row's units, and of the capacitor's band."""
         widths = {}
         for (region, index), placed in self.placed.items():
             left = min(dx + unit.cell.bbox().left for _, unit, dx in placed)
@@ -688,27 +629,17 @@ class Floor:
                 track = channel.tracks[net]
                 if net not in landings:
                     continue
-                if landings[net] is None and not self._beside():
+                if landings[net] is None:
                     side = self._plate_side()
                     x = self.plate_x
-                    if self.capacitor.align == "below":
-                        if track.y < side.top:
-                            raise ValueError(f"the plate rail {net} runs over the capacitor band")
-                        drawing.box("met1", x - STUB // 2, side.bottom, x + STUB // 2, track.y + STUB_END)
-                    else:
-                        if track.y > side.bottom:
-                            raise ValueError(f"the plate rail {net} runs over the capacitor band")
-                        drawing.box("met1", x - STUB // 2, track.y - STUB_END, x + STUB // 2, side.top)
+                    drawing.box("met1", x - STUB // 2, side.bottom, x + STUB // 2, track.y + STUB_END)
                     drawing.box("via", x - VIA // 2, track.y - VIA // 2, x + VIA // 2, track.y + VIA // 2)
                     continue
-                if landings[net] is None:
-                    xs = [self._capacitor_ring_x(track.y)]
-                else:
-                    inner = landings[net]
-                    if not inner.bottom < track.y < inner.top:
-                        raise ValueError(f"rail {net} misses its ring")
-                    half = ring_width() // 2
-                    xs = [inner.left - half, inner.right + half]
+                inner = landings[net]
+                if not inner.bottom < track.y < inner.top:
+                    raise ValueError(f"rail {net} misses its ring")
+                half = ring_width() // 2
+                xs = [inner.left - half, inner.right + half]
                 for x in xs:
                     x = draw.snap_down(x)
                     drawing.box("met1", x - STUB // 2, track.y - STUB_END, x + STUB // 2, track.y + STUB_END)
@@ -771,15 +702,6 @@ class Floor:
         self.drawing.box("via", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
         self.drawing.box("met2", patch.left, patch.bottom, patch.right, patch.top)
         return y + TRACK_PITCH
-
-    def _capacitor_ring_x(self, y):
-        """Centre of the capacitor ring's outer met1 side, which the plate rail must cross."""
-        box = self.capacitor_box
-        ring = self._capacitor_trans() * self.capacitor.array.ports["SD"]
-        top = box.top - (ring.bottom - box.bottom)
-        if not ring.top + TRACK_PITCH < y < top - ring.height() - TRACK_PITCH:
-            raise ValueError(f"the capacitor's plate rail at {y * tech.DBU:g} um misses its ring")
-        return ring.left + ring.height() // 2
 
     def _met1_of(self, cell):
         layer = self.layout.layer(*tech.layer("met1"))

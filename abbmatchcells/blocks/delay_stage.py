@@ -9,6 +9,7 @@ from .. import draw, netlist, params, tech
 from ..primitives import Primitive, mos
 from ..primitives.moscap import moscap_array
 from ..primitives.mos import diffusion_shares
+from ..sizing.score import block_area
 from . import channels
 
 SIZES = pathlib.Path(__file__).resolve().parent.parent / "sizes" / "vco.toml"
@@ -219,7 +220,6 @@ STAGE_RAILS = {
     "VDD": ("pfet", 0, "below"),
     "VBP": ("pfet", 2, "above"),
 }
-STAGE_BESIDE = ()
 STAGE_KNOWN = set(STAGE_ROLES) | {"dummy_n"}
 BIAS_KNOWN = set(BIAS_ROLES) | {"dummy_n", "dummy_p"}
 # N1's tracks have only DC nets or empty slots beside them
@@ -330,7 +330,7 @@ def stage_floor(sizes, layout=None, name="delay_stage"):
                              name=f"{name}_c1")
     except ValueError as error:
         raise ValueError(f"layout: c1: {error}") from error
-    capacitor = channels.Capacitor(array, "N1", "VCON", "below", STAGE_BESIDE)
+    capacitor = channels.Capacitor(array, "N1", "VCON")
     return channels.Floor(layout, name, floor_rows(found, STAGE_ROWS, STAGE_KNOWN), STAGE_RAILS,
                           edges=STAGE_EDGES, capacitor=capacitor, quiet=QUIET,
                           calm=CALM).build()
@@ -392,7 +392,6 @@ TARGETS = {"delay_stage": 560, "vco_end": 370, "block": 2700}
 
 def targets_report(stage_floor, end_floor):
     """The stage, the end cell and the block's estimate against their targets."""
-    from ..sizing.score import block_area
     um2 = tech.DBU * tech.DBU
     stage_um2 = stage_floor.drawing.cell.bbox().area() * um2
     end_um2 = end_floor.drawing.cell.bbox().area() * um2

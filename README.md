@@ -174,10 +174,11 @@ To draw one cell, or all of them, use the module directly:
 
 `cells/delay_stage.spice` holds two subcircuits, `delay_bias` (VDD VSS VBN VBP) and `delay_stage` (IN OUT VDD VSS VCON VBN VBP), written by `make views` and `make cells` from the sizes in `abbmatchcells/sizes/vco.toml`. Every entry of that file is a single-finger device repeated `units` times, and a `stack` puts devices in series under one gate. `doc/delay_element.md` describes how the stage works, why only N1 is tuned, and every figure of its benches at the five corners, tt 85 C and tt VDD 0.9 V.
 
-`abbmatchcells/blocks/delay_stage.py` draws both cells from the same file, so a changed size or unit count changes the schematic and the layout together. `abbmatchcells/blocks/channels.py` places the MOS units in nfet and pfet rows and routes every net in the channels between the rows, on met1 to met3, leaving met4 for the block's shield. Each copy of the reference size (the sink and the bias's diodes and mirror nfet) sits between two dummies of its own size. The dummies are drawn but not written into the schematic, because LVS drops a dummy whose terminals are one net. To see where a cell's height and width go:
+`abbmatchcells/blocks/delay_stage.py` draws both cells from the same file, so a changed size or unit count changes the schematic and the layout together. `abbmatchcells/blocks/vco.py` draws `vco_end` (VDD VSS VBN VBP IN OUT SW SWS, schematic `cells/vco_end.spice`): the bias, the output buffer and the switch in one cell, for the block to place after its three stages. `abbmatchcells/blocks/channels.py` places the MOS units in nfet and pfet rows and routes every net in the channels between the rows, on met1 to met3, leaving met4 for the block's shield. Neighbouring rows face each other, with their pads or with their gates, and share the channel between them. Each cell's substrate ring is its outermost tap, so stages placed side by side overlap by one ring band and join their rails, and OUT to IN, by abutment. Each copy of the reference size (the sink and the bias's diodes and mirror nfet) sits between two dummies of its own size. The dummies are drawn but not written into the schematic, because LVS drops a dummy whose terminals are one net. `delay_stage_least` and `delay_stage_most` are the stage drawn with every size and count at the least and at the most that the sizing loop allows, so that signoff checks the generator over its range. To see where a cell's height and width go:
 
 ```
 .venv/bin/python -m abbmatchcells.blocks.delay_stage delay_stage    # every band's height, every row's extent and the unit boxes' area
+.venv/bin/python -m abbmatchcells.blocks.delay_stage                # all three cells, and the areas against their targets
 ```
 
 The pictures and the extracted figures are in `doc/delay_element.md` (Layout).
@@ -248,7 +249,7 @@ A VCO bench takes its stop time from the hand model at each of its own points (`
 | `make cells` | rewrites the committed schematics in `cells/` |
 | `make test` | creates `.venv`, writes the VCO's extracted stand-in (`make vco-standin`), and runs pytest, the ngspice tests of the delay element and the VCO among them |
 | `make vco-standin` | `make views`, `signoff extract` of `delay_stage` and `delay_bias`, and `build/standin/vco.spice`, the VCO with those extracted cells in place of their schematics |
-| `make check-layout` | `make views`, then the layout check on every library cell and on `delay_stage` and `delay_bias` |
+| `make check-layout` | `make views`, then the layout check on every library cell and on `delay_stage`, `delay_bias`, `vco_end`, `delay_stage_least` and `delay_stage_most` |
 | `make plots` | redraws the layout pictures in `doc/` with the PDK's KLayout layer colours, the delay element's plot from `doc/delay_element.csv` and `doc/ring_sweep.csv`, the hand model's from `doc/hand_model.csv`, the sizing study's from `doc/sizing_trials.csv`, and the VCO's tuning, supply and temperature curves from the last signoff run's `spec/values.csv` |
 | `make stage`, `make stage-mismatch`, `make stage-extracted`, `make capacitor`, `make budget`, `make ring`, `make ring-sweep` | the delay element's benches, outside CI (table above) |
 | `make fits`, `make model-check` | the hand model's device fits and capacitance tables, and its comparison with the settled ring, outside CI |
@@ -281,11 +282,11 @@ A dummy is a device whose drain, gate and source are one net. The other devices 
 
 The check prints the devices, rings, branches and row ends of each cell, then `PASS` or `FAIL` with the reasons. The last line is `layout check: PASS (N cells)` or `layout check: FAIL (k of N cells)`, and the exit status is 0 only on a pass. A missing, empty or unreadable file, a missing top cell or a name that is not a library cell fails.
 
-`delay_stage` and `delay_bias` are checked for devices and rings only. Their devices of one size are copies of a reference, not a pair or a mirror row, so the centroid and dummy rules are not run on them, and the check says so in its output. `tests/test_stage_layout.py` checks instead that each copy of the reference size sits between two dummies of its own size, unflipped, with equal gaps on both sides.
+`delay_stage`, `delay_bias`, `vco_end` and the two range cells are checked for devices and rings only. Their devices of one size are copies of a reference, not a pair or a mirror row, so the centroid and dummy rules are not run on them, and the check says so in its output. `tests/test_stage_layout.py` checks instead that each copy of the reference size sits between two dummies of its own size, unflipped, with equal gaps on both sides.
 
 ## Sign-off configuration
 
-`signoff/abbmatchcells.toml` lists the library cells, includes the locked limits in `signoff/abbmatchcells.limits.toml`, and sets the ngspice options that every bench inherits (`gmin=1e-15 abstol=1e-17 chgtol=1e-20 reltol=1e-3 method=gear`). The timing currents are 0.1 to 0.4 pA, so the default gmin and tolerances would swamp them. The limits file is a copy of the locked specification and is never edited. `delay_stage` and `delay_bias` are listed with `parasitics = "rc"`, so their extraction includes wire resistance. The configuration also lists the cell `vco` with no layout yet, so that signoff judges the specification's rows on its schematic, and the VCO's benches, whose commands need `.venv` (`make signoff` makes it). Its own stretch rows record the sweep's frequency at every point (`tuning_curve`, `low_supply_tuning_curve`), the supply and temperature curves and the supply sensitivity, and the current of each phase at 1.8 V and 0.9 V, for `doc/vco.md`.
+`signoff/abbmatchcells.toml` lists the library cells, includes the locked limits in `signoff/abbmatchcells.limits.toml`, and sets the ngspice options that every bench inherits (`gmin=1e-15 abstol=1e-17 chgtol=1e-20 reltol=1e-3 method=gear`). The timing currents are 0.1 to 0.4 pA, so the default gmin and tolerances would swamp them. The limits file is a copy of the locked specification and is never edited. `delay_stage`, `delay_bias` and `vco_end` are listed with `parasitics = "rc"`, so their extraction includes wire resistance, and `delay_stage_least` and `delay_stage_most` with the default, for drc, lvs and pex over the generator's range. The configuration also lists the cell `vco` with no layout yet, so that signoff judges the specification's rows on its schematic, and the VCO's benches, whose commands need `.venv` (`make signoff` makes it). Its own stretch rows record the sweep's frequency at every point (`tuning_curve`, `low_supply_tuning_curve`), the supply and temperature curves and the supply sensitivity, and the current of each phase at 1.8 V and 0.9 V, for `doc/vco.md`.
 
 The planted faults live in `tests/faults/` as patches that signoff applies to a copy of the project, which it then draws again with `make views`. Each must turn a passing check into a failing one.
 

@@ -53,7 +53,7 @@ The topology therefore changed from the plan's race between two leakage currents
 | Bias, shared by the three stages | 11 transistors |
 | Ring current at tt (estimate below) | 0.0165 nA |
 
-The drawn stage is 879.04 um2 (Layout, below). The current is about 300 times under the supply_current limit.
+The drawn stage is 532.40 um2 (Layout, below). The current is about 300 times under the supply_current limit.
 
 ### Margins
 
@@ -204,64 +204,86 @@ Three limits of the rest-state check are known. With the sizes before the sizing
 
 ## Layout
 
-`abbmatchcells/blocks/delay_stage.py` draws `delay_stage` and `delay_bias` from the same entries of `abbmatchcells/sizes/vco.toml` as the schematic, so a changed size or unit count redraws both. Every transistor is drawn with the project's MOS unit. A role's parallel units share one gate as fingers, at most four to a unit, so the eight units of reset_p_limit are drawn as two units of four fingers. The units sit in nfet and pfet rows, and `abbmatchcells/blocks/channels.py` places the rows and routes every net in the channels between them. Each unit's terminals reach on met1 into the channels beside its row, every net runs there on a met2 track, and a net found in more than one channel is joined by a vertical met3 trunk. No met4 is drawn, because met4 is kept for the block's shield.
+`abbmatchcells/blocks/delay_stage.py` draws `delay_stage` and `delay_bias`, and `abbmatchcells/blocks/vco.py` draws `vco_end`, from the same entries of `abbmatchcells/sizes/vco.toml` as their schematics, so a changed size or unit count redraws both. Every transistor is drawn with the project's MOS unit. A role's parallel units share one gate as fingers, at most eight to a unit, so the eight units of reset_p_limit are one unit of eight fingers. The units sit in nfet and pfet rows, and `abbmatchcells/blocks/channels.py` places the rows and routes every net in the channels between them. Each unit's terminals reach on met1 into the channels beside its row, every net runs there on a met2 track, and a net found in more than one channel is joined by a vertical met3 trunk. No met4 is drawn, because met4 is kept for the block's shield.
+
+Neighbouring rows are drawn in opposite orientations. A row drawn gate up has its source and drain pads below it, and the row above it is drawn gate down, so the two rows face each other across one channel with their pads, or with their gates, and share the tracks of the nets that they have in common. In a shared channel a stub that rises from the row below and one that falls from the row above must not meet, so where two such stubs of different nets lie closer than 0.40 um (the stub's width and the met1 space), the rising one's track must lie lower. The router fills a channel's tracks from the bottom, each with the nets whose lower neighbours are placed, by left edge, and refuses a row plan whose stubs would each need the other's track below their own. N1 takes a track alone, and the tracks beside it carry only DC nets (VSS, VDD, VBN, VBP and VCON) or nets that end at least 1 um short of it. A switching net's trunk is kept at least 1 um clear of N1's trunk where the cell's width allows.
 
 ![delay_stage](delay_stage.png)
 
-The pfets are in one n-well at the top, inside an n-well ring on VDD. C1 is a MOS-capacitor array in an n-well of its own on VCON, at the lower left, with its gate spine facing the nfet row beside it. A substrate ring surrounds the cell. IN is labelled at the left edge and OUT at the right edge, on one track of the channel above the lowest pfet row, so three stages placed side by side chain OUT to IN by abutment. The rails VSS, VBN, VCON, VDD and VBP run across the whole cell on met2 and are labelled at the left edge, so they join their neighbours' rails the same way.
+C1 is a band at the bottom of the stage: a MOS-capacitor array in an n-well of its own on VCON, with its gate spine on the right, where N1's trunk rises from it. Above it are three nfet rows, then the three pfet rows in one n-well inside an n-well ring on VDD. The lowest nfet row holds the sink between two dummies, so the sink is the first active unit above C1 (no active unit lies nearer to it). VSS and VCON run in the channel between C1 and that row, and one met1 stub joins C1's ring to the VCON rail. C1 was first placed between the nfet and pfet rows, which cost the 1.27 um n-well spacing between the VCON and VDD wells (nwell.2a) and put C1 in N2's way from the nfet rows to the pfet rows. At the bottom it needs only the 0.6 um between its well and the nfet diffusion, and N2 crosses no capacitor.
+
+IN is labelled at the left edge and OUT at the right edge, on one track of the channel between the lowest two pfet rows. The rails VSS, VCON, VBN, VDD and VBP run across the whole cell on met2 and are labelled at the left edge. The substrate ring is the cell's outermost tap, so stages placed at a pitch of the ring's outer width less one ring band (15.51 um) overlap by exactly one band, their rails join, and each OUT meets the next IN. Every stage keeps its own closed substrate ring and n-well ring, because the layout check judges each cell alone (design review case 69). `tests/test_channels.py` places two stages at that pitch and checks that their taps overlap in one band of the ring's width and the cell's height, that OUT meets IN, and that every rail meets its neighbour's.
+
+![vco_end](vco_end.png)
+
+`vco_end` holds the bias, the output buffer and the switch, 27 transistors and five dummies, which the block places after the stages. Its schematic `cells/vco_end.spice` holds the bias's devices and the buffer and switch of `cells/vco.spice`, driven from the cell's own IN where the VCO drives them from RING1 (`tests/test_delay_stage.py::test_end_cell_holds_the_bias_and_the_buffer`). IN and OUT share a track in the top pfet channel. SW and SWS are labelled at the right and left edges on tracks of their own, because the switch's source and drain lie too close together for one shared track. `delay_bias` keeps its drawing of one nfet row and one pfet row (below), because `make stage-extracted` and `make vco-standin` use it, and the block places `vco_end` in its place.
 
 ![delay_bias](delay_bias.png)
 
-The bias has one nfet row and one pfet row. The leak reference is the rightmost unit of each row, four off devices on one strap. The sink of the stage, the bias's diode nfet and mirror nfet, and its diode pfet each sit between two dummies of their own size and orientation, so every copy of the reference size sees the same neighbours. The dummies are drawn but kept out of `cells/delay_stage.spice`. LVS drops a dummy whose drain, gate and source are one net, and with the sizes before the sizing loop the dummies in the schematic changed Td by 0.58 % through the time steps alone and moved the mismatch seeds onto other devices (design review case 44).
+The sink of the stage, the bias's diode and mirror nfets, and its diode pfet each sit gate up between two dummies of their own size and orientation, in `delay_bias` and `vco_end` alike, so every copy of the reference size sees the same neighbours. The dummies are drawn but kept out of the schematics. LVS drops a dummy whose drain, gate and source are one net, and with the sizes before the sizing loop the dummies in the schematic changed Td by 0.58 % through the time steps alone and moved the mismatch seeds onto other devices (design review case 44).
 
-In `make signoff` at commit e4973ba both cells passed drc, lvs with pins and sizes, and pex with `parasitics = "rc"`, as recorded in `signoff/pending`. `make check-layout` last passed on both on the drawing of commit 05748ee, with the sizes before the sizing loop, and was not run for this update. The pictures are drawn by `make plots`.
+Every nfet diffusion must lie within 15 um of a substrate tap contact (LU.2). The router measures the distance from each nfet unit's farthest point to the inner edge of the nearest tap and draws a substrate tap rung across the cell, above the nfet rows, where a point lies more than 14.68 um away (0.2 um inside the rule, less the contact's 0.12 um enclosure in its tap). The farthest nfet diffusion of `delay_stage` lies 7.55 um from a tap, so it has no rung. `tests/test_channels.py` checks the measured distance against the drawn taps grown by it (the diffusion is covered 5 nm beyond it and not 5 nm short of it), that the rung is drawn 1 nm past the limit and not at it, and that a stage with the rung passes the layout check.
+
+In `signoff run signoff/abbmatchcells.toml --only drc,lvs,pex,rebuilt` at commit 30dcc44, `delay_stage`, `delay_bias`, `vco_end`, `delay_stage_least` and `delay_stage_most` passed drc, lvs with pins and sizes, and pex, the first three with `parasitics = "rc"`, and `make check-layout` passed on all 15 cells. The pictures are drawn by `make plots`.
 
 ### Area
 
-The figures below are from the floor report, `python -m abbmatchcells.blocks.delay_stage`, run at commit e4973ba on 2026-12-25. Its areas are those that `signoff/pending` gives from `make signoff` at the same commit. The plan's budget gives 2100 um2 to three stages with their capacitors and 250 um2 to the bias and the output switch.
+The figures below are from the floor report, `python -m abbmatchcells.blocks.delay_stage`, at commit 30dcc44. The targets are those of the plan (Layout): 560 um2 for a stage with its rings, 370 um2 for the bias, the buffer and the switch, and 2700 um2 for the block's estimate, which leaves 300 um2 of vco_area's 3000 um2 for the wiring between the cells.
 
-| Cell | Size (um) | Area (um2) | Budget (um2) | Against the budget |
+| Cell | Size (um) | Area (um2) | Adds to a row of stages (um2) | Target (um2) |
 |---|---|---|---|---|
-| delay_stage | 29.04 by 30.27 | 879.04 | 700 (a third of 2100) | 25.6 % over |
-| delay_bias | 17.32 by 13.05 | 226.03 | 250, with the output switch | 9.6 % under before the switch |
+| delay_stage | 16.17 by 32.92 | 532.40 | 510.67 (15.51 by 32.92) | 560 |
+| vco_end | 16.17 by 22.48 | 363.50 | | 370 |
+| block estimate | | 2355.09 | | 2700 |
 
-The stage is over its share and the bias is under its own, with 24 um2 left for the output switch. The floor report prints where the height goes, band by band from the bottom up, where each row starts and ends, and the area of the unit boxes. In the stage the device rows take 8.89 um of the 30.27 um height (29.4 %), the routing channels 16.66 um (55.0 %) and the rings and well spacing 4.72 um (15.6 %). The deepest channel is the one under the lowest pfet row (3.00 um), whose six tracks carry N1 with its empty track beside it, VDD, T2, N2 and R1. The width is set by the second nfet row, which starts past C1's array at 11.56 um and ends at 26.48 um. The first pfet row ends at 9.43 um, so about 17 um of its band is empty. The unit boxes, dummies included, cover 112.66 um2 (12.8 %) and C1's array 55.57 um2 (6.3 %), so 81 % of the stage is wiring, rings and space. In the bias the two device rows take 3.44 um of the 13.05 um height, the channels 5.56 um and the rings and well spacing 4.05 um, and the width is set by the nfet row of six units (14.76 um).
+The estimate is the first stage whole (532.40 um2), two more stages as each adds to the row (2 × 510.67 um2) and `vco_end` (363.50 um2), a core of 1917.24 um2, and the block's rings at 2.5 um on the four sides of a square of that area (437.86 um2). `tests/test_stage_layout.py::test_targets_report_worked_by_hand` works the estimate from the drawn cells, and `tests/test_sizing.py::test_block_area_worked_by_hand` from the figures above. The first drawing of the stage was 879.04 um2 (29.04 by 30.27 um), with an estimate of about 3400 um2 for three stages, the bias and the rings before the buffer and the switch.
 
-Three stages and the bias take 2863.2 um2. The block's two rings cost about 2.5 um times the perimeter, about 535 um2 for a square block of that area, so the block as these cells stand would be about 3400 um2 before the buffer and the output switch are added, over the vco_area limit of 3000 um2. The sizing loop scored this area, and it is the chosen trial's least margin. For three stages, this bias and the rings to fit in 3000 um2, the stage has to shrink to about 760 um2, and below its 700 um2 share to leave room for the buffer, the output switch and the routing between the cells. The room is mostly in channel height and in the empty ends of the short pfet rows.
+In the stage the device rows take 10.41 um of the 32.92 um height (31.6 %), the routing channels 13.42 um (40.8 %, against 55.0 % in the first drawing), C1's band 5.07 um (15.4 %) and the rings and well spacing 4.05 um (12.3 %). The rows fill 10.16 to 12.72 um of the 12.72 um between the n-well ring's sides, and the width is set by the pfet rows of one eight-finger limit and one single unit. The unit boxes, dummies included, cover 108.41 um2 (20.4 %) and C1's array 55.57 um2 (10.4 %). Eight fingers to a unit, against four in the first drawing, saved an end strip and a unit gap on each limit of eight units, and balanced the pfet rows to one width.
+
+### Range of the generator
+
+The sizing loop chooses every size and count from a fixed set (Sizing loop document). `delay_stage_least` and `delay_stage_most` are the stage drawn with every size and count at the least and at the most of those sets, for example reset_p_limit at 8 units of 0.42/1 um against 32 units of 0.55/4 um, and C1 at one 1/2 um unit against four 3/8 um units. `make views` writes both cells and their schematics from the same generator, and signoff runs drc, lvs and pex on them in every CI run. `tests/test_sizing.py::test_range_ends_are_the_ends_of_the_choices` checks their sizes against the loop's own choices from the kit's model bins.
+
+| Cell | Size (um) | Area (um2) | Tap rung |
+|---|---|---|---|
+| delay_stage_least | 16.17 by 31.46 | 508.71 | no |
+| delay_stage_most | 146.04 by 35.55 | 5191.72 | yes |
+
+![delay_stage_most](delay_stage_most.png)
+
+Two faults of the generator showed at the ends of the range. With reset_p last in its row, IN reached past the start of OUT, so the two could not share their track and neither cell could be drawn; reset_p is now first in its row. In `delay_stage_most` the nfet rows sit above C1's four-unit band in a cell 146 um wide, and Magic's drc reported 16 places of nfet diffusion beyond 15 um from a substrate tap (LU.2), which the tap rung now clears (design review cases 71 and 72). The generator does not fold a long row. A role's last place in the row plan takes all its remaining units, so in `delay_stage_most` the lowest pfet row holds reset_p and the four eight-finger units of reset_p_limit at 4 um length, and sets the cell's width at 146 um. The sizing loop's area step therefore counts large unit counts at more area than a folded drawing would need (design review case 74).
 
 ### N1
 
-N1 is held to three drains, one each of the sink, the thyristor nfet and reset_p, each a single contacted end strip of 0.42 by 0.285 um (0.1197 um2, 0.359 um2 in all), as the extracted netlist of `make stage-extracted` at commit e4973ba also gives. The sink, the thyristor nfet and trip_n sit in the nfet row beside C1's gate spine, with the sink first from C1 after its dummy, and trip_n is drawn gate down, so their drains and trip_n's gates meet N1 in the one channel below that row. reset_p and the thyristor pfet are in the lowest pfet row. In each of its three channels N1 takes the track next to the row with an empty track beyond it, so the nearest track of another net is two pitches away.
+N1 is held to three drains, one each of the sink, the thyristor nfet and reset_p, each a single contacted end strip of 0.42 by 0.285 um. The sink and the thyristor nfet sit in the lowest nfet row, whose drains meet N1 in the channel just above C1, trip_n's gates are in the top nfet row, and reset_p and the thyristor pfet are in the lowest two pfet rows. N1's trunk rises from C1's gate spine through every channel that N1 reaches.
 
-`make stage-extracted` prints the wiring capacitance of N1, N2 and OUT from the rc netlist that `signoff extract` writes, summed over every capacitor that touches a piece of the net. The figures below are from its run at commit e4973ba on 2026-12-25. The coupling of N1 to IN and N2, which the command does not print among the four largest shares, was summed from the same extracted netlist with the bench's own `wiring_capacitance`.
+`make stage-extracted` prints the wiring capacitance of N1, N2 and OUT from the rc netlist that `signoff extract` writes, summed over every capacitor that touches a piece of the net. The figures below are from its run at commit 30dcc44 (after) and at commit 7b8400f, the last commit with the first drawing (before), each run on four cores of their own at the same time. The coupling to the switching nets was summed from the same extracted netlists with the bench's own `wiring_capacitance`.
 
-| Net | Wiring (fF) | Largest shares (fF) | Coupling to IN, OUT and N2 (fF) |
-|---|---|---|---|
-| N1 | 11.88 | VCON 4.06, VSS 2.81, VDD 1.83, OUT 0.78 | IN 0.24, OUT 0.78, N2 0.31 |
-| N2 | 13.59 | VSS 3.42, VDD 2.03, OUT 1.81, VBP 1.68 | |
-| OUT | 8.60 | VDD 2.08, N2 1.81, VSS 1.40, OUTP 1.14 | |
+| Net | Wiring before (fF) | Wiring after (fF) | Largest shares after (fF) | Coupling after to switching nets (fF) |
+|---|---|---|---|---|
+| N1 | 11.88 | 12.53 | VCON 4.25, VSS 2.85, VDD 2.28, N2 0.87 | N2 0.87, S2 0.53, OUT 0.51, T1 0.46, R1 0.20 |
+| N2 | 13.59 | 7.78 | VSS 2.08, VDD 1.46, VBP 1.06, N1 0.87 | N1 0.87, OUTP 0.65, S2 0.43, OUT 0.29 |
+| OUT | 8.60 | 3.94 | VSS 1.04, VDD 0.83, N1 0.51 | N1 0.51, OUTN 0.30, N2 0.29 |
 
-The schematic's parasitic capacitance on N1, with C1 removed, is 9.2 to 28.7 fF at tt between the trip level and VDD (16.2 fF at 1.8 V, from `abbmatchcells/model/capacitance.toml` as committed at e4973ba), so the wiring adds 41 % to 129 % to the devices' own capacitance on N1, and 73 % at 1.8 V.
-
-The way the sum is taken was checked with the sizes before the sizing loop, against a second extraction of the same cell at commit 05748ee with `parasitics = "c"`, from a temporary copy of the configuration, which lumps each net into one node. Its 13 capacitors on N1 added up to 9.851 fF, and those on N2 and OUT to 13.699 fF and 8.972 fF, within 0.01 fF of the rc sums of that drawing. The check has not been repeated with the new sizes.
+N2's wiring fell by 43 % and OUT's by 54 %, because N2 no longer runs past C1 from the nfet rows to the top pfet row and OUT's rows lie next to each other. N1's rose by 5 %, as its trunk now rises from the bottom of the cell. N1's coupling to the switching nets is 3.1 fF against 2.4 fF before (OUT 0.78, T2 0.38, R1 0.36, N2 0.31, IN 0.24). In a first drawing of the compact stage, T1's and S2's trunks ran beside N1's and coupled 0.79 and 0.70 fF into it, and keeping switching trunks 1 um clear of N1's brought them to 0.46 and 0.53 fF (case 73). Where the 0.87 fF between N1 and N2 lies has not been traced. It is split evenly over four pieces of both nets, and it is under 1 % of N1's capacitance.
 
 ### Extracted stage
 
-`make stage-extracted` runs the stage bench at the five corners, tt 85 C and tt VDD 0.9 V on the schematic and on the extracted `delay_stage` and `delay_bias`, and prints Td at 0.5 VDD and the R2 and gain of the implied ring, 1 / (3 (Td + Tf)) over the seven VCON points. Both netlists run with abstol 1e-16 and chgtol 1e-19, ten times the project's, because the extracted transient stops with a time step too small at the project's settings (design review case 43). The schematic's Td at tt moves by 0.01 % with the looser options (102.130 ms in `make stage`, 102.138 ms here). The figures below are from the run at commit e4973ba on 2026-12-25, which took 2 min 41 s on 8 cores that other runs shared, `make views` and the extraction included.
+`make stage-extracted` runs the stage bench at the five corners, tt 85 C and tt VDD 0.9 V on the schematic and on the extracted `delay_stage` and `delay_bias`, and prints Td at 0.5 VDD and the R2 and gain of the implied ring, 1 / (3 (Td + Tf)) over the seven VCON points. Both netlists run with abstol 1e-16 and chgtol 1e-19, ten times the project's, because the extracted transient stops with a time step too small at the project's settings (design review case 43). The figures below are from the same two runs as the wiring above. The run at 30dcc44 took 32 s on 8 cores and those of the comparison 51 s and 55 s on four cores each, `make views` and the extraction included.
 
-| Condition | Td, schematic (ms) | Td, extracted (ms) | Change | R2, schematic | R2, extracted | Gain, schematic (%/V) | Gain, extracted (%/V) | Change |
-|---|---|---|---|---|---|---|---|---|
-| tt | 102.138 | 119.415 | +16.9 % | 0.9912 | 0.9932 | 59.0 | 50.1 | -15.0 % |
-| ff | 92.528 | 108.461 | +17.2 % | 0.9903 | 0.9900 | 56.5 | 47.6 | -15.7 % |
-| ss | 98.037 | 114.256 | +16.5 % | 0.9880 | 0.9927 | 62.1 | 53.0 | -14.7 % |
-| fs | 147.747 | 173.380 | +17.3 % | 0.9903 | 0.9918 | 61.8 | 52.1 | -15.7 % |
-| sf | 52.458 | 61.072 | +16.4 % | 0.9920 | 0.9923 | 58.1 | 49.6 | -14.6 % |
-| tt, 85 C | 11.336 | 14.256 | +25.8 % | 0.9804 | 0.9703 | 50.4 | 41.8 | -17.1 % |
-| tt, VDD 0.9 V | 156.214 | 185.520 | +18.8 % | 0.9730 | 0.9833 | 135.2 | 113.8 | -15.8 % |
+| Condition | Td, schematic (ms) | Td, extracted before (ms) | Td, extracted after (ms) | R2, schematic | R2, before | R2, after | Gain, schematic (%/V) | Gain, before (%/V) | Gain, after (%/V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 101.775 | 119.463 | 117.871 | 0.9918 | 0.9923 | 0.9929 | 59.2 | 50.4 | 51.2 |
+| ff | 92.256 | 107.959 | 107.294 | 0.9905 | 0.9883 | 0.9888 | 56.3 | 47.8 | 48.4 |
+| ss | 97.673 | 113.729 | 112.725 | 0.9891 | 0.9925 | 0.9930 | 62.1 | 53.3 | 53.9 |
+| fs | 147.047 | 173.461 | 170.871 | 0.9909 | 0.9925 | 0.9934 | 61.6 | 52.4 | 53.0 |
+| sf | 52.271 | 61.071 | 60.587 | 0.9920 | 0.9928 | 0.9922 | 58.4 | 49.9 | 50.6 |
+| tt, 85 C | 11.344 | 14.253 | 14.126 | 0.9803 | 0.9703 | 0.9724 | 50.5 | 41.9 | 42.7 |
+| tt, VDD 0.9 V | 156.423 | 185.720 | 183.956 | 0.9727 | 0.9830 | 0.9829 | 135.4 | 113.7 | 114.6 |
 
-The wiring slows the stage by 16 % to 26 % and takes 15 % to 17 % of the gain, which stays well above the tuning_gain limit of 15 %/V. At the five corners R2 moves by -0.0003 to +0.0047 and stays at 0.9900 (ff) or above, so the extracted stage meets frequency_linearity at every corner. At 85 C R2 falls from 0.9804 to 0.9703, and at 0.9 V it rises from 0.9730 to 0.9833. The sizing loop added each trial's own extracted wiring on N1, N2 and OUT to its stage and ring runs (Sizing loop document, section Score). The extracted netlist holds the dummies, which the schematic does not. The comparison is printed and not gated, and the block's own rows are judged by signoff on the extracted `vco` once it is drawn.
+The compact stage's wiring slows it by 15.4 % to 24.5 % (16.4 % to 25.7 % before) and takes 13.2 % to 15.3 % of the gain (14.0 % to 17.0 % before), which stays well above the tuning_gain limit of 15 %/V. R2 rose by 0.0005 at ff, to 0.9888, and by 0.0005 to 0.0009 at tt, ss and fs; it fell by 0.0006 at sf, to 0.9922. At 85 C it rose from 0.9703 to 0.9724, and at 0.9 V it stayed at 0.9829. The shorter N2 thus raised R2 at ff by less than the plan expected, and the extracted stage meets frequency_linearity at every corner, with 0.9888 at ff the least. The extracted netlist holds the dummies, which the schematic does not. The comparison is printed and not gated, and the block's own rows are judged by signoff on the extracted `vco` once it is drawn.
 
-To find which net cost the linearity with the sizes before the sizing loop, the same command was run at commit 05748ee on copies of the schematic with the extracted wiring of one net written as one capacitor to VSS (the copies were kept outside the repository). These runs used the sizes before the loop and have not been repeated with the new sizes.
+To find which net cost the linearity with the sizes before the sizing loop, the same command was run at commit 05748ee on copies of the schematic with the extracted wiring of one net written as one capacitor to VSS (the copies were kept outside the repository). These runs used the sizes before the loop and the first drawing, and have not been repeated.
 
 | Wiring added to the schematic | Td at tt (ms) | R2 at ff | Gain at tt (%/V) |
 |---|---|---|---|
@@ -272,7 +294,7 @@ To find which net cost the linearity with the sizes before the sizing loop, the 
 | all three | 65.853 | 0.9685 | 38.0 |
 | extracted netlist | 66.567 | 0.9692 | 38.3 |
 
-With those sizes, N1's wiring took most of the delay and gain but left R2 within 0.0021 of the schematic's at every corner, and raised it at ff, as the untuned parasitic capacitance does. The loss of linearity came from N2, whose wiring runs through four channels from the bottom nfet row to the top pfet row, and to a lesser extent from OUT. The three capacitors together came within 1.1 % of the extracted Td and 0.0007 of its R2 at ff, so the coupling between the nets and the wire resistance mattered little there.
+With those sizes, N1's wiring took most of the delay and gain but left R2 within 0.0021 of the schematic's at every corner, and raised it at ff, as the untuned parasitic capacitance does. The loss of linearity came from N2 and to a lesser extent from OUT. The three capacitors together came within 1.1 % of the extracted Td and 0.0007 of its R2 at ff, so the coupling between the nets and the wire resistance mattered little there.
 
 ## Simulation settings
 
@@ -302,8 +324,8 @@ These are `tests/test_sim_settings.py` and `tests/test_models.py`, run by `make 
 | `make budget` | the current budget at the seven conditions | 1 s |
 | `make ring` | the ring of three from rest at the five corners, its settled periods, and its Td and Tf beside the stage bench's | 18 s |
 | `make ring-sweep` | the settled ring at the seven VCON points at the five corners, fitted beside the stage bench's estimate, and `doc/ring_sweep.csv` | 2 min 8 s |
-| `make stage-extracted` | `signoff extract` of both cells, the stage bench on the schematic and on the extracted netlists at the seven conditions, and the wiring of N1, N2 and OUT | 2 min 41 s |
-| `python -m abbmatchcells.blocks.delay_stage` | the floor report of both cells | under 1 s |
+| `make stage-extracted` | `signoff extract` of both cells, the stage bench on the schematic and on the extracted netlists at the seven conditions, and the wiring of N1, N2 and OUT | 32 s (at commit 30dcc44) |
+| `python -m abbmatchcells.blocks.delay_stage` | the floor report of `delay_stage`, `delay_bias` and `vco_end`, and their areas against the targets | under 1 s |
 | `make check-layout` | the project's layout check on every drawn cell | |
 | `make plots` | the plot above and the layout pictures, among others | |
 
@@ -311,4 +333,4 @@ The times are those of the runs at commit e4973ba on 2026-12-25, made one after 
 
 ## Not done yet
 
-The `vco` cell and its benches, which run the specification's rows on the schematic, are described in the VCO document (`vco.md`). The ring figures above come from the project's own ring of three stages and one bias, on the schematic, with no output buffer or switch. On the schematic, signoff now meets frequency_linearity at every corner, with the least R2 of 0.98975 at ss in `make signoff` at commit e4973ba (0.990191 at ff). The stage and its bias are drawn, but the block layout is not, so the only extracted figures are those of the stage bench under Layout. The stage is still over its share of the area (879.04 um2 against 700 um2), and it has not been compacted. The stage bench's implied ring misses the stretch row low_supply_linearity at 0.9 V (R2 0.9730 at tt, under Implied ring figures). The hand model of the period is described in the Hand model of the period document (`hand_model.md`).
+The `vco` cell and its benches, which run the specification's rows on the schematic, are described in the VCO document (`vco.md`). The ring figures above come from the project's own ring of three stages and one bias, on the schematic, with no output buffer or switch. On the schematic, signoff now meets frequency_linearity at every corner, with the least R2 of 0.98975 at ss in `make signoff` at commit e4973ba (0.990191 at ff). The stage, its bias and `vco_end` are drawn within their area targets, but the block layout is not, so the only extracted figures are those of the stage bench under Layout. The stage bench's implied ring misses the stretch row low_supply_linearity at 0.9 V (R2 0.9730 at tt, under Implied ring figures). The hand model of the period is described in the Hand model of the period document (`hand_model.md`).

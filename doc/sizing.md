@@ -47,7 +47,7 @@ A trial is scored in steps, cheapest first. After each middle step a trial whose
 
 | Step | What runs | Figures |
 |---|---|---|
-| area | the stage and the bias drawn by the layout generator, and the stage extracted by `signoff extract` with lumped capacitance | block area, wiring on N1, N2 and OUT |
+| area | the stage and `vco_end` drawn by the layout generator, and the stage extracted by `signoff extract` with lumped capacitance | block area, wiring on N1, N2 and OUT |
 | model | device fits and capacitance curves of the trial's sizes at the five corners, the hand model with the wiring added, and the current budget at the seven benched conditions | R2, gain and current at each corner, least budget ratio |
 | stage | the stage bench at the corner where the model leaves the least margin, with the wiring added | R2, gain and current that the stage implies there |
 | corner | the settled ring at the seven VCON points at that corner | R2, gain and current there |
@@ -66,7 +66,7 @@ The final score is the least of these margins:
 | least ratio of the current budget | (ratio - 3) / 3 |
 | block area | (3000 um2 - area) / 3000 um2 |
 
-R2 is held to 0.985, a design target above the limit of 0.98, and its margin is the share of the room between the target and a straight line, so that a trial 0.0015 under the target scores -0.1. The wiring that the trial's own extracted stage has on N1, N2 and OUT is added to each stage as a capacitor to VSS, because N2's wiring alone took R2 at ff from 0.9781 to 0.9690 in the stage bench (design review case 47). The block area is three stages and the bias as drawn, plus 2.5 um times the perimeter of a square of that area for the block's rings; the buffer, the output switch and the routing between the cells are not counted. A corner whose run aborts or whose ring does not settle fails the trial.
+R2 is held to 0.985, a design target above the limit of 0.98, and its margin is the share of the room between the target and a straight line, so that a trial 0.0015 under the target scores -0.1. The wiring that the trial's own extracted stage has on N1, N2 and OUT is added to each stage as a capacitor to VSS, because N2's wiring alone took R2 at ff from 0.9781 to 0.9690 in the stage bench (design review case 47). The block area is a row of three stages as drawn that overlap by one ring band (the first stage whole and what each further stage adds to the row), `vco_end` with the bias, the buffer and the switch, and 2.5 um times the perimeter of a square of that area for the block's rings; the routing between the cells is not counted. Until commit 30dcc44 it was three stages and the bias, with no overlap, buffer or switch, and the study below was scored that way. A corner whose run aborts or whose ring does not settle fails the trial.
 
 ## Result
 
@@ -99,7 +99,7 @@ Trial 38 scored best and its sizes are the ones committed. The table gives its m
 | block area (um2) | 3331.2 | -0.1104 | 3398.2 | -0.1327 |
 | score | | -1.1351 (R2 at ff) | | -0.1327 (area) |
 
-The loop moved the reference units to 1 um length (0.42/1 um nfets, 0.55/1 um pfets), lengthened C1 to 2/8 um, widened trip_n to 0.55/2 um and gave the thyristor pfet 6 limit units and the output nfet 6. The longer C1 takes a larger share of N1 over the wiring, which straightens the curve at ff, and the shorter units pay for C1's area. The price is mismatch: the shorter sink and diodes doubled the spread, and signoff's mc bench gives sigma/mean 0.190 over its 40 samples at tt on the schematic (`make signoff` at commit e4973ba), against 0.226 over the loop's ten seeds of the ring and 0.1146 before the loop. The area is still over vco_area by the estimate, before and after, so the block layout must find the rest. On the schematic without wiring, `make signoff` at commit e4973ba meets frequency_linearity at every corner, with R2 from 0.98975 at ss to 0.99221.
+The loop moved the reference units to 1 um length (0.42/1 um nfets, 0.55/1 um pfets), lengthened C1 to 2/8 um, widened trip_n to 0.55/2 um and gave the thyristor pfet 6 limit units and the output nfet 6. The longer C1 takes a larger share of N1 over the wiring, which straightens the curve at ff, and the shorter units pay for C1's area. The price is mismatch: the shorter sink and diodes doubled the spread, and signoff's mc bench gives sigma/mean 0.190 over its 40 samples at tt on the schematic (`make signoff` at commit e4973ba), against 0.226 over the loop's ten seeds of the ring and 0.1146 before the loop. The area was still over vco_area by that estimate, before and after, and the stage was compacted afterwards (Delay element document, Layout). With the compact drawing, the floor report at commit 30dcc44 gives an estimate of 2355.09 um2 for trial 38's sizes, and `steps.drawn` at the same commit 3384.04 um2 for the sizes before the loop. The loop has not been run again with the new estimate. On the schematic without wiring, `make signoff` at commit e4973ba meets frequency_linearity at every corner, with R2 from 0.98975 at ss to 0.99221.
 
 ## Checks of the loop's own figures
 

@@ -305,7 +305,7 @@ Every transient that the project writes runs with ngspice's KLU matrix solver, a
 
 ### The extracted stand-in
 
-Until the block is drawn, `make vco-standin` writes `build/standin/vco.spice`. It holds the `vco` subcircuit of `cells/vco.spice` with the `delay_stage` and `delay_bias` that `signoff extract` writes from their layouts (parasitics rc) in place of their schematics. The output buffer, the switch and the wiring between the cells stay as drawn in the schematic. The file is extraction output and is never committed. `make test` builds it first, because `tests/test_solver.py` runs on it.
+Until the block is drawn, `make vco-standin` writes `build/standin/vco.spice`. It holds the `vco` subcircuit of `cells/vco.spice` with the `delay_stage` and `delay_bias` that `signoff extract` writes from their layouts (parasitics rc) in place of their schematics. The output buffer, the switch and the wiring between the cells stay as drawn in the schematic. The file is extraction output and is never committed. `make test` builds it first, because `tests/test_solver.py` runs on it. From commit 30dcc44 on it holds the compact stage (Delay element document, Layout), and the stand-in figures of this document that name an earlier commit come from the first drawing.
 
 These figures come from `python -m abbmatchcells.bench.standin sweep --corners tt ff ss fs sf` (2 min 48 s on cores 0 to 3) and `python -m abbmatchcells.bench.standin mc --samples 40` (3 min 16 s on cores 4 to 7, beside it), both at commit 8701555, which run the benches outside signoff on both netlists with the same code and settings, every transient with KLU. R2's change is a difference and the others are in percent.
 
