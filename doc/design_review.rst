@@ -508,7 +508,7 @@ Case 58 is row 38 of the plan's own record (Design review of the plan, section "
 Review of the compact cells
 ---------------------------
 
-Cases 68 to 70 are rows 37, 40 and 41 of the plan's own record (Design review of the plan, section "Fifth review"). Cases 71 to 74 were found while the stage was compacted and drawn at the ends of the sizing loop's range. Figures come from the floor report and the runs at commits 30dcc44 and 7b8400f named in ``doc/delay_element.md`` (Layout), unless a row names another run.
+Cases 68 to 70 are rows 37, 40 and 41 of the plan's own record (Design review of the plan, section "Fifth review"). Cases 71 to 74 were found while the stage was compacted and drawn at the ends of the sizing loop's range, and case 75 when the VCO's stand-in ran with the compact stage. Figures come from the floor report and the runs at commits 30dcc44 and 7b8400f named in ``doc/delay_element.md`` (Layout), unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -545,7 +545,7 @@ Cases 68 to 70 are rows 37, 40 and 41 of the plan's own record (Design review of
      - The router measures the distance of every nfet unit from the ring's sides and draws a substrate tap rung across the cell above the nfet rows where a point lies more than 14.68 um from a tap's inner edge. A drawing still too far with the rung is refused.
      - signoff drc on ``delay_stage_most``. ``tests/test_channels.py``: the measured distance against the drawn taps grown by it, the rung 1 nm past the limit and not at it, the layout check on a stage with the rung, and a drawing refused when even the rung is too far.
    * - 73
-     - In the first compact drawing, the trunks of T1 and S2 ran 0.7 um from N1's trunk and coupled 0.79 and 0.70 fF into N1, where the first drawing had 0.14 and 0.21 fF. Both nets move when the stage fires.
+     - In the first compact drawing (a run of ``make stage-extracted`` on it, uncommitted, just before commit 30dcc44), the trunks of T1 and S2 ran 0.7 um from N1's trunk and coupled 0.79 and 0.70 fF into N1, where the first drawing had 0.14 and 0.21 fF. Both nets move when the stage fires.
      - margin (N1's timing)
      - A switching net's trunk keeps 1 um more than the trunk pitch from N1's where the width allows. The couplings are now 0.46 and 0.53 fF. The 0.87 fF between N1 and N2 (0.31 fF in the first drawing) has not been traced.
      - ``tests/test_channels.py::test_switching_trunks_keep_clear_of_n1`` and ``test_calm_trunks_may_sit_beside_n1``. ``make stage-extracted`` at commit 30dcc44.
@@ -554,3 +554,8 @@ Cases 68 to 70 are rows 37, 40 and 41 of the plan's own record (Design review of
      - margin (the sizing loop's area score at large counts)
      - None yet. The chosen sizes fill the plan's rows to one width. Folding a row would need the rails and edge tracks, which name rows by index, to follow the inserted rows.
      - The floor of ``delay_stage_most`` in ``doc/delay_element.md`` (Range of the generator).
+   * - 75
+     - The mismatch bench on the extracted stand-in with the compact stage gave a spread of 0.2306 over its 40 samples at tt, against 0.1936 with the first drawing and 0.1902 on the schematic. Over 120 samples (the runs at commits 7b8400f and b18f790 named in ``doc/vco.md``, The extracted stand-in) the schematic gave 0.2042, the first drawing's stand-in 0.2209 and the compact one 0.2530, over the frequency_spread limit of 0.25. Both extracted stages hold the same 43 devices in another order, so each seed falls on other devices. Sets of 40 of those seeds gave 0.19 to 0.28 on the three netlists, because the frequency spreads with a long upper tail.
+     - blocks (frequency_spread on the extracted block)
+     - None in this issue. The sizing loop's shorter sink and bias diodes (1 um) doubled the spread of the stage bench (``doc/sizing.md``), and the ring's spread now lies close to the limit on every netlist. The margin has to come from the reference devices' area, or the row will depend on which 40 samples signoff draws. The difference between the two drawings has not been shown to be more than sampling.
+     - The reason of row ``spec:frequency_spread`` in ``signoff/pending`` gives these figures. Signoff's mc bench on the extracted block, once it is drawn.

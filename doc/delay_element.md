@@ -265,7 +265,7 @@ N1 is held to three drains, one each of the sink, the thyristor nfet and reset_p
 | N2 | 13.59 | 7.78 | VSS 2.08, VDD 1.46, VBP 1.06, N1 0.87 | N1 0.87, OUTP 0.65, S2 0.43, OUT 0.29 |
 | OUT | 8.60 | 3.94 | VSS 1.04, VDD 0.83, N1 0.51 | N1 0.51, OUTN 0.30, N2 0.29 |
 
-N2's wiring fell by 43 % and OUT's by 54 %, because N2 no longer runs past C1 from the nfet rows to the top pfet row and OUT's rows lie next to each other. N1's rose by 5 %, as its trunk now rises from the bottom of the cell. N1's coupling to the switching nets is 3.1 fF against 2.4 fF before (OUT 0.78, T2 0.38, R1 0.36, N2 0.31, IN 0.24). In a first drawing of the compact stage, T1's and S2's trunks ran beside N1's and coupled 0.79 and 0.70 fF into it, and keeping switching trunks 1 um clear of N1's brought them to 0.46 and 0.53 fF (case 73). Where the 0.87 fF between N1 and N2 lies has not been traced. It is split evenly over four pieces of both nets, and it is under 1 % of N1's capacitance.
+N2's wiring fell by 43 % and OUT's by 54 %, because N2 no longer runs past C1 from the nfet rows to the top pfet row and OUT's rows lie next to each other. N1's rose by 0.65 fF (5 %), as its trunk now rises from the bottom of the cell. N1's coupling to the switching nets adds up to 2.66 fF against 2.43 fF before (OUT 0.78, T2 0.38, R1 0.36, N2 0.31, IN 0.24, S2 0.21, T1 0.14). In a run of `make stage-extracted` on the first compact drawing, uncommitted and made just before commit 30dcc44, T1's and S2's trunks ran 0.7 um from N1's and coupled 0.79 and 0.70 fF into it. Keeping switching trunks 1 um clear of N1's brought them to 0.46 and 0.53 fF, and moved R2 at ff from 0.9882 to 0.9888 (design review case 73). Where the 0.87 fF between N1 and N2 lies has not been traced. It is split evenly over four pieces of both nets, and it is under 1 % of N1's capacitance.
 
 ### Extracted stage
 

@@ -326,6 +326,27 @@ The same commands ran with Sparse before commit 8701555: the sweep with main at 
 
 The wiring capacitance of the extracted stage adds to N1, so the ring runs about 15 % slower at every corner and the gain falls by the same share, still more than three times the limit. R2, the supply current and the spread barely move.
 
+With the compact stage of commit 30dcc44 (Delay element document, Layout), the same sweep command at commit b18f790 (2 min 27 s on cores 2 to 4, beside a CI run on cores 0 and 1) gave the table below. The stand-in took 59.5 to 61.6 s of CPU a sweep.
+
+| Corner | R2 schematic | R2 stand-in | Change | Gain schematic (%/V) | Gain stand-in (%/V) | Change (%) | Highest current schematic (nA) | Highest current stand-in (nA) | Change (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.9922 | 0.9932 | +0.0010 | 58.73 | 50.42 | -14.2 | 0.0164 | 0.0165 | +0.3 |
+| ff | 0.9903 | 0.9887 | -0.0016 | 55.84 | 47.79 | -14.4 | 0.0183 | 0.0183 | -0.0 |
+| ss | 0.9896 | 0.9933 | +0.0037 | 61.61 | 53.05 | -13.9 | 0.0169 | 0.0169 | +0.2 |
+| fs | 0.9914 | 0.9936 | +0.0022 | 61.06 | 52.33 | -14.3 | 0.0117 | 0.0117 | +0.2 |
+| sf | 0.9920 | 0.9925 | +0.0005 | 57.95 | 49.83 | -14.0 | 0.0300 | 0.0301 | +0.6 |
+
+The compact stage's least R2 on the stand-in is 0.9887 at ff, against 0.9882 with the first drawing, and its gain is about 0.5 %/V higher at every corner.
+
+The mismatch command gave a spread of 0.2306 on the compact stand-in over its 40 samples (3 min 43 s on cores 5 to 7), against 0.1936 with the first drawing and 0.1902 on the schematic. The extracted netlists of both drawings hold the same 43 devices of the same sizes, but in another order, so each seed's draws fall on other devices and the two stand-ins are in effect two samples. To tell a change of the circuit from the sampling, both stand-ins ran 120 samples, the first drawing's from a worktree at commit 7b8400f (cores 2 to 4, 13 min 20 s) and the compact one at commit b18f790 (cores 5 to 7, 11 min 43 s), at the same time.
+
+| Mismatch at tt, seeds 1 to 120 | Schematic | Stand-in, first drawing | Stand-in, compact stage |
+|---|---|---|---|
+| Mean frequency (Hz) | 3.0796 | 2.7663 | 2.8571 |
+| Spread, sample sigma (N - 1) over mean | 0.2042 | 0.2209 | 0.2530 |
+
+Each sample's frequency was also taken from the edges in its run's log, two periods after one settling period, by a one-off script outside the repository. It gave the same three spreads to the four places printed, and a skew of +0.81 for the compact stand-in, +0.64 for the schematic and +0.35 for the first drawing's, so the spread comes from a long upper tail (the fastest sample lies 3.3 sigma above the mean on the compact stand-in). Split into seeds 1 to 40, 41 to 80 and 81 to 120, the spread was 0.2306, 0.2429 and 0.2805 on the compact stand-in, 0.1936, 0.2053 and 0.2539 on the first drawing's, and 0.1902, 0.2140 and 0.2125 on the schematic. A set of 40 samples thus gives the spread only to within about a fifth, and the compact stand-in's 120 samples lie over the frequency_spread limit of 0.25, which signoff judges on one fixed set of 40. The row is at risk on the extracted block whichever drawing is used, and the difference between the two drawings has not been shown to be more than sampling (design review case 75).
+
 ### Start-up on the stand-in
 
 `python -m abbmatchcells.bench.standin search` runs the fixed-point search at the five corners at 1.8 V and 0.9 V on the schematic and on the merged stand-in, each with the search's own solver, and on the merged stand-in once more with KLU forced. The candidates of two searches are paired nearest first where every input lies within 20 mV, and every candidate found a partner in every row. The table comes from that command run on 2026-12-26 from the working tree that was committed in 53112ae and 994706f, on 3 cores beside `make fixed-points` on the other five. In that run the search's own solver was Sparse with no fallback, and it failed at ss, where gmin, true gmin and source stepping all failed at the first point of the stand-in's coarse down sweep (IN at VDD). The ss row is therefore from `... search --conditions ss` with the code of commit 994706f, which has the KLU fallback, and KLU solved that sweep.
