@@ -210,7 +210,7 @@ Neighbouring rows are drawn in opposite orientations. A row drawn gate up has it
 
 ![delay_stage](delay_stage.png)
 
-C1 is a band at the bottom of the stage: a MOS-capacitor array in an n-well of its own on VCON, with its gate spine on the right, where N1's trunk rises from it. Above it are three nfet rows, then the three pfet rows in one n-well inside an n-well ring on VDD. The lowest nfet row holds the sink between two dummies, so the sink is the first active unit above C1 (no active unit lies nearer to it). VSS and VCON run in the channel between C1 and that row, and one met1 stub joins C1's ring to the VCON rail. C1 was first placed between the nfet and pfet rows, which cost the 1.27 um n-well spacing between the VCON and VDD wells (nwell.2a) and put C1 in N2's way from the nfet rows to the pfet rows. At the bottom it needs only the 0.6 um between its well and the nfet diffusion, and N2 crosses no capacitor.
+C1 is a band at the bottom of the stage: a MOS-capacitor array in an n-well of its own on VCON, with its gate spine on the right, where N1's trunk rises from it. Above it are three nfet rows, then the three pfet rows in one n-well inside an n-well ring on VDD. The lowest nfet row holds the sink between two dummies, so the sink is the first active unit above C1 (no active unit lies nearer to it). VSS and VCON run in the channel between C1 and that row, and one met1 stub joins C1's ring to the VCON rail. In a trial with the band between the nfet and pfet rows, and the sink's row next to it, the band cost the 1.27 um n-well spacing between the VCON and VDD wells (nwell.2a) and lay in N2's way from the nfet rows to the pfet rows, and the stage came to 585.31 um2 against 574.89 um2 with the band at the bottom, both with four fingers to a unit (floor reports of trial plans, run from scripts outside the repository before commit 30dcc44). At the bottom the band needs only the 0.6 um between its well and the nfet diffusion, and N2 crosses no capacitor.
 
 IN is labelled at the left edge and OUT at the right edge, on one track of the channel between the lowest two pfet rows. The rails VSS, VCON, VBN, VDD and VBP run across the whole cell on met2 and are labelled at the left edge. The substrate ring is the cell's outermost tap, so stages placed at a pitch of the ring's outer width less one ring band (15.51 um) overlap by exactly one band, their rails join, and each OUT meets the next IN. Every stage keeps its own closed substrate ring and n-well ring, because the layout check judges each cell alone (design review case 69). `tests/test_channels.py` places two stages at that pitch and checks that their taps overlap in one band of the ring's width and the cell's height, that OUT meets IN, and that every rail meets its neighbour's.
 
@@ -238,11 +238,11 @@ The figures below are from the floor report, `python -m abbmatchcells.blocks.del
 
 The estimate is the first stage whole (532.40 um2), two more stages as each adds to the row (2 × 510.67 um2) and `vco_end` (363.50 um2), a core of 1917.24 um2, and the block's rings at 2.5 um on the four sides of a square of that area (437.86 um2). `tests/test_stage_layout.py::test_targets_report_worked_by_hand` works the estimate from the drawn cells, and `tests/test_sizing.py::test_block_area_worked_by_hand` from the figures above. The first drawing of the stage was 879.04 um2 (29.04 by 30.27 um), with an estimate of about 3400 um2 for three stages, the bias and the rings before the buffer and the switch.
 
-In the stage the device rows take 10.41 um of the 32.92 um height (31.6 %), the routing channels 13.42 um (40.8 %, against 55.0 % in the first drawing), C1's band 5.07 um (15.4 %) and the rings and well spacing 4.05 um (12.3 %). The rows fill 10.16 to 12.72 um of the 12.72 um between the n-well ring's sides, and the width is set by the pfet rows of one eight-finger limit and one single unit. The unit boxes, dummies included, cover 108.41 um2 (20.4 %) and C1's array 55.57 um2 (10.4 %). Eight fingers to a unit, against four in the first drawing, saved an end strip and a unit gap on each limit of eight units, and balanced the pfet rows to one width.
+In the stage the device rows take 10.41 um of the 32.92 um height (31.6 %), the routing channels 13.42 um (40.8 %, against 55.0 % in the first drawing), C1's band 5.07 um (15.4 %) and the rings and well spacing 4.05 um (12.3 %). The rows are 10.16 to 12.72 um long, and the cell's width is set by the two pfet rows that hold an eight-finger limit and one single unit each. The unit boxes, dummies included, cover 108.41 um2 (20.4 %) and C1's array 55.57 um2 (10.4 %). Eight fingers to a unit, against four in the first drawing, saves an end strip and a unit gap on each limit of eight units and balances the pfet rows to one width. With four fingers the same plan came to 574.89 um2 in the trial above.
 
 ### Range of the generator
 
-The sizing loop chooses every size and count from a fixed set (Sizing loop document). `delay_stage_least` and `delay_stage_most` are the stage drawn with every size and count at the least and at the most of those sets, for example reset_p_limit at 8 units of 0.42/1 um against 32 units of 0.55/4 um, and C1 at one 1/2 um unit against four 3/8 um units. `make views` writes both cells and their schematics from the same generator, and signoff runs drc, lvs and pex on them in every CI run. `tests/test_sizing.py::test_range_ends_are_the_ends_of_the_choices` checks their sizes against the loop's own choices from the kit's model bins.
+The sizing loop chooses every size and count from a fixed set (Sizing loop document). `delay_stage_least` and `delay_stage_most` are the stage drawn with every size and count at the least and at the most of those sets, for example reset_p_limit at 8 units of 0.42/1 um against 32 units of 0.55/4 um, and C1 at one 1/2 um unit against four 3/8 um units. `make views` draws both cells and writes their schematics from the same generator, and signoff runs drc, lvs and pex on them in every CI run. `tests/test_sizing.py::test_range_ends_are_the_ends_of_the_choices` checks their sizes against the loop's own choices from the kit's model bins.
 
 | Cell | Size (um) | Area (um2) | Tap rung |
 |---|---|---|---|
