@@ -254,8 +254,10 @@ def test_row_band_is_the_units_height(sizes):
         assert found[name] >= tallest
 
 
-def test_capacitor_band_lies_under_the_nfet_rows(sizes):
-    floor = delay_stage.stage_floor(sizes)
+@pytest.mark.parametrize("end", [None, "least", "most"])
+def test_capacitor_band_lies_under_the_nfet_rows(sizes, end):
+    from abbmatchcells.sizing import space
+    floor = delay_stage.stage_floor(space.extreme(sizes, end) if end else sizes)
     bands = [name for name, _, _ in floor.bands()]
     lowest = floor.row_box("nfet", 0)
     print(f"bands {bands[:3]}, capacitor {floor.capacitor_box}, nfet row 0 {lowest}")

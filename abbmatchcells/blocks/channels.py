@@ -215,7 +215,7 @@ class Floor:
         self.drawing = draw.Drawing(layout, name)
         self.rows = rows
         self.rails = rails
-        self.edge = list(edges)
+        self.edge_tracks = list(edges)
         self.capacitor = capacitor
         self.quiet = tuple(quiet)
         self.calm = tuple(calm)
@@ -262,10 +262,11 @@ class Floor:
         for channel in self.channels.values():
             channel.pack(self.quiet, self.calm)
         self.rung = None
+        self.rung_wanted = False
         self._place_y()
         self._rings()
         if self.latchup() > LATCHUP:
-            self.rung = True
+            self.rung_wanted = True
             self._place_y()
             self._rings()
             if self.latchup() > LATCHUP:
@@ -345,7 +346,7 @@ class Floor:
             channel = self.channel(*key)
             channel.tracks.setdefault(net, Track(net))
             channel.rails.append(net)
-        for key, left, right in self.edge:
+        for key, left, right in self.edge_tracks:
             channel = self.channel(*key)
             for net, side in ((left, "left"), (right, "right")):
                 if net:
@@ -430,15 +431,13 @@ class Floor:
     # stack rows and channels from the bottom up
     def _place_y(self):
         self._diff = self.layout.layer(*tech.layer("diff"))
-        self.padding = {}
-        self._stack()
-
-    def _stack(self):
         y = 0
         self.row_y = {}
         self.unit_y = {}
         self.region_y = {}
         self.spans = []
+        # The plate's rail lies in the channel over the band, so that channel alone
+        # keeps the first nfet row CAPACITOR_GAP or more above the band.
         if self.capacitor:
             box = self.capacitor.array.cell.bbox()
             self.capacitor_dy = -box.bottom
@@ -453,7 +452,6 @@ class Floor:
                 channel = self.channels.get((region, gap))
                 count = channel.slots if channel else 0
                 first = y
-                y += self.padding.get((region, gap), 0)
                 if count:
                     y += TRACK_GAP
                     for track in channel.tracks.values():
@@ -464,13 +462,6 @@ class Floor:
                 self.spans.append((self._channel_name(region, gap, rows, count), first, y))
                 if gap == rows:
                     break
-
-                # keep the first nfet row clear of a capacitor band below it
-                if region == "nfet" and gap == 0 and self.spans[0][0] == "capacitor band":
-                    short = self.spans[0][2] + CAPACITOR_GAP - y
-                    if short > 0:
-                        self.padding[("nfet", 0)] = self.padding.get(("nfet", 0), 0) + draw.snap_up(short)
-                        return self._stack()
 
                 # line up every unit's diffusion bottom on the row
                 placed = self.placed[(region, gap)]
@@ -505,7 +496,7 @@ class Floor:
         ring = ring_width()
         outside = RING_MARGIN + ring + WELL_ENCLOSURE
         bottom = nfet_top + WELL_GAP + outside
-        if self.rung:
+        if self.rung_wanted:
             tap = draw.snap_up(nfet_top + RING_MARGIN)
             self.rung = kdb.Box(0, tap, 0, tap + ring)
             bottom = max(bottom, self.rung.top + RUNG_GAP + outside)

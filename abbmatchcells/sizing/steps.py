@@ -42,12 +42,12 @@ def drawn(sizes, folder, extract=True):
         end = vco.end_floor(sizes)
     except ValueError as error:
         raise ScoreError(f"the layout can't be drawn: {error}") from error
-    primitive = delay_stage.stage_layout(sizes, floor=floor)
     found = {"stage_um2": floor.drawing.cell.bbox().area() * um2, "added_um2": floor.added_area() * um2,
              "end_um2": end.drawing.cell.bbox().area() * um2}
     found["block_um2"] = block_area(found["stage_um2"], found["added_um2"], found["end_um2"])
     if not extract:
         return found
+    primitive = delay_stage.stage_layout(sizes, floor=floor)
     draw.write_gds(primitive.layout, primitive.cell, folder / "delay_stage.gds")
     netlist.write(folder / "delay_stage.spice", [delay_stage.stage(sizes)], SCHEMATIC_TITLE)
     config = folder / "extract.toml"
