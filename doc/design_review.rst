@@ -508,7 +508,7 @@ Case 58 is row 38 of the plan's own record (Design review of the plan, section "
 Review of the compact cells
 ---------------------------
 
-Cases 68 to 70 are rows 37, 40 and 41 of the plan's own record (Design review of the plan, section "Fifth review"). Cases 71 to 74 were found while the stage was compacted and drawn at the ends of the sizing loop's range, and case 75 when the VCO's stand-in ran with the compact stage. Figures come from the floor report and the runs at commits 30dcc44 and 7b8400f named in ``doc/delay_element.md`` (Layout), unless a row names another run.
+Cases 68 to 70 are rows 37, 40 and 41 of the plan's own record (Design review of the plan, section "Fifth review"). Cases 71 to 74 were found while the stage was compacted and drawn at the ends of the sizing loop's range, and case 75 when the VCO's stand-in ran with the compact stage. Figures come from the floor report and the runs of the tree of commit 30dcc44 and of commit 7b8400f named in ``doc/delay_element.md`` (Layout), unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -528,7 +528,7 @@ Cases 68 to 70 are rows 37, 40 and 41 of the plan's own record (Design review of
      - Tap bands shared between abutted stages in place of a ring each fail the project's layout check, which judges ``delay_stage`` alone and reports every device outside a closed substrate ring and every pfet n-well without a closed n-well ring.
      - blocks (CI, as first planned)
      - Each cell keeps its own closed substrate ring and n-well ring. The substrate ring is the cell's outermost tap, and the rails and IN and OUT run to its outer edge, so stages at a pitch of the ring's outer width less one band (15.51 um) overlap by exactly one band and join by abutment.
-     - ``make check-layout`` on all 15 cells at commit 30dcc44. ``tests/test_channels.py::test_stages_at_the_pitch_share_one_band_and_their_tracks`` and ``test_pitch_from_the_drawn_ring``. The check on the block waits for the block.
+     - The layout check on all 15 cells, on the working tree that was committed as 30dcc44. ``tests/test_channels.py::test_stages_at_the_pitch_share_one_band_and_their_tracks`` and ``test_pitch_from_the_drawn_ring``. The check on the block waits for the block.
    * - 70
      - The first targets gave the bias and the switch 200 um2 and left out the output buffer, and counted 36 transistors of 0.42/2 um a stage from before the sizing loop. The bias, the buffer and the switch hold 27 transistors.
      - margin (vco_area)
@@ -548,7 +548,7 @@ Cases 68 to 70 are rows 37, 40 and 41 of the plan's own record (Design review of
      - In the first compact drawing (a run of ``make stage-extracted`` on it, uncommitted, just before commit 30dcc44), the trunks of T1 and S2 ran 0.7 um from N1's trunk and coupled 0.79 and 0.70 fF into N1, where the first drawing had 0.14 and 0.21 fF. Both nets move when the stage fires.
      - margin (N1's timing)
      - A switching net's trunk keeps 1 um more than the trunk pitch from N1's where the width allows. The couplings are now 0.46 and 0.53 fF. The 0.87 fF between N1 and N2 (0.31 fF in the first drawing) has not been traced.
-     - ``tests/test_channels.py::test_switching_trunks_keep_clear_of_n1`` and ``test_calm_trunks_may_sit_beside_n1``. ``make stage-extracted`` at commit 30dcc44.
+     - ``tests/test_channels.py::test_switching_trunks_keep_clear_of_n1`` and ``test_calm_trunks_may_sit_beside_n1``. ``make stage-extracted`` on the working tree that was committed as 30dcc44.
    * - 74
      - The generator keeps the plan's rows at every size and folds no long row, so ``delay_stage_most`` is 146.04 by 35.55 um, its lowest pfet row holding the four eight-finger units of reset_p_limit. The sizing loop's area step therefore counts large unit counts at more area than a folded drawing would take.
      - margin (the sizing loop's area score at large counts)

@@ -224,11 +224,11 @@ The sink of the stage, the bias's diode and mirror nfets, and its diode pfet eac
 
 Every nfet diffusion must lie within 15 um of a substrate tap contact (LU.2). The router measures the distance from each nfet unit's farthest point to the inner edge of the nearest tap and draws a substrate tap rung across the cell, above the nfet rows, where a point lies more than 14.68 um away (0.2 um inside the rule, less the contact's 0.12 um enclosure in its tap). The farthest nfet diffusion of `delay_stage` lies 7.55 um from a tap, so it has no rung. `tests/test_channels.py` checks the measured distance against the drawn taps grown by it (the diffusion is covered 5 nm beyond it and not 5 nm short of it), that the rung is drawn 1 nm past the limit and not at it, and that a stage with the rung passes the layout check.
 
-In `signoff run signoff/abbmatchcells.toml --only drc,lvs,pex,rebuilt` at commit 30dcc44, `delay_stage`, `delay_bias`, `vco_end`, `delay_stage_least` and `delay_stage_most` passed drc, lvs with pins and sizes, and pex, the first three with `parasitics = "rc"`, and `make check-layout` passed on all 15 cells. The pictures are drawn by `make plots`.
+In the CI run of a clean clone of commit 30dcc44 (8 cores), and in `signoff run signoff/abbmatchcells.toml --only drc,lvs,pex,rebuilt` on the working tree that was committed as 30dcc44, `delay_stage`, `delay_bias`, `vco_end`, `delay_stage_least` and `delay_stage_most` passed drc, lvs with pins and sizes, and pex, the first three with `parasitics = "rc"`. The layout check (`python -m abbmatchcells.checks.layout_check --gds build/gds`, which `make check-layout` runs after `make views`) passed on all 15 cells on that tree. The pictures are drawn by `make plots`.
 
 ### Area
 
-The figures below are from the floor report, `python -m abbmatchcells.blocks.delay_stage`, at commit 30dcc44. The targets are those of the plan (Layout): 560 um2 for a stage with its rings, 370 um2 for the bias, the buffer and the switch, and 2700 um2 for the block's estimate, which leaves 300 um2 of vco_area's 3000 um2 for the wiring between the cells.
+The figures below are from the floor report, `python -m abbmatchcells.blocks.delay_stage`, on the working tree that was committed as 30dcc44, and the same command gave the same figures at the last commit of this layout. The targets are those of the plan (Layout): 560 um2 for a stage with its rings, 370 um2 for the bias, the buffer and the switch, and 2700 um2 for the block's estimate, which leaves 300 um2 of vco_area's 3000 um2 for the wiring between the cells.
 
 | Cell | Size (um) | Area (um2) | Adds to a row of stages (um2) | Target (um2) |
 |---|---|---|---|---|
@@ -257,7 +257,7 @@ Two faults of the generator showed at the ends of the range. With reset_p last i
 
 N1 is held to three drains, one each of the sink, the thyristor nfet and reset_p, each a single contacted end strip of 0.42 by 0.285 um. The sink and the thyristor nfet sit in the lowest nfet row, whose drains meet N1 in the channel just above C1, trip_n's gates are in the top nfet row, and reset_p and the thyristor pfet are in the lowest two pfet rows. N1's trunk rises from C1's gate spine through every channel that N1 reaches.
 
-`make stage-extracted` prints the wiring capacitance of N1, N2 and OUT from the rc netlist that `signoff extract` writes, summed over every capacitor that touches a piece of the net. The figures below are from its run at commit 30dcc44 (after) and at commit 7b8400f, the last commit with the first drawing (before), each run on four cores of their own at the same time. The coupling to the switching nets was summed from the same extracted netlists with the bench's own `wiring_capacitance`.
+`make stage-extracted` prints the wiring capacitance of N1, N2 and OUT from the rc netlist that `signoff extract` writes, summed over every capacitor that touches a piece of the net. The figures below are from its run on the working tree that was committed as 30dcc44 (after, on 8 cores), and from its run at commit 7b8400f, the last commit with the first drawing (before, from a worktree on four cores, beside a run of the first compact drawing on the other four). The coupling to the switching nets was summed from the same extracted netlists with the bench's own `wiring_capacitance`.
 
 | Net | Wiring before (fF) | Wiring after (fF) | Largest shares after (fF) | Coupling after to switching nets (fF) |
 |---|---|---|---|---|
@@ -269,7 +269,7 @@ N2's wiring fell by 43 % and OUT's by 54 %, because N2 no longer runs past C1 fr
 
 ### Extracted stage
 
-`make stage-extracted` runs the stage bench at the five corners, tt 85 C and tt VDD 0.9 V on the schematic and on the extracted `delay_stage` and `delay_bias`, and prints Td at 0.5 VDD and the R2 and gain of the implied ring, 1 / (3 (Td + Tf)) over the seven VCON points. Both netlists run with abstol 1e-16 and chgtol 1e-19, ten times the project's, because the extracted transient stops with a time step too small at the project's settings (design review case 43). The figures below are from the same two runs as the wiring above. The run at 30dcc44 took 32 s on 8 cores and those of the comparison 51 s and 55 s on four cores each, `make views` and the extraction included.
+`make stage-extracted` runs the stage bench at the five corners, tt 85 C and tt VDD 0.9 V on the schematic and on the extracted `delay_stage` and `delay_bias`, and prints Td at 0.5 VDD and the R2 and gain of the implied ring, 1 / (3 (Td + Tf)) over the seven VCON points. Both netlists run with abstol 1e-16 and chgtol 1e-19, ten times the project's, because the extracted transient stops with a time step too small at the project's settings (design review case 43). The figures below are from the same two runs as the wiring above. The run of the tree of 30dcc44 took 32 s on 8 cores, and the run of 7b8400f 55 s on four cores (51 s for the first compact drawing beside it), `make views` and the extraction included.
 
 | Condition | Td, schematic (ms) | Td, extracted before (ms) | Td, extracted after (ms) | R2, schematic | R2, before | R2, after | Gain, schematic (%/V) | Gain, before (%/V) | Gain, after (%/V) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -324,7 +324,7 @@ These are `tests/test_sim_settings.py` and `tests/test_models.py`, run by `make 
 | `make budget` | the current budget at the seven conditions | 1 s |
 | `make ring` | the ring of three from rest at the five corners, its settled periods, and its Td and Tf beside the stage bench's | 18 s |
 | `make ring-sweep` | the settled ring at the seven VCON points at the five corners, fitted beside the stage bench's estimate, and `doc/ring_sweep.csv` | 2 min 8 s |
-| `make stage-extracted` | `signoff extract` of both cells, the stage bench on the schematic and on the extracted netlists at the seven conditions, and the wiring of N1, N2 and OUT | 32 s (at commit 30dcc44) |
+| `make stage-extracted` | `signoff extract` of both cells, the stage bench on the schematic and on the extracted netlists at the seven conditions, and the wiring of N1, N2 and OUT | 32 s (the tree of commit 30dcc44) |
 | `python -m abbmatchcells.blocks.delay_stage` | the floor report of `delay_stage`, `delay_bias` and `vco_end`, and their areas against the targets | under 1 s |
 | `make check-layout` | the project's layout check on every drawn cell | |
 | `make plots` | the plot above and the layout pictures, among others | |

@@ -99,7 +99,7 @@ Trial 38 scored best and its sizes are the ones committed. The table gives its m
 | block area (um2) | 3331.2 | -0.1104 | 3398.2 | -0.1327 |
 | score | | -1.1351 (R2 at ff) | | -0.1327 (area) |
 
-The loop moved the reference units to 1 um length (0.42/1 um nfets, 0.55/1 um pfets), lengthened C1 to 2/8 um, widened trip_n to 0.55/2 um and gave the thyristor pfet 6 limit units and the output nfet 6. The longer C1 takes a larger share of N1 over the wiring, which straightens the curve at ff, and the shorter units pay for C1's area. The price is mismatch: the shorter sink and diodes doubled the spread, and signoff's mc bench gives sigma/mean 0.190 over its 40 samples at tt on the schematic (`make signoff` at commit e4973ba), against 0.226 over the loop's ten seeds of the ring and 0.1146 before the loop. The area was still over vco_area by that estimate, before and after, and the stage was compacted afterwards (Delay element document, Layout). With the compact drawing, the floor report at commit 30dcc44 gives an estimate of 2355.09 um2 for trial 38's sizes, and `steps.drawn` at the same commit 3384.04 um2 for the sizes before the loop. The loop has not been run again with the new estimate. On the schematic without wiring, `make signoff` at commit e4973ba meets frequency_linearity at every corner, with R2 from 0.98975 at ss to 0.99221.
+The loop moved the reference units to 1 um length (0.42/1 um nfets, 0.55/1 um pfets), lengthened C1 to 2/8 um, widened trip_n to 0.55/2 um and gave the thyristor pfet 6 limit units and the output nfet 6. The longer C1 takes a larger share of N1 over the wiring, which straightens the curve at ff, and the shorter units pay for C1's area. The price is mismatch: the shorter sink and diodes doubled the spread, and signoff's mc bench gives sigma/mean 0.190 over its 40 samples at tt on the schematic (`make signoff` at commit e4973ba), against 0.226 over the loop's ten seeds of the ring and 0.1146 before the loop. The area was still over vco_area by that estimate, before and after, and the stage was compacted afterwards (Delay element document, Layout). With the compact drawing, the floor report on the tree of commit 30dcc44 gives an estimate of 2355.09 um2 for trial 38's sizes, and `steps.drawn` 3384.04 um2 for the sizes before the loop, the same on that tree and at commit e8c8042. The loop has not been run again with the new estimate. On the schematic without wiring, `make signoff` at commit e4973ba meets frequency_linearity at every corner, with R2 from 0.98975 at ss to 0.99221.
 
 ## Checks of the loop's own figures
 
