@@ -140,7 +140,7 @@ The supply bench runs at tt, ss and sf only (the configuration gives the reason)
 | Frequency at 85 C (Hz) | 28.41 | 43.45 | 21.15 | 13.89 | 81.66 |
 | Drift, -20 to 85 C (%/C) | 8.08 | 11.42 | 5.63 | 5.56 | 12.27 |
 
-The frequency is a leakage rate, so it follows the supply and the temperature far more than it follows VCON. It goes with the bias's reference current over N1's swing from VDD to the trip level. The reference is the leak nfets' channel current plus the leak pfets' gate-induced drain leakage, which grows steeply with VDD (the hand model gives 0.97 pA at 1.8 V and 0.24 pA at 0.9 V at tt, at commit e4973ba), while the swing grows only in proportion to VDD. Of the seven supplies, the frequency is therefore lowest at 1.26 or 1.44 V, and it rises steeply above them, by 231 to 512 %/V around 1.8 V (544 %/V at fs at commit e4973ba, before the bench ran in short form). A reading of VCON through the frequency therefore needs VDD held to about 1 mV for 0.5 % and the die's temperature known, or a reference ring of the same cells at a fixed VCON to divide by. The temperature drift (stretch row temperature_drift) is 5.6 to 12.3 %/C. No low-supply drift is printed, because at 0.9 V and -20 C the ring's period was over 8 s at tt with the sizes before the sizing loop, and the new sizes run 1.74 times slower at 0.9 V and 27 C (2.006 Hz against 3.489 Hz).
+The frequency is a leakage rate, so it follows the supply and the temperature far more than it follows VCON. It goes with the bias's reference current over N1's swing from VDD to the trip level. The reference is the leak nfets' channel current plus the leak pfets' gate-induced drain leakage, which grows steeply with VDD (the hand model gives 0.97 pA at 1.8 V and 0.24 pA at 0.9 V at tt, at commit e4973ba), while the swing grows only in proportion to VDD. Of the seven supplies, the frequency is therefore lowest at 1.26 or 1.44 V, and it rises steeply above them, by 231 to 512 %/V around 1.8 V (544 %/V at fs at commit e4973ba, before the bench ran in short form). A reading of VCON through the frequency therefore needs VDD held to about 1 mV for 0.5 % and the die's temperature known, or a reference ring of the same cells at a fixed VCON to divide by. The temperature drift (stretch row temperature_drift) is 5.6 to 12.3 %/C. The R2 of the VCON sweep falls under the specification's 0.98 at -20 C and at 85 C, so frequency_linearity is met at 27 C only, and when hot the tuning flattens near 0.8 VDD. No low-supply drift is printed, because at 0.9 V and -20 C the ring's period was over 8 s at tt with the sizes before the sizing loop, and the new sizes run 1.74 times slower at 0.9 V and 27 C (2.006 Hz against 3.489 Hz).
 
 ![Frequency against supply at tt, ss and sf, and against temperature at the five corners](vco_supply.png)
 
