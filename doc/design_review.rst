@@ -559,8 +559,21 @@ Cases 68 to 70 are rows 37, 40 and 41 of the plan's own record (Design review of
      - blocks (frequency_spread on the extracted block)
      - None in this issue. The sizing loop's shorter sink and bias diodes (1 um) doubled the spread of the stage bench (``doc/sizing.md``), and the ring's spread now lies close to the limit on every netlist. The margin has to come from the reference devices' area, or the row will depend on which 40 samples signoff draws. The difference between the two drawings has not been shown to be more than sampling.
      - The reason of row ``spec:frequency_spread`` in ``signoff/pending`` gives these figures. Signoff's mc bench on the extracted block, once it is drawn.
+
+Review of the temperature crossings
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 76
      - The VCON sweep's R2 falls under 0.98 at -20 C (ss, fs, tt, sf) and at 85 C (ff, tt), and low_supply_linearity misses at 0.9 V and -20 C.
      - blocks
-     - None. Listed.
-     - Row ``study:crossings`` in ``signoff/pending``.
+     - None, listed in ``signoff/pending``.
+     - No run of this repository.

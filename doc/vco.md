@@ -164,7 +164,7 @@ Every figure is the whole block's current from VDD in the stage's window. The re
 
 In the same run's mc bench, whose log in each sample's folder gives its frequency, the 40 mismatch samples at tt ran from 2.221 to 5.275 Hz, with a sigma of 0.593 Hz about 3.119 Hz. The slowest sample's period is 1.43 times the nominal one, inside the 2.3 times that its stop time allows. The spread has grown from 0.1146 with the sizes before the sizing loop, which shortened the sink and the bias's diodes from 2 um to 1 um (`doc/sizing.md`).
 
-With the sizes before the sizing loop, frequency_linearity missed at ff (0.9784 in the run of commit 9ab96d3), because the reset of N1 also runs through C1 and bends the curve at high VCON (design review case 31). The sizing loop (`doc/sizing.md`) raised it, and the row is now met on the schematic at every corner, from 0.98961 at ss to 0.99220 at tt (0.99028 at ff). It stays open in `signoff/pending` only because the block has no layout, and it will be judged on the extracted block once the block is drawn. low_supply_linearity misses at every corner but fs (0.9803), from 0.9619 at sf to 0.9746 at ff, where before the loop it missed at sf only. It is a stretch row that gates nothing.
+With the sizes before the sizing loop, frequency_linearity missed at ff (0.9784 in the run of commit 9ab96d3), because the reset of N1 also runs through C1 and bends the curve at high VCON (design review case 31). The sizing loop (`doc/sizing.md`) raised it, and the row is now met on the schematic at every corner at 27 C, from 0.98961 at ss to 0.99220 at tt (0.99028 at ff). It stays open in `signoff/pending` only because the block has no layout, and it will be judged on the extracted block once the block is drawn. low_supply_linearity misses at every corner but fs (0.9803), from 0.9619 at sf to 0.9746 at ff, where before the loop it missed at sf only. It is a stretch row that gates nothing.
 
 ![Frequency against VCON at the five corners](vco.png)
 
